@@ -1,0 +1,13 @@
+* sds function and leakage: {{cell}} at {{corner}}
+{{models}}
+.temp {{temp}}
+.include {{netlist}}
+vvdd vdd 0 {{vdd}}
+{{copies}}
+.option reltol=1e-6 abstol=1e-15
+.control
+op
+{{prints}}
+echo SDS_END
+.endc
+.end

@@ -1,0 +1,348 @@
+// ------------------------------------------------------------------------------
+// arc.cpp    tables, check transients and confidence of one arc
+// ------------------------------------------------------------------------------
+#include "flow/arc.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <iostream>
+
+#include "common/error.hpp"
+#include "model/evaluator.hpp"
+#include "model/measure.hpp"
+#include "spice/template.hpp"
+#include "surrogate/design.hpp"
+
+namespace sds {
+
+namespace {
+
+Thresholds thresholds_of(const LibertyHeader& header) {
+    Thresholds t;
+    t.input_rise = header.input_threshold_pct_rise / 100;
+    t.input_fall = header.input_threshold_pct_fall / 100;
+    t.output_rise = header.output_threshold_pct_rise / 100;
+    t.output_fall = header.output_threshold_pct_fall / 100;
+    t.slew_lower_rise = header.slew_lower_threshold_pct_rise / 100;
+    t.slew_upper_rise = header.slew_upper_threshold_pct_rise / 100;
+    t.slew_lower_fall = header.slew_lower_threshold_pct_fall / 100;
+    t.slew_upper_fall = header.slew_upper_threshold_pct_fall / 100;
+    t.derate = header.slew_derate_from_library;
+    return t;
+}
+
+double relative_error(double model, double reference, double floor) {
+    double error = model - reference;
+    if (std::abs(error) <= floor) return 0.0;
+    return error / std::max(std::abs(reference), 1e-30);
+}
+
+// ==== transistor check transients =============================================
+void run_checks(const CellContext& context, const SampledStage& stage, const DriverStage& driver,
+                const LibertyHeader& header, ArcResult& arc, const ArcSettings& settings, JobPool& pool,
+                int& runs) {
+    const double vdd = context.corner.vdd;
+    const Thresholds t = thresholds_of(header);
+    Eigen::MatrixXd design = space_filling(2, settings.checks, settings.seed);
+    const double start = 20e-12;
+
+    // model first, so the deck knows how long to run
+    double stop = 0.0, shortest = 1.0;
+    std::string copies, measures;
+    int k = 0;
+    for (int c = 0; c < design.rows(); ++c) {
+        double slew = settings.slew_min * std::pow(settings.slew_max / settings.slew_min, design(c, 0));
+        double load = settings.load_min * std::pow(arc.max_capacitance / settings.load_min, design(c, 1));
+        for (int edge = 0; edge < 2; ++edge, ++k) {
+            CheckCase check;
+            check.slew = slew;
+            check.load = load;
+            check.input_rising = edge == 0;
+            bool output_rising = check.input_rising != arc.spec.negative;
+            auto point = evaluate_edge(driver, header, vdd, check.input_rising, output_rising, slew, load);
+            if (!point.ok) throw Error(context.cell + ": evaluator failed at a check point: " + point.error);
+            check.model_delay = point.delay;
+            check.model_slew = point.slew;
+            arc.checks.push_back(check);
+
+            double ramp = full_ramp_time(slew, header, check.input_rising);
+            shortest = std::min(shortest, ramp);
+            stop = std::max(stop, start + ramp + 3.0 * (std::abs(point.delay) + point.slew));
+            std::string tag = std::to_string(k);
+            double v0 = check.input_rising ? 0.0 : vdd;
+            copies += "va" + tag + " a" + tag + " 0 pwl(0 " + format_number(v0) + " " + format_number(start) + " " +
+                      format_number(v0) + " " + format_number(start + ramp) + " " + format_number(vdd - v0) + ")\n";
+            copies += "cl" + tag + " y" + tag + " 0 " + format_number(load) + "\n";
+            std::map<std::string, std::string> nets;
+            for (const auto& [pin, level] : arc.spec.side) nets[pin] = level ? "vdd" : "0";
+            nets[arc.spec.pin] = "a" + tag;
+            nets[context.structure.outputs.front()] = "y" + tag;
+            copies += instance_line(context, "c" + tag, nets) + "\n";
+
+            const char* in_dir = check.input_rising ? "rise" : "fall";
+            const char* out_dir = output_rising ? "rise" : "fall";
+            double in_level = (check.input_rising ? t.input_rise : t.input_fall) * vdd;
+            double out_level = (output_rising ? t.output_rise : t.output_fall) * vdd;
+            double lower = (output_rising ? t.slew_lower_rise : t.slew_lower_fall) * vdd;
+            double upper = (output_rising ? t.slew_upper_rise : t.slew_upper_fall) * vdd;
+            measures += "meas tran tin" + tag + " when v(a" + tag + ")=" + format_number(in_level) + " " + in_dir + "=1\n";
+            measures += "meas tran tout" + tag + " when v(y" + tag + ")=" + format_number(out_level) + " " + out_dir + "=1\n";
+            measures += "meas tran tlow" + tag + " when v(y" + tag + ")=" + format_number(lower) + " " + out_dir + "=1\n";
+            measures += "meas tran thigh" + tag + " when v(y" + tag + ")=" + format_number(upper) + " " + out_dir + "=1\n";
+        }
+    }
+    auto values = deck_values(context);
+    values["copies"] = copies;
+    values["measures"] = measures;
+    values["step"] = format_number(shortest / 50);
+    values["stop"] = format_number(stop);
+    values["max_step"] = format_number(shortest / 50);
+    Job job;
+    job.label = context.cell + "/" + context.corner.name + "/" + arc.spec.pin + "/checks";
+    job.deck = render_template(load_deck_template("tran"), values);
+    ++runs;
+    auto result = run_one(pool, job);
+
+    for (size_t i = 0; i < arc.checks.size(); ++i) {
+        auto& check = arc.checks[i];
+        std::string tag = std::to_string(i);
+        for (const char* name : {"tin", "tout", "tlow", "thigh"})
+            if (!result.values.count(name + tag)) throw Error(job.label + ": " + name + tag + " not measured");
+        check.spice_delay = result.values.at("tout" + tag) - result.values.at("tin" + tag);
+        check.spice_slew = std::abs(result.values.at("thigh" + tag) - result.values.at("tlow" + tag)) / t.derate;
+        check.delay_error = relative_error(check.model_delay, check.spice_delay, settings.residual_floor);
+        check.slew_error = relative_error(check.model_slew, check.spice_slew, settings.residual_floor);
+        check.ok = std::abs(check.delay_error) <= settings.residual_limit &&
+                   std::abs(check.slew_error) <= settings.residual_limit;
+        if (!check.ok)
+            arc.misses.push_back("check transient at slew " + format_number(check.slew * 1e12) + " ps, load " +
+                                 format_number(check.load * 1e15) + " fF, input " +
+                                 (check.input_rising ? "rise" : "fall") + ": delay error " +
+                                 format_number(100 * check.delay_error) + "%, slew error " +
+                                 format_number(100 * check.slew_error) + "%");
+    }
+}
+
+// ==== pin capacitance =========================================================
+void run_pin_capacitance(const CellContext& context, const LibertyHeader& header, ArcResult& arc,
+                         JobPool& pool, int& runs) {
+    const double vdd = context.corner.vdd;
+    const double start = 20e-12, slew = 100e-12;
+    const double load = std::sqrt(arc.max_capacitance * 0.5e-15);
+    std::string copies, measures;
+    double stop = 0.0;
+    for (int edge = 0; edge < 2; ++edge) {
+        std::string tag = std::to_string(edge);
+        bool rising = edge == 0;
+        double ramp = full_ramp_time(slew, header, rising);
+        stop = std::max(stop, start + ramp);
+        double v0 = rising ? 0.0 : vdd;
+        copies += "va" + tag + " a" + tag + " 0 pwl(0 " + format_number(v0) + " " + format_number(start) + " " +
+                  format_number(v0) + " " + format_number(start + ramp) + " " + format_number(vdd - v0) + ")\n";
+        copies += "cl" + tag + " y" + tag + " 0 " + format_number(load) + "\n";
+        std::map<std::string, std::string> nets;
+        for (const auto& [pin, level] : arc.spec.side) nets[pin] = level ? "vdd" : "0";
+        nets[arc.spec.pin] = "a" + tag;
+        nets[context.structure.outputs.front()] = "y" + tag;
+        copies += instance_line(context, "c" + tag, nets) + "\n";
+    }
+    stop += 2e-9;
+    for (int edge = 0; edge < 2; ++edge) {
+        std::string tag = std::to_string(edge);
+        measures += "meas tran qin" + tag + " integ i(va" + tag + ") from=0 to=" + format_number(stop) + "\n";
+    }
+    auto values = deck_values(context);
+    values["copies"] = copies;
+    values["measures"] = measures;
+    values["step"] = format_number(1e-12);
+    values["stop"] = format_number(stop);
+    values["max_step"] = format_number(2e-12);
+    Job job;
+    job.label = context.cell + "/" + context.corner.name + "/" + arc.spec.pin + "/pincap";
+    job.deck = render_template(load_deck_template("tran"), values);
+    ++runs;
+    auto result = run_one(pool, job);
+    for (const char* name : {"qin0", "qin1"})
+        if (!result.values.count(name)) throw Error(job.label + ": " + name + " not measured");
+
+    // source current flows into its + terminal, so charging the pin is negative
+    arc.pin_rise_capacitance = -result.values.at("qin0") / vdd;
+    arc.pin_fall_capacitance = result.values.at("qin1") / vdd;
+    if (!(arc.pin_rise_capacitance > 0) || !(arc.pin_fall_capacitance > 0))
+        throw Error(job.label + ": pin charge has the wrong sign");
+}
+
+// ==== confidence ==============================================================
+void run_confidence(const SampledStage& stage, const LibertyHeader& header, ArcResult& arc,
+                    const ArcSettings& settings) {
+    auto drivers = posterior_drivers(stage, settings.posterior_samples, settings.seed);
+    const int n = settings.confidence_points;
+    for (int edge = 0; edge < 2; ++edge) {
+        bool input_rising = edge == 0;
+        bool output_rising = input_rising != arc.spec.negative;
+        for (int i = 0; i < n; ++i) {
+            for (int j = 0; j < n; ++j) {
+                ConfidencePoint point;
+                point.input_rising = input_rising;
+                point.slew = settings.slew_min * std::pow(settings.slew_max / settings.slew_min, double(i) / (n - 1));
+                point.load = settings.load_min * std::pow(arc.max_capacitance / settings.load_min, double(j) / (n - 1));
+                std::vector<double> delays, slews;
+                for (const auto& driver : drivers) {
+                    auto value = evaluate_edge(driver, header, stage.vdd, input_rising, output_rising, point.slew,
+                                               point.load);
+                    if (!value.ok) throw Error(stage.cell + ": a posterior draw failed to evaluate: " + value.error);
+                    delays.push_back(value.delay);
+                    slews.push_back(value.slew);
+                }
+                auto spread = [](const std::vector<double>& v, double& mean) {
+                    mean = 0.0;
+                    for (double x : v) mean += x;
+                    mean /= v.size();
+                    double sum = 0.0;
+                    for (double x : v) sum += (x - mean) * (x - mean);
+                    return std::sqrt(sum / (v.size() - 1));
+                };
+                double delay_sd = spread(delays, point.delay), slew_sd = spread(slews, point.slew_out);
+
+                // nearest check transient, in log slew and log load
+                const CheckCase* nearest = nullptr;
+                double best = 1e300;
+                for (const auto& check : arc.checks) {
+                    if (check.input_rising != input_rising) continue;
+                    double d = std::pow(std::log(check.slew / point.slew), 2) + std::pow(std::log(check.load / point.load), 2);
+                    if (d < best) best = d, nearest = &check;
+                }
+                double delay_residual = nearest ? nearest->model_delay - nearest->spice_delay : 0.0;
+                double slew_residual = nearest ? nearest->model_slew - nearest->spice_slew : 0.0;
+                point.delay_sd = std::hypot(delay_sd, delay_residual);
+                point.slew_sd = std::hypot(slew_sd, slew_residual);
+                arc.confidence.push_back(point);
+            }
+        }
+    }
+}
+
+}  // namespace
+
+// ==== one edge ================================================================
+ArcPoint evaluate_edge(const DriverStage& driver, const LibertyHeader& header, double vdd, bool input_rising,
+                       bool output_rising, double table_slew, double load) {
+    ArcPoint point;
+    try {
+        const Thresholds t = thresholds_of(header);
+        double ramp = full_ramp_time(table_slew, header, input_rising);
+        double v0 = input_rising ? 0.0 : vdd;
+        Waveform input = Waveform::ramp(v0, vdd - v0, 0.0, ramp);
+        Network network(1);
+        network.add_capacitor(0, ground_node, load);
+        Eigen::VectorXd guess(1);
+        guess(0) = output_rising ? 0.0 : vdd;
+        Eigen::VectorXd initial = dc_solve(driver, network, v0, guess);
+        StopRule stop;
+        stop.node = 0;
+        stop.rising = output_rising;
+        stop.level = (output_rising ? t.slew_upper_rise : t.slew_lower_fall) * vdd;
+        auto result = evaluate(driver, network, input, initial, stop, EvalOptions{});
+        if (!result.ok) {
+            point.error = result.error;
+            return point;
+        }
+        auto timing = measure_edge(result, input, 0, output_rising, vdd, t);
+        point.delay = timing.delay;
+        point.slew = timing.slew;
+        point.ok = true;
+    } catch (const Error& error) {
+        point.error = error.what();
+    }
+    return point;
+}
+
+// ==== arc =====================================================================
+ArcResult characterise_arc(const CellContext& context, const SampledStage& stage, const LibertyHeader& header,
+                           const ArcSettings& settings, JobPool& pool, int& runs) {
+    ArcResult arc;
+    arc.spec = stage.arc;
+    const double vdd = context.corner.vdd;
+    const std::string label = context.cell + "/" + context.corner.name + "/" + arc.spec.pin;
+    DriverStage driver = driver_from(stage);
+
+    auto evaluator = [&](bool input_rising) {
+        bool output_rising = input_rising != arc.spec.negative;
+        return ArcEvaluator([&, input_rising, output_rising](double slew, double load) {
+            return evaluate_edge(driver, header, vdd, input_rising, output_rising, slew, load);
+        });
+    };
+
+    // max_capacitance: the weaker edge's output reaches the slew limit
+    arc.max_capacitance = settings.load_search_max;
+    for (int edge = 0; edge < 2; ++edge) {
+        double load = max_capacitance_for_slew(evaluator(edge == 0), settings.slew_min, settings.max_slew,
+                                               settings.load_min, settings.load_search_max);
+        arc.max_capacitance = std::min(arc.max_capacitance, load);
+    }
+
+    // tables by output edge
+    for (int edge = 0; edge < 2; ++edge) {
+        bool input_rising = edge == 0;
+        bool output_rising = input_rising != arc.spec.negative;
+        RefineReport report;
+        NldmTable table = build_nldm(evaluator(input_rising), settings.slew_min, settings.slew_max, settings.load_min,
+                                     arc.max_capacitance, settings.table_points, settings.table_max_points,
+                                     settings.table_rel_tol, settings.table_abs_tol, &report);
+        if (!report.ok) arc.misses.push_back(std::string("index refinement of the ") + (output_rising ? "rise" : "fall") +
+                                             " tables: " + report.error);
+        (output_rising ? arc.rise : arc.fall) = table;
+        (output_rising ? arc.rise_report : arc.fall_report) = report;
+        std::cerr << "[sds] " << label << ": " << (output_rising ? "rise" : "fall") << " tables "
+                  << table.slew_index.size() << " by " << table.load_index.size() << ", " << report.evaluations
+                  << " evaluations\n";
+    }
+
+    run_checks(context, stage, driver, header, arc, settings, pool, runs);
+    run_pin_capacitance(context, header, arc, pool, runs);
+    run_confidence(stage, header, arc, settings);
+
+    if (!stage.converged) arc.misses.push_back("sampling: " + stage.failure);
+    if (!stage.charges_ok) arc.misses.push_back("charge ramps beyond their limit");
+    arc.ok = arc.misses.empty();
+    double worst = 0.0;
+    for (const auto& check : arc.checks)
+        worst = std::max({worst, std::abs(check.delay_error), std::abs(check.slew_error)});
+    std::cerr << "[sds] " << label << ": check transients worst " << format_number(100 * worst) << "%, arc "
+              << (arc.ok ? "kept" : "left out") << "\n";
+    return arc;
+}
+
+// ==== report ==================================================================
+nlohmann::json arc_json(const ArcResult& arc) {
+    using nlohmann::json;
+    json checks = json::array();
+    for (const auto& c : arc.checks)
+        checks.push_back({{"slew_s", c.slew}, {"load_F", c.load}, {"input", c.input_rising ? "rise" : "fall"},
+                          {"spice_delay_s", c.spice_delay}, {"model_delay_s", c.model_delay},
+                          {"spice_slew_s", c.spice_slew}, {"model_slew_s", c.model_slew},
+                          {"delay_error", c.delay_error}, {"slew_error", c.slew_error}, {"ok", c.ok}});
+    json confidence = json::array();
+    for (const auto& p : arc.confidence)
+        confidence.push_back({{"slew_s", p.slew}, {"load_F", p.load}, {"input", p.input_rising ? "rise" : "fall"},
+                              {"delay_s", p.delay}, {"delay_sd_s", p.delay_sd}, {"slew_out_s", p.slew_out},
+                              {"slew_sd_s", p.slew_sd}});
+    auto table = [](const NldmTable& t, const RefineReport& r) {
+        json delay = json::array(), slew = json::array();
+        for (int i = 0; i < t.delay.rows(); ++i) {
+            delay.push_back(std::vector<double>(t.delay.cols()));
+            slew.push_back(std::vector<double>(t.slew.cols()));
+            for (int j = 0; j < t.delay.cols(); ++j) delay[i][j] = t.delay(i, j), slew[i][j] = t.slew(i, j);
+        }
+        return json{{"slew_index_s", t.slew_index}, {"load_index_F", t.load_index}, {"delay_s", delay},
+                    {"slew_s", slew}, {"refinement", {{"ok", r.ok}, {"evaluations", r.evaluations},
+                                                      {"worst_miss_s", r.worst_miss}, {"error", r.error}}}};
+    };
+    return json{{"pin", arc.spec.pin}, {"when", arc.spec.when}, {"ok", arc.ok}, {"misses", arc.misses},
+                {"max_capacitance_F", arc.max_capacitance},
+                {"pin_capacitance_F", {{"rise", arc.pin_rise_capacitance}, {"fall", arc.pin_fall_capacitance}}},
+                {"rise", table(arc.rise, arc.rise_report)}, {"fall", table(arc.fall, arc.fall_report)},
+                {"check_transients", checks}, {"confidence", confidence}};
+}
+
+}  // namespace sds

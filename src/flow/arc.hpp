@@ -1,0 +1,72 @@
+// ------------------------------------------------------------------------------
+// arc.hpp    tables, check transients and confidence of one arc
+// ------------------------------------------------------------------------------
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include <nlohmann/json.hpp>
+
+#include "flow/stage.hpp"
+#include "views/kit_header.hpp"
+#include "views/nldm.hpp"
+
+namespace sds {
+
+struct ArcSettings {
+    double slew_min = 10e-12;      // s, table units
+    double slew_max = 1.5e-9;
+    double load_min = 0.5e-15;     // F
+    double load_search_max = 2e-12;
+    double max_slew = 1.5e-9;      // output slew that sets max_capacitance
+    int table_points = 7;          // initial points of each index
+    int table_max_points = 24;     // index refinement stops here
+    double table_rel_tol = 0.01;   // bilinear miss allowed between points
+    double table_abs_tol = 0.5e-12;
+    int checks = 8;                // check transients per arc, each on both edges
+    unsigned seed = 1;
+    double residual_limit = 0.02;  // of the transistor figure
+    double residual_floor = 0.5e-12;
+    int posterior_samples = 8;
+    int confidence_points = 4;     // per index
+};
+
+// One edge of an arc through the evaluator: delay and table slew.
+ArcPoint evaluate_edge(const DriverStage& driver, const LibertyHeader& header, double vdd, bool input_rising,
+                       bool output_rising, double table_slew, double load);
+
+struct CheckCase {
+    double slew = 0.0, load = 0.0;   // table slew s, F
+    bool input_rising = true;
+    double spice_delay = 0.0, spice_slew = 0.0;
+    double model_delay = 0.0, model_slew = 0.0;
+    double delay_error = 0.0, slew_error = 0.0;  // relative to the transistor figure
+    bool ok = false;
+};
+
+struct ConfidencePoint {
+    double slew = 0.0, load = 0.0;
+    bool input_rising = true;
+    double delay = 0.0, delay_sd = 0.0;
+    double slew_out = 0.0, slew_sd = 0.0;
+};
+
+struct ArcResult {
+    ArcSpec spec;
+    bool ok = false;
+    std::vector<std::string> misses;   // reasons the arc is left out
+    double max_capacitance = 0.0;      // F
+    NldmTable rise, fall;              // output edges
+    RefineReport rise_report, fall_report;
+    std::vector<CheckCase> checks;
+    std::vector<ConfidencePoint> confidence;
+    double pin_rise_capacitance = 0.0, pin_fall_capacitance = 0.0;  // F, of the arc's input
+};
+
+ArcResult characterise_arc(const CellContext& context, const SampledStage& stage, const LibertyHeader& header,
+                           const ArcSettings& settings, JobPool& pool, int& runs);
+
+nlohmann::json arc_json(const ArcResult& arc);
+
+}  // namespace sds

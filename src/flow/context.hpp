@@ -1,0 +1,41 @@
+// ------------------------------------------------------------------------------
+// context.hpp    one cell at one corner, and its deck lines
+// ------------------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "common/kit.hpp"
+#include "model/grid.hpp"
+#include "netlist/cell.hpp"
+#include "spice/pool.hpp"
+
+namespace sds {
+
+struct CellContext {
+    Library library;
+    Corner corner;
+    std::string cell;          // full name
+    std::string netlist_path;  // build/extracted/CELL.spice
+    Netlist netlist;
+    CellPhysical physical;
+    CellStructure structure;
+};
+
+// Reads build_dir/extracted/CELL.spice and the kit LEF; throws when missing.
+CellContext load_cell(const Library& library, const Corner& corner, const std::string& cell,
+                      const std::string& build_dir);
+
+// Placeholders common to every deck: cell, corner, models, temp, netlist, vdd.
+std::map<std::string, std::string> deck_values(const CellContext& context);
+
+// One subcircuit instance; supplies go to vdd and 0 unless `nets` names them.
+std::string instance_line(const CellContext& context, const std::string& name,
+                          const std::map<std::string, std::string>& nets);
+
+// Runs one job and throws with its reason when it fails.
+JobResult run_one(JobPool& pool, const Job& job);
+
+}  // namespace sds

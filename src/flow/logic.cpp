@@ -1,0 +1,107 @@
+// ------------------------------------------------------------------------------
+// logic.cpp    truth table, leakage and arcs from operating points
+// ------------------------------------------------------------------------------
+#include "flow/logic.hpp"
+
+#include "common/error.hpp"
+#include "spice/template.hpp"
+
+namespace sds {
+
+LogicResult run_logic(const CellContext& context, JobPool& pool) {
+    LogicResult logic;
+    logic.inputs = context.structure.inputs;
+    const int count = 1 << logic.inputs.size();
+    const double vdd = context.corner.vdd;
+    const std::string output = context.structure.outputs.front();
+
+    // one copy per input vector, each with its own supply source
+    std::string copies, prints;
+    for (int vector = 0; vector < count; ++vector) {
+        std::string tag = std::to_string(vector);
+        std::map<std::string, std::string> nets;
+        for (size_t i = 0; i < logic.inputs.size(); ++i) {
+            std::string net = "in" + tag + "_" + logic.inputs[i];
+            nets[logic.inputs[i]] = net;
+            copies += "v" + net + " " + net + " 0 " + format_number((vector >> i & 1) ? vdd : 0.0) + "\n";
+        }
+        nets[output] = "out" + tag;
+        nets[context.structure.power] = "pwr" + tag;
+        if (!context.structure.nwell.empty()) nets[context.structure.nwell] = "pwr" + tag;
+        copies += "vpwr" + tag + " pwr" + tag + " 0 " + format_number(vdd) + "\n";
+        copies += instance_line(context, "cell" + tag, nets) + "\n";
+        prints += "print v(out" + tag + ") i(vpwr" + tag + ")\n";
+    }
+
+    auto values = deck_values(context);
+    values["copies"] = copies;
+    values["prints"] = prints;
+    Job job;
+    job.label = context.cell + "/" + context.corner.name + "/logic";
+    job.deck = render_template(load_deck_template("logic"), values);
+    auto result = run_one(pool, job);
+
+    for (int vector = 0; vector < count; ++vector) {
+        std::string tag = std::to_string(vector);
+        auto volts = result.values.find("v(out" + tag + ")");
+        auto current = result.values.find("i(vpwr" + tag + ")");
+        if (volts == result.values.end() || current == result.values.end())
+            throw Error(job.label + ": vector " + tag + " printed no output or supply current");
+        int level = -1;
+        if (volts->second > 0.9 * vdd) level = 1;
+        if (volts->second < 0.1 * vdd) level = 0;
+        if (level < 0)
+            throw Error(job.label + ": output at " + format_number(volts->second) + " V for input vector " + tag +
+                        " is no logic level");
+        logic.output.push_back(level);
+        logic.leakage_w.push_back(-current->second * vdd);
+    }
+    return logic;
+}
+
+std::string leakage_condition(const LogicResult& logic, int vector) {
+    std::string text;
+    for (size_t i = 0; i < logic.inputs.size(); ++i) {
+        if (!text.empty()) text += "&";
+        text += ((vector >> i & 1) ? "" : "!") + logic.inputs[i];
+    }
+    return text;
+}
+
+std::string liberty_function(const LogicResult& logic) {
+    std::string text;
+    for (size_t vector = 0; vector < logic.output.size(); ++vector) {
+        if (!logic.output[vector]) continue;
+        if (!text.empty()) text += " | ";
+        text += "(" + leakage_condition(logic, static_cast<int>(vector)) + ")";
+    }
+    if (text.empty()) throw Error("the cell output is constant 0");
+    if (text.find('|') == std::string::npos) return text;
+    return "(" + text + ")";
+}
+
+std::vector<ArcSpec> find_arcs(const LogicResult& logic) {
+    std::vector<ArcSpec> arcs;
+    const int count = static_cast<int>(logic.output.size());
+    for (size_t pin = 0; pin < logic.inputs.size(); ++pin) {
+        for (int vector = 0; vector < count; ++vector) {
+            if (vector >> pin & 1) continue;
+            int high = vector | (1 << pin);
+            if (logic.output[vector] == logic.output[high]) continue;
+            ArcSpec arc;
+            arc.pin = logic.inputs[pin];
+            arc.negative = logic.output[high] == 0;
+            for (size_t other = 0; other < logic.inputs.size(); ++other) {
+                if (other == pin) continue;
+                arc.side[logic.inputs[other]] = vector >> other & 1;
+                if (!arc.when.empty()) arc.when += "&";
+                arc.when += ((vector >> other & 1) ? "" : "!") + logic.inputs[other];
+            }
+            arcs.push_back(arc);
+        }
+    }
+    if (arcs.empty()) throw Error("no input toggles the output");
+    return arcs;
+}
+
+}  // namespace sds

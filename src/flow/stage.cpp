@@ -1,0 +1,629 @@
+// ------------------------------------------------------------------------------
+// stage.cpp    probe, sampling rounds and checks of one stage
+// ------------------------------------------------------------------------------
+#include "flow/stage.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <iostream>
+
+#include "common/error.hpp"
+#include "spice/template.hpp"
+#include "surrogate/design.hpp"
+
+namespace sds {
+
+namespace {
+
+constexpr double two_pi = 6.283185307179586;
+
+// ==== deck pieces =============================================================
+// Side inputs sit at their rails; the arc's pin and the output are forced.
+std::map<std::string, std::string> copy_nets(const CellContext& context, const ArcSpec& arc,
+                                             const std::string& tag) {
+    std::map<std::string, std::string> nets;
+    for (const auto& [pin, level] : arc.side) nets[pin] = level ? "vdd" : "0";
+    nets[arc.pin] = "a" + tag;
+    nets[context.structure.outputs.front()] = "y" + tag;
+    return nets;
+}
+
+std::string join_lines(const std::string& command, const std::vector<std::string>& words, size_t per_line) {
+    std::string text;
+    for (size_t i = 0; i < words.size(); i += per_line) {
+        text += command;
+        for (size_t j = i; j < std::min(words.size(), i + per_line); ++j) text += " " + words[j];
+        text += "\n";
+    }
+    return text;
+}
+
+// ==== operating points ========================================================
+std::vector<OperatingPoint> measure_points(const CellContext& context, const ArcSpec& arc,
+                                           const std::vector<std::pair<double, double>>& volts, int round,
+                                           const SamplingOptions& options, JobPool& pool, int& runs) {
+    const int count = static_cast<int>(volts.size());
+    std::string copies;
+    std::vector<std::string> currents, all_vectors;
+    for (int k = 0; k < count; ++k) {
+        std::string tag = std::to_string(k);
+        copies += "va" + tag + " a" + tag + " 0 dc " + format_number(volts[k].first) + " ac 0\n";
+        copies += "vy" + tag + " y" + tag + " 0 dc " + format_number(volts[k].second) + " ac 0\n";
+        copies += instance_line(context, "c" + tag, copy_nets(context, arc, tag)) + "\n";
+        currents.push_back("i(vy" + tag + ")");
+        all_vectors.push_back("i(vy" + tag + ")");
+        all_vectors.push_back("i(va" + tag + ")");
+    }
+
+    // two excitations at two frequencies
+    std::string ac_runs;
+    std::vector<std::string> tables;
+    for (const char* node : {"a", "y"}) {
+        std::vector<std::string> on, off;
+        for (int k = 0; k < count; ++k) {
+            on.push_back("v" + std::string(node) + std::to_string(k) + " acmag=1");
+            off.push_back("v" + std::string(node) + std::to_string(k) + " acmag=0");
+        }
+        for (const auto& line : on) ac_runs += "alter " + line + "\n";
+        for (const auto& [band, frequency] : {std::make_pair("low", options.frequency_low),
+                                              std::make_pair("high", options.frequency_high)}) {
+            std::string table = std::string("ac_") + node + "_" + band + ".txt";
+            ac_runs += "ac lin 1 " + format_number(frequency) + " " + format_number(frequency) + "\n";
+            ac_runs += "wrdata " + table;
+            for (const auto& vector : all_vectors) ac_runs += " " + vector;
+            ac_runs += "\n";
+            tables.push_back(table);
+        }
+        for (const auto& line : off) ac_runs += "alter " + line + "\n";
+    }
+
+    auto values = deck_values(context);
+    values["copies"] = copies;
+    values["op_prints"] = join_lines("print", currents, 8);
+    values["ac_runs"] = ac_runs;
+    Job job;
+    job.label = context.cell + "/" + context.corner.name + "/" + arc.pin + "/opac" + std::to_string(round);
+    job.deck = render_template(load_deck_template("opac"), values);
+    job.tables = tables;
+    auto result = pool.run({job}).front();
+    ++runs;
+
+    std::vector<OperatingPoint> points(count);
+    for (int k = 0; k < count; ++k) {
+        points[k].vi = volts[k].first;
+        points[k].vo = volts[k].second;
+        points[k].round = round;
+    }
+    if (!result.ok) {
+        for (auto& point : points) point.error = result.error;
+        return points;
+    }
+
+    // imaginary part of vector v of copy k: columns are (f, re, im) per vector
+    auto capacitance = [&](const std::string& table, int k, int vector, double frequency) {
+        const auto& rows = result.tables.at(table);
+        size_t column = static_cast<size_t>(3 * (2 * k + vector) + 2);
+        if (rows.size() != 1 || rows[0].size() != static_cast<size_t>(6 * count))
+            throw Error(job.label + ": table " + table + " has the wrong shape");
+        return -rows[0][column] / (two_pi * frequency);
+    };
+    for (int k = 0; k < count; ++k) {
+        auto& point = points[k];
+        auto current = result.values.find("i(vy" + std::to_string(k) + ")");
+        if (current == result.values.end()) {
+            point.error = "no current printed";
+            continue;
+        }
+        point.current = current->second;
+        point.c_oi = capacitance("ac_a_high.txt", k, 0, options.frequency_high);
+        point.c_ii = capacitance("ac_a_high.txt", k, 1, options.frequency_high);
+        point.c_oo = capacitance("ac_y_high.txt", k, 0, options.frequency_high);
+        point.c_io = capacitance("ac_y_high.txt", k, 1, options.frequency_high);
+        double low[4] = {capacitance("ac_a_low.txt", k, 0, options.frequency_low),
+                         capacitance("ac_a_low.txt", k, 1, options.frequency_low),
+                         capacitance("ac_y_low.txt", k, 0, options.frequency_low),
+                         capacitance("ac_y_low.txt", k, 1, options.frequency_low)};
+        double high[4] = {point.c_oi, point.c_ii, point.c_oo, point.c_io};
+        double largest = 0.0, spread = 0.0;
+        for (int e = 0; e < 4; ++e) largest = std::max(largest, std::abs(high[e]));
+        for (int e = 0; e < 4; ++e) spread = std::max(spread, std::abs(low[e] - high[e]));
+        point.frequency_spread = largest > 0 ? spread / largest : 1.0;
+        if (point.frequency_spread > options.frequency_limit) {
+            point.error = "capacitances at " + format_number(options.frequency_low) + " and " +
+                          format_number(options.frequency_high) + " Hz differ by " +
+                          format_number(100 * point.frequency_spread) + "% (a node is hidden)";
+            continue;
+        }
+        point.ok = true;
+    }
+    return points;
+}
+
+// ==== probe ===================================================================
+std::pair<double, double> run_probe(const CellContext& context, const ArcSpec& arc, double ramp, double load,
+                                    JobPool& pool, int& runs) {
+    const double vdd = context.corner.vdd;
+    const double start = 20e-12;
+    std::string copies, measures;
+    for (int edge = 0; edge < 2; ++edge) {
+        std::string tag = std::to_string(edge);
+        double v0 = edge == 0 ? 0.0 : vdd, v1 = vdd - v0;
+        copies += "va" + tag + " a" + tag + " 0 pwl(0 " + format_number(v0) + " " + format_number(start) + " " +
+                  format_number(v0) + " " + format_number(start + ramp) + " " + format_number(v1) + ")\n";
+        copies += "cl" + tag + " y" + tag + " 0 " + format_number(load) + "\n";
+        copies += instance_line(context, "c" + tag, copy_nets(context, arc, tag)) + "\n";
+        measures += "meas tran high" + tag + " max v(y" + tag + ")\n";
+        measures += "meas tran low" + tag + " min v(y" + tag + ")\n";
+    }
+    auto values = deck_values(context);
+    values["copies"] = copies;
+    values["measures"] = measures;
+    values["step"] = format_number(ramp / 100);
+    values["stop"] = format_number(start + ramp + 1e-9);
+    values["max_step"] = format_number(ramp / 100);
+    Job job;
+    job.label = context.cell + "/" + context.corner.name + "/" + arc.pin + "/probe";
+    job.deck = render_template(load_deck_template("tran"), values);
+    ++runs;
+    auto result = run_one(pool, job);
+    double low = 0.0, high = vdd;
+    for (int edge = 0; edge < 2; ++edge) {
+        std::string tag = std::to_string(edge);
+        for (const char* name : {"high", "low"})
+            if (!result.values.count(name + tag)) throw Error(job.label + ": no " + name + tag + " measured");
+        low = std::min(low, result.values.at("low" + tag));
+        high = std::max(high, result.values.at("high" + tag));
+    }
+    return {low, high};
+}
+
+// ==== fits ====================================================================
+Eigen::MatrixXd training_inputs(const SampledStage& stage) {
+    std::vector<Eigen::RowVector2d> rows;
+    for (const auto& point : stage.points)
+        if (point.ok) rows.push_back(stage.normalise(point.vi, point.vo));
+    Eigen::MatrixXd inputs(rows.size(), 2);
+    for (size_t i = 0; i < rows.size(); ++i) inputs.row(i) = rows[i];
+    return inputs;
+}
+
+Eigen::VectorXd training_values(const SampledStage& stage, double OperatingPoint::*field) {
+    std::vector<double> values;
+    for (const auto& point : stage.points)
+        if (point.ok) values.push_back(point.*field);
+    return Eigen::Map<Eigen::VectorXd>(values.data(), values.size());
+}
+
+void fit_all(SampledStage& stage) {
+    Eigen::MatrixXd inputs = training_inputs(stage);
+    stage.current_gp.fit(inputs, training_values(stage, &OperatingPoint::current));
+    stage.c_oo_gp.fit(inputs, training_values(stage, &OperatingPoint::c_oo));
+    stage.c_oi_gp.fit(inputs, training_values(stage, &OperatingPoint::c_oi));
+}
+
+Eigen::MatrixXd grid_inputs(int nodes) { return uniform_grid(2, nodes); }
+
+void update_scales(SampledStage& stage, const SamplingOptions& options) {
+    // switching current: input at a rail, output between the rails
+    const int count = options.grid_nodes;
+    Eigen::MatrixXd rails(2 * count, 2);
+    for (int i = 0; i < count; ++i) {
+        double vo = stage.vdd * i / (count - 1);
+        rails.row(i) = stage.normalise(0.0, vo);
+        rails.row(count + i) = stage.normalise(stage.vdd, vo);
+    }
+    Eigen::VectorXd mean;
+    stage.current_gp.predict(rails, mean);
+    stage.switching_current = mean.cwiseAbs().maxCoeff();
+
+    Eigen::VectorXd c_oo, c_oi;
+    Eigen::MatrixXd grid = grid_inputs(count);
+    stage.c_oo_gp.predict(grid, c_oo);
+    stage.c_oi_gp.predict(grid, c_oi);
+    stage.largest_capacitance = std::max(c_oo.cwiseAbs().maxCoeff(), c_oi.cwiseAbs().maxCoeff());
+    if (!(stage.switching_current > 0) || !(stage.largest_capacitance > 0))
+        throw Error(stage.cell + ": the fit gives no switching current or capacitance");
+}
+
+GridTable grid_table(const SampledStage& stage, const Eigen::VectorXd& values, const std::string& name) {
+    return GridTable({stage.input_axis, stage.output_axis}, values, {"v_" + stage.arc.pin, "v_out"});
+}
+
+// ==== dense sweep =============================================================
+DenseCheck run_dense(const CellContext& context, SampledStage& stage, const SamplingOptions& options,
+                     JobPool& pool) {
+    const int n = options.dense_nodes;
+    const Axis& in = stage.input_axis;
+    const Axis& out = stage.output_axis;
+    double in_step = (in.max - in.min) / (n - 1), out_step = (out.max - out.min) / (n - 1);
+    std::string copies = "va0 a0 0 dc 0\nvy0 y0 0 dc 0\n" +
+                         instance_line(context, "c0", copy_nets(context, stage.arc, "0")) + "\n";
+    auto values = deck_values(context);
+    values["copies"] = copies;
+    values["sweep"] = "va0 " + format_number(in.min) + " " + format_number(in.min + (n - 0.5) * in_step) + " " +
+                      format_number(in_step) + " vy0 " + format_number(out.min) + " " +
+                      format_number(out.min + (n - 0.5) * out_step) + " " + format_number(out_step);
+    values["vectors"] = "i(vy0)";
+    Job job;
+    job.label = context.cell + "/" + context.corner.name + "/" + stage.arc.pin + "/dense";
+    job.deck = render_template(load_deck_template("dense"), values);
+    job.tables = {"dense.txt"};
+    ++stage.runs;
+    auto result = run_one(pool, job);
+    const auto& rows = result.tables.at("dense.txt");
+    if (rows.size() != static_cast<size_t>(n * n))
+        throw Error(job.label + ": " + std::to_string(rows.size()) + " rows, expected " + std::to_string(n * n));
+
+    // inner sweep is the input source
+    DenseCheck check;
+    check.points = n * n;
+    Eigen::MatrixXd inputs(n * n, 2);
+    Eigen::VectorXd measured(n * n), table(n * n);
+    for (int r = 0; r < n * n; ++r) {
+        double vi = in.min + (r % n) * in_step, vo = out.min + (r / n) * out_step;
+        vi = std::min(vi, in.max);
+        vo = std::min(vo, out.max);
+        if (rows[r].size() < 2 || std::abs(rows[r][0] - vi) > 1e-6 * std::max(1.0, std::abs(vi)))
+            throw Error(job.label + ": row " + std::to_string(r) + " is not at the expected input voltage");
+        inputs.row(r) = stage.normalise(vi, vo);
+        measured(r) = rows[r][1];
+        double point[2] = {vi, vo};
+        table(r) = stage.current.value(point);
+    }
+    Eigen::VectorXd mean, sd;
+    stage.current_gp.predict(inputs, mean, &sd);
+    sd *= stage.current_calibration;
+    double sum_ratio = 0.0;
+    int within = 0;
+    for (int r = 0; r < n * n; ++r) {
+        double error = std::abs(table(r) - measured(r));
+        if (error > check.worst_error * stage.switching_current) {
+            check.worst_error = error / stage.switching_current;
+            check.worst_at_vi = in.min + (r % n) * in_step;
+            check.worst_at_vo = out.min + (r / n) * out_step;
+        }
+        double ratio = error / std::max(sd(r), 1e-30);
+        sum_ratio += ratio * ratio;
+        if (ratio <= 2.0) ++within;
+    }
+    check.within_two_sd = static_cast<double>(within) / (n * n);
+    check.rms_ratio = std::sqrt(sum_ratio / (n * n));
+    return check;
+}
+
+// ==== charge ramps ============================================================
+// The DC part of the ramp current comes from a DC sweep of the same path in
+// the same deck, not from the fit. The integration runs on past the ramp
+// because a little charge (a lag near 0.4 ps on inv_2) still flows after it.
+void run_charge_ramps(const CellContext& context, SampledStage& stage, const SamplingOptions& options,
+                      JobPool& pool) {
+    const double vdd = stage.vdd;
+    struct Path {
+        std::string name;
+        bool output_moves;
+        double held, from, to;
+    };
+    const std::vector<Path> paths = {{"output 0 to vdd, input at 0", true, 0.0, 0.0, vdd},
+                                     {"output vdd to 0, input at vdd", true, vdd, vdd, 0.0},
+                                     {"input 0 to vdd, output at 0", false, 0.0, 0.0, vdd},
+                                     {"input vdd to 0, output at vdd", false, vdd, vdd, 0.0}};
+    const double start = 10e-12, ramp = options.charge_ramp, tail = options.charge_tail;
+    const int sweep_points = 181;
+    std::string copies, measures, sweeps;
+    std::vector<std::string> tables;
+    for (size_t k = 0; k < paths.size(); ++k) {
+        const auto& path = paths[k];
+        std::string tag = std::to_string(k);
+        std::string moving = "pwl(0 " + format_number(path.from) + " " + format_number(start) + " " +
+                             format_number(path.from) + " " + format_number(start + ramp) + " " +
+                             format_number(path.to) + ")";
+        std::string held = "dc " + format_number(path.held);
+        copies += "va" + tag + " a" + tag + " 0 " + (path.output_moves ? held : moving) + "\n";
+        copies += "vy" + tag + " y" + tag + " 0 " + (path.output_moves ? moving : held) + "\n";
+        copies += instance_line(context, "c" + tag, copy_nets(context, stage.arc, tag)) + "\n";
+        measures += "meas tran q" + tag + " integ i(vy" + tag + ") from=" + format_number(start) +
+                    " to=" + format_number(start + ramp + tail) + "\n";
+        double step = (path.to - path.from) / (sweep_points - 1);
+        std::string source = (path.output_moves ? "vy" : "va") + tag;
+        sweeps += "dc " + source + " " + format_number(path.from) + " " +
+                  format_number(path.to + 0.5 * step) + " " + format_number(step) + "\n";
+        sweeps += "wrdata path" + tag + ".txt i(vy" + tag + ")\n";
+        tables.push_back("path" + tag + ".txt");
+    }
+    auto values = deck_values(context);
+    values["copies"] = copies;
+    values["measures"] = measures + sweeps;
+    values["step"] = format_number(ramp / 400);
+    values["stop"] = format_number(start + ramp + tail + 1e-12);
+    values["max_step"] = format_number(ramp / 400);
+    Job job;
+    job.label = context.cell + "/" + context.corner.name + "/" + stage.arc.pin + "/charge";
+    job.deck = render_template(load_deck_template("tran"), values);
+    job.tables = tables;
+    ++stage.runs;
+    auto result = run_one(pool, job);
+
+    stage.charges.clear();
+    stage.charges_ok = true;
+    for (size_t k = 0; k < paths.size(); ++k) {
+        const auto& path = paths[k];
+        std::string tag = std::to_string(k);
+        auto total = result.values.find("q" + tag);
+        if (total == result.values.end()) throw Error(job.label + ": ramp charge q" + tag + " was not measured");
+        const auto& rows = result.tables.at("path" + tag + ".txt");
+        if (rows.size() != static_cast<size_t>(sweep_points))
+            throw Error(job.label + ": path sweep " + tag + " has " + std::to_string(rows.size()) + " rows");
+
+        // DC charge over the ramp and the tail
+        double integral = 0.0;
+        for (size_t r = 1; r < rows.size(); ++r)
+            integral += 0.5 * (rows[r][1] + rows[r - 1][1]) * (rows[r][0] - rows[r - 1][0]);
+        double direct = integral * ramp / (path.to - path.from) + rows.back()[1] * tail;
+
+        ChargeRamp check;
+        check.path = path.name;
+        check.measured = direct - total->second;
+
+        // model: integral of the capacitance along the same path
+        const GridTable& table = path.output_moves ? stage.c_oo : stage.c_oi;
+        const int steps = 400;
+        double sum = 0.0;
+        for (int s = 0; s <= steps; ++s) {
+            double v = path.from + (path.to - path.from) * s / steps;
+            double point[2] = {path.output_moves ? path.held : v, path.output_moves ? v : path.held};
+            double weight = (s == 0 || s == steps) ? 1.0 : (s % 2 ? 4.0 : 2.0);
+            sum += weight * table.value(point);
+        }
+        check.model = sum * (path.to - path.from) / steps / 3.0;
+        check.error = std::abs(check.model - check.measured) / std::max(std::abs(check.measured), 1e-30);
+        check.ok = check.error <= options.charge_limit;
+        stage.charges_ok = stage.charges_ok && check.ok;
+        stage.charges.push_back(check);
+    }
+}
+
+}  // namespace
+
+// ==== stage ===================================================================
+Eigen::RowVector2d SampledStage::normalise(double vi, double vo) const {
+    return Eigen::RowVector2d((vi - input_axis.min) / (input_axis.max - input_axis.min),
+                              (vo - output_axis.min) / (output_axis.max - output_axis.min));
+}
+
+SampledStage sample_stage(const CellContext& context, const ArcSpec& arc, double fastest_ramp,
+                          double smallest_load, const SamplingOptions& options, JobPool& pool) {
+    SampledStage stage;
+    stage.cell = context.cell;
+    stage.corner = context.corner.name;
+    stage.arc = arc;
+    stage.vdd = context.corner.vdd;
+    const double vdd = stage.vdd;
+    const std::string label = context.cell + "/" + context.corner.name + "/" + arc.pin;
+
+    // output axis from the probe
+    auto [low, high] = run_probe(context, arc, fastest_ramp, smallest_load, pool, stage.runs);
+    stage.probe_low = low;
+    stage.probe_high = high;
+    stage.input_axis = Axis{options.input_low * vdd, options.input_high * vdd, options.grid_nodes};
+    stage.output_axis = Axis{low - options.probe_margin * vdd, high + options.probe_margin * vdd, options.grid_nodes};
+    std::cerr << "[sds] " << label << ": output axis " << format_number(stage.output_axis.min) << " to "
+              << format_number(stage.output_axis.max) << " V from the probe\n";
+
+    // initial design
+    auto to_volts = [&](const Eigen::MatrixXd& unit) {
+        std::vector<std::pair<double, double>> volts;
+        for (int r = 0; r < unit.rows(); ++r)
+            volts.emplace_back(stage.input_axis.min + unit(r, 0) * (stage.input_axis.max - stage.input_axis.min),
+                               stage.output_axis.min + unit(r, 1) * (stage.output_axis.max - stage.output_axis.min));
+        return volts;
+    };
+    auto first = measure_points(context, arc, to_volts(chebyshev_design(2, options.initial_per_axis)), 0, options,
+                                pool, stage.runs);
+    stage.points = first;
+    if (training_inputs(stage).rows() < 10) throw Error(label + ": too few operating points of the first design");
+    fit_all(stage);
+    update_scales(stage, options);
+
+    // rounds: every batch is a test set before it joins the fit
+    const Eigen::MatrixXd candidates = grid_inputs(options.grid_nodes);
+    const double spacing = 1.0 / (options.grid_nodes - 1) - 1e-9;
+    std::vector<BatchScore> current_history, c_oo_history, c_oi_history;
+    for (int round = 1; round <= options.max_rounds && !stage.converged; ++round) {
+        Eigen::VectorXd current_mean, current_sd, c_oo_mean, c_oo_sd, c_oi_mean, c_oi_sd;
+        stage.current_gp.predict(candidates, current_mean, &current_sd);
+        stage.c_oo_gp.predict(candidates, c_oo_mean, &c_oo_sd);
+        stage.c_oi_gp.predict(candidates, c_oi_mean, &c_oi_sd);
+        double current_tolerance = options.current_target * stage.switching_current;
+        double capacitance_tolerance = options.capacitance_target * stage.largest_capacitance;
+        Eigen::VectorXd score = (current_sd / current_tolerance)
+                                    .cwiseMax(c_oo_sd / capacitance_tolerance)
+                                    .cwiseMax(c_oi_sd / capacitance_tolerance);
+        Eigen::MatrixXd existing(stage.points.size(), 2);
+        for (size_t i = 0; i < stage.points.size(); ++i)
+            existing.row(i) = stage.normalise(stage.points[i].vi, stage.points[i].vo);
+        auto chosen = select_batch(candidates, score, existing, options.batch, spacing);
+        if (chosen.empty()) {
+            stage.failure = "no candidate point is left in round " + std::to_string(round);
+            break;
+        }
+        Eigen::MatrixXd unit(chosen.size(), 2);
+        for (size_t i = 0; i < chosen.size(); ++i) unit.row(i) = candidates.row(chosen[i]);
+        auto batch = measure_points(context, arc, to_volts(unit), round, options, pool, stage.runs);
+
+        // test the batch against the fit it has not joined yet
+        RoundRecord record;
+        record.round = round;
+        std::vector<int> good;
+        for (size_t i = 0; i < batch.size(); ++i) {
+            if (batch[i].ok) good.push_back(static_cast<int>(i));
+            else ++record.failed;
+        }
+        record.points = static_cast<int>(good.size());
+        if (!good.empty()) {
+            Eigen::MatrixXd at(good.size(), 2);
+            Eigen::VectorXd measured_current(good.size()), measured_oo(good.size()), measured_oi(good.size());
+            for (size_t i = 0; i < good.size(); ++i) {
+                const auto& point = batch[good[i]];
+                at.row(i) = stage.normalise(point.vi, point.vo);
+                measured_current(i) = point.current;
+                measured_oo(i) = point.c_oo;
+                measured_oi(i) = point.c_oi;
+            }
+            Eigen::VectorXd mean, sd;
+            stage.current_gp.predict(at, mean, &sd);
+            record.current_score = score_batch(measured_current, mean, sd.cwiseMax(1e-30));
+            record.worst_current = record.current_score.worst_abs_error / stage.switching_current;
+            stage.c_oo_gp.predict(at, mean, &sd);
+            record.c_oo_score = score_batch(measured_oo, mean, sd.cwiseMax(1e-30));
+            stage.c_oi_gp.predict(at, mean, &sd);
+            record.c_oi_score = score_batch(measured_oi, mean, sd.cwiseMax(1e-30));
+            record.worst_capacitance =
+                std::max(record.c_oo_score.worst_abs_error, record.c_oi_score.worst_abs_error) /
+                stage.largest_capacitance;
+            current_history.push_back(record.current_score);
+            c_oo_history.push_back(record.c_oo_score);
+            c_oi_history.push_back(record.c_oi_score);
+        }
+        stage.points.insert(stage.points.end(), batch.begin(), batch.end());
+        stage.rounds.push_back(record);
+        std::cerr << "[sds] " << label << ": round " << round << ", " << record.points << " points ("
+                  << record.failed << " failed), worst current " << format_number(100 * record.worst_current)
+                  << "% of switching, worst capacitance " << format_number(100 * record.worst_capacitance)
+                  << "% of largest\n";
+
+        fit_all(stage);
+        update_scales(stage, options);
+        stage.converged = !good.empty() && record.worst_current < options.current_target &&
+                          record.worst_capacitance < options.capacitance_target;
+    }
+    if (!stage.converged && stage.failure.empty())
+        stage.failure = "targets not met after " + std::to_string(options.max_rounds) + " rounds";
+
+    // grids and calibrated spread
+    if (!current_history.empty()) {
+        stage.current_calibration = calibration_factor(current_history);
+        stage.c_oo_calibration = calibration_factor(c_oo_history);
+        stage.c_oi_calibration = calibration_factor(c_oi_history);
+    }
+    Eigen::MatrixXd grid = grid_inputs(options.grid_nodes);
+    Eigen::VectorXd mean, sd;
+    stage.current_gp.predict(grid, mean, &sd);
+    stage.current = grid_table(stage, mean, "current");
+    stage.current_sd = grid_table(stage, sd * stage.current_calibration, "current_sd");
+    stage.c_oo_gp.predict(grid, mean, &sd);
+    stage.c_oo = grid_table(stage, mean, "c_oo");
+    stage.c_oo_sd = grid_table(stage, sd * stage.c_oo_calibration, "c_oo_sd");
+    stage.c_oi_gp.predict(grid, mean, &sd);
+    stage.c_oi = grid_table(stage, mean, "c_oi");
+    stage.c_oi_sd = grid_table(stage, sd * stage.c_oi_calibration, "c_oi_sd");
+
+    // checks the fit never saw
+    stage.dense = run_dense(context, stage, options, pool);
+    run_charge_ramps(context, stage, options, pool);
+    std::cerr << "[sds] " << label << ": dense sweep worst " << format_number(100 * stage.dense.worst_error)
+              << "% of switching, " << format_number(100 * stage.dense.within_two_sd)
+              << "% within two sd; charge ramps " << (stage.charges_ok ? "pass" : "FAIL") << "\n";
+    return stage;
+}
+
+// ==== evaluator stage =========================================================
+DriverStage driver_from(const SampledStage& stage) {
+    DriverStage driver;
+    driver.axis_names = {"v_" + stage.arc.pin, "v_out"};
+    driver.current = {stage.current};
+    driver.charge = {integrate_charge(stage.c_oo, stage.c_oi)};
+    check_stage(driver);
+    return driver;
+}
+
+std::vector<DriverStage> posterior_drivers(const SampledStage& stage, int count, unsigned seed) {
+    Eigen::MatrixXd grid = grid_inputs(stage.input_axis.count);
+    Eigen::MatrixXd current = stage.current_gp.sample(grid, count, seed);
+    Eigen::MatrixXd c_oo = stage.c_oo_gp.sample(grid, count, seed + 1);
+    Eigen::MatrixXd c_oi = stage.c_oi_gp.sample(grid, count, seed + 2);
+    Eigen::VectorXd mean_current, mean_oo, mean_oi;
+    stage.current_gp.predict(grid, mean_current);
+    stage.c_oo_gp.predict(grid, mean_oo);
+    stage.c_oi_gp.predict(grid, mean_oi);
+
+    // draws scaled about the mean by the calibration factors
+    std::vector<DriverStage> drivers;
+    for (int s = 0; s < count; ++s) {
+        DriverStage driver;
+        driver.axis_names = {"v_" + stage.arc.pin, "v_out"};
+        Eigen::VectorXd i = mean_current + stage.current_calibration * (current.col(s) - mean_current);
+        Eigen::VectorXd oo = mean_oo + stage.c_oo_calibration * (c_oo.col(s) - mean_oo);
+        Eigen::VectorXd oi = mean_oi + stage.c_oi_calibration * (c_oi.col(s) - mean_oi);
+        driver.current = {grid_table(stage, i, "current")};
+        driver.charge = {integrate_charge(grid_table(stage, oo, "c_oo"), grid_table(stage, oi, "c_oi"))};
+        drivers.push_back(driver);
+    }
+    return drivers;
+}
+
+// ==== model file ==============================================================
+nlohmann::json stage_json(const SampledStage& stage) {
+    using nlohmann::json;
+    auto axis = [](const Axis& a) { return json{{"min_V", a.min}, {"max_V", a.max}, {"count", a.count}}; };
+    auto values = [](const GridTable& table) {
+        return std::vector<double>(table.values().data(), table.values().data() + table.values().size());
+    };
+    json points = json::array();
+    int used = 0, failed = 0;
+    for (const auto& p : stage.points) {
+        json entry = {{"vi", p.vi}, {"vo", p.vo}, {"round", p.round}, {"ok", p.ok}};
+        if (p.ok) {
+            ++used;
+            entry.update({{"current_A", p.current}, {"c_oo_F", p.c_oo}, {"c_oi_F", p.c_oi}, {"c_io_F", p.c_io},
+                          {"c_ii_F", p.c_ii}, {"frequency_spread", p.frequency_spread}});
+        } else {
+            ++failed;
+            entry["error"] = p.error;
+        }
+        points.push_back(entry);
+    }
+    json rounds = json::array();
+    for (const auto& r : stage.rounds) {
+        auto score = [](const BatchScore& s) {
+            return json{{"worst_abs_error", s.worst_abs_error}, {"rms_ratio", s.rms_ratio},
+                        {"coverage_2sd", s.coverage_2sd}, {"count", s.count}};
+        };
+        rounds.push_back({{"round", r.round}, {"points", r.points}, {"failed", r.failed},
+                          {"worst_current_of_switching", r.worst_current},
+                          {"worst_capacitance_of_largest", r.worst_capacitance},
+                          {"current", score(r.current_score)}, {"c_oo", score(r.c_oo_score)},
+                          {"c_oi", score(r.c_oi_score)}});
+    }
+    json charges = json::array();
+    for (const auto& c : stage.charges)
+        charges.push_back({{"path", c.path}, {"measured_C", c.measured}, {"model_C", c.model},
+                           {"error", c.error}, {"ok", c.ok}});
+    return json{
+        {"arc", {{"pin", stage.arc.pin}, {"when", stage.arc.when}, {"negative_unate", stage.arc.negative}}},
+        {"axes", {{"input", axis(stage.input_axis)}, {"output", axis(stage.output_axis)}}},
+        {"axis_order", "input first, output second; the last axis varies fastest"},
+        {"current_sign", "current flows from the cell into its output node"},
+        {"probe", {{"lowest_V", stage.probe_low}, {"highest_V", stage.probe_high}}},
+        {"ngspice_runs", stage.runs},
+        {"points_used", used},
+        {"points_failed", failed},
+        {"converged", stage.converged},
+        {"failure", stage.failure},
+        {"switching_current_A", stage.switching_current},
+        {"largest_capacitance_F", stage.largest_capacitance},
+        {"calibration", {{"current", stage.current_calibration}, {"c_oo", stage.c_oo_calibration},
+                         {"c_oi", stage.c_oi_calibration}}},
+        {"rounds", rounds},
+        {"dense_sweep", {{"points", stage.dense.points},
+                         {"worst_error_of_switching", stage.dense.worst_error},
+                         {"worst_at_V", {stage.dense.worst_at_vi, stage.dense.worst_at_vo}},
+                         {"within_two_calibrated_sd", stage.dense.within_two_sd},
+                         {"rms_error_over_calibrated_sd", stage.dense.rms_ratio}}},
+        {"charge_ramps", charges},
+        {"grids", {{"current_A", values(stage.current)}, {"current_sd_A", values(stage.current_sd)},
+                   {"c_oo_F", values(stage.c_oo)}, {"c_oo_sd_F", values(stage.c_oo_sd)},
+                   {"c_oi_F", values(stage.c_oi)}, {"c_oi_sd_F", values(stage.c_oi_sd)}}},
+        {"points", points}};
+}
+
+}  // namespace sds

@@ -1,0 +1,114 @@
+// ------------------------------------------------------------------------------
+// stage.hpp    sampled driver stage of one arc
+// ------------------------------------------------------------------------------
+#pragma once
+
+#include <string>
+#include <vector>
+
+#include <nlohmann/json.hpp>
+
+#include "flow/logic.hpp"
+#include "model/driver.hpp"
+#include "surrogate/calibrate.hpp"
+#include "surrogate/gp.hpp"
+
+namespace sds {
+
+// ==== sampling settings =======================================================
+struct SamplingOptions {
+    int initial_per_axis = 5;         // Chebyshev design
+    int batch = 48;
+    int max_rounds = 12;
+    int grid_nodes = 41;
+    double current_target = 0.005;    // of the switching current
+    double capacitance_target = 0.02; // of the largest entry
+    double frequency_low = 1e6;       // Hz
+    double frequency_high = 1e9;      // Hz
+    double frequency_limit = 0.01;    // of the point's largest entry
+    double input_low = -0.2;          // of vdd
+    double input_high = 1.2;          // of vdd
+    double probe_margin = 0.1;        // of vdd beyond the probe's extremes
+    int dense_nodes = 61;
+    double charge_limit = 0.02;       // of the ramp's measured charge
+    double charge_ramp = 20e-12;      // s
+    double charge_tail = 30e-12;      // s of integration after the ramp
+};
+
+// ==== measured points =========================================================
+struct OperatingPoint {
+    double vi = 0.0, vo = 0.0;
+    bool ok = false;
+    std::string error;
+    int round = 0;
+    double current = 0.0;                            // A, cell into output
+    double c_oo = 0.0, c_oi = 0.0, c_io = 0.0, c_ii = 0.0;  // F at the high frequency
+    double frequency_spread = 0.0;                   // low against high, of the largest entry
+};
+
+struct RoundRecord {
+    int round = 0;
+    int points = 0;
+    int failed = 0;
+    double worst_current = 0.0;      // of the switching current, before the batch joined the fit
+    double worst_capacitance = 0.0;  // of the largest entry
+    BatchScore current_score, c_oo_score, c_oi_score;
+};
+
+struct ChargeRamp {
+    std::string path;      // which node moves, which is held
+    double measured = 0.0; // C
+    double model = 0.0;    // C
+    double error = 0.0;    // of |measured|
+    bool ok = false;
+};
+
+struct DenseCheck {
+    int points = 0;
+    double worst_error = 0.0;      // of the switching current, grid table against the sweep
+    double worst_at_vi = 0.0, worst_at_vo = 0.0;
+    double within_two_sd = 0.0;    // share, calibrated sd
+    double rms_ratio = 0.0;        // error over calibrated sd
+};
+
+// ==== stage ===================================================================
+struct SampledStage {
+    std::string cell;
+    std::string corner;
+    ArcSpec arc;
+    double vdd = 0.0;
+    Axis input_axis, output_axis;
+    double probe_low = 0.0, probe_high = 0.0;
+    std::vector<OperatingPoint> points;
+    std::vector<RoundRecord> rounds;
+    int runs = 0;                  // ngspice decks
+    bool converged = false;
+    std::string failure;
+    double switching_current = 0.0;
+    double largest_capacitance = 0.0;
+    double current_calibration = 1.0, c_oo_calibration = 1.0, c_oi_calibration = 1.0;
+    GaussianProcess current_gp, c_oo_gp, c_oi_gp;
+    GridTable current, c_oo, c_oi;           // means on the grid
+    GridTable current_sd, c_oo_sd, c_oi_sd;  // calibrated
+    DenseCheck dense;
+    std::vector<ChargeRamp> charges;
+    bool charges_ok = false;
+
+    // Normalised coordinates of a voltage pair.
+    Eigen::RowVector2d normalise(double vi, double vo) const;
+};
+
+// Probe, sampling rounds, grids, dense sweep and charge ramps of one arc's stage.
+// A stage that misses its targets comes back with converged = false and the reason.
+SampledStage sample_stage(const CellContext& context, const ArcSpec& arc, double fastest_ramp,
+                          double smallest_load, const SamplingOptions& options, JobPool& pool);
+
+// The evaluator's stage: current and charge tables of the output.
+DriverStage driver_from(const SampledStage& stage);
+
+// The same from posterior draws of the current and capacitance fits.
+std::vector<DriverStage> posterior_drivers(const SampledStage& stage, int count, unsigned seed);
+
+nlohmann::json stage_json(const SampledStage& stage);
+
+}  // namespace sds

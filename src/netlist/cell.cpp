@@ -1,0 +1,217 @@
+// ------------------------------------------------------------------------------
+// cell.cpp    extracted netlist, kit pins and stages
+// ------------------------------------------------------------------------------
+#include "netlist/cell.hpp"
+
+#include <algorithm>
+#include <functional>
+#include <numeric>
+#include <set>
+#include <sstream>
+
+#include "common/error.hpp"
+
+namespace sds {
+
+namespace {
+
+std::vector<std::string> split_words(const std::string& line) {
+    std::istringstream in(line);
+    std::vector<std::string> words;
+    std::string word;
+    while (in >> word) words.push_back(word);
+    return words;
+}
+
+std::string lower(std::string text) {
+    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+    return text;
+}
+
+}  // namespace
+
+// ==== netlist =================================================================
+Netlist read_netlist(const std::string& text, const std::string& cell) {
+    Netlist netlist;
+    netlist.cell = cell;
+
+    // join continuation lines
+    std::vector<std::string> lines;
+    std::istringstream in(text);
+    std::string raw;
+    while (std::getline(in, raw)) {
+        if (!raw.empty() && raw.back() == '\r') raw.pop_back();
+        size_t first = raw.find_first_not_of(" \t");
+        if (first == std::string::npos || raw[first] == '*') continue;
+        if (raw[first] == '+' && !lines.empty()) {
+            lines.back() += " " + raw.substr(first + 1);
+            continue;
+        }
+        lines.push_back(raw.substr(first));
+    }
+
+    bool inside = false, found = false;
+    for (const auto& line : lines) {
+        auto words = split_words(line);
+        std::string key = lower(words[0]);
+        if (key == ".subckt") {
+            if (words.size() < 2) throw Error(cell + ": .subckt line without a name");
+            if (words[1] != cell) throw Error("netlist holds subcircuit " + words[1] + ", expected " + cell);
+            if (found) throw Error(cell + ": more than one .subckt");
+            inside = found = true;
+            netlist.ports.assign(words.begin() + 2, words.end());
+            continue;
+        }
+        if (key == ".ends") {
+            inside = false;
+            continue;
+        }
+        if (!inside) continue;
+        char kind = std::tolower(static_cast<unsigned char>(key[0]));
+        if (kind == 'x' || kind == 'm') {
+            if (words.size() < 6) throw Error(cell + ": short device line '" + line + "'");
+            Transistor device;
+            device.name = words[0];
+            device.drain = words[1];
+            device.gate = words[2];
+            device.source = words[3];
+            device.body = words[4];
+            device.model = words[5];
+            if (device.model.find("fet") == std::string::npos)
+                throw Error(cell + ": device " + device.name + " of unknown model " + device.model);
+            device.p_type = device.model.find("pfet") != std::string::npos;
+            netlist.transistors.push_back(device);
+        } else if (kind == 'c') {
+            if (words.size() < 4) throw Error(cell + ": short capacitor line '" + line + "'");
+            ++netlist.capacitors;
+        } else {
+            throw Error(cell + ": unexpected element '" + words[0] + "' in an extracted netlist");
+        }
+    }
+    if (!found) throw Error("no .subckt " + cell + " in the netlist");
+    if (inside) throw Error(cell + ": .subckt without .ends");
+    if (netlist.transistors.empty()) throw Error(cell + ": no transistors");
+    return netlist;
+}
+
+// ==== kit pins ================================================================
+CellPhysical read_lef_macro(const std::string& lef_text, const std::string& cell) {
+    CellPhysical physical;
+    std::istringstream in(lef_text);
+    std::string raw;
+    bool inside = false, found = false, sized = false;
+    PinInfo* pin = nullptr;
+    while (std::getline(in, raw)) {
+        auto words = split_words(raw);
+        if (words.empty()) continue;
+        if (!inside) {
+            if (words[0] == "MACRO" && words.size() > 1 && words[1] == cell) inside = found = true;
+            continue;
+        }
+        if (words[0] == "END" && words.size() > 1 && words[1] == cell) break;
+        if (words[0] == "SIZE" && words.size() >= 4) {
+            physical.width_um = std::stod(words[1]);
+            physical.height_um = std::stod(words[3]);
+            sized = true;
+        } else if (words[0] == "PIN" && words.size() > 1) {
+            physical.pins.push_back(PinInfo{words[1], "", ""});
+            pin = &physical.pins.back();
+        } else if (pin && words[0] == "DIRECTION" && words.size() > 1) {
+            pin->direction = lower(words[1]);
+        } else if (pin && words[0] == "USE" && words.size() > 1) {
+            pin->use = lower(words[1]);
+        } else if (pin && words[0] == "END" && words.size() > 1 && words[1] == pin->name) {
+            pin = nullptr;
+        }
+    }
+    if (!found) throw Error("no MACRO " + cell + " in the cell LEF");
+    if (!sized || physical.width_um <= 0 || physical.height_um <= 0) throw Error(cell + ": no SIZE in the cell LEF");
+    for (const auto& entry : physical.pins)
+        if (entry.direction.empty() || entry.use.empty())
+            throw Error(cell + ": pin " + entry.name + " lacks DIRECTION or USE in the cell LEF");
+    return physical;
+}
+
+// ==== stages ==================================================================
+CellStructure analyse_structure(const Netlist& netlist, const CellPhysical& physical) {
+    CellStructure structure;
+    for (const auto& port : netlist.ports) {
+        auto match = std::find_if(physical.pins.begin(), physical.pins.end(),
+                                  [&](const PinInfo& pin) { return pin.name == port; });
+        if (match == physical.pins.end()) throw Error(netlist.cell + ": port " + port + " is not a LEF pin");
+        if (match->use == "power") {
+            (port == "VPB" ? structure.nwell : structure.power) = port;
+        } else if (match->use == "ground") {
+            (port == "VNB" ? structure.pwell : structure.ground) = port;
+        } else if (match->direction == "input") {
+            structure.inputs.push_back(port);
+        } else if (match->direction == "output") {
+            structure.outputs.push_back(port);
+        } else {
+            throw Error(netlist.cell + ": signal pin " + port + " of direction " + match->direction +
+                        " is not supported");
+        }
+    }
+    if (structure.power.empty() || structure.ground.empty())
+        throw Error(netlist.cell + ": no power or ground pin");
+    if (structure.inputs.empty() || structure.outputs.size() != 1)
+        throw Error(netlist.cell + ": expected inputs and exactly one output");
+
+    // union of transistors over shared channel nets
+    const std::set<std::string> rails = {structure.power, structure.ground};
+    const int count = static_cast<int>(netlist.transistors.size());
+    std::vector<int> parent(count);
+    std::iota(parent.begin(), parent.end(), 0);
+    std::function<int(int)> root = [&](int i) { return parent[i] == i ? i : parent[i] = root(parent[i]); };
+    std::map<std::string, int> owner;
+    for (int i = 0; i < count; ++i) {
+        for (const auto& net : {netlist.transistors[i].drain, netlist.transistors[i].source}) {
+            if (rails.count(net)) continue;
+            auto it = owner.find(net);
+            if (it == owner.end()) owner[net] = i;
+            else parent[root(i)] = root(it->second);
+        }
+    }
+
+    std::set<std::string> gate_nets;
+    for (const auto& device : netlist.transistors) gate_nets.insert(device.gate);
+    std::map<int, Stage> components;
+    for (int i = 0; i < count; ++i) components[root(i)].transistors.push_back(i);
+    for (auto& [id, stage] : components) {
+        std::set<std::string> inputs, channel;
+        for (int i : stage.transistors) {
+            const auto& device = netlist.transistors[i];
+            inputs.insert(device.gate);
+            for (const auto& net : {device.drain, device.source})
+                if (!rails.count(net)) channel.insert(net);
+        }
+        stage.inputs.assign(inputs.begin(), inputs.end());
+        for (const auto& net : channel) {
+            bool is_output = gate_nets.count(net) ||
+                             std::find(structure.outputs.begin(), structure.outputs.end(), net) != structure.outputs.end();
+            (is_output ? stage.outputs : stage.stack_nodes).push_back(net);
+        }
+        if (stage.outputs.empty()) throw Error(netlist.cell + ": a channel-connected component drives nothing");
+    }
+
+    // order: a stage after every stage that drives its inputs
+    std::vector<Stage> pending;
+    for (auto& entry : components) pending.push_back(entry.second);
+    std::set<std::string> driven(structure.inputs.begin(), structure.inputs.end());
+    while (!pending.empty()) {
+        auto ready = std::find_if(pending.begin(), pending.end(), [&](const Stage& stage) {
+            return std::all_of(stage.inputs.begin(), stage.inputs.end(),
+                               [&](const std::string& net) { return driven.count(net) > 0; });
+        });
+        if (ready == pending.end()) throw Error(netlist.cell + ": stages form a loop or read an undriven net");
+        for (const auto& net : ready->outputs) driven.insert(net);
+        structure.stages.push_back(*ready);
+        pending.erase(ready);
+    }
+    if (std::find(structure.stages.back().outputs.begin(), structure.stages.back().outputs.end(),
+                  structure.outputs.front()) == structure.stages.back().outputs.end())
+        throw Error(netlist.cell + ": the last stage does not drive the output pin");
+    return structure;
+}
+
+}  // namespace sds

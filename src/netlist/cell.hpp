@@ -1,0 +1,69 @@
+// ------------------------------------------------------------------------------
+// cell.hpp    extracted netlist, kit pins and stages
+// ------------------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+namespace sds {
+
+// ==== netlist =================================================================
+struct Transistor {
+    std::string name;
+    std::string drain, gate, source, body;
+    std::string model;
+    bool p_type = false;
+};
+
+struct Netlist {
+    std::string cell;
+    std::vector<std::string> ports;  // subcircuit order
+    std::vector<Transistor> transistors;
+    int capacitors = 0;
+};
+
+// Reads the one .subckt of an extracted cell netlist; throws on anything else.
+Netlist read_netlist(const std::string& text, const std::string& cell);
+
+// ==== kit pins ================================================================
+struct PinInfo {
+    std::string name;
+    std::string direction;  // input, output, inout
+    std::string use;        // signal, power, ground
+};
+
+struct CellPhysical {
+    double width_um = 0.0;
+    double height_um = 0.0;
+    std::vector<PinInfo> pins;
+    double area_um2() const { return width_um * height_um; }
+};
+
+// Reads SIZE and PIN groups of one MACRO from a cell LEF.
+CellPhysical read_lef_macro(const std::string& lef_text, const std::string& cell);
+
+// ==== stages ==================================================================
+// A channel-connected component: transistors joined through source and drain
+// nets other than the supplies.
+struct Stage {
+    std::vector<int> transistors;
+    std::vector<std::string> inputs;       // gate nets
+    std::vector<std::string> outputs;      // nets of this component that drive gates or a cell output
+    std::vector<std::string> stack_nodes;  // inner source/drain nets that are no output
+};
+
+struct CellStructure {
+    std::vector<std::string> inputs;
+    std::vector<std::string> outputs;
+    std::string power;   // VPWR
+    std::string ground;  // VGND
+    std::string nwell;   // VPB
+    std::string pwell;   // VNB
+    std::vector<Stage> stages;  // first stage first, the one driving the output last
+};
+
+CellStructure analyse_structure(const Netlist& netlist, const CellPhysical& physical);
+
+}  // namespace sds

@@ -1,0 +1,136 @@
+// ------------------------------------------------------------------------------
+// cache.cpp    on-disk store of finished ngspice results
+// ------------------------------------------------------------------------------
+#include "spice/cache.hpp"
+
+#include <atomic>
+#include <cctype>
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+
+#include <unistd.h>
+
+#include <nlohmann/json.hpp>
+
+#include "common/error.hpp"
+#include "spice/output.hpp"
+
+namespace sds {
+
+namespace fs = std::filesystem;
+using nlohmann::json;
+
+namespace {
+
+const char* const schema = "sds-cache-1";
+
+std::atomic<unsigned long> temporary_count{0};
+
+bool is_key(const std::string& key) {
+    if (key.size() != 64) return false;
+    for (char c : key)
+        if (!std::isxdigit(static_cast<unsigned char>(c))) return false;
+    return true;
+}
+
+void ignore_entry(const std::string& path, const std::string& reason) {
+    std::cerr << "[spice] cache entry " << path << " ignored: " << reason << "\n";
+}
+
+}  // namespace
+
+ResultCache::ResultCache(std::string folder) : folder_(std::move(folder)) {
+    if (folder_.empty()) throw Error("result cache needs a folder");
+}
+
+std::string ResultCache::entry_path(const std::string& key) const {
+    if (!is_key(key)) throw Error("bad cache key '" + key + "'");
+    return (fs::path(folder_) / key.substr(0, 2) / (key + ".json")).string();
+}
+
+// ==== reading =================================================================
+bool ResultCache::load(const std::string& key, const Job& job, JobResult& result) const {
+    std::string path = entry_path(key);
+    std::ifstream in(path, std::ios::binary);
+    if (!in) return false;
+    std::ostringstream text;
+    text << in.rdbuf();
+
+    json entry = json::parse(text.str(), nullptr, false);
+    if (entry.is_discarded() || !entry.is_object()) {
+        ignore_entry(path, "not JSON");
+        return false;
+    }
+
+    JobResult loaded;
+    try {
+        if (entry.at("schema").get<std::string>() != schema) {
+            ignore_entry(path, "other schema");
+            return false;
+        }
+        if (entry.at("key").get<std::string>() != key) {
+            ignore_entry(path, "written for another key");
+            return false;
+        }
+        for (const auto& [name, value] : entry.at("values").items()) {
+            double number = value.get<double>();
+            if (!std::isfinite(number)) throw Error("value " + name + " is not finite");
+            loaded.values[name] = number;
+        }
+        for (const auto& [name, rows] : entry.at("tables").items())
+            loaded.tables[name] = rows.get<Table>();
+        for (const std::string& name : job.tables) {
+            auto table = loaded.tables.find(name);
+            if (table == loaded.tables.end()) throw Error("no table " + name);
+            check_table(table->second, name, job.span);
+        }
+    } catch (const std::exception& problem) {
+        ignore_entry(path, problem.what());
+        return false;
+    }
+
+    loaded.ok = true;
+    loaded.from_cache = true;
+    loaded.key = key;
+    result = std::move(loaded);
+    return true;
+}
+
+// ==== writing =================================================================
+void ResultCache::store(const std::string& key, const std::string& label,
+                        const JobResult& result) const {
+    fs::path path = entry_path(key);
+    json entry = {{"schema", schema},
+                  {"key", key},
+                  {"label", label},
+                  {"values", result.values},
+                  {"tables", result.tables}};
+
+    std::error_code error;
+    fs::create_directories(path.parent_path(), error);
+    if (error)
+        throw Error("cannot create cache folder " + path.parent_path().string() + ": " + error.message());
+
+    // temporary name, then rename
+    std::string temporary = path.string() + ".tmp-" + std::to_string(::getpid()) + "-" +
+                            std::to_string(temporary_count++);
+    {
+        std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
+        out << entry.dump();
+        out.flush();
+        if (!out) {
+            fs::remove(temporary, error);
+            throw Error("cannot write cache entry " + temporary);
+        }
+    }
+    if (std::rename(temporary.c_str(), path.c_str()) != 0) {
+        fs::remove(temporary, error);
+        throw Error("cannot rename cache entry to " + path.string());
+    }
+}
+
+}  // namespace sds

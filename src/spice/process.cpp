@@ -1,0 +1,122 @@
+// ------------------------------------------------------------------------------
+// process.cpp    child process with a log file and a hang guard
+// ------------------------------------------------------------------------------
+#include "spice/process.hpp"
+
+#include <algorithm>
+#include <cerrno>
+#include <chrono>
+#include <cstring>
+#include <thread>
+
+#include <fcntl.h>
+#include <signal.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include "common/error.hpp"
+
+extern char** environ;
+
+namespace sds {
+
+ProcessOutcome run_process(const std::vector<std::string>& command, const std::string& folder,
+                           const std::string& log_path,
+                           const std::map<std::string, std::string>& environment,
+                           double time_limit) {
+    ProcessOutcome outcome;
+    if (command.empty()) throw Error("run_process: empty command");
+
+    // arguments and environment
+    // Everything the child needs is built here, because after fork() in a
+    // threaded program the child may only make async-signal-safe calls.
+    std::vector<char*> argv;
+    for (const std::string& word : command) argv.push_back(const_cast<char*>(word.c_str()));
+    argv.push_back(nullptr);
+
+    std::vector<std::string> settings;
+    for (char** entry = environ; *entry; ++entry) {
+        std::string setting = *entry;
+        std::string name = setting.substr(0, setting.find('='));
+        if (!environment.count(name)) settings.push_back(setting);
+    }
+    for (const auto& [name, value] : environment) settings.push_back(name + "=" + value);
+    std::vector<char*> envp;
+    for (std::string& setting : settings) envp.push_back(setting.data());
+    envp.push_back(nullptr);
+
+    int report[2];
+    if (pipe2(report, O_CLOEXEC) != 0) {
+        outcome.start_error = std::string("pipe: ") + std::strerror(errno);
+        return outcome;
+    }
+
+    // child
+    pid_t pid = fork();
+    if (pid < 0) {
+        outcome.start_error = std::string("fork: ") + std::strerror(errno);
+        close(report[0]);
+        close(report[1]);
+        return outcome;
+    }
+    if (pid == 0) {
+        setpgid(0, 0);
+        int input = open("/dev/null", O_RDONLY);
+        int log = open(log_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC | O_APPEND, 0644);
+        int failure = 0;
+        if (chdir(folder.c_str()) != 0 || input < 0 || log < 0) failure = errno;
+        if (!failure && (dup2(input, 0) < 0 || dup2(log, 1) < 0 || dup2(log, 2) < 0)) failure = errno;
+        if (!failure) {
+            execve(argv[0], argv.data(), envp.data());
+            failure = errno;
+        }
+        ssize_t written = write(report[1], &failure, sizeof failure);
+        (void)written;
+        _exit(127);
+    }
+    setpgid(pid, pid);
+    close(report[1]);
+
+    int failure = 0;
+    ssize_t got = 0;
+    do {
+        got = read(report[0], &failure, sizeof failure);
+    } while (got < 0 && errno == EINTR);
+    close(report[0]);
+    if (got == static_cast<ssize_t>(sizeof failure)) {
+        waitpid(pid, nullptr, 0);
+        outcome.start_error = std::string("exec ") + command[0] + ": " + std::strerror(failure);
+        return outcome;
+    }
+    outcome.started = true;
+
+    // wait under the hang guard
+    // The exit is observed with WNOWAIT, so the child stays a zombie and its
+    // process-group id cannot be reused while the group is killed.
+    auto deadline = std::chrono::steady_clock::now() + std::chrono::duration<double>(time_limit);
+    auto pause = std::chrono::milliseconds(1);
+    while (true) {
+        siginfo_t info{};
+        int done = waitid(P_PID, static_cast<id_t>(pid), &info, WEXITED | WNOHANG | WNOWAIT);
+        if (done < 0 && errno != EINTR) throw Error(std::string("waitid: ") + std::strerror(errno));
+        if (done == 0 && info.si_pid == pid) break;
+        if (std::chrono::steady_clock::now() >= deadline) {
+            outcome.timed_out = true;
+            break;
+        }
+        std::this_thread::sleep_for(pause);
+        pause = std::min(pause * 2, std::chrono::milliseconds(20));
+    }
+
+    // stray children go with the group
+    kill(-pid, SIGKILL);
+    int status = 0;
+    while (waitpid(pid, &status, 0) < 0 && errno == EINTR) {
+    }
+
+    if (WIFEXITED(status)) outcome.exit_status = WEXITSTATUS(status);
+    if (WIFSIGNALED(status)) outcome.signal = WTERMSIG(status);
+    return outcome;
+}
+
+}  // namespace sds

@@ -1,0 +1,28 @@
+// ------------------------------------------------------------------------------
+// design.hpp    sample designs and batch selection
+// ------------------------------------------------------------------------------
+#pragma once
+
+#include <vector>
+
+#include <Eigen/Core>
+
+namespace sds {
+
+// ==== grids ===================================================================
+// Both grids list points row by row with the last axis varying fastest.
+Eigen::MatrixXd chebyshev_design(int dims, int per_axis);
+Eigen::MatrixXd uniform_grid(int dims, int per_axis);
+
+// Maximin Latin hypercube, the best of a fixed number of tries.
+Eigen::MatrixXd space_filling(int dims, int count, unsigned seed);
+
+// ==== batches =================================================================
+// Greedy pick by descending score (ties to the lower index). A candidate is
+// skipped when its max-norm distance to an existing or chosen point is below
+// min_spacing. Returns fewer than batch_size rows when candidates run out.
+std::vector<int> select_batch(const Eigen::MatrixXd& candidates, const Eigen::VectorXd& score,
+                              const Eigen::MatrixXd& existing, int batch_size,
+                              double min_spacing);
+
+}  // namespace sds

@@ -1,0 +1,576 @@
+// ------------------------------------------------------------------------------
+// gp.cpp    Gaussian-process surrogate with Matern 5/2 kernel
+// ------------------------------------------------------------------------------
+#include "surrogate/gp.hpp"
+
+#include <algorithm>
+#include <array>
+#include <cmath>
+#include <limits>
+#include <random>
+#include <string>
+#include <vector>
+
+#include "common/error.hpp"
+
+namespace sds {
+namespace {
+
+using Eigen::Index;
+using Eigen::MatrixXd;
+using Eigen::VectorXd;
+
+const double root_five = std::sqrt(5.0);
+const double log_two_pi = std::log(2.0 * M_PI);
+
+// ==== limits ==================================================================
+constexpr double range_tolerance = 1e-9;
+
+constexpr double length_scale_lower = 0.01;
+constexpr double length_scale_upper = 10.0;
+constexpr double signal_lower = 1e-3;
+constexpr double signal_upper = 1e3;
+constexpr double noise_lower = 1e-10;
+constexpr double noise_upper = 1e-2;
+
+constexpr int fit_subset_limit = 400;
+constexpr int trial_starts_kept = 2;
+constexpr int optimiser_iterations = 60;
+constexpr int line_search_steps = 20;
+constexpr double optimiser_step_limit = 2.0;
+constexpr double optimiser_tolerance = 1e-4;
+
+constexpr Index predict_chunk = 1024;
+constexpr Index sample_point_limit = 6000;
+
+// Diagonal jitter relative to the signal variance, tried in this order.
+constexpr std::array<double, 8> jitter_ladder = {0.0,  1e-10, 1e-9, 1e-8,
+                                                  1e-7, 1e-6,  1e-5, 1e-4};
+
+// ==== input checks ============================================================
+void check_points(const MatrixXd& points, const std::string& where, const std::string& name) {
+    if (points.rows() == 0 || points.cols() == 0)
+        throw Error(where + ": " + name + " is empty");
+    for (Index column = 0; column < points.cols(); ++column) {
+        for (Index row = 0; row < points.rows(); ++row) {
+            double value = points(row, column);
+            std::string place = name + " row " + std::to_string(row) + " axis " +
+                                std::to_string(column);
+            if (!std::isfinite(value))
+                throw Error(where + ": " + place + " is not a finite number");
+            if (value < -range_tolerance || value > 1.0 + range_tolerance)
+                throw Error(where + ": " + place + " is " + std::to_string(value) +
+                            ", outside the normalised range [0, 1]");
+        }
+    }
+}
+
+void check_outputs(const MatrixXd& points, const VectorXd& values, const std::string& where) {
+    if (values.size() != points.rows())
+        throw Error(where + ": X has " + std::to_string(points.rows()) + " rows but y has " +
+                    std::to_string(values.size()) + " values");
+    for (Index row = 0; row < values.size(); ++row)
+        if (!std::isfinite(values(row)))
+            throw Error(where + ": y value " + std::to_string(row) + " is not a finite number");
+}
+
+void check_query(const MatrixXd& points, Index dims, const std::string& where) {
+    if (points.cols() != dims)
+        throw Error(where + ": Xs has " + std::to_string(points.cols()) +
+                    " columns but the model has " + std::to_string(dims) + " axes");
+    check_points(points, where, "Xs");
+}
+
+void check_hyper(const GpHyper& hyper, Index dims, const std::string& where) {
+    if (hyper.length_scales.size() != dims)
+        throw Error(where + ": " + std::to_string(hyper.length_scales.size()) +
+                    " length scales given for " + std::to_string(dims) + " axes");
+    for (Index axis = 0; axis < dims; ++axis)
+        if (!(hyper.length_scales(axis) > 0.0) || !std::isfinite(hyper.length_scales(axis)))
+            throw Error(where + ": length scale " + std::to_string(axis) + " must be positive");
+    if (!(hyper.signal_variance > 0.0) || !std::isfinite(hyper.signal_variance))
+        throw Error(where + ": signal variance must be positive");
+    if (!(hyper.noise_variance >= 0.0) || !std::isfinite(hyper.noise_variance))
+        throw Error(where + ": noise variance must not be negative");
+}
+
+// ==== kernel ==================================================================
+MatrixXd scaled_columns(const MatrixXd& points, const VectorXd& length_scales) {
+    MatrixXd scaled = points.transpose();
+    for (Index axis = 0; axis < scaled.rows(); ++axis) scaled.row(axis) /= length_scales(axis);
+    return scaled;
+}
+
+double matern(double distance, double signal) {
+    return signal * (1.0 + root_five * distance + 5.0 / 3.0 * distance * distance) *
+           std::exp(-root_five * distance);
+}
+
+// Columns of left against columns of right, both already divided by the
+// length scales.
+MatrixXd cross_covariance(const MatrixXd& left, const MatrixXd& right, double signal) {
+    MatrixXd result(left.cols(), right.cols());
+    for (Index j = 0; j < right.cols(); ++j) {
+        for (Index i = 0; i < left.cols(); ++i) {
+            double distance = (left.col(i) - right.col(j)).norm();
+            result(i, j) = matern(distance, signal);
+        }
+    }
+    return result;
+}
+
+MatrixXd self_covariance(const MatrixXd& scaled, double signal) {
+    Index count = scaled.cols();
+    MatrixXd result(count, count);
+    for (Index j = 0; j < count; ++j) {
+        result(j, j) = signal;
+        for (Index i = j + 1; i < count; ++i) {
+            double value = matern((scaled.col(i) - scaled.col(j)).norm(), signal);
+            result(i, j) = value;
+            result(j, i) = value;
+        }
+    }
+    return result;
+}
+
+// Tries the jitter ladder until the Cholesky factorisation succeeds.
+bool factorise_with_jitter(const MatrixXd& covariance, double signal,
+                           Eigen::LLT<MatrixXd>& factor, double& jitter) {
+    for (double step : jitter_ladder) {
+        jitter = step * signal;
+        if (step == 0.0) {
+            factor.compute(covariance);
+        } else {
+            MatrixXd shifted = covariance;
+            shifted.diagonal().array() += jitter;
+            factor.compute(shifted);
+        }
+        if (factor.info() == Eigen::Success) return true;
+    }
+    return false;
+}
+
+// Inverse of a lower triangular factor by column blocks. Each block is solved
+// against the trailing triangle only, which takes a third of the work of a
+// solve against the full identity.
+MatrixXd inverse_lower(const MatrixXd& lower) {
+    const Index block = 64;
+    Index count = lower.rows();
+    MatrixXd inverse = MatrixXd::Zero(count, count);
+    for (Index first = 0; first < count; first += block) {
+        Index width = std::min(block, count - first);
+        Index rest = count - first;
+        auto target = inverse.block(first, first, rest, width);
+        target.topRows(width).setIdentity();
+        lower.bottomRightCorner(rest, rest).triangularView<Eigen::Lower>().solveInPlace(target);
+    }
+    return inverse;
+}
+
+// ==== likelihood ==============================================================
+struct Likelihood {
+    double value = -std::numeric_limits<double>::infinity();
+    VectorXd gradient;
+    bool valid = false;
+};
+
+// Parameters are the log length scales, log signal and log noise variance.
+Likelihood evaluate_likelihood(const MatrixXd& points, const VectorXd& values,
+                               const VectorXd& parameters, bool with_gradient) {
+    Index dims = points.cols();
+    Index count = points.rows();
+    VectorXd length_scales = parameters.head(dims).array().exp();
+    double signal = std::exp(parameters(dims));
+    double noise = std::exp(parameters(dims + 1));
+
+    MatrixXd scaled = scaled_columns(points, length_scales);
+    MatrixXd covariance = self_covariance(scaled, signal);
+    covariance.diagonal().array() += noise;
+
+    Likelihood result;
+    Eigen::LLT<MatrixXd> factor;
+    double jitter = 0.0;
+    if (!factorise_with_jitter(covariance, signal, factor, jitter)) return result;
+
+    VectorXd alpha = factor.solve(values);
+    MatrixXd lower = factor.matrixL();
+    double log_determinant = 2.0 * lower.diagonal().array().log().sum();
+    result.value = -0.5 * values.dot(alpha) - 0.5 * log_determinant -
+                   0.5 * static_cast<double>(count) * log_two_pi;
+    result.valid = std::isfinite(result.value);
+    if (!with_gradient || !result.valid) return result;
+
+    // weight matrix alpha alpha' - inverse(K)
+    MatrixXd inverse_factor = inverse_lower(lower);
+    MatrixXd weight =
+        -(inverse_factor.transpose() * inverse_factor.triangularView<Eigen::Lower>());
+    weight.noalias() += alpha * alpha.transpose();
+
+    // trace(weight * dK) over the pairs
+    VectorXd gradient = VectorXd::Zero(dims + 2);
+    VectorXd difference(dims);
+    for (Index j = 0; j < count; ++j) {
+        gradient(dims) += weight(j, j) * signal;
+        for (Index i = j + 1; i < count; ++i) {
+            difference = scaled.col(i) - scaled.col(j);
+            double distance = difference.norm();
+            double decay = std::exp(-root_five * distance);
+            double value = signal * (1.0 + root_five * distance +
+                                     5.0 / 3.0 * distance * distance) * decay;
+            double radial = signal * 5.0 / 3.0 * (1.0 + root_five * distance) * decay;
+            double pair_weight = 2.0 * weight(i, j);
+            gradient(dims) += pair_weight * value;
+            for (Index axis = 0; axis < dims; ++axis)
+                gradient(axis) += pair_weight * radial * difference(axis) * difference(axis);
+        }
+    }
+    gradient(dims + 1) = noise * weight.trace();
+    result.gradient = 0.5 * gradient;
+    return result;
+}
+
+// ==== optimiser ===============================================================
+struct Box {
+    VectorXd lower;
+    VectorXd upper;
+
+    VectorXd clamp(const VectorXd& point) const { return point.cwiseMax(lower).cwiseMin(upper); }
+
+    // Marks the parameters held at a bound by a gradient pointing outwards.
+    std::vector<bool> held(const VectorXd& point, const VectorXd& gradient) const {
+        std::vector<bool> result(static_cast<std::size_t>(point.size()));
+        for (Index i = 0; i < point.size(); ++i)
+            result[i] = (point(i) <= lower(i) && gradient(i) > 0.0) ||
+                        (point(i) >= upper(i) && gradient(i) < 0.0);
+        return result;
+    }
+};
+
+struct Objective {
+    const MatrixXd& points;
+    const VectorXd& values;
+
+    // Negative log likelihood and its gradient in the log parameters.
+    bool operator()(const VectorXd& parameters, double& cost, VectorXd& gradient) const {
+        Likelihood likelihood = evaluate_likelihood(points, values, parameters, true);
+        if (!likelihood.valid) return false;
+        cost = -likelihood.value;
+        gradient = -likelihood.gradient;
+        return gradient.allFinite();
+    }
+};
+
+// Projected BFGS with a backtracking Armijo search. Parameters held at a bound
+// drop out of the step, so the noise variance reaches its floor at once
+// instead of creeping towards it. The search stops at the iteration limit or
+// after two steps in a row that gain less than the tolerance (in nats).
+VectorXd minimise(const Objective& objective, const Box& box, const VectorXd& start,
+                  double& best_cost) {
+    VectorXd position = box.clamp(start);
+    VectorXd gradient;
+    double cost = 0.0;
+    if (!objective(position, cost, gradient)) {
+        best_cost = std::numeric_limits<double>::infinity();
+        return position;
+    }
+
+    Index size = position.size();
+    MatrixXd inverse_hessian = MatrixXd::Identity(size, size);
+    bool scaled = false;
+    int small_steps = 0;
+    for (int iteration = 0; iteration < optimiser_iterations; ++iteration) {
+
+        // search direction over the free parameters
+        std::vector<bool> held = box.held(position, gradient);
+        VectorXd free_gradient = gradient;
+        for (Index i = 0; i < size; ++i) {
+            if (!held[i]) continue;
+            free_gradient(i) = 0.0;
+            inverse_hessian.row(i).setZero();
+            inverse_hessian.col(i).setZero();
+            inverse_hessian(i, i) = 1.0;
+        }
+        if (free_gradient.lpNorm<Eigen::Infinity>() < 1e-8) break;
+
+        VectorXd direction = -inverse_hessian * free_gradient;
+        for (Index i = 0; i < size; ++i)
+            if (held[i]) direction(i) = 0.0;
+        if (direction.dot(free_gradient) >= 0.0) {
+            inverse_hessian.setIdentity();
+            scaled = false;
+            direction = -free_gradient;
+        }
+        double longest = direction.lpNorm<Eigen::Infinity>();
+        if (longest > optimiser_step_limit) direction *= optimiser_step_limit / longest;
+
+        // backtracking line search
+        double step = 1.0;
+        bool accepted = false;
+        VectorXd next_position;
+        VectorXd next_gradient;
+        double next_cost = 0.0;
+        for (int trial = 0; trial < line_search_steps; ++trial) {
+            next_position = box.clamp(position + step * direction);
+            double predicted = gradient.dot(next_position - position);
+            if (predicted < 0.0 && objective(next_position, next_cost, next_gradient) &&
+                next_cost <= cost + 1e-4 * predicted) {
+                accepted = true;
+                break;
+            }
+            step *= 0.5;
+        }
+        if (!accepted) break;
+
+        // inverse Hessian update
+        VectorXd shift = next_position - position;
+        VectorXd change = next_gradient - gradient;
+        for (Index i = 0; i < size; ++i)
+            if (held[i]) change(i) = 0.0;
+        double curvature = shift.dot(change);
+        if (curvature > 1e-12 * shift.norm() * change.norm()) {
+            if (!scaled) {
+                inverse_hessian *= curvature / change.squaredNorm();
+                scaled = true;
+            }
+            double rho = 1.0 / curvature;
+            MatrixXd left = MatrixXd::Identity(size, size) - rho * shift * change.transpose();
+            inverse_hessian = left * inverse_hessian * left.transpose() +
+                              rho * shift * shift.transpose();
+        }
+
+        double decrease = cost - next_cost;
+        position = next_position;
+        gradient = next_gradient;
+        cost = next_cost;
+        small_steps = decrease < optimiser_tolerance ? small_steps + 1 : 0;
+        if (small_steps == 2) break;
+    }
+    best_cost = cost;
+    return position;
+}
+
+// ==== starting points =========================================================
+// Length scale, signal variance and noise variance of each trial start. The
+// likelihood is evaluated at every one and the best are refined.
+struct Start {
+    double length_scale;
+    double signal;
+    double noise;
+};
+
+constexpr std::array<Start, 8> trial_starts = {{
+    {0.05, 1.0, 1e-6},
+    {0.1, 1.0, 1e-6},
+    {0.2, 1.0, 1e-4},
+    {0.3, 1.0, 1e-8},
+    {0.5, 1.0, 1e-6},
+    {1.0, 1.0, 1e-6},
+    {2.0, 3.0, 1e-8},
+    {0.2, 0.3, 1e-3},
+}};
+
+// Every k-th point, with k = n / limit, so the local density of the design
+// carries over into the subset.
+std::vector<Index> fit_subset(Index count) {
+    std::vector<Index> rows;
+    Index kept = std::min<Index>(count, fit_subset_limit);
+    for (Index i = 0; i < kept; ++i) rows.push_back(i * count / kept);
+    return rows;
+}
+
+}  // namespace
+
+// ==== likelihood entry ========================================================
+double gp_log_likelihood(const MatrixXd& X, const VectorXd& y, const GpHyper& hyper,
+                         VectorXd* gradient) {
+    const std::string where = "gp likelihood";
+    check_points(X, where, "X");
+    check_outputs(X, y, where);
+    check_hyper(hyper, X.cols(), where);
+    if (!(hyper.noise_variance > 0.0)) throw Error(where + ": noise variance must be positive");
+
+    Index dims = X.cols();
+    VectorXd parameters(dims + 2);
+    parameters.head(dims) = hyper.length_scales.array().log();
+    parameters(dims) = std::log(hyper.signal_variance);
+    parameters(dims + 1) = std::log(hyper.noise_variance);
+
+    Likelihood likelihood = evaluate_likelihood(X, y, parameters, gradient != nullptr);
+    if (!likelihood.valid)
+        throw Error(where + ": covariance is not positive definite even with jitter");
+    if (gradient) *gradient = likelihood.gradient;
+    return likelihood.value;
+}
+
+// ==== fitting =================================================================
+void GaussianProcess::fit(const MatrixXd& X, const VectorXd& y) {
+    const std::string where = "gp fit";
+    check_points(X, where, "X");
+    check_outputs(X, y, where);
+    Index dims = X.cols();
+
+    // standardised outputs
+    double offset = y.mean();
+    double spread = std::sqrt((y.array() - offset).square().mean());
+    if (!(spread > 0.0)) spread = 1.0;
+    VectorXd standard = (y.array() - offset) / spread;
+
+    // subset for the hyperparameters
+    std::vector<Index> rows = fit_subset(X.rows());
+    MatrixXd subset_points(static_cast<Index>(rows.size()), dims);
+    VectorXd subset_values(static_cast<Index>(rows.size()));
+    for (Index i = 0; i < subset_points.rows(); ++i) {
+        subset_points.row(i) = X.row(rows[i]);
+        subset_values(i) = standard(rows[i]);
+    }
+
+    Box box;
+    box.lower.resize(dims + 2);
+    box.upper.resize(dims + 2);
+    box.lower.head(dims).setConstant(std::log(length_scale_lower));
+    box.upper.head(dims).setConstant(std::log(length_scale_upper));
+    box.lower(dims) = std::log(signal_lower);
+    box.upper(dims) = std::log(signal_upper);
+    box.lower(dims + 1) = std::log(noise_lower);
+    box.upper(dims + 1) = std::log(noise_upper);
+
+    // rank the trial starts by likelihood
+    std::vector<std::pair<double, VectorXd>> ranked;
+    for (const Start& start : trial_starts) {
+        VectorXd parameters(dims + 2);
+        parameters.head(dims).setConstant(std::log(start.length_scale));
+        parameters(dims) = std::log(start.signal);
+        parameters(dims + 1) = std::log(start.noise);
+        Likelihood likelihood =
+            evaluate_likelihood(subset_points, subset_values, parameters, false);
+        if (likelihood.valid) ranked.emplace_back(-likelihood.value, parameters);
+    }
+    if (ranked.empty())
+        throw Error(where + ": covariance is not positive definite at any starting point");
+    std::stable_sort(ranked.begin(), ranked.end(),
+                     [](const auto& a, const auto& b) { return a.first < b.first; });
+
+    // refine the best starts
+    Objective objective{subset_points, subset_values};
+    double best_cost = std::numeric_limits<double>::infinity();
+    VectorXd best_parameters = ranked.front().second;
+    int refined = std::min<int>(trial_starts_kept, static_cast<int>(ranked.size()));
+    for (int i = 0; i < refined; ++i) {
+        double cost = 0.0;
+        VectorXd parameters = minimise(objective, box, ranked[i].second, cost);
+        if (cost < best_cost) {
+            best_cost = cost;
+            best_parameters = parameters;
+        }
+    }
+
+    // exp(log(bound)) can land one ulp outside the bound
+    GpHyper hyper;
+    VectorXd length_scales = best_parameters.head(dims).array().exp();
+    hyper.length_scales = length_scales.cwiseMax(length_scale_lower).cwiseMin(length_scale_upper);
+    hyper.signal_variance = std::clamp(std::exp(best_parameters(dims)), signal_lower, signal_upper);
+    hyper.noise_variance =
+        std::clamp(std::exp(best_parameters(dims + 1)), noise_lower, noise_upper);
+    factorise(X, y, hyper);
+}
+
+void GaussianProcess::fit_fixed(const MatrixXd& X, const VectorXd& y, const GpHyper& hyper) {
+    const std::string where = "gp fit";
+    check_points(X, where, "X");
+    check_outputs(X, y, where);
+    check_hyper(hyper, X.cols(), where);
+    factorise(X, y, hyper);
+}
+
+void GaussianProcess::factorise(const MatrixXd& X, const VectorXd& y, const GpHyper& hyper) {
+    fitted_ = false;
+    offset_ = y.mean();
+    scale_ = std::sqrt((y.array() - offset_).square().mean());
+    if (!(scale_ > 0.0)) scale_ = 1.0;
+    VectorXd standard = (y.array() - offset_) / scale_;
+
+    hyper_ = hyper;
+    points_ = scaled_columns(X, hyper.length_scales);
+    MatrixXd covariance = self_covariance(points_, hyper.signal_variance);
+    covariance.diagonal().array() += hyper.noise_variance;
+    if (!factorise_with_jitter(covariance, hyper.signal_variance, factor_, jitter_))
+        throw Error("gp fit: covariance is not positive definite even with a jitter of " +
+                    std::to_string(jitter_ladder.back()) + " times the signal variance");
+    alpha_ = factor_.solve(standard);
+
+    double log_determinant = 2.0 * factor_.matrixLLT().diagonal().array().log().sum();
+    hyper_.log_likelihood = -0.5 * standard.dot(alpha_) - 0.5 * log_determinant -
+                            0.5 * static_cast<double>(X.rows()) * log_two_pi;
+    fitted_ = true;
+}
+
+// ==== prediction ==============================================================
+void GaussianProcess::predict(const MatrixXd& Xs, VectorXd& mean, VectorXd* sd) const {
+    const std::string where = "gp predict";
+    if (!fitted_) throw Error(where + ": the model has not been fitted");
+    check_query(Xs, dims(), where);
+
+    MatrixXd scaled = scaled_columns(Xs, hyper_.length_scales);
+    Index count = scaled.cols();
+    mean.resize(count);
+    if (sd) sd->resize(count);
+
+    for (Index first = 0; first < count; first += predict_chunk) {
+        Index width = std::min(predict_chunk, count - first);
+        MatrixXd cross = cross_covariance(points_, scaled.middleCols(first, width),
+                                          hyper_.signal_variance);
+        mean.segment(first, width) =
+            (offset_ + scale_ * (cross.transpose() * alpha_).array()).matrix();
+        if (sd) {
+            factor_.matrixL().solveInPlace(cross);
+            VectorXd variance = hyper_.signal_variance - cross.colwise().squaredNorm().array();
+            sd->segment(first, width) = scale_ * variance.array().max(0.0).sqrt();
+        }
+    }
+}
+
+// ==== sampling ================================================================
+MatrixXd GaussianProcess::sample(const MatrixXd& Xs, int count, unsigned seed) const {
+    const std::string where = "gp sample";
+    if (!fitted_) throw Error(where + ": the model has not been fitted");
+    check_query(Xs, dims(), where);
+    if (count < 1) throw Error(where + ": sample count must be at least 1");
+    if (Xs.rows() > sample_point_limit)
+        throw Error(where + ": " + std::to_string(Xs.rows()) + " points exceed the limit of " +
+                    std::to_string(sample_point_limit));
+
+    // posterior mean and covariance
+    MatrixXd scaled = scaled_columns(Xs, hyper_.length_scales);
+    MatrixXd cross = cross_covariance(points_, scaled, hyper_.signal_variance);
+    VectorXd mean = cross.transpose() * alpha_;
+    factor_.matrixL().solveInPlace(cross);
+    MatrixXd covariance = self_covariance(scaled, hyper_.signal_variance);
+    covariance.noalias() -= cross.transpose() * cross;
+
+    // The posterior covariance is numerically singular near training points
+    // and between close sample points, so its factor always carries at least
+    // 1e-10 of the signal variance on the diagonal.
+    Eigen::LLT<MatrixXd> factor;
+    bool factored = false;
+    for (std::size_t step = 1; step < jitter_ladder.size() && !factored; ++step) {
+        MatrixXd shifted = covariance;
+        shifted.diagonal().array() += jitter_ladder[step] * hyper_.signal_variance;
+        factor.compute(shifted);
+        factored = factor.info() == Eigen::Success;
+    }
+    if (!factored)
+        throw Error(where + ": posterior covariance is not positive definite even with jitter");
+
+    // draws, one sample after the other
+    std::mt19937_64 engine(seed);
+    std::normal_distribution<double> normal(0.0, 1.0);
+    MatrixXd draws(Xs.rows(), count);
+    for (Index column = 0; column < count; ++column)
+        for (Index row = 0; row < draws.rows(); ++row) draws(row, column) = normal(engine);
+
+    MatrixXd samples = factor.matrixL() * draws;
+    samples.colwise() += mean;
+    return (offset_ + scale_ * samples.array()).matrix();
+}
+
+}  // namespace sds

@@ -1,0 +1,419 @@
+// ------------------------------------------------------------------------------
+// readcheck.cpp    OpenSTA and Yosys read checks of a Liberty file
+// ------------------------------------------------------------------------------
+#include "views/readcheck.hpp"
+
+#include <fcntl.h>
+#include <signal.h>
+#include <spawn.h>
+#include <sys/wait.h>
+#include <unistd.h>
+
+#include <algorithm>
+#include <cctype>
+#include <cerrno>
+#include <chrono>
+#include <cstdlib>
+#include <cstring>
+#include <filesystem>
+#include <fstream>
+#include <regex>
+#include <set>
+#include <sstream>
+#include <thread>
+#include <vector>
+
+#include <nlohmann/json.hpp>
+
+#include "common/error.hpp"
+#include "common/kit.hpp"
+
+extern char** environ;
+
+namespace sds {
+
+namespace {
+
+namespace fs = std::filesystem;
+
+// Guard against a hung tool only. A normal read takes well under a second.
+const std::chrono::seconds hang_guard(600);
+
+// ==== process =================================================================
+struct Run {
+    bool started = false;
+    bool timed_out = false;
+    int exit_code = -1;
+    std::string failure;
+    std::string output;
+};
+
+std::string find_program(const std::string& program) {
+    if (program.find('/') != std::string::npos) return access(program.c_str(), X_OK) == 0 ? program : "";
+    const char* path = std::getenv("PATH");
+    std::stringstream directories(path ? path : "");
+    std::string directory;
+    while (std::getline(directories, directory, ':')) {
+        if (directory.empty()) continue;
+        std::string candidate = directory + "/" + program;
+        if (access(candidate.c_str(), X_OK) == 0 && fs::is_regular_file(candidate)) return candidate;
+    }
+    return "";
+}
+
+Run run_tool(const std::vector<std::string>& arguments, const std::vector<std::string>& environment_overrides,
+             const std::string& work_dir, const std::string& log_path) {
+    Run run;
+    std::string program = find_program(arguments.front());
+    if (program.empty()) {
+        run.failure = arguments.front() + " not found on PATH";
+        return run;
+    }
+
+    // environment
+    std::vector<std::string> environment;
+    for (char** entry = environ; entry && *entry; ++entry) {
+        std::string line = *entry;
+        std::string key = line.substr(0, line.find('='));
+        bool replaced = std::any_of(environment_overrides.begin(), environment_overrides.end(),
+                                    [&](const std::string& o) { return o.substr(0, o.find('=')) == key; });
+        if (!replaced) environment.push_back(line);
+    }
+    environment.insert(environment.end(), environment_overrides.begin(), environment_overrides.end());
+    std::vector<char*> environment_pointers;
+    for (auto& line : environment) environment_pointers.push_back(line.data());
+    environment_pointers.push_back(nullptr);
+
+    std::vector<std::string> argument_copy = arguments;
+    argument_copy.front() = program;
+    std::vector<char*> argument_pointers;
+    for (auto& argument : argument_copy) argument_pointers.push_back(argument.data());
+    argument_pointers.push_back(nullptr);
+
+    // spawn into its own process group, output to the log
+    posix_spawn_file_actions_t actions;
+    posix_spawn_file_actions_init(&actions);
+    posix_spawn_file_actions_addopen(&actions, 0, "/dev/null", O_RDONLY, 0);
+    posix_spawn_file_actions_addopen(&actions, 1, log_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+    posix_spawn_file_actions_adddup2(&actions, 1, 2);
+    posix_spawn_file_actions_addchdir_np(&actions, work_dir.c_str());
+    posix_spawnattr_t attributes;
+    posix_spawnattr_init(&attributes);
+    posix_spawnattr_setflags(&attributes, POSIX_SPAWN_SETPGROUP);
+    posix_spawnattr_setpgroup(&attributes, 0);
+
+    pid_t pid = 0;
+    int status = posix_spawn(&pid, program.c_str(), &actions, &attributes, argument_pointers.data(),
+                             environment_pointers.data());
+    posix_spawn_file_actions_destroy(&actions);
+    posix_spawnattr_destroy(&attributes);
+    if (status != 0) {
+        run.failure = "cannot start " + program + ": " + std::strerror(status);
+        return run;
+    }
+    run.started = true;
+
+    // wait
+    auto start = std::chrono::steady_clock::now();
+    int wait_status = 0;
+    while (true) {
+        pid_t done = waitpid(pid, &wait_status, WNOHANG);
+        if (done == pid) break;
+        if (done < 0 && errno != EINTR) {
+            run.failure = "lost track of " + program;
+            return run;
+        }
+        if (std::chrono::steady_clock::now() - start > hang_guard) {
+            kill(-pid, SIGKILL);
+            waitpid(pid, &wait_status, 0);
+            run.timed_out = true;
+            run.failure = program + " hung and was stopped";
+            break;
+        }
+        std::this_thread::sleep_for(std::chrono::milliseconds(20));
+    }
+
+    std::ifstream log(log_path);
+    std::ostringstream text;
+    text << log.rdbuf();
+    run.output = text.str();
+    if (run.timed_out) return run;
+    if (WIFEXITED(wait_status)) {
+        run.exit_code = WEXITSTATUS(wait_status);
+    } else if (WIFSIGNALED(wait_status)) {
+        run.failure = program + " died on signal " + std::to_string(WTERMSIG(wait_status));
+    }
+    return run;
+}
+
+// ==== output scan =============================================================
+std::string lower(std::string text) {
+    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+    return text;
+}
+
+std::vector<std::string> lines_of(const std::string& text) {
+    std::vector<std::string> lines;
+    std::stringstream stream(text);
+    std::string line;
+    while (std::getline(stream, line)) {
+        if (!line.empty() && line.back() == '\r') line.pop_back();
+        lines.push_back(line);
+    }
+    return lines;
+}
+
+// First line naming a warning or error. The file and folder names are blanked
+// first, so that a path holding either word cannot fail the check.
+std::string first_complaint(const std::string& output, const std::vector<std::string>& paths) {
+    for (const auto& line : lines_of(output)) {
+        std::string scanned = lower(line);
+        for (const auto& path : paths) {
+            std::string name = lower(path);
+            if (name.empty()) continue;
+            for (size_t at = scanned.find(name); at != std::string::npos; at = scanned.find(name, at))
+                scanned.replace(at, name.size(), std::string(name.size(), ' '));
+        }
+        if (scanned.find("warning") != std::string::npos || scanned.find("error") != std::string::npos)
+            return line;
+    }
+    return "";
+}
+
+// ==== common steps ============================================================
+struct Prepared {
+    std::string lib;
+    std::string work;
+    std::string failure;
+};
+
+Prepared prepare(const std::string& lib_path, const std::string& work_dir) {
+    Prepared prepared;
+    std::error_code code;
+    fs::create_directories(work_dir, code);
+    if (!fs::is_directory(work_dir)) {
+        prepared.failure = "cannot create work folder " + work_dir;
+        return prepared;
+    }
+    prepared.work = fs::absolute(work_dir).lexically_normal().string();
+    prepared.lib = fs::absolute(lib_path).lexically_normal().string();
+    std::ifstream probe(prepared.lib);
+    if (!probe) prepared.failure = "cannot read Liberty file " + lib_path;
+    return prepared;
+}
+
+bool has_space(const std::string& text) {
+    return std::any_of(text.begin(), text.end(), [](unsigned char c) { return std::isspace(c); });
+}
+
+// Returns an empty string when the run finished cleanly.
+std::string run_failure(const Run& run, const std::string& tool, const std::vector<std::string>& paths) {
+    if (!run.failure.empty()) return run.failure;
+    if (run.exit_code != 0) return tool + " exited with code " + std::to_string(run.exit_code);
+    std::string complaint = first_complaint(run.output, paths);
+    if (!complaint.empty()) return tool + " complained: " + complaint;
+    return "";
+}
+
+std::set<std::string> library_cells(const std::string& lib_path) {
+    static const std::regex pattern(R"(\bcell\s*\(\s*\"?([A-Za-z0-9_$.]+)\"?\s*\))");
+    std::string text = read_text_file(lib_path);
+    std::set<std::string> names;
+    for (std::sregex_iterator it(text.begin(), text.end(), pattern), end; it != end; ++it) names.insert((*it)[1]);
+    return names;
+}
+
+std::string source_file(const std::string& relative) { return std::string(SDS_SOURCE_DIR) + "/" + relative; }
+
+// Yosys keeps an ABC library cache under TMPDIR. A shared cache races with
+// other runs and then warns, so every check gets its own.
+std::string yosys_temporary(const std::string& work) {
+    std::error_code code;
+    fs::create_directories(work + "/yosys_temp", code);
+    return "TMPDIR=" + work + "/yosys_temp";
+}
+
+// ABC refuses libraries with fewer than three cell classes. Classes are
+// counted here as distinct output functions with blanks removed.
+int function_classes(const std::string& lib_path) {
+    static const std::regex pattern(R"(\bfunction\s*:\s*\"([^\"]*)\")");
+    std::string text = read_text_file(lib_path);
+    std::set<std::string> functions;
+    for (std::sregex_iterator it(text.begin(), text.end(), pattern), end; it != end; ++it) {
+        std::string function;
+        for (char c : (*it)[1].str())
+            if (!std::isspace(static_cast<unsigned char>(c))) function += c;
+        functions.insert(function);
+    }
+    return static_cast<int>(functions.size());
+}
+
+}  // namespace
+
+// ==== OpenSTA =================================================================
+ToolCheck check_liberty_with_sta(const std::string& lib_path, const std::string& work_dir,
+                                 const std::string& program) {
+    ToolCheck check;
+    Prepared prepared = prepare(lib_path, work_dir);
+    const std::string script = source_file("sta/read_liberty.tcl");
+    if (prepared.failure.empty() && !fs::is_regular_file(script)) prepared.failure = "missing script " + script;
+    if (prepared.failure.empty() && prepared.lib.find(':') != std::string::npos)
+        prepared.failure = "Liberty path holds ':', which separates SDS_LIBERTY_FILES entries";
+    if (!prepared.failure.empty()) {
+        check.message = "STA read check: " + prepared.failure;
+        return check;
+    }
+
+    Run run = run_tool({program, "-no_init", "-no_splash", "-exit", script}, {"SDS_LIBERTY_FILES=" + prepared.lib},
+                       prepared.work, prepared.work + "/sta_read_liberty.log");
+    check.output = run.output;
+    check.exit_code = run.exit_code;
+    std::string failure = run_failure(run, "sta", {prepared.lib, prepared.work, script});
+    if (!failure.empty()) {
+        check.message = "STA read check: " + failure;
+        return check;
+    }
+
+    // result line
+    static const std::regex ok_line(R"(^LIBERTY READ OK (\d+)\s*$)");
+    std::vector<std::string> lines = lines_of(run.output);
+    while (!lines.empty() && lines.back().find_first_not_of(" \t") == std::string::npos) lines.pop_back();
+    std::smatch match;
+    if (lines.empty() || !std::regex_match(lines.back(), match, ok_line)) {
+        check.message = "STA read check: no 'LIBERTY READ OK' line at the end of the output";
+        return check;
+    }
+    check.cell_count = std::stoi(match[1]);
+    if (check.cell_count == 0) {
+        check.message = "STA read check: the library holds no cells";
+        return check;
+    }
+    check.ok = true;
+    check.message = "sta read " + std::to_string(check.cell_count) + " cells";
+    return check;
+}
+
+// ==== Yosys ===================================================================
+ToolCheck check_liberty_with_yosys(const std::string& lib_path, const std::string& work_dir,
+                                   const std::string& program) {
+    ToolCheck check;
+    Prepared prepared = prepare(lib_path, work_dir);
+    if (prepared.failure.empty() && (has_space(prepared.lib) || has_space(prepared.work)))
+        prepared.failure = "paths with spaces cannot be passed to Yosys commands";
+    if (!prepared.failure.empty()) {
+        check.message = "Yosys read check: " + prepared.failure;
+        return check;
+    }
+
+    const std::string listing = prepared.work + "/yosys_read_liberty.cells";
+    std::error_code code;
+    fs::remove(listing, code);
+    Run run = run_tool({program, "-q", "-p",
+                        "read_liberty -lib " + prepared.lib + "; tee -q -o " + listing + " select -list =*"},
+                       {yosys_temporary(prepared.work)}, prepared.work, prepared.work + "/yosys_read_liberty.log");
+    check.output = run.output;
+    check.exit_code = run.exit_code;
+    std::string failure = run_failure(run, "yosys", {prepared.lib, prepared.work});
+    if (!failure.empty()) {
+        check.message = "Yosys read check: " + failure;
+        return check;
+    }
+
+    // cells loaded, one line per module and one per port
+    std::set<std::string> expected = library_cells(prepared.lib);
+    std::ifstream modules(listing);
+    if (!modules) {
+        check.message = "Yosys read check: no cell listing was written";
+        return check;
+    }
+    std::string line;
+    while (std::getline(modules, line)) {
+        while (!line.empty() && std::isspace(static_cast<unsigned char>(line.back()))) line.pop_back();
+        if (line.find('/') == std::string::npos && expected.count(line)) ++check.cell_count;
+    }
+    if (check.cell_count == 0 || check.cell_count != static_cast<int>(expected.size())) {
+        check.message = "Yosys read check: " + std::to_string(check.cell_count) + " of " +
+                        std::to_string(expected.size()) + " library cells were loaded";
+        return check;
+    }
+    check.ok = true;
+    check.message = "yosys read " + std::to_string(check.cell_count) + " cells";
+    return check;
+}
+
+ToolCheck map_design_with_yosys(const std::string& lib_path, const std::string& work_dir,
+                                const std::string& program) {
+    ToolCheck check;
+    Prepared prepared = prepare(lib_path, work_dir);
+    const std::string script = source_file("synth/map_small.tcl");
+    const std::string design = source_file("synth/small.v");
+    for (const auto& path : {script, design})
+        if (prepared.failure.empty() && !fs::is_regular_file(path)) prepared.failure = "missing " + path;
+    if (prepared.failure.empty() && (has_space(prepared.lib) || has_space(prepared.work)))
+        prepared.failure = "paths with spaces cannot be passed to Yosys commands";
+    if (!prepared.failure.empty()) {
+        check.message = "Yosys mapping: " + prepared.failure;
+        return check;
+    }
+
+    const std::string statistics = prepared.work + "/yosys_map_stat.json";
+    std::error_code code;
+    fs::remove(statistics, code);
+    const std::string mapper = function_classes(prepared.lib) >= 3 ? "abc" : "extract";
+    Run run = run_tool({program, "-q", "-l", prepared.work + "/yosys_map_full.log", "-c", script},
+                       {"SDS_LIBERTY=" + prepared.lib, "SDS_DESIGN=" + design, "SDS_STAT=" + statistics,
+                        "SDS_MAPPER=" + mapper, yosys_temporary(prepared.work)},
+                       prepared.work, prepared.work + "/yosys_map.log");
+    check.output = run.output;
+    check.exit_code = run.exit_code;
+    std::string failure = run_failure(run, "yosys", {prepared.lib, prepared.work, script, design});
+    if (!failure.empty()) {
+        check.message = "Yosys mapping: " + failure;
+        return check;
+    }
+
+    // mapped cells
+    nlohmann::json stat;
+    try {
+        std::ifstream input(statistics);
+        if (!input) throw Error("no statistics file");
+        stat = nlohmann::json::parse(input);
+    } catch (const std::exception& caught) {
+        check.message = std::string("Yosys mapping: cannot read statistics: ") + caught.what();
+        return check;
+    }
+    const nlohmann::json* top = nullptr;
+    if (stat.contains("modules"))
+        for (auto it = stat["modules"].begin(); it != stat["modules"].end(); ++it)
+            if (it.key() == "\\small" || it.key() == "small") top = &it.value();
+    if (!top || !top->contains("num_cells_by_type") || !(*top)["num_cells_by_type"].is_object()) {
+        check.message = "Yosys mapping: statistics hold no cell counts for module small";
+        return check;
+    }
+
+    std::set<std::string> known = library_cells(prepared.lib);
+    for (auto it = (*top)["num_cells_by_type"].begin(); it != (*top)["num_cells_by_type"].end(); ++it) {
+        std::string type = it.key();
+        if (type.rfind("\\", 0) == 0) type.erase(0, 1);
+        int count = it.value().is_number_integer() ? it.value().get<int>() : -1;
+        if (count < 0) {
+            check.message = "Yosys mapping: garbled count for cell type " + type;
+            return check;
+        }
+        check.cells[type] += count;
+        check.cell_count += count;
+        if (!known.count(type)) {
+            check.message = "Yosys mapping: mapped netlist uses " + type + ", which is not a library cell";
+            return check;
+        }
+    }
+    if (check.cell_count == 0) {
+        check.message = "Yosys mapping: mapped netlist holds no cells";
+        return check;
+    }
+    check.ok = true;
+    check.message = "yosys (" + mapper + ") mapped small onto " + std::to_string(check.cell_count) + " library cells";
+    return check;
+}
+
+}  // namespace sds

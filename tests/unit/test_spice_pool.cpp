@@ -1,0 +1,303 @@
+// ------------------------------------------------------------------------------
+// test_spice_pool.cpp    ngspice runs through the job pool
+// ------------------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <sstream>
+
+#include "common/error.hpp"
+#include "common/kit.hpp"
+#include "spice/cache.hpp"
+#include "spice/deck_key.hpp"
+#include "spice/pool.hpp"
+#include "spice/template.hpp"
+
+namespace fs = std::filesystem;
+
+namespace {
+
+std::string read_case(const std::string& name) {
+    return sds::read_text_file(std::string(SDS_TEST_DIR) + "/cases/spice/" + name);
+}
+
+std::string lower(std::string text) {
+    std::transform(text.begin(), text.end(), text.begin(),
+                   [](unsigned char c) { return static_cast<char>(std::tolower(c)); });
+    return text;
+}
+
+sds::Job rc_job(const std::string& resistance = "1k") {
+    sds::Job job;
+    job.label = "rc_" + resistance;
+    job.deck = sds::render_template(read_case("rc_tran.sp"), {{"resistance", resistance}});
+    job.tables = {"rc_out.txt"};
+    job.span = 10e-9;
+    return job;
+}
+
+sds::Job case_job(const std::string& name, std::vector<std::string> tables = {}, double span = 0.0) {
+    sds::Job job;
+    job.label = name;
+    job.deck = read_case(name + ".sp");
+    job.tables = std::move(tables);
+    job.span = span;
+    return job;
+}
+
+class SpicePool : public ::testing::Test {
+protected:
+    void SetUp() override {
+        std::string pattern = ::testing::TempDir() + "sds_spice_pool_XXXXXX";
+        ASSERT_NE(mkdtemp(pattern.data()), nullptr);
+        folder = pattern;
+        work = folder + "/work";
+        cache = folder + "/cache";
+    }
+    void TearDown() override { fs::remove_all(folder); }
+
+    std::string entry(const std::string& key) { return sds::ResultCache(cache).entry_path(key); }
+
+    std::string folder, work, cache;
+};
+
+}  // namespace
+
+// ==== healthy runs ============================================================
+TEST_F(SpicePool, HealthyRunIsCachedAndReused) {
+    sds::JobPool pool(work, cache);
+    sds::JobResult first = pool.run({rc_job()}).at(0);
+    ASSERT_TRUE(first.ok) << first.error;
+    EXPECT_FALSE(first.from_cache);
+    EXPECT_EQ(pool.runs(), 1);
+
+    // RC = 1 ns gives a 50 % delay of ln 2 ns
+    ASSERT_EQ(first.values.count("tdelay"), 1u);
+    EXPECT_NEAR(first.values.at("tdelay"), 0.693e-9, 0.02e-9);
+    ASSERT_EQ(first.values.count("vfinal"), 1u);
+    const auto& rows = first.tables.at("rc_out.txt");
+    ASSERT_GT(rows.size(), 100u);
+    EXPECT_EQ(rows.front().size(), 2u);
+    EXPECT_NEAR(rows.back()[0], 10e-9, 1e-15);
+    EXPECT_DOUBLE_EQ(rows.back()[1], first.values.at("vfinal"));
+
+    // run folder
+    fs::path run_dir = fs::path(work) / "worker-0";
+    EXPECT_EQ(sds::read_text_file((run_dir / ".spiceinit").string()),
+              "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n");
+    EXPECT_NE(sds::read_text_file((run_dir / "deck.log").string()).find("SDS_END"), std::string::npos);
+    EXPECT_TRUE(fs::is_regular_file(entry(first.key)));
+
+    // second run
+    sds::JobResult second = pool.run({rc_job()}).at(0);
+    ASSERT_TRUE(second.ok) << second.error;
+    EXPECT_TRUE(second.from_cache);
+    EXPECT_EQ(pool.runs(), 1);
+    EXPECT_EQ(pool.cache_hits(), 1);
+    EXPECT_EQ(second.key, first.key);
+    EXPECT_EQ(second.values, first.values);
+    EXPECT_EQ(second.tables, first.tables);
+
+    // another pool on the same cache
+    sds::JobPool later(folder + "/work2", cache);
+    EXPECT_TRUE(later.run({rc_job()}).at(0).from_cache);
+    EXPECT_EQ(later.runs(), 0);
+}
+
+TEST_F(SpicePool, ResultsKeepJobOrder) {
+    sds::JobPool pool(work, cache, 2);
+    std::vector<sds::Job> jobs = {rc_job("500"), rc_job("1k"), rc_job("2k"), rc_job("1k")};
+    std::vector<sds::JobResult> results = pool.run(jobs);
+    ASSERT_EQ(results.size(), 4u);
+    for (const auto& result : results) ASSERT_TRUE(result.ok) << result.error;
+
+    // repeated deck runs once
+    EXPECT_EQ(pool.runs(), 3);
+    EXPECT_EQ(results[3].values, results[1].values);
+    EXPECT_LT(results[0].values.at("tdelay"), results[1].values.at("tdelay"));
+    EXPECT_LT(results[1].values.at("tdelay"), results[2].values.at("tdelay"));
+    EXPECT_NEAR(results[2].values.at("tdelay"), 2 * 0.693e-9, 0.04e-9);
+}
+
+TEST_F(SpicePool, SameDeckWithOtherTablesRunsAgain) {
+    sds::Job wider = rc_job();
+    wider.tables.push_back("second.txt");
+    sds::JobPool pool(work, cache, 2);
+    std::vector<sds::JobResult> results = pool.run({rc_job(), wider});
+    EXPECT_EQ(pool.runs(), 2);
+    EXPECT_TRUE(results[0].ok) << results[0].error;
+    EXPECT_FALSE(results[1].ok);
+    EXPECT_NE(results[1].error.find("second.txt"), std::string::npos) << results[1].error;
+}
+
+TEST_F(SpicePool, RelativeIncludeResolvesAgainstBaseFolder) {
+    std::ofstream(folder + "/load.sp") << "C1 out 0 1p\n";
+    sds::Job job;
+    job.label = "relative";
+    job.deck = "rc with included load\nV1 in 0 1\nR1 in out 1k\n.include load.sp\n"
+               ".control\nop\nprint v(out)\necho SDS_END\n.endc\n.end\n";
+    job.base_dir = folder;
+    sds::JobPool pool(work, cache);
+    sds::JobResult result = pool.run({job}).at(0);
+    ASSERT_TRUE(result.ok) << result.error;
+    EXPECT_DOUBLE_EQ(result.values.at("v(out)"), 1.0);
+}
+
+// ==== failed runs =============================================================
+TEST_F(SpicePool, FailedRunsNameTheCauseAndStayOutOfCache) {
+    struct Case {
+        sds::Job job;
+        std::string cause;
+    };
+    std::vector<Case> cases = {
+        {case_job("timestep_too_small", {"out.txt"}, 5e-9), "timestep too small"},
+        {case_job("no_end_marker", {"out.txt"}, 10e-9), "no sds_end line"},
+        {case_job("short_table", {"out.txt"}, 10e-9), "short of the span"},
+        {case_job("prints_nan"), "value of x is not finite"},
+        {case_job("syntax_error"), "exit status 1"},
+        {case_job("syntax_error"), "error on line"},
+        {rc_job(), "table missing.txt was not written"},
+    };
+    cases.back().job.tables.push_back("missing.txt");
+
+    sds::JobPool pool(work, cache);
+    for (const Case& item : cases) {
+        int before = pool.runs();
+        sds::JobResult result = pool.run({item.job}).at(0);
+        EXPECT_FALSE(result.ok) << item.job.label;
+        EXPECT_NE(lower(result.error).find(item.cause), std::string::npos)
+            << item.job.label << ": " << result.error;
+        EXPECT_TRUE(result.values.empty());
+        EXPECT_TRUE(result.tables.empty());
+        EXPECT_FALSE(fs::exists(entry(result.key))) << item.job.label;
+
+        sds::JobResult again = pool.run({item.job}).at(0);
+        EXPECT_FALSE(again.ok);
+        EXPECT_FALSE(again.from_cache);
+        EXPECT_EQ(pool.runs(), before + 2) << item.job.label;
+    }
+    EXPECT_EQ(pool.cache_hits(), 0);
+}
+
+TEST_F(SpicePool, LongFailureListIsCut) {
+    sds::Job job;
+    job.label = "five_errors";
+    job.deck = "five error lines\nV1 a 0 1\nR1 a 0 1k\n.control\nop\n";
+    for (int n = 1; n <= 5; ++n) job.deck += "echo Error: number " + std::to_string(n) + "\n";
+    job.deck += "echo SDS_END\n.endc\n.end\n";
+    sds::JobPool pool(work, cache);
+    sds::JobResult result = pool.run({job}).at(0);
+    EXPECT_FALSE(result.ok);
+    EXPECT_NE(result.error.find("number 4"), std::string::npos) << result.error;
+    EXPECT_EQ(result.error.find("number 5"), std::string::npos) << result.error;
+    EXPECT_NE(result.error.find("(+1 more)"), std::string::npos) << result.error;
+}
+
+TEST_F(SpicePool, HungRunIsKilled) {
+    sds::JobPool pool(work, cache);
+    pool.set_time_limit(1.0);
+    sds::JobResult result = pool.run({case_job("hung")}).at(0);
+    EXPECT_FALSE(result.ok);
+    EXPECT_NE(result.error.find("time-out"), std::string::npos) << result.error;
+    EXPECT_FALSE(fs::exists(entry(result.key)));
+}
+
+TEST_F(SpicePool, MissingReferenceThrowsBeforeAnyRun) {
+    sds::Job job = rc_job();
+    job.deck.insert(job.deck.find("V1"), ".include nokit_missing.sp\n");
+    sds::JobPool pool(work, cache);
+    EXPECT_THROW(pool.run({rc_job("2k"), job}), sds::Error);
+    EXPECT_EQ(pool.runs(), 0);
+}
+
+TEST_F(SpicePool, BadJobsThrow) {
+    EXPECT_THROW(sds::JobPool(work, cache, 0), sds::Error);
+    EXPECT_THROW(sds::JobPool("", cache), sds::Error);
+    sds::JobPool pool(work, cache);
+    EXPECT_THROW(pool.set_time_limit(0), sds::Error);
+
+    sds::Job unnamed = rc_job();
+    unnamed.label.clear();
+    sds::Job escaping = rc_job();
+    escaping.tables = {"../rc_out.txt"};
+    sds::Job negative = rc_job();
+    negative.span = -1;
+    for (const sds::Job& job : {unnamed, escaping, negative}) EXPECT_THROW(pool.run({job}), sds::Error);
+    EXPECT_EQ(pool.runs(), 0);
+}
+
+// ==== cache entries ===========================================================
+TEST_F(SpicePool, IncompleteOrGarbledEntryIsNotRead) {
+    sds::JobPool pool(work, cache);
+    std::string key = pool.run({rc_job()}).at(0).key;
+    std::string path = entry(key);
+    ASSERT_TRUE(fs::is_regular_file(path));
+
+    // leftover temporary file only
+    fs::rename(path, path + ".tmp-99999-0");
+    EXPECT_FALSE(pool.run({rc_job()}).at(0).from_cache);
+    EXPECT_EQ(pool.runs(), 2);
+    ASSERT_TRUE(fs::is_regular_file(path));
+    EXPECT_TRUE(pool.run({rc_job()}).at(0).from_cache);
+
+    // truncated JSON
+    std::string text = sds::read_text_file(path);
+    std::ofstream(path, std::ios::trunc) << text.substr(0, text.size() / 2);
+    EXPECT_FALSE(pool.run({rc_job()}).at(0).from_cache);
+    EXPECT_EQ(pool.runs(), 3);
+
+    // entry of another key
+    std::string other = text;
+    other.replace(other.find(key), key.size(), std::string(64, 'a'));
+    std::ofstream(path, std::ios::trunc) << other;
+    EXPECT_FALSE(pool.run({rc_job()}).at(0).from_cache);
+    EXPECT_EQ(pool.runs(), 4);
+
+    // entry without the expected table
+    sds::Job wider = rc_job();
+    wider.tables.push_back("second.txt");
+    sds::JobResult result = pool.run({wider}).at(0);
+    EXPECT_FALSE(result.from_cache);
+    EXPECT_FALSE(result.ok);
+    EXPECT_EQ(pool.runs(), 5);
+    EXPECT_TRUE(pool.run({rc_job()}).at(0).from_cache);
+}
+
+// ==== sky130 operating point ==================================================
+TEST_F(SpicePool, Sky130InverterOperatingPoint) {
+    sds::Corner corner = sds::parse_corner("tt_025C_1v80");
+    std::vector<sds::Job> jobs;
+    for (const std::string library : {"sky130_fd_sc_hdll", "sky130_fd_sc_hd"}) {
+        std::string cell = library + "__inv_2";
+        std::string netlist = std::string(SDS_TEST_DIR) + "/fixtures/extracted/" + cell + ".spice";
+        sds::Job job;
+        job.label = cell;
+        job.deck = sds::render_template(read_case("inv_op.sp"),
+                                        {{"models", sds::model_header(corner)},
+                                         {"netlist", netlist},
+                                         {"temp", "25"},
+                                         {"cell", cell},
+                                         {"vdd", "1.8"},
+                                         {"vy", "0.9"}});
+        jobs.push_back(job);
+    }
+
+    sds::JobPool pool(work, cache, 2);
+    std::vector<sds::JobResult> results = pool.run(jobs);
+    for (const auto& result : results) {
+        ASSERT_TRUE(result.ok) << result.error;
+        ASSERT_EQ(result.values.count("iy"), 1u);
+        double current = result.values.at("iy");
+        EXPECT_TRUE(std::isfinite(current));
+
+        // the pull-up sources current into the mid-rail source
+        EXPECT_GT(current, 1e-5);
+        EXPECT_LT(current, 1e-2);
+    }
+    EXPECT_NE(results[0].key, results[1].key);
+}

@@ -1,0 +1,176 @@
+// ------------------------------------------------------------------------------
+// test_surrogate_design.cpp    sample designs and batch selection
+// ------------------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <limits>
+#include <set>
+#include <vector>
+
+#include <Eigen/Dense>
+
+#include "common/error.hpp"
+#include "surrogate/design.hpp"
+
+namespace {
+
+using Eigen::MatrixXd;
+using Eigen::VectorXd;
+
+std::vector<int> indices(std::initializer_list<int> values) { return std::vector<int>(values); }
+
+}  // namespace
+
+// ==== chebyshev design ========================================================
+TEST(SurrogateDesign, ChebyshevCountsAndEndpoints) {
+    MatrixXd square = sds::chebyshev_design(2, 5);
+    ASSERT_EQ(square.rows(), 25);
+    ASSERT_EQ(square.cols(), 2);
+    EXPECT_EQ(sds::chebyshev_design(3, 5).rows(), 125);
+    EXPECT_EQ(sds::chebyshev_design(1, 2).rows(), 2);
+
+    // nodes of the first rows, last axis fastest
+    const double inner = 0.5 * (1.0 - std::cos(M_PI / 4.0));
+    const double expected[5] = {0.0, inner, 0.5, 1.0 - inner, 1.0};
+    for (int j = 0; j < 5; ++j) {
+        EXPECT_DOUBLE_EQ(square(j, 0), 0.0);
+        EXPECT_DOUBLE_EQ(square(j, 1), expected[j]) << "node " << j;
+        EXPECT_DOUBLE_EQ(square(5 * j, 0), expected[j]) << "node " << j;
+    }
+    EXPECT_EQ(square(0, 1), 0.0);
+    EXPECT_EQ(square(4, 1), 1.0);
+    EXPECT_EQ(square(2, 1), 0.5);
+    EXPECT_EQ(square(24, 0), 1.0);
+    EXPECT_EQ(square(24, 1), 1.0);
+    EXPECT_EQ(square(1, 1) + square(3, 1), 1.0);
+}
+
+TEST(SurrogateDesign, ChebyshevRejectsBadSizes) {
+    EXPECT_THROW(sds::chebyshev_design(0, 5), sds::Error);
+    EXPECT_THROW(sds::chebyshev_design(2, 1), sds::Error);
+    EXPECT_THROW(sds::chebyshev_design(2, -3), sds::Error);
+    EXPECT_THROW(sds::chebyshev_design(30, 5), sds::Error);
+}
+
+// ==== uniform grid ============================================================
+TEST(SurrogateDesign, UniformGridOrder) {
+    MatrixXd grid = sds::uniform_grid(2, 41);
+    ASSERT_EQ(grid.rows(), 1681);
+    EXPECT_EQ(grid(0, 0), 0.0);
+    EXPECT_EQ(grid(0, 1), 0.0);
+    EXPECT_EQ(grid(1, 0), 0.0);
+    EXPECT_DOUBLE_EQ(grid(1, 1), 0.025);
+    EXPECT_DOUBLE_EQ(grid(41, 0), 0.025);
+    EXPECT_EQ(grid(41, 1), 0.0);
+    EXPECT_EQ(grid(1680, 0), 1.0);
+    EXPECT_EQ(grid(1680, 1), 1.0);
+
+    MatrixXd cube = sds::uniform_grid(3, 41);
+    ASSERT_EQ(cube.rows(), 68921);
+    EXPECT_DOUBLE_EQ(cube(1, 2), 0.025);
+    EXPECT_DOUBLE_EQ(cube(41, 1), 0.025);
+    EXPECT_DOUBLE_EQ(cube(1681, 0), 0.025);
+    EXPECT_THROW(sds::uniform_grid(2, 1), sds::Error);
+
+    // two million points at most
+    EXPECT_EQ(sds::uniform_grid(2, 1414).rows(), 1999396);
+    EXPECT_THROW(sds::uniform_grid(2, 1415), sds::Error);
+    EXPECT_THROW(sds::uniform_grid(0, 41), sds::Error);
+}
+
+// ==== space filling ===========================================================
+TEST(SurrogateDesign, SpaceFillingIsLatinAndRepeatable) {
+    const int count = 50;
+    MatrixXd design = sds::space_filling(3, count, 4);
+    ASSERT_EQ(design.rows(), count);
+    ASSERT_EQ(design.cols(), 3);
+    for (int axis = 0; axis < 3; ++axis) {
+        std::set<int> cells;
+        for (int i = 0; i < count; ++i) {
+            EXPECT_GE(design(i, axis), 0.0);
+            EXPECT_LT(design(i, axis), 1.0);
+            cells.insert(static_cast<int>(std::floor(design(i, axis) * count)));
+        }
+        EXPECT_EQ(static_cast<int>(cells.size()), count) << "axis " << axis;
+    }
+
+    MatrixXd again = sds::space_filling(3, count, 4);
+    MatrixXd other = sds::space_filling(3, count, 5);
+    EXPECT_TRUE((design.array() == again.array()).all());
+    EXPECT_FALSE((design.array() == other.array()).all());
+
+    EXPECT_EQ(sds::space_filling(2, 1, 0).rows(), 1);
+    EXPECT_THROW(sds::space_filling(0, 10, 1), sds::Error);
+    EXPECT_THROW(sds::space_filling(2, 0, 1), sds::Error);
+}
+
+// ==== batch selection =========================================================
+TEST(SurrogateDesign, BatchTakesHighestScoreFirst) {
+    MatrixXd candidates(2, 1);
+    candidates << 0.2, 0.8;
+    MatrixXd none(0, 1);
+
+    EXPECT_EQ(sds::select_batch(candidates, (VectorXd(2) << 1.0, 2.0).finished(), none, 1, 0.1),
+              indices({1}));
+    EXPECT_EQ(sds::select_batch(candidates, (VectorXd(2) << 2.0, 1.0).finished(), none, 1, 0.1),
+              indices({0}));
+    EXPECT_EQ(sds::select_batch(candidates, (VectorXd(2) << 1.0, 2.0).finished(), none, 2, 0.1),
+              indices({1, 0}));
+
+    // ties go to the lower index
+    EXPECT_EQ(sds::select_batch(candidates, (VectorXd(2) << 3.0, 3.0).finished(), none, 2, 0.1),
+              indices({0, 1}));
+}
+
+TEST(SurrogateDesign, BatchKeepsSpacing) {
+    MatrixXd candidates(4, 2);
+    candidates << 0.50, 0.50,   // best
+                  0.55, 0.90,   // 0.05 from the best in x, far in y
+                  0.52, 0.51,   // too close to the best
+                  0.80, 0.10;   // close to an existing point
+    VectorXd score = (VectorXd(4) << 4.0, 3.0, 2.0, 1.0).finished();
+    MatrixXd existing = (MatrixXd(1, 2) << 0.85, 0.12).finished();
+
+    // max-norm distance, so the second candidate counts as 0.4 away
+    EXPECT_EQ(sds::select_batch(candidates, score, existing, 4, 0.1), indices({0, 1}));
+
+    // candidates run out before the batch is full
+    EXPECT_EQ(sds::select_batch(candidates, score, existing, 10, 0.1).size(), 2u);
+    EXPECT_EQ(sds::select_batch(candidates, score, existing, 0, 0.1).size(), 0u);
+    EXPECT_EQ(sds::select_batch(candidates, score, existing, 10, 0.0).size(), 4u);
+}
+
+TEST(SurrogateDesign, BatchSpacingLimitIsInclusive) {
+    MatrixXd candidates(2, 1);
+    candidates << 0.25, 0.5;
+    VectorXd score = (VectorXd(2) << 2.0, 1.0).finished();
+    MatrixXd none(0, 1);
+
+    // exactly at the spacing is accepted, just past it is skipped
+    EXPECT_EQ(sds::select_batch(candidates, score, none, 2, 0.25), indices({0, 1}));
+    EXPECT_EQ(sds::select_batch(candidates, score, none, 2, 0.25 + 1e-12), indices({0}));
+
+    MatrixXd existing = (MatrixXd(1, 1) << 0.0).finished();
+    EXPECT_EQ(sds::select_batch(candidates, score, existing, 2, 0.25), indices({0, 1}));
+    EXPECT_EQ(sds::select_batch(candidates, score, existing, 2, 0.25 + 1e-12), indices({1}));
+}
+
+TEST(SurrogateDesign, BatchRejectsGarbledInput) {
+    MatrixXd candidates = (MatrixXd(2, 2) << 0.1, 0.1, 0.9, 0.9).finished();
+    VectorXd score = (VectorXd(2) << 1.0, 2.0).finished();
+    MatrixXd none(0, 2);
+
+    EXPECT_THROW(sds::select_batch(candidates, VectorXd::Ones(3), none, 1, 0.1), sds::Error);
+    EXPECT_THROW(sds::select_batch(candidates, (VectorXd(2) << 1.0, std::nan("")).finished(),
+                                   none, 1, 0.1),
+                 sds::Error);
+    EXPECT_THROW(sds::select_batch(candidates, score, MatrixXd::Zero(1, 3), 1, 0.1), sds::Error);
+    EXPECT_THROW(sds::select_batch(candidates, score, none, -1, 0.1), sds::Error);
+    EXPECT_THROW(sds::select_batch(candidates, score, none, 1, -0.1), sds::Error);
+    EXPECT_THROW(sds::select_batch(candidates, score, none, 1, std::nan("")), sds::Error);
+
+    MatrixXd garbled = candidates;
+    garbled(1, 0) = std::numeric_limits<double>::infinity();
+    EXPECT_THROW(sds::select_batch(garbled, score, none, 1, 0.1), sds::Error);
+}
