@@ -31,12 +31,6 @@ Thresholds thresholds_of(const LibertyHeader& header) {
     return t;
 }
 
-double relative_error(double model, double reference, double floor) {
-    double error = model - reference;
-    if (std::abs(error) <= floor) return 0.0;
-    return error / std::max(std::abs(reference), 1e-30);
-}
-
 // ==== transistor check transients =============================================
 void run_checks(const CellContext& context, const SampledStage& stage, const DriverStage& driver,
                 const LibertyHeader& header, ArcResult& arc, const ArcSettings& settings, JobPool& pool,
@@ -223,6 +217,15 @@ void run_confidence(const SampledStage& stage, const LibertyHeader& header, ArcR
 }
 
 }  // namespace
+
+// ==== residual ================================================================
+double relative_error(double model, double reference, double floor) {
+    if (!std::isfinite(model) || !std::isfinite(reference)) throw Error("figure that is not a number");
+    double error = model - reference;
+    if (std::abs(error) <= floor) return 0.0;
+    if (reference == 0.0) throw Error("relative error against a zero figure");
+    return error / std::abs(reference);
+}
 
 // ==== one edge ================================================================
 ArcPoint evaluate_edge(const DriverStage& driver, const LibertyHeader& header, double vdd, bool input_rising,

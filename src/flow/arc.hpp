@@ -32,6 +32,9 @@ struct ArcSettings {
     int confidence_points = 4;     // per index
 };
 
+// (model - reference) / |reference|, or 0 where the difference is within floor.
+double relative_error(double model, double reference, double floor);
+
 // One edge of an arc through the evaluator: delay and table slew.
 ArcPoint evaluate_edge(const DriverStage& driver, const LibertyHeader& header, double vdd, bool input_rising,
                        bool output_rising, double table_slew, double load);

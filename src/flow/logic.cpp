@@ -3,6 +3,8 @@
 // ------------------------------------------------------------------------------
 #include "flow/logic.hpp"
 
+#include <cmath>
+
 #include "common/error.hpp"
 #include "spice/template.hpp"
 
@@ -47,9 +49,7 @@ LogicResult run_logic(const CellContext& context, JobPool& pool) {
         auto current = result.values.find("i(vpwr" + tag + ")");
         if (volts == result.values.end() || current == result.values.end())
             throw Error(job.label + ": vector " + tag + " printed no output or supply current");
-        int level = -1;
-        if (volts->second > 0.9 * vdd) level = 1;
-        if (volts->second < 0.1 * vdd) level = 0;
+        int level = logic_level(volts->second, vdd);
         if (level < 0)
             throw Error(job.label + ": output at " + format_number(volts->second) + " V for input vector " + tag +
                         " is no logic level");
@@ -57,6 +57,13 @@ LogicResult run_logic(const CellContext& context, JobPool& pool) {
         logic.leakage_w.push_back(-current->second * vdd);
     }
     return logic;
+}
+
+int logic_level(double volts, double vdd) {
+    if (!std::isfinite(volts) || !(vdd > 0)) throw Error("logic level of a value that is not a number");
+    if (volts > 0.9 * vdd) return 1;
+    if (volts < 0.1 * vdd) return 0;
+    return -1;
 }
 
 std::string leakage_condition(const LogicResult& logic, int vector) {

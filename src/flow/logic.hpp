@@ -24,6 +24,9 @@ struct ArcSpec {
     std::string when;                   // Liberty condition of the side state, empty for none
 };
 
+// 1 above 0.9 vdd, 0 below 0.1 vdd, -1 between.
+int logic_level(double volts, double vdd);
+
 LogicResult run_logic(const CellContext& context, JobPool& pool);
 
 // Sum of products over the minterms, in Liberty syntax (inv_2 gives (!A)).

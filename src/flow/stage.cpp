@@ -38,107 +38,6 @@ std::string join_lines(const std::string& command, const std::vector<std::string
     return text;
 }
 
-// ==== operating points ========================================================
-std::vector<OperatingPoint> measure_points(const CellContext& context, const ArcSpec& arc,
-                                           const std::vector<std::pair<double, double>>& volts, int round,
-                                           const SamplingOptions& options, JobPool& pool, int& runs) {
-    const int count = static_cast<int>(volts.size());
-    std::string copies;
-    std::vector<std::string> currents, all_vectors;
-    for (int k = 0; k < count; ++k) {
-        std::string tag = std::to_string(k);
-        copies += "va" + tag + " a" + tag + " 0 dc " + format_number(volts[k].first) + " ac 0\n";
-        copies += "vy" + tag + " y" + tag + " 0 dc " + format_number(volts[k].second) + " ac 0\n";
-        copies += instance_line(context, "c" + tag, copy_nets(context, arc, tag)) + "\n";
-        currents.push_back("i(vy" + tag + ")");
-        all_vectors.push_back("i(vy" + tag + ")");
-        all_vectors.push_back("i(va" + tag + ")");
-    }
-
-    // two excitations at two frequencies
-    std::string ac_runs;
-    std::vector<std::string> tables;
-    for (const char* node : {"a", "y"}) {
-        std::vector<std::string> on, off;
-        for (int k = 0; k < count; ++k) {
-            on.push_back("v" + std::string(node) + std::to_string(k) + " acmag=1");
-            off.push_back("v" + std::string(node) + std::to_string(k) + " acmag=0");
-        }
-        for (const auto& line : on) ac_runs += "alter " + line + "\n";
-        for (const auto& [band, frequency] : {std::make_pair("low", options.frequency_low),
-                                              std::make_pair("high", options.frequency_high)}) {
-            std::string table = std::string("ac_") + node + "_" + band + ".txt";
-            ac_runs += "ac lin 1 " + format_number(frequency) + " " + format_number(frequency) + "\n";
-            ac_runs += "wrdata " + table;
-            for (const auto& vector : all_vectors) ac_runs += " " + vector;
-            ac_runs += "\n";
-            tables.push_back(table);
-        }
-        for (const auto& line : off) ac_runs += "alter " + line + "\n";
-    }
-
-    auto values = deck_values(context);
-    values["copies"] = copies;
-    values["op_prints"] = join_lines("print", currents, 8);
-    values["ac_runs"] = ac_runs;
-    Job job;
-    job.label = context.cell + "/" + context.corner.name + "/" + arc.pin + "/opac" + std::to_string(round);
-    job.deck = render_template(load_deck_template("opac"), values);
-    job.tables = tables;
-    auto result = pool.run({job}).front();
-    ++runs;
-
-    std::vector<OperatingPoint> points(count);
-    for (int k = 0; k < count; ++k) {
-        points[k].vi = volts[k].first;
-        points[k].vo = volts[k].second;
-        points[k].round = round;
-    }
-    if (!result.ok) {
-        for (auto& point : points) point.error = result.error;
-        return points;
-    }
-
-    // imaginary part of vector v of copy k: columns are (f, re, im) per vector
-    auto capacitance = [&](const std::string& table, int k, int vector, double frequency) {
-        const auto& rows = result.tables.at(table);
-        size_t column = static_cast<size_t>(3 * (2 * k + vector) + 2);
-        if (rows.size() != 1 || rows[0].size() != static_cast<size_t>(6 * count))
-            throw Error(job.label + ": table " + table + " has the wrong shape");
-        return -rows[0][column] / (two_pi * frequency);
-    };
-    for (int k = 0; k < count; ++k) {
-        auto& point = points[k];
-        auto current = result.values.find("i(vy" + std::to_string(k) + ")");
-        if (current == result.values.end()) {
-            point.error = "no current printed";
-            continue;
-        }
-        point.current = current->second;
-        point.c_oi = capacitance("ac_a_high.txt", k, 0, options.frequency_high);
-        point.c_ii = capacitance("ac_a_high.txt", k, 1, options.frequency_high);
-        point.c_oo = capacitance("ac_y_high.txt", k, 0, options.frequency_high);
-        point.c_io = capacitance("ac_y_high.txt", k, 1, options.frequency_high);
-        double low[4] = {capacitance("ac_a_low.txt", k, 0, options.frequency_low),
-                         capacitance("ac_a_low.txt", k, 1, options.frequency_low),
-                         capacitance("ac_y_low.txt", k, 0, options.frequency_low),
-                         capacitance("ac_y_low.txt", k, 1, options.frequency_low)};
-        double high[4] = {point.c_oi, point.c_ii, point.c_oo, point.c_io};
-        double largest = 0.0, spread = 0.0;
-        for (int e = 0; e < 4; ++e) largest = std::max(largest, std::abs(high[e]));
-        for (int e = 0; e < 4; ++e) spread = std::max(spread, std::abs(low[e] - high[e]));
-        point.frequency_spread = largest > 0 ? spread / largest : 1.0;
-        if (point.frequency_spread > options.frequency_limit) {
-            point.error = "capacitances at " + format_number(options.frequency_low) + " and " +
-                          format_number(options.frequency_high) + " Hz differ by " +
-                          format_number(100 * point.frequency_spread) + "% (a node is hidden)";
-            continue;
-        }
-        point.ok = true;
-    }
-    return points;
-}
-
 // ==== probe ===================================================================
 std::pair<double, double> run_probe(const CellContext& context, const ArcSpec& arc, double ramp, double load,
                                     JobPool& pool, int& runs) {
@@ -375,7 +274,7 @@ void run_charge_ramps(const CellContext& context, SampledStage& stage, const Sam
             sum += weight * table.value(point);
         }
         check.model = sum * (path.to - path.from) / steps / 3.0;
-        check.error = std::abs(check.model - check.measured) / std::max(std::abs(check.measured), 1e-30);
+        check.error = charge_error(check.model, check.measured);
         check.ok = check.error <= options.charge_limit;
         stage.charges_ok = stage.charges_ok && check.ok;
         stage.charges.push_back(check);
@@ -383,6 +282,122 @@ void run_charge_ramps(const CellContext& context, SampledStage& stage, const Sam
 }
 
 }  // namespace
+
+// ==== checks ==================================================================
+double frequency_spread(const double low[4], const double high[4]) {
+    double largest = 0.0, spread = 0.0;
+    for (int e = 0; e < 4; ++e) {
+        if (!std::isfinite(low[e]) || !std::isfinite(high[e])) throw Error("capacitance that is not a number");
+        largest = std::max(largest, std::abs(high[e]));
+        spread = std::max(spread, std::abs(low[e] - high[e]));
+    }
+    if (!(largest > 0)) throw Error("capacitance matrix of zeros");
+    return spread / largest;
+}
+
+double charge_error(double model, double measured) {
+    if (!std::isfinite(model) || !std::isfinite(measured)) throw Error("ramp charge that is not a number");
+    if (!(std::abs(measured) > 0)) throw Error("ramp moved no charge");
+    return std::abs(model - measured) / std::abs(measured);
+}
+
+// ==== operating points ========================================================
+std::vector<OperatingPoint> measure_points(const CellContext& context, const ArcSpec& arc,
+                                           const std::vector<std::pair<double, double>>& volts, int round,
+                                           const SamplingOptions& options, JobPool& pool, int& runs) {
+    const int count = static_cast<int>(volts.size());
+    std::string copies;
+    std::vector<std::string> currents, all_vectors;
+    for (int k = 0; k < count; ++k) {
+        std::string tag = std::to_string(k);
+        copies += "va" + tag + " a" + tag + " 0 dc " + format_number(volts[k].first) + " ac 0\n";
+        copies += "vy" + tag + " y" + tag + " 0 dc " + format_number(volts[k].second) + " ac 0\n";
+        copies += instance_line(context, "c" + tag, copy_nets(context, arc, tag)) + "\n";
+        currents.push_back("i(vy" + tag + ")");
+        all_vectors.push_back("i(vy" + tag + ")");
+        all_vectors.push_back("i(va" + tag + ")");
+    }
+
+    // two excitations at two frequencies
+    std::string ac_runs;
+    std::vector<std::string> tables;
+    for (const char* node : {"a", "y"}) {
+        std::vector<std::string> on, off;
+        for (int k = 0; k < count; ++k) {
+            on.push_back("v" + std::string(node) + std::to_string(k) + " acmag=1");
+            off.push_back("v" + std::string(node) + std::to_string(k) + " acmag=0");
+        }
+        for (const auto& line : on) ac_runs += "alter " + line + "\n";
+        for (const auto& [band, frequency] : {std::make_pair("low", options.frequency_low),
+                                              std::make_pair("high", options.frequency_high)}) {
+            std::string table = std::string("ac_") + node + "_" + band + ".txt";
+            ac_runs += "ac lin 1 " + format_number(frequency) + " " + format_number(frequency) + "\n";
+            ac_runs += "wrdata " + table;
+            for (const auto& vector : all_vectors) ac_runs += " " + vector;
+            ac_runs += "\n";
+            tables.push_back(table);
+        }
+        for (const auto& line : off) ac_runs += "alter " + line + "\n";
+    }
+
+    auto values = deck_values(context);
+    values["copies"] = copies;
+    values["op_prints"] = join_lines("print", currents, 8);
+    values["ac_runs"] = ac_runs;
+    Job job;
+    job.label = context.cell + "/" + context.corner.name + "/" + arc.pin + "/opac" + std::to_string(round);
+    job.deck = render_template(load_deck_template("opac"), values);
+    job.tables = tables;
+    auto result = pool.run({job}).front();
+    ++runs;
+
+    std::vector<OperatingPoint> points(count);
+    for (int k = 0; k < count; ++k) {
+        points[k].vi = volts[k].first;
+        points[k].vo = volts[k].second;
+        points[k].round = round;
+    }
+    if (!result.ok) {
+        for (auto& point : points) point.error = result.error;
+        return points;
+    }
+
+    // imaginary part of vector v of copy k: columns are (f, re, im) per vector
+    auto capacitance = [&](const std::string& table, int k, int vector, double frequency) {
+        const auto& rows = result.tables.at(table);
+        size_t column = static_cast<size_t>(3 * (2 * k + vector) + 2);
+        if (rows.size() != 1 || rows[0].size() != static_cast<size_t>(6 * count))
+            throw Error(job.label + ": table " + table + " has the wrong shape");
+        return -rows[0][column] / (two_pi * frequency);
+    };
+    for (int k = 0; k < count; ++k) {
+        auto& point = points[k];
+        auto current = result.values.find("i(vy" + std::to_string(k) + ")");
+        if (current == result.values.end()) {
+            point.error = "no current printed";
+            continue;
+        }
+        point.current = current->second;
+        point.c_oi = capacitance("ac_a_high.txt", k, 0, options.frequency_high);
+        point.c_ii = capacitance("ac_a_high.txt", k, 1, options.frequency_high);
+        point.c_oo = capacitance("ac_y_high.txt", k, 0, options.frequency_high);
+        point.c_io = capacitance("ac_y_high.txt", k, 1, options.frequency_high);
+        double low[4] = {capacitance("ac_a_low.txt", k, 0, options.frequency_low),
+                         capacitance("ac_a_low.txt", k, 1, options.frequency_low),
+                         capacitance("ac_y_low.txt", k, 0, options.frequency_low),
+                         capacitance("ac_y_low.txt", k, 1, options.frequency_low)};
+        double high[4] = {point.c_oi, point.c_ii, point.c_oo, point.c_io};
+        point.frequency_spread = frequency_spread(low, high);
+        if (point.frequency_spread > options.frequency_limit) {
+            point.error = "capacitances at " + format_number(options.frequency_low) + " and " +
+                          format_number(options.frequency_high) + " Hz differ by " +
+                          format_number(100 * point.frequency_spread) + "% (a node is hidden)";
+            continue;
+        }
+        point.ok = true;
+    }
+    return points;
+}
 
 // ==== stage ===================================================================
 Eigen::RowVector2d SampledStage::normalise(double vi, double vo) const {
@@ -517,6 +532,15 @@ SampledStage sample_stage(const CellContext& context, const ArcSpec& arc, double
     stage.c_oi = grid_table(stage, mean, "c_oi");
     stage.c_oi_sd = grid_table(stage, sd * stage.c_oi_calibration, "c_oi_sd");
 
+    // input row, fitted once at the end
+    Eigen::MatrixXd inputs = training_inputs(stage);
+    stage.c_ii_gp.fit(inputs, training_values(stage, &OperatingPoint::c_ii));
+    stage.c_io_gp.fit(inputs, training_values(stage, &OperatingPoint::c_io));
+    stage.c_ii_gp.predict(grid, mean);
+    stage.c_ii = grid_table(stage, mean, "c_ii");
+    stage.c_io_gp.predict(grid, mean);
+    stage.c_io = grid_table(stage, mean, "c_io");
+
     // checks the fit never saw
     stage.dense = run_dense(context, stage, options, pool);
     run_charge_ramps(context, stage, options, pool);
@@ -622,7 +646,8 @@ nlohmann::json stage_json(const SampledStage& stage) {
         {"charge_ramps", charges},
         {"grids", {{"current_A", values(stage.current)}, {"current_sd_A", values(stage.current_sd)},
                    {"c_oo_F", values(stage.c_oo)}, {"c_oo_sd_F", values(stage.c_oo_sd)},
-                   {"c_oi_F", values(stage.c_oi)}, {"c_oi_sd_F", values(stage.c_oi_sd)}}},
+                   {"c_oi_F", values(stage.c_oi)}, {"c_oi_sd_F", values(stage.c_oi_sd)},
+                   {"c_ii_F", values(stage.c_ii)}, {"c_io_F", values(stage.c_io)}}},
         {"points", points}};
 }
 

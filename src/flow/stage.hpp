@@ -87,8 +87,9 @@ struct SampledStage {
     double switching_current = 0.0;
     double largest_capacitance = 0.0;
     double current_calibration = 1.0, c_oo_calibration = 1.0, c_oi_calibration = 1.0;
-    GaussianProcess current_gp, c_oo_gp, c_oi_gp;
+    GaussianProcess current_gp, c_oo_gp, c_oi_gp, c_ii_gp, c_io_gp;
     GridTable current, c_oo, c_oi;           // means on the grid
+    GridTable c_ii, c_io;                    // input row, for the pin's charge
     GridTable current_sd, c_oo_sd, c_oi_sd;  // calibrated
     DenseCheck dense;
     std::vector<ChargeRamp> charges;
@@ -97,6 +98,21 @@ struct SampledStage {
     // Normalised coordinates of a voltage pair.
     Eigen::RowVector2d normalise(double vi, double vo) const;
 };
+
+// ==== pieces ==================================================================
+// Largest difference of the four entries at the two frequencies, over the
+// largest high-frequency entry. Entries: C_oi, C_ii, C_oo, C_io.
+double frequency_spread(const double low[4], const double high[4]);
+
+// |model - measured| / |measured| of a ramp's charge.
+double charge_error(double model, double measured);
+
+// One deck of operating points with their AC capacitances; a point whose
+// two frequencies disagree beyond the limit, or whose run failed, is kept
+// with ok = false and the reason.
+std::vector<OperatingPoint> measure_points(const CellContext& context, const ArcSpec& arc,
+                                           const std::vector<std::pair<double, double>>& volts, int round,
+                                           const SamplingOptions& options, JobPool& pool, int& runs);
 
 // Probe, sampling rounds, grids, dense sweep and charge ramps of one arc's stage.
 // A stage that misses its targets comes back with converged = false and the reason.
