@@ -194,6 +194,7 @@ DenseCheck run_dense(const CellContext& context, SampledStage& stage, const Samp
 // The DC part of the ramp current comes from a DC sweep of the same path in
 // the same deck, not from the fit. The integration runs on past the ramp
 // because a little charge (a lag near 0.4 ps on inv_2) still flows after it.
+// A held output stays off the rails, where the capacitance steps.
 void run_charge_ramps(const CellContext& context, SampledStage& stage, const SamplingOptions& options,
                       JobPool& pool) {
     const double vdd = stage.vdd;
@@ -204,8 +205,8 @@ void run_charge_ramps(const CellContext& context, SampledStage& stage, const Sam
     };
     const std::vector<Path> paths = {{"output 0 to vdd, input at 0", true, 0.0, 0.0, vdd},
                                      {"output vdd to 0, input at vdd", true, vdd, vdd, 0.0},
-                                     {"input 0 to vdd, output at 0", false, 0.0, 0.0, vdd},
-                                     {"input vdd to 0, output at vdd", false, vdd, vdd, 0.0}};
+                                     {"input 0 to vdd, output at 0.1 vdd", false, 0.1 * vdd, 0.0, vdd},
+                                     {"input vdd to 0, output at 0.9 vdd", false, 0.9 * vdd, vdd, 0.0}};
     const double start = 10e-12, ramp = options.charge_ramp, tail = options.charge_tail;
     const int sweep_points = 181;
     std::string copies, measures, sweeps;
@@ -284,6 +285,25 @@ void run_charge_ramps(const CellContext& context, SampledStage& stage, const Sam
 }  // namespace
 
 // ==== checks ==================================================================
+Axis rail_axis(double need_low, double need_high, double vdd, int count) {
+    if (!std::isfinite(need_low) || !std::isfinite(need_high) || !(vdd > 0) || count < 4)
+        throw Error("rail axis: bad range or count");
+    if (!(need_low <= 0.0) || !(need_high >= vdd)) throw Error("rail axis: the range must hold both rails");
+    const int steps = count - 1;
+    for (int inner = steps; inner >= 1; --inner) {
+        double step = vdd / inner;
+        int below = static_cast<int>(std::ceil(-need_low / step - 1e-9));
+        int above = static_cast<int>(std::ceil((need_high - vdd) / step - 1e-9));
+        if (below + inner + above > steps) continue;
+        int spare = steps - below - inner - above;
+        below += spare / 2;
+        above += spare - spare / 2;
+        return Axis{-below * step, vdd + above * step, count};
+    }
+    throw Error("rail axis: no step fits the range");
+}
+
+
 double frequency_spread(const double low[4], const double high[4]) {
     double largest = 0.0, spread = 0.0;
     for (int e = 0; e < 4; ++e) {
@@ -419,8 +439,14 @@ SampledStage sample_stage(const CellContext& context, const ArcSpec& arc, double
     auto [low, high] = run_probe(context, arc, fastest_ramp, smallest_load, pool, stage.runs);
     stage.probe_low = low;
     stage.probe_high = high;
-    stage.input_axis = Axis{options.input_low * vdd, options.input_high * vdd, options.grid_nodes};
-    stage.output_axis = Axis{low - options.probe_margin * vdd, high + options.probe_margin * vdd, options.grid_nodes};
+    stage.input_axis = rail_axis(options.input_low * vdd, options.input_high * vdd, vdd, options.grid_nodes);
+    stage.output_axis = rail_axis(low - options.probe_margin * vdd, high + options.probe_margin * vdd, vdd,
+                                  options.grid_nodes);
+    double lower_rail = stage.normalise(0.0, 0.0)(1), upper_rail = stage.normalise(0.0, vdd)(1);
+    stage.c_oo_gp = SplitFit(1, lower_rail, upper_rail);
+    stage.c_oi_gp = SplitFit(1, lower_rail, upper_rail);
+    stage.c_ii_gp = SplitFit(1, lower_rail, upper_rail);
+    stage.c_io_gp = SplitFit(1, lower_rail, upper_rail);
     std::cerr << "[sds] " << label << ": output axis " << format_number(stage.output_axis.min) << " to "
               << format_number(stage.output_axis.max) << " V from the probe\n";
 
@@ -440,7 +466,16 @@ SampledStage sample_stage(const CellContext& context, const ArcSpec& arc, double
     update_scales(stage, options);
 
     // rounds: every batch is a test set before it joins the fit
-    const Eigen::MatrixXd candidates = grid_inputs(options.grid_nodes);
+    // The capacitance at an output exactly on a rail belongs to either side of
+    // its step by accident of rounding, so no point is placed there.
+    const Eigen::MatrixXd all_nodes = grid_inputs(options.grid_nodes);
+    std::vector<int> off_rail;
+    for (int r = 0; r < all_nodes.rows(); ++r) {
+        double vo = stage.output_axis.min + all_nodes(r, 1) * (stage.output_axis.max - stage.output_axis.min);
+        if (std::abs(vo) > 1e-6 * vdd && std::abs(vo - vdd) > 1e-6 * vdd) off_rail.push_back(r);
+    }
+    Eigen::MatrixXd candidates(off_rail.size(), 2);
+    for (size_t i = 0; i < off_rail.size(); ++i) candidates.row(i) = all_nodes.row(off_rail[i]);
     const double spacing = 1.0 / (options.grid_nodes - 1) - 1e-9;
     std::vector<BatchScore> current_history, c_oo_history, c_oi_history;
     for (int round = 1; round <= options.max_rounds && !stage.converged; ++round) {
@@ -487,6 +522,10 @@ SampledStage sample_stage(const CellContext& context, const ArcSpec& arc, double
             Eigen::VectorXd mean, sd;
             stage.current_gp.predict(at, mean, &sd);
             record.current_score = score_batch(measured_current, mean, sd.cwiseMax(1e-30));
+            Eigen::Index worst_current = 0;
+            (mean - measured_current).cwiseAbs().maxCoeff(&worst_current);
+            record.worst_current_vi = batch[good[worst_current]].vi;
+            record.worst_current_vo = batch[good[worst_current]].vo;
             record.worst_current = record.current_score.worst_abs_error / stage.switching_current;
             stage.c_oo_gp.predict(at, mean, &sd);
             record.c_oo_score = score_batch(measured_oo, mean, sd.cwiseMax(1e-30));
@@ -495,6 +534,16 @@ SampledStage sample_stage(const CellContext& context, const ArcSpec& arc, double
             record.worst_capacitance =
                 std::max(record.c_oo_score.worst_abs_error, record.c_oi_score.worst_abs_error) /
                 stage.largest_capacitance;
+
+            // where the capacitance fit missed most
+            Eigen::VectorXd oo_mean, oi_mean;
+            stage.c_oo_gp.predict(at, oo_mean);
+            stage.c_oi_gp.predict(at, oi_mean);
+            Eigen::VectorXd miss = (oo_mean - measured_oo).cwiseAbs().cwiseMax((oi_mean - measured_oi).cwiseAbs());
+            Eigen::Index worst = 0;
+            miss.maxCoeff(&worst);
+            record.worst_capacitance_vi = batch[good[worst]].vi;
+            record.worst_capacitance_vo = batch[good[worst]].vo;
             current_history.push_back(record.current_score);
             c_oo_history.push_back(record.c_oo_score);
             c_oi_history.push_back(record.c_oi_score);
@@ -503,8 +552,10 @@ SampledStage sample_stage(const CellContext& context, const ArcSpec& arc, double
         stage.rounds.push_back(record);
         std::cerr << "[sds] " << label << ": round " << round << ", " << record.points << " points ("
                   << record.failed << " failed), worst current " << format_number(100 * record.worst_current)
-                  << "% of switching, worst capacitance " << format_number(100 * record.worst_capacitance)
-                  << "% of largest\n";
+                  << "% of switching at (" << format_number(record.worst_current_vi) << ", "
+                  << format_number(record.worst_current_vo) << ") V, worst capacitance " << format_number(100 * record.worst_capacitance)
+                  << "% of largest at (" << format_number(record.worst_capacitance_vi) << ", "
+                  << format_number(record.worst_capacitance_vo) << ") V\n";
 
         fit_all(stage);
         update_scales(stage, options);
@@ -615,6 +666,8 @@ nlohmann::json stage_json(const SampledStage& stage) {
         rounds.push_back({{"round", r.round}, {"points", r.points}, {"failed", r.failed},
                           {"worst_current_of_switching", r.worst_current},
                           {"worst_capacitance_of_largest", r.worst_capacitance},
+                          {"worst_capacitance_at_V", {r.worst_capacitance_vi, r.worst_capacitance_vo}},
+                          {"worst_current_at_V", {r.worst_current_vi, r.worst_current_vo}},
                           {"current", score(r.current_score)}, {"c_oo", score(r.c_oo_score)},
                           {"c_oi", score(r.c_oi_score)}});
     }

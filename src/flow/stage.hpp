@@ -12,6 +12,7 @@
 #include "model/driver.hpp"
 #include "surrogate/calibrate.hpp"
 #include "surrogate/gp.hpp"
+#include "surrogate/split.hpp"
 
 namespace sds {
 
@@ -19,7 +20,7 @@ namespace sds {
 struct SamplingOptions {
     int initial_per_axis = 5;         // Chebyshev design
     int batch = 48;
-    int max_rounds = 12;
+    int max_rounds = 16;
     int grid_nodes = 41;
     double current_target = 0.005;    // of the switching current
     double capacitance_target = 0.02; // of the largest entry
@@ -52,6 +53,8 @@ struct RoundRecord {
     int failed = 0;
     double worst_current = 0.0;      // of the switching current, before the batch joined the fit
     double worst_capacitance = 0.0;  // of the largest entry
+    double worst_capacitance_vi = 0.0, worst_capacitance_vo = 0.0;
+    double worst_current_vi = 0.0, worst_current_vo = 0.0;
     BatchScore current_score, c_oo_score, c_oi_score;
 };
 
@@ -87,7 +90,8 @@ struct SampledStage {
     double switching_current = 0.0;
     double largest_capacitance = 0.0;
     double current_calibration = 1.0, c_oo_calibration = 1.0, c_oi_calibration = 1.0;
-    GaussianProcess current_gp, c_oo_gp, c_oi_gp, c_ii_gp, c_io_gp;
+    GaussianProcess current_gp;
+    SplitFit c_oo_gp, c_oi_gp, c_ii_gp, c_io_gp;  // split at the output rails
     GridTable current, c_oo, c_oi;           // means on the grid
     GridTable c_ii, c_io;                    // input row, for the pin's charge
     GridTable current_sd, c_oo_sd, c_oi_sd;  // calibrated
@@ -100,6 +104,11 @@ struct SampledStage {
 };
 
 // ==== pieces ==================================================================
+// Uniform axis of `count` nodes that holds 0 and vdd as nodes and covers
+// [need_low, need_high]; the step is vdd over a whole number. Throws when no
+// such axis exists.
+Axis rail_axis(double need_low, double need_high, double vdd, int count);
+
 // Largest difference of the four entries at the two frequencies, over the
 // largest high-frequency entry. Entries: C_oi, C_ii, C_oo, C_io.
 double frequency_spread(const double low[4], const double high[4]);

@@ -1,0 +1,199 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst    failing cases of the plan and their cover
+.. ------------------------------------------------------------------------------
+
+=============
+Design review
+=============
+
+1 Review of the plan
+====================
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan.
+The table below gives each failing case they showed, its severity, the fix and the test or run that
+covers it. Where the part is not built yet, the row names its entry in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Cover
+   * - R1
+     - Evaluator stepped at 1/50 of the fastest mode with 20000 steps; 14 of 18 ladder checks and a
+       1.5 ns, 0.5 fF inv_2 edge ran out of window.
+     - high
+     - TR-BDF2 with local error control, step from the waveform, window of ten dominant time constants
+       with four extensions, 200000 steps; running out is a failed evaluation.
+     - Unit tests ``Model*`` (stiff ladder, window and step limits); the inv_2 model test against
+       ngspice at 1.5 ns and 10 ps into 0.5 fF. Ladder loads: ``sds:ladder:*`` pending.
+   * - R2
+     - ngspice-45 exits 0 after "Timestep too small" and "aborted", and leaves short output; failed
+       results were cached.
+     - high
+     - Failure markers, echoed end marker ``SDS_END``, full time span, non-finite values, a vector that
+       is not available; emptied run folder; failed runs never cached.
+     - ``SpicePool`` tests: aborting deck, missing end marker, short table, printed nan.
+   * - R3
+     - A table file named by ``file=`` was not hashed, so a rewritten table kept its old cache key.
+     - high
+     - Every ``.include``, ``.lib``, ``file=`` and sourced file is hashed into the key, recursively.
+     - ``SpiceKey`` tests: decks differing only in a referenced file get different keys.
+   * - R4
+     - A transposed current grid has no operating point, so playback fails as a simulator error.
+     - high
+     - Forced-point row with both nodes held reads the current as a value.
+     - Not built: ``sds:playback:forced-points``, ``sds:faults:grid-transposed``.
+   * - R5
+     - hd has ``slew_derate_from_library`` 1.0 and hdll 0.75; one value for both gave 33% slew errors.
+     - high
+     - Thresholds and derate read from each kit Liberty header and written unchanged.
+     - ``ViewsKitHeader`` tests for hdll and hd; signoff ``arcs`` at tt in both libraries.
+   * - R6
+     - CI from an empty cache needed 66 to 120 minutes on two cores.
+     - high
+     - Batches of 48 points as parallel copies in one deck, reduced cache, counts as limits.
+     - ``.ci/run`` prints the time of each stage.
+   * - R12
+     - A symmetric Miller capacitance gave falling slews of buf_8 up to 36% slow.
+     - high
+     - Full non-reciprocal matrix from AC at each operating point.
+     - Charge ramps of every stage; inv_2 capacitance test. Two-stage cells are pending.
+   * - R13
+     - B source with ``ddt`` aborts ngspice-45; a table2D charge loses its capacitance.
+     - high
+     - Playback as Verilog-A compiled by OpenVAF.
+     - Not built: ``sds:playback:view``.
+   * - R14
+     - An unforced stack node makes the 1 MHz capacitance 40 to 66% above the 1 GHz value.
+     - high
+     - Every operating point is analysed at 1 MHz and 1 GHz and fails above 1% difference.
+     - Unit test with a hidden RC node on inv_2; stack nodes themselves are pending
+       (``nand2_4``, ``o21ai_2``, ``a21oi_1`` rows).
+   * - R15
+     - The inner net's self-capacitance of buf_8 was counted twice in the stage chain.
+     - high
+     - Q1 + Q2 - Qs for the inner net.
+     - Not built: two-stage cells are pending (``buf_8``, ``clkbuf_4`` rows).
+   * - R7
+     - The last stage's gate-drain charge was counted twice for a two-stage cell.
+     - medium
+     - Inner-net charge from the stage chain, checked against a transistor run within 2%.
+     - Not built: two-stage cells are pending.
+   * - R8
+     - At ss a 10 ps edge into 0.5 fF drives the output to 1.35 and -0.36 Vdd, off the planned axis.
+     - medium
+     - Output axis from a transistor probe at the fastest slew and smallest load, 0.1 Vdd to spare;
+       off-grid lookups fail.
+     - Probe of every stage; ``ModelGrid`` off-grid tests; the ss corner is pending.
+   * - R9
+     - A fit met its deviation target while the true error was 4.5 times larger.
+     - medium
+     - Each batch is a test set before it joins the fit; calibrated deviation; dense sweep.
+     - Dense 61 by 61 sweep in every model file; ``sds:confidence:calibration`` pending.
+   * - R16
+     - The sign of ``Im(I)/omega`` was not fixed, so a shared flip passed every check.
+     - medium
+     - ``Cjk = -Im(Ijk)/omega``, fixed in one place.
+     - Unit test at inv_2 (0, 0): Coo +2.05, Coi -1.39, Cio -0.59 fF; a 1 fF capacitor raises Coo
+       by 1.00 fF.
+   * - R17
+     - Two readings of the Miller capacitance differed by a factor 1.95 and nothing checked them.
+     - medium
+     - Defined from the integral of Cio over the swing.
+     - Not built: ``sds:views:ccs-noise``.
+   * - R10
+     - ``miller_cap_rise`` and ``miller_cap_fall`` written as grids.
+     - low
+     - Scalars in Liberty, grids only in the model file.
+     - Not built: ``sds:views:ccs-noise``.
+   * - R11
+     - Waveform results would make a cache of 2.5 to 3 GB.
+     - low
+     - Reduced results only.
+     - ``.ci/run`` prints the cache size.
+
+2 Second review of the plan
+===========================
+
+A second reading of the plan and the specification gave the cases below. They are held against the
+design as built; none of them was simulated in that reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Cover
+   * - C1
+     - o21ai_2 and a21oi_1 have two stack nodes that move in one arc, so a stage needs four voltage
+       axes, 2.8 million nodes per table at 41 per axis.
+     - high
+     - Not built yet. A stage is to be modelled as a pull-up and a pull-down part, each over input,
+       output and its own stack node, because no device joins the two stack nodes.
+     - ``sds-*:liberty:*__o21ai_2/...`` and ``*__a21oi_1/...`` pending rows.
+   * - C2
+     - The ladder AC test shorts the far end, so a wrong far-end capacitor passes while the Elmore
+       delay rises by 33%.
+     - high
+     - Not built yet. The AC test must also drive the far end with the near end shorted and hold Y22
+       to 1%.
+     - ``sds:ladder:ac-test`` pending row.
+   * - C3
+     - SDF delays and CCS noise voltages are written without a check of their values.
+     - medium
+     - Not built yet. Each is to be compared at one point with a transistor run, rise and fall apart.
+     - ``sds:views:sdf``, ``sds:views:ccs-noise`` pending rows.
+   * - C4
+     - The confidence row passes a deviation 50 times too large.
+     - medium
+     - Not built yet. The row must also require an RMS ratio of error to deviation of at least 0.5.
+     - ``sds:confidence:calibration`` pending row.
+
+3 Changes made while building
+=============================
+
+The cases below were found by measurement while inv_2 was built. Each changed the method, and the
+table gives the measured case and the change.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Cover
+   * - D1
+     - BSIM4 makes Coo of hd inv_2 step from 3.36 to 2.57 fF where the output crosses vdd (drain and
+       source of the conducting PMOS swap). One smooth fit rang across the step, and 12 rounds ended
+       with batch errors of 6 to 33% of the largest entry.
+     - high
+     - Capacitance fits are split at both output rails; the rails are grid nodes (the step is vdd over
+       a whole number); no point is placed on a rail, where the value falls on either side of the step.
+     - ``SurrogateSplit`` tests; hd inv_2 then converged with a worst batch error of 0.64%.
+   * - D2
+     - A 10 ps charge ramp two-speed difference read Coo 6% low, because about 0.4 ps of charge lag
+       follows the ramp.
+     - medium
+     - One 20 ps ramp, integrated 30 ps past its end, less the DC charge from a transistor DC sweep of
+       the same path in the same deck.
+     - Charge ramps of every stage in the model file, within 2%.
+   * - D3
+     - With 16 points per index, bilinear interpolation of the fall delay of hdll inv_2 missed the
+       evaluator by 0.99 ps at 1.35 ns and 4.7 fF.
+     - medium
+     - Up to 24 points per index; the 1% or 0.5 ps target is unchanged.
+     - Index refinement report in the model file; signoff ``arcs`` between points.
+   * - D4
+     - hd inv_2 needed 14 rounds of 48 points to meet both targets in one batch.
+     - medium
+     - Up to 16 rounds for a two-axis stage, as the plan allows for three-axis stages.
+     - Round records in the model file.

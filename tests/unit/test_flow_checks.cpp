@@ -1,0 +1,61 @@
+// ------------------------------------------------------------------------------
+// test_flow_checks.cpp    residual and ramp-charge figures at their limits
+// ------------------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include <limits>
+
+#include "common/error.hpp"
+#include "flow/arc.hpp"
+#include "flow/stage.hpp"
+
+namespace {
+
+constexpr double ps = 1e-12;
+constexpr double fc = 1e-15;
+const double not_a_number = std::numeric_limits<double>::quiet_NaN();
+
+}  // namespace
+
+// ==== relative error ==========================================================
+TEST(FlowChecks, RelativeErrorAroundFloor) {
+    const double floor = sds::ArcSettings{}.residual_floor;
+    const double reference = 100 * ps;
+    EXPECT_EQ(sds::relative_error(reference + 0.49 * ps, reference, floor), 0.0);
+    EXPECT_EQ(sds::relative_error(reference - 0.49 * ps, reference, floor), 0.0);
+    EXPECT_NEAR(sds::relative_error(reference + 0.51 * ps, reference, floor), 0.0051, 1e-12);
+    EXPECT_NEAR(sds::relative_error(reference - 0.51 * ps, reference, floor), -0.0051, 1e-12);
+
+    // a negative reference (a delay below zero) keeps the sign of the miss
+    EXPECT_NEAR(sds::relative_error(-reference + 0.51 * ps, -reference, floor), 0.0051, 1e-12);
+    EXPECT_NEAR(sds::relative_error(-reference - 0.51 * ps, -reference, floor), -0.0051, 1e-12);
+}
+
+TEST(FlowChecks, RelativeErrorRejectsZeroAndNan) {
+    const double floor = 0.5 * ps;
+    EXPECT_THROW(sds::relative_error(1 * ps, 0.0, floor), sds::Error);
+    EXPECT_THROW(sds::relative_error(not_a_number, 100 * ps, floor), sds::Error);
+    EXPECT_THROW(sds::relative_error(100 * ps, not_a_number, floor), sds::Error);
+}
+
+// ==== ramp charge =============================================================
+TEST(FlowChecks, ChargeErrorAroundLimit) {
+    const double limit = sds::SamplingOptions{}.charge_limit;
+    ASSERT_DOUBLE_EQ(limit, 0.02);
+    for (double measured : {4.2 * fc, -3.85 * fc}) {
+        for (double sign : {1.0, -1.0}) {
+            double under = sds::charge_error(measured * (1 + sign * 0.0199), measured);
+            double over = sds::charge_error(measured * (1 + sign * 0.0201), measured);
+            EXPECT_NEAR(under, 0.0199, 1e-12);
+            EXPECT_NEAR(over, 0.0201, 1e-12);
+            EXPECT_LE(under, limit);
+            EXPECT_GT(over, limit);
+        }
+    }
+}
+
+TEST(FlowChecks, ChargeErrorRejectsZeroAndNan) {
+    EXPECT_THROW(sds::charge_error(1 * fc, 0.0), sds::Error);
+    EXPECT_THROW(sds::charge_error(not_a_number, 1 * fc), sds::Error);
+    EXPECT_THROW(sds::charge_error(1 * fc, not_a_number), sds::Error);
+}

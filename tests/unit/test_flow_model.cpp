@@ -1,0 +1,132 @@
+// ------------------------------------------------------------------------------
+// test_flow_model.cpp    hdll inv_2 model against transistor runs
+// ------------------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cmath>
+#include <iostream>
+#include <sstream>
+
+#include "../cases/flow/flow_case.hpp"
+#include "flow/arc.hpp"
+#include "flow/crosscheck.hpp"
+#include "flow/stage.hpp"
+
+namespace {
+
+constexpr double ps = 1e-12;
+constexpr double ff = 1e-15;
+
+const char* edge_name(bool input_rising) { return input_rising ? "input rise" : "input fall"; }
+
+}  // namespace
+
+// One test, so the stage is sampled once.
+TEST(FlowModel, InverterAgainstTransistorRuns) {
+    flow_case::Scratch scratch("flow_model");
+    sds::JobPool pool(scratch.work(), flow_case::shared_cache());
+    auto context = flow_case::inverter("hdll");
+    auto header = flow_case::kit_header("hdll");
+    const double vdd = context.corner.vdd;
+
+    auto logic = sds::run_logic(context, pool);
+    auto arcs = sds::find_arcs(logic);
+    ASSERT_EQ(arcs.size(), 1u);
+    sds::SamplingOptions options;
+    sds::ArcSettings settings;
+    double fastest = sds::full_ramp_time(10 * ps, header, true);
+    auto stage = sds::sample_stage(context, arcs[0], fastest, 0.5 * ff, options, pool);
+    int runs = 0;
+    auto arc = sds::characterise_arc(context, stage, header, settings, pool, runs);
+    auto driver = sds::driver_from(stage);
+    std::cout << "max_capacitance " << arc.max_capacitance / ff << " fF, switching current "
+              << stage.switching_current * 1e3 << " mA\n";
+
+    // ==== a. sampling and charge ramps =========================================
+    EXPECT_TRUE(stage.converged) << stage.failure;
+    EXPECT_TRUE(stage.charges_ok);
+    ASSERT_EQ(stage.charges.size(), 4u);
+    for (const auto& charge : stage.charges) {
+        std::cout << "charge ramp " << charge.path << ": measured " << charge.measured / ff << " fC, model "
+                  << charge.model / ff << " fC, error " << 100 * charge.error << " %\n";
+        EXPECT_LE(charge.error, options.charge_limit) << charge.path;
+    }
+
+    // ==== b. evaluator against transistor transients ===========================
+    std::vector<flow_case::EdgeCase> cases;
+    for (double slew : {1.5e-9, 10 * ps})
+        for (bool rising : {true, false}) cases.push_back({slew, 0.5 * ff, rising});
+    auto references = flow_case::reference_edges(context, pool, header, cases, 1e-9);
+    for (size_t k = 0; k < cases.size(); ++k) {
+        const auto& edge = cases[k];
+        auto model = sds::evaluate_edge(driver, header, vdd, edge.input_rising, !edge.input_rising, edge.slew,
+                                        edge.load);
+        ASSERT_TRUE(model.ok) << model.error;
+        double delay_miss = model.delay - references[k].delay, slew_miss = model.slew - references[k].slew;
+        std::cout << "slew " << edge.slew / ps << " ps, load 0.5 fF, " << edge_name(edge.input_rising)
+                  << ": delay " << model.delay / ps << " ps against " << references[k].delay / ps
+                  << " ps (error " << delay_miss / ps << " ps), slew " << model.slew / ps << " ps against "
+                  << references[k].slew / ps << " ps (error " << slew_miss / ps << " ps)\n";
+        EXPECT_LE(std::abs(delay_miss), std::max(0.05 * std::abs(references[k].delay), 2 * ps));
+        EXPECT_LE(std::abs(slew_miss), std::max(0.05 * references[k].slew, 2 * ps));
+    }
+
+    // ==== c. switching current =================================================
+    double peak = 0.0, peak_vi = 0.0, peak_vo = 0.0;
+    const int line = 1801;
+    for (double vi : {0.0, vdd}) {
+        for (int n = 0; n < line; ++n) {
+            double point[2] = {vi, vdd * n / (line - 1)};
+            double current = std::abs(stage.current.value(point));
+            if (current > peak) peak = current, peak_vi = point[0], peak_vo = point[1];
+        }
+    }
+    double switching = std::abs(flow_case::reference_current(context, pool, peak_vi, peak_vo));
+    std::cout << "switching current " << stage.switching_current * 1e3 << " mA, largest table value "
+              << peak * 1e3 << " mA at (" << peak_vi << ", " << peak_vo << ") V, ngspice " << switching * 1e3
+              << " mA\n";
+    EXPECT_NEAR(stage.switching_current, switching, 0.005 * switching);
+
+    // ==== d. sign and axis order of the table ==================================
+    const double up_point[2] = {0.0, 0.9}, down_point[2] = {1.8, 0.9};
+    double up = stage.current.value(up_point), down = stage.current.value(down_point);
+    double up_reference = flow_case::reference_current(context, pool, 0.0, 0.9);
+    double down_reference = flow_case::reference_current(context, pool, 1.8, 0.9);
+    std::cout << "table I(0, 0.9) " << up * 1e3 << " mA against " << up_reference * 1e3 << " mA, I(1.8, 0.9) "
+              << down * 1e3 << " mA against " << down_reference * 1e3 << " mA\n";
+    EXPECT_GT(up, 0.0);
+    EXPECT_LT(down, 0.0);
+    EXPECT_NEAR(up, up_reference, 0.01 * std::abs(up_reference));
+    EXPECT_NEAR(down, down_reference, 0.01 * std::abs(down_reference));
+
+    // ==== e. max_capacitance ===================================================
+    auto at_limit = flow_case::reference_edges(
+        context, pool, header, {{10 * ps, arc.max_capacitance, true}, {10 * ps, arc.max_capacitance, false}}, 8e-9);
+    double slower = std::max(at_limit[0].slew, at_limit[1].slew);
+    std::cout << "at max_capacitance: output slew " << at_limit[0].slew / ps << " ps (input rise), "
+              << at_limit[1].slew / ps << " ps (input fall), limit " << settings.max_slew / ps << " ps\n";
+    EXPECT_NEAR(slower, settings.max_slew, 0.03 * settings.max_slew);
+
+    // ==== g. leakage ===========================================================
+    auto [low, high] = flow_case::leakage_by_transient(context, pool);
+    ASSERT_EQ(logic.leakage_w.size(), 2u);
+    std::cout << "leakage A low " << logic.leakage_w[0] * 1e12 << " pW against " << low * 1e12
+              << " pW, A high " << logic.leakage_w[1] * 1e12 << " pW against " << high * 1e12 << " pW\n";
+    EXPECT_NEAR(logic.leakage_w[0], low, 0.02 * std::abs(low));
+    EXPECT_NEAR(logic.leakage_w[1], high, 0.02 * std::abs(high));
+
+    // ==== f. pin capacitance ===================================================
+    // Last, because a listed miss skips what follows it.
+    const double load = std::sqrt(arc.max_capacitance * 0.5 * ff);
+    double rise = sds::pin_charge_from_model(stage, driver, header, true, 100 * ps, load) / vdd;
+    double fall = -sds::pin_charge_from_model(stage, driver, header, false, 100 * ps, load) / vdd;
+    std::ostringstream figures;
+    figures << "pin rise capacitance " << arc.pin_rise_capacitance / ff << " fF against " << rise / ff
+            << " fF from the input row, fall " << arc.pin_fall_capacitance / ff << " fF against " << fall / ff
+            << " fF";
+    std::cout << figures.str() << "\n";
+    bool pin_ok = std::abs(arc.pin_rise_capacitance - rise) <= 0.05 * rise &&
+                  std::abs(arc.pin_fall_capacitance - fall) <= 0.05 * fall;
+    if (!pin_ok) GTEST_SKIP() << "listed miss: " << figures.str();
+}

@@ -1,0 +1,50 @@
+# segmented-driver-surrogate
+
+`sds` characterises the output drivers of sky130_fd_sc_hdll cells and their sky130_fd_sc_hd twins as
+current-source models. A model gives the output current over input and output voltage, plus the
+capacitance matrix of the output and input nodes, from a few ngspice runs. A Gaussian-process surrogate
+chooses the operating points, fills a 41 by 41 voltage grid and reports its own confidence. The model is
+played back by the tool's own evaluator into lumped loads, and NLDM Liberty is derived from it for
+OpenSTA and Yosys.
+
+This release characterises inv_2 of both libraries at tt_025C_1v80. Everything else that the request
+names stands in `signoff/pending`, a row each, with its reason.
+
+## 1 Commands
+
+The two commands below do all set-up on a fresh Debian machine of this project (packages from Debian,
+then a CMake build into `build/cmake`).
+
+| Purpose | Command |
+|---|---|
+| Main job: characterise and write the Liberty and model files | `bash scripts/characterise.sh` |
+| Unit tests (ctest) | `bash scripts/test.sh` |
+
+The main job writes these files.
+
+| File | Contents |
+|---|---|
+| `build/lib/LIB/CORNER/sds_LIB__CORNER.lib` | Liberty of every cell whose arcs pass |
+| `build/lib/LIB/CORNER/misses.txt` | cells left out, with the measured reason |
+| `build/models/LIB/CORNER/CELL.json` | grids, calibrated deviations, points used, ngspice runs, checks |
+| `build/cache/` | reduced ngspice results, keyed by the SHA-256 of the normalised deck |
+
+`sds characterise --lib hdll --corner tt_025C_1v80 --cell inv_2 -j 2` narrows the run; `-j` sets the
+number of ngspice workers (two by default, one thread each).
+
+## 2 Sign-off
+
+The project needs the machine's `signoff` command, with ngspice 45, OpenSTA (`sta`), Yosys and Magic
+as installed on it. `signoff/sds-hdll.toml` and `signoff/sds-hd.toml` configure it, and each includes
+its locked limits file. `.ci/run` builds, runs the main job and the tests, runs `signoff run` on both
+configurations and prints `signoff/pending`. Only the last line `SIGNOFF PASS` of `signoff run` is
+signed off. While `signoff/pending` holds rows, the verdict is at best `SIGNOFF OPEN`.
+
+## 3 Dependencies
+
+Eigen, toml++, nlohmann-json, CLI11, OpenSSL (SHA-256) and GoogleTest come from Debian packages, which
+`scripts/setup.sh` installs. Device models are those of sky130A libs.tech/combined, and the netlists
+are the kit layouts extracted with capacitance by `signoff extract`.
+
+The method, its measured figures and its limits are given in `doc/datasheet.rst`, and the design
+review in `doc/design_review.rst`.
