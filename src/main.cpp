@@ -2,12 +2,14 @@
 // main.cpp    command line of sds
 // ------------------------------------------------------------------------------
 #include <chrono>
+#include <fstream>
 #include <iostream>
 
 #include <CLI/CLI.hpp>
 
 #include "common/error.hpp"
 #include "flow/library.hpp"
+#include "views/readcheck.hpp"
 
 int main(int argc, char** argv) {
     CLI::App app{"sds: current-source driver models for sky130 standard cells"};
@@ -41,6 +43,12 @@ int main(int argc, char** argv) {
                     std::cout << (cell.written ? "written  " : "left out ") << cell.cell << " " << corner.name << "\n";
                     for (const auto& miss : cell.misses) std::cout << "    " << miss << "\n";
                     if (!cell.written) ++failures;
+                }
+                if (!outcome.liberty_path.empty() && std::ifstream(outcome.liberty_path)) {
+                    auto mapping = sds::map_design_with_yosys(
+                        outcome.liberty_path, options.build_dir + "/synth/" + library.short_name + "_" + corner.name);
+                    std::cout << (mapping.ok ? "mapped   " : "FAILED   ") << mapping.message << "\n";
+                    if (!mapping.ok) ++failures;
                 }
                 std::cout << library.name << " " << corner.name << ": " << outcome.ngspice_runs << " ngspice runs, "
                           << outcome.cache_hits << " from the cache, " << static_cast<int>(seconds) << " s\n";

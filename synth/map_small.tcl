@@ -42,3 +42,21 @@ yosys opt_clean -purge
 # ==== statistics ==============================================================
 yosys stat -liberty $liberty
 yosys tee -q -o $::env(SDS_STAT) stat -json -liberty $liberty
+yosys write_verilog -noattr $::env(SDS_STAT).mapped.v
+
+# ==== proof against the source ================================================
+# The gate side takes each cell's logic from its Liberty function.
+yosys design -reset
+yosys read_verilog $design
+yosys rename small gold
+yosys proc
+yosys read_liberty -ignore_miss_func $liberty
+yosys read_verilog $::env(SDS_STAT).mapped.v
+yosys rename small gate
+yosys flatten gate
+yosys equiv_make gold gate equiv
+yosys hierarchy -top equiv
+yosys equiv_simple
+yosys equiv_induct
+yosys equiv_status -assert
+yosys log "MAPPING PROVED EQUAL"

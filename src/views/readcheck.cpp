@@ -411,8 +411,19 @@ ToolCheck map_design_with_yosys(const std::string& lib_path, const std::string& 
         check.message = "Yosys mapping: mapped netlist holds no cells";
         return check;
     }
+
+    // equivalence proof of the mapped netlist
+    std::ifstream full_log(prepared.work + "/yosys_map_full.log");
+    std::stringstream full_text;
+    full_text << full_log.rdbuf();
+    if (full_text.str().find("Equivalence successfully proven!") == std::string::npos ||
+        full_text.str().find("MAPPING PROVED EQUAL") == std::string::npos) {
+        check.message = "Yosys mapping: the mapped netlist was not proved equal to the source";
+        return check;
+    }
     check.ok = true;
-    check.message = "yosys (" + mapper + ") mapped small onto " + std::to_string(check.cell_count) + " library cells";
+    check.message = "yosys (" + mapper + ") mapped small onto " + std::to_string(check.cell_count) +
+                    " library cells, proved equal to the source";
     return check;
 }
 

@@ -8,6 +8,7 @@
 #include <iomanip>
 #include <iostream>
 #include <limits>
+#include <sstream>
 #include <string>
 
 #include "../cases/flow/flow_case.hpp"
@@ -68,8 +69,10 @@ TEST(FlowCapacitance, AddedOutputCapacitor) {
     auto added = measure_one(context, pool, 0.0, 0.0);
     ASSERT_TRUE(base.ok) << base.error;
     ASSERT_TRUE(added.ok) << added.error;
-    std::cout << std::setprecision(9) << "1 fF added: Coo rises by " << (added.c_oo - base.c_oo) / ff << " fF, Coi moves by "
-              << (added.c_oi - base.c_oi) / ff << " fF\n";
+    std::ostringstream figures;
+    figures << std::setprecision(9) << "1 fF added: Coo rises by " << (added.c_oo - base.c_oo) / ff
+            << " fF, Coi moves by " << (added.c_oi - base.c_oi) / ff << " fF\n";
+    std::cout << figures.str();
     EXPECT_NEAR(added.c_oo - base.c_oo, 1.00 * ff, 0.01 * ff);
     EXPECT_NEAR(added.c_oi, base.c_oi, 1e-4 * std::abs(base.c_oi));
 }
