@@ -9,6 +9,7 @@
 
 #include "common/error.hpp"
 #include "flow/library.hpp"
+#include "report/summary.hpp"
 #include "views/readcheck.hpp"
 
 int main(int argc, char** argv) {
@@ -27,7 +28,29 @@ int main(int argc, char** argv) {
     characterise->add_option("-j,--jobs", options.workers, "ngspice workers")->check(CLI::Range(1, 64));
     characterise->add_option("--build", options.build_dir, "build folder");
 
+    std::string report_path = "doc/results.rst";
+    auto* report = app.add_subcommand("report", "write the short report of the models and their twins");
+    report->add_option("--lib", libraries, "libraries");
+    report->add_option("--corner", corners, "kit corners");
+    report->add_option("--cell", cells, "cells");
+    report->add_option("--build", options.build_dir, "build folder");
+    report->add_option("-o,--output", report_path, "report file");
+
     CLI11_PARSE(app, argc, argv);
+
+    if (*report) {
+        try {
+            std::string text = sds::summary_report(options.build_dir, libraries, corners, cells);
+            std::ofstream out(report_path);
+            out << text;
+            if (!out) throw sds::Error("cannot write " + report_path);
+            std::cout << "wrote " << report_path << "\n";
+            return 0;
+        } catch (const sds::Error& error) {
+            std::cerr << "sds: " << error.what() << "\n";
+            return 2;
+        }
+    }
 
     try {
         int failures = 0;

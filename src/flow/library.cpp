@@ -66,7 +66,11 @@ LibraryOutcome characterise_library(const Library& library, const Corner& corner
         nlohmann::json model = {{"cell", context.cell}, {"library", library.name}, {"corner", corner.name},
                                 {"vdd_V", corner.vdd}, {"temp_C", corner.temp},
                                 {"netlist", fs::path(context.netlist_path).filename().string()},
-                                {"function", liberty_function(logic)}, {"stages", nlohmann::json::array()},
+                                {"function", liberty_function(logic)},
+                                {"slew_derate_from_library", header.slew_derate_from_library},
+                                {"slew_thresholds_pct", {header.slew_lower_threshold_pct_rise,
+                                                         header.slew_upper_threshold_pct_rise}},
+                                {"stages", nlohmann::json::array()},
                                 {"arcs", nlohmann::json::array()}};
         if (context.structure.stages.size() != 1 || !context.structure.stages.front().stack_nodes.empty() ||
             specs.size() != 1)
