@@ -9,8 +9,8 @@ Design review
 1 Review of the plan
 ====================
 
-The plan was reviewed before design work by reviewers who had only the requirements and the plan.
-The table below gives each failing case they showed, its severity, the fix and the test or run that
+Before design work, readers who had only the requirements and the plan worked concrete cases through
+it. The table below gives each failing case they showed, its severity, the fix and the test or run that
 covers it. Where the part is not built yet, the row names its entry in ``signoff/pending``.
 
 .. list-table::

@@ -63,15 +63,7 @@ void run_checks(const CellContext& context, const SampledStage& stage, const Dri
             shortest = std::min(shortest, ramp);
             stop = std::max(stop, start + ramp + 3.0 * (std::abs(point.delay) + point.slew));
             std::string tag = std::to_string(k);
-            double v0 = check.input_rising ? 0.0 : vdd;
-            copies += "va" + tag + " a" + tag + " 0 pwl(0 " + format_number(v0) + " " + format_number(start) + " " +
-                      format_number(v0) + " " + format_number(start + ramp) + " " + format_number(vdd - v0) + ")\n";
-            copies += "cl" + tag + " y" + tag + " 0 " + format_number(load) + "\n";
-            std::map<std::string, std::string> nets;
-            for (const auto& [pin, level] : arc.spec.side) nets[pin] = level ? "vdd" : "0";
-            nets[arc.spec.pin] = "a" + tag;
-            nets[context.structure.outputs.front()] = "y" + tag;
-            copies += instance_line(context, "c" + tag, nets) + "\n";
+            copies += ramp_copy(context, arc.spec, tag, check.input_rising ? 0.0 : vdd, start, ramp, load);
 
             const char* in_dir = check.input_rising ? "rise" : "fall";
             const char* out_dir = output_rising ? "rise" : "fall";
@@ -130,15 +122,7 @@ void run_pin_capacitance(const CellContext& context, const LibertyHeader& header
         bool rising = edge == 0;
         double ramp = full_ramp_time(slew, header, rising);
         stop = std::max(stop, start + ramp);
-        double v0 = rising ? 0.0 : vdd;
-        copies += "va" + tag + " a" + tag + " 0 pwl(0 " + format_number(v0) + " " + format_number(start) + " " +
-                  format_number(v0) + " " + format_number(start + ramp) + " " + format_number(vdd - v0) + ")\n";
-        copies += "cl" + tag + " y" + tag + " 0 " + format_number(load) + "\n";
-        std::map<std::string, std::string> nets;
-        for (const auto& [pin, level] : arc.spec.side) nets[pin] = level ? "vdd" : "0";
-        nets[arc.spec.pin] = "a" + tag;
-        nets[context.structure.outputs.front()] = "y" + tag;
-        copies += instance_line(context, "c" + tag, nets) + "\n";
+        copies += ramp_copy(context, arc.spec, tag, rising ? 0.0 : vdd, start, ramp, load);
     }
     stop += 2e-9;
     for (int edge = 0; edge < 2; ++edge) {

@@ -46,11 +46,7 @@ std::pair<double, double> run_probe(const CellContext& context, const ArcSpec& a
     std::string copies, measures;
     for (int edge = 0; edge < 2; ++edge) {
         std::string tag = std::to_string(edge);
-        double v0 = edge == 0 ? 0.0 : vdd, v1 = vdd - v0;
-        copies += "va" + tag + " a" + tag + " 0 pwl(0 " + format_number(v0) + " " + format_number(start) + " " +
-                  format_number(v0) + " " + format_number(start + ramp) + " " + format_number(v1) + ")\n";
-        copies += "cl" + tag + " y" + tag + " 0 " + format_number(load) + "\n";
-        copies += instance_line(context, "c" + tag, copy_nets(context, arc, tag)) + "\n";
+        copies += ramp_copy(context, arc, tag, edge == 0 ? 0.0 : vdd, start, ramp, load);
         measures += "meas tran high" + tag + " max v(y" + tag + ")\n";
         measures += "meas tran low" + tag + " min v(y" + tag + ")\n";
     }
@@ -313,6 +309,15 @@ double frequency_spread(const double low[4], const double high[4]) {
     }
     if (!(largest > 0)) throw Error("capacitance matrix of zeros");
     return spread / largest;
+}
+
+std::string ramp_copy(const CellContext& context, const ArcSpec& arc, const std::string& tag, double v0,
+                      double start, double ramp, double load) {
+    double v1 = context.corner.vdd - v0;
+    return "va" + tag + " a" + tag + " 0 pwl(0 " + format_number(v0) + " " + format_number(start) + " " +
+           format_number(v0) + " " + format_number(start + ramp) + " " + format_number(v1) + ")\n" + "cl" + tag +
+           " y" + tag + " 0 " + format_number(load) + "\n" + instance_line(context, "c" + tag, copy_nets(context, arc, tag)) +
+           "\n";
 }
 
 double charge_error(double model, double measured) {

@@ -113,6 +113,12 @@ Axis rail_axis(double need_low, double need_high, double vdd, int count);
 // largest high-frequency entry. Entries: C_oi, C_ii, C_oo, C_io.
 double frequency_spread(const double low[4], const double high[4]);
 
+// Lines of one transient copy: the arc's pin ramps from v0 to its other rail
+// over `ramp` starting at `start`, side inputs at their levels, load on the
+// output. Nets are aTAG and yTAG.
+std::string ramp_copy(const CellContext& context, const ArcSpec& arc, const std::string& tag, double v0,
+                      double start, double ramp, double load);
+
 // |model - measured| / |measured| of a ramp's charge.
 double charge_error(double model, double measured);
 

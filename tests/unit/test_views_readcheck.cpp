@@ -15,9 +15,9 @@ namespace {
 
 namespace fs = std::filesystem;
 
-// Work folders sit below the folder the tests run in (the build folder).
+// Work folders sit in the test run's temporary folder.
 std::string work_folder(const std::string& name) {
-    fs::path folder = fs::current_path() / "views_readcheck" / name;
+    fs::path folder = fs::path(::testing::TempDir()) / "sds_views_readcheck" / name;
     fs::remove_all(folder);
     fs::create_directories(folder);
     return folder.string();
