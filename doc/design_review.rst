@@ -197,3 +197,71 @@ table gives the measured case and the change.
      - medium
      - Up to 16 rounds for a two-axis stage, as the plan allows for three-axis stages.
      - Round records in the model file.
+
+4 Review of the changes
+=======================
+
+The changes of section 3 were given, with the requirements and the plan only, to a reader who had no
+part in them. The cases shown are listed below. Runs named here were short ngspice runs of that reading
+on the kit's schematic netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Cover
+   * - N1
+     - A stack-node axis from rail to rail is too narrow: a 10 ps edge drives the nand2_4 stack node of
+       hdll at tt to -0.298 V, and of hdll at ff to 2.016 V against 1.95 V.
+     - high
+     - Not built yet. The probe must run on every state node, on both edges and every side state, and
+       set each axis from its own extremes with 0.1 vdd to spare.
+     - ``nand2_4``, ``o21ai_2`` and ``a21oi_1`` pending rows.
+   * - N2
+     - In nand2_4 the capacitances also step where the stack node crosses the output and 0 V (about
+       0.9 fF, nine times the capacitance target).
+     - high
+     - Not built yet. Split surfaces are to be taken from the netlist, wherever a channel's drain-source
+       voltage changes sign.
+     - ``nand2_4``, ``o21ai_2`` and ``a21oi_1`` pending rows.
+   * - N3
+     - o21ai_2 and a21oi_1 need four axes; 41 nodes each give 2.8 million nodes a table.
+     - high
+     - Not built yet; the same case as C1.
+     - ``o21ai_2`` and ``a21oi_1`` pending rows.
+   * - N4
+     - The 2% or 0.5 ps check-transient bound is tighter than the prototype's 3.1% (0.9 ps), which
+       meets the specification's 5% or 2 ps.
+     - medium
+     - No change. The bound is the plan's and is not eased; an arc that misses it is left out and
+       listed. The inv_2 arcs meet it (worst 0.82%).
+     - ``doc/results.rst``, check transients.
+   * - N5
+     - The charge ramps never entered the pieces beyond the rails.
+     - medium
+     - Two ramps added, from each rail to the end of the output axis with the opposite device on. On
+       inv_2 they read 1.1 to 1.8%, the largest of the six paths, because the grid's cubic interpolation
+       spreads the step over the first interval past the rail.
+     - Charge ramps of every stage, within 2%.
+   * - N6
+     - The plan's CI budget grows to about 102 core-minutes for all cells with 16 rounds, 24-point
+       indices and three-axis posterior draws.
+     - medium
+     - Measured for this release: ``.ci/run`` took 516 s on two cores from an empty cache. The budget
+       is to be measured again on nand2_4 at ss before more cells are added.
+     - ``.ci/run`` stage times.
+   * - N7
+     - The output axis of hdll inv_2 should use vdd/24, not vdd/23.
+     - low
+     - Wrong: the probe's low extreme is -0.4207 V, so 0.18 V to spare gives -0.6007 V, past the eight
+       steps of vdd/24 below zero.
+     - ``FlowRailAxis.RailsAreNodes``.
+   * - N8
+     - Joint posterior draws over a three-axis grid need a 68921 by 68921 Cholesky factor.
+     - low
+     - Not built yet. Three-axis stages must draw samples pathwise or on the visited stencils only.
+     - ``nand2_4`` pending row.

@@ -202,7 +202,9 @@ void run_charge_ramps(const CellContext& context, SampledStage& stage, const Sam
     const std::vector<Path> paths = {{"output 0 to vdd, input at 0", true, 0.0, 0.0, vdd},
                                      {"output vdd to 0, input at vdd", true, vdd, vdd, 0.0},
                                      {"input 0 to vdd, output at 0.1 vdd", false, 0.1 * vdd, 0.0, vdd},
-                                     {"input vdd to 0, output at 0.9 vdd", false, 0.9 * vdd, vdd, 0.0}};
+                                     {"input vdd to 0, output at 0.9 vdd", false, 0.9 * vdd, vdd, 0.0},
+                                     {"output vdd to axis top, input at 0", true, 0.0, vdd, stage.output_axis.max},
+                                     {"output 0 to axis bottom, input at vdd", true, vdd, 0.0, stage.output_axis.min}};
     const double start = 10e-12, ramp = options.charge_ramp, tail = options.charge_tail;
     const int sweep_points = 181;
     std::string copies, measures, sweeps;
