@@ -104,7 +104,9 @@ predicted deviation calibrates the reported deviation. The limits are given in t
      - 2% or 0.5 ps of the transistor delay and slew, else the arc is left out
 
 The charge ramps take 20 ps, are integrated for 30 ps past their end, and lose the DC charge taken
-from a DC sweep of the same path in the same deck. A held output sits at 0.1 or 0.9 vdd.
+from a DC sweep of the same path in the same deck. Six paths are run: the output across the supply
+with the input at each rail, the input across the supply with the output held at 0.1 or 0.9 vdd, and
+the output from each rail to the end of its axis.
 
 The reported confidence of a delay or slew is the spread over 8 posterior draws of the fits at 4 by 4
 table points, combined with the residual of the nearest check transient.
