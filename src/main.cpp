@@ -1,7 +1,10 @@
 // ------------------------------------------------------------------------------
 // main.cpp    command line of sds
 // ------------------------------------------------------------------------------
+#include <algorithm>
 #include <chrono>
+#include <future>
+#include <sstream>
 #include <fstream>
 #include <iostream>
 
@@ -27,6 +30,9 @@ int main(int argc, char** argv) {
     characterise->add_option("--cell", cells, "cells, by base name (inv_2)");
     characterise->add_option("-j,--jobs", options.workers, "ngspice workers")->check(CLI::Range(1, 64));
     characterise->add_option("--build", options.build_dir, "build folder");
+    int parallel = 2;
+    characterise->add_option("-p,--parallel", parallel, "libraries and corners characterised at once")
+        ->check(CLI::Range(1, 16));
 
     std::string report_path = "doc/results.rst";
     auto* report = app.add_subcommand("report", "write the short report of the models and their twins");
@@ -53,30 +59,60 @@ int main(int argc, char** argv) {
     }
 
     try {
-        int failures = 0;
+        // names first, so a bad one stops the run before any work
+        struct Task {
+            sds::Library library;
+            sds::Corner corner;
+        };
+        std::vector<Task> tasks;
         for (const auto& library_name : libraries) {
             auto library = sds::find_library(library_name);
-            for (const auto& corner_name : corners) {
-                auto corner = sds::parse_corner(corner_name);
-                auto begin = std::chrono::steady_clock::now();
-                auto outcome = sds::characterise_library(library, corner, cells, options);
-                double seconds =
-                    std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
-                for (const auto& cell : outcome.cells) {
-                    std::cout << (cell.written ? "written  " : "left out ") << cell.cell << " " << corner.name << "\n";
-                    for (const auto& miss : cell.misses) std::cout << "    " << miss << "\n";
-                    if (!cell.written) ++failures;
+            for (const auto& cell : cells) sds::full_cell_name(library, cell);
+            for (const auto& corner_name : corners) tasks.push_back({library, sds::parse_corner(corner_name)});
+        }
+
+        // each library and corner on its own thread, `parallel` at a time
+        auto run_task = [&](const Task& task, int& failures) {
+            std::ostringstream out;
+            auto begin = std::chrono::steady_clock::now();
+            auto outcome = sds::characterise_library(task.library, task.corner, cells, options);
+            double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
+            for (const auto& cell : outcome.cells) {
+                out << (cell.written ? "written  " : "left out ") << cell.cell << " " << task.corner.name << "\n";
+                for (const auto& miss : cell.misses) out << "    " << miss << "\n";
+                if (!cell.written) ++failures;
+            }
+            if (!outcome.liberty_path.empty() && std::ifstream(outcome.liberty_path)) {
+                auto mapping = sds::map_design_with_yosys(
+                    outcome.liberty_path,
+                    options.build_dir + "/synth/" + task.library.short_name + "_" + task.corner.name);
+                out << (mapping.ok ? "mapped   " : "FAILED   ") << mapping.message << "\n";
+                if (!mapping.ok) ++failures;
+            }
+            out << task.library.name << " " << task.corner.name << ": " << outcome.ngspice_runs << " ngspice runs, "
+                << outcome.cache_hits << " from the cache, " << static_cast<int>(seconds) << " s\n";
+            return out.str();
+        };
+
+        int failures = 0, errors = 0;
+        for (size_t first = 0; first < tasks.size(); first += parallel) {
+            size_t last = std::min(tasks.size(), first + static_cast<size_t>(parallel));
+            std::vector<std::future<std::string>> running;
+            std::vector<int> counts(last - first, 0);
+            for (size_t i = first; i < last; ++i)
+                running.push_back(std::async(std::launch::async, run_task, std::cref(tasks[i]),
+                                             std::ref(counts[i - first])));
+            for (size_t i = 0; i < running.size(); ++i) {
+                try {
+                    std::cout << running[i].get();
+                } catch (const sds::Error& error) {
+                    std::cerr << "sds: " << error.what() << "\n";
+                    ++errors;
                 }
-                if (!outcome.liberty_path.empty() && std::ifstream(outcome.liberty_path)) {
-                    auto mapping = sds::map_design_with_yosys(
-                        outcome.liberty_path, options.build_dir + "/synth/" + library.short_name + "_" + corner.name);
-                    std::cout << (mapping.ok ? "mapped   " : "FAILED   ") << mapping.message << "\n";
-                    if (!mapping.ok) ++failures;
-                }
-                std::cout << library.name << " " << corner.name << ": " << outcome.ngspice_runs << " ngspice runs, "
-                          << outcome.cache_hits << " from the cache, " << static_cast<int>(seconds) << " s\n";
+                failures += counts[i];
             }
         }
+        if (errors) return 2;
         return failures ? 3 : 0;
     } catch (const sds::Error& error) {
         std::cerr << "sds: " << error.what() << "\n";

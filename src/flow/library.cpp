@@ -47,7 +47,8 @@ void extract_netlists(const Library& library, const std::vector<std::string>& ce
 LibraryOutcome characterise_library(const Library& library, const Corner& corner,
                                     const std::vector<std::string>& cells, const RunOptions& options) {
     LibraryOutcome outcome;
-    extract_netlists(library, cells, options.build_dir);
+    for (const auto& cell : cells) full_cell_name(library, cell);
+    extract_netlists(library, supported_cells(), options.build_dir);
     LibertyHeader header = read_kit_header(read_text_file(kit_liberty_path(library, corner)));
     if (std::abs(header.nom_voltage - corner.vdd) > 1e-9 || std::abs(header.nom_temperature - corner.temp) > 1e-9)
         throw Error("kit Liberty header of " + corner.name + " does not match the corner");

@@ -30,7 +30,8 @@ struct LibraryOutcome {
     int cache_hits = 0;
 };
 
-// Extracts missing netlists with signoff, characterises every cell, writes
+// Extracts the missing netlists of all six cells with signoff, characterises
+// the cells given, writes
 // build/models/LIB/CORNER/CELL.json, the Liberty of the cells whose arcs all
 // pass and build/lib/LIB/CORNER/misses.txt with every cell left out.
 LibraryOutcome characterise_library(const Library& library, const Corner& corner,
