@@ -46,7 +46,7 @@ TEST(FlowModel, InverterAgainstTransistorRuns) {
     // ==== a. sampling and charge ramps =========================================
     EXPECT_TRUE(stage.converged) << stage.failure;
     EXPECT_TRUE(stage.charges_ok);
-    ASSERT_EQ(stage.charges.size(), 4u);
+    ASSERT_EQ(stage.charges.size(), 6u);
     for (const auto& charge : stage.charges) {
         std::cout << "charge ramp " << charge.path << ": measured " << charge.measured / ff << " fC, model "
                   << charge.model / ff << " fC, error " << 100 * charge.error << " %\n";
