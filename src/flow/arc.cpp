@@ -290,7 +290,10 @@ ArcResult characterise_arc(const CellContext& context, const SampledStage& stage
     run_confidence(stage, header, arc, settings);
 
     if (!stage.converged) arc.misses.push_back("sampling: " + stage.failure);
-    if (!stage.charges_ok) arc.misses.push_back("charge ramps beyond their limit");
+    for (const auto& ramp : stage.charges)
+        if (!ramp.ok)
+            arc.misses.push_back("charge ramp " + ramp.path + ": error " + format_number(100 * ramp.error) +
+                                 "% of the measured charge");
     arc.ok = arc.misses.empty();
     double worst = 0.0;
     for (const auto& check : arc.checks)

@@ -322,6 +322,13 @@ std::string ramp_copy(const CellContext& context, const ArcSpec& arc, const std:
            "\n";
 }
 
+bool batch_meets_targets(const RoundRecord& record, const SamplingOptions& options) {
+    if (!std::isfinite(record.worst_current) || !std::isfinite(record.worst_capacitance))
+        throw Error("batch error that is not a number");
+    return record.points > 0 && record.worst_current < options.current_target &&
+           record.worst_capacitance < options.capacitance_target;
+}
+
 double charge_error(double model, double measured) {
     if (!std::isfinite(model) || !std::isfinite(measured)) throw Error("ramp charge that is not a number");
     if (!(std::abs(measured) > 0)) throw Error("ramp moved no charge");
@@ -534,18 +541,16 @@ SampledStage sample_stage(const CellContext& context, const ArcSpec& arc, double
             record.worst_current_vi = batch[good[worst_current]].vi;
             record.worst_current_vo = batch[good[worst_current]].vo;
             record.worst_current = record.current_score.worst_abs_error / stage.switching_current;
-            stage.c_oo_gp.predict(at, mean, &sd);
-            record.c_oo_score = score_batch(measured_oo, mean, sd.cwiseMax(1e-30));
-            stage.c_oi_gp.predict(at, mean, &sd);
-            record.c_oi_score = score_batch(measured_oi, mean, sd.cwiseMax(1e-30));
+            Eigen::VectorXd oo_mean, oo_sd, oi_mean, oi_sd;
+            stage.c_oo_gp.predict(at, oo_mean, &oo_sd);
+            record.c_oo_score = score_batch(measured_oo, oo_mean, oo_sd.cwiseMax(1e-30));
+            stage.c_oi_gp.predict(at, oi_mean, &oi_sd);
+            record.c_oi_score = score_batch(measured_oi, oi_mean, oi_sd.cwiseMax(1e-30));
             record.worst_capacitance =
                 std::max(record.c_oo_score.worst_abs_error, record.c_oi_score.worst_abs_error) /
                 stage.largest_capacitance;
 
             // where the capacitance fit missed most
-            Eigen::VectorXd oo_mean, oi_mean;
-            stage.c_oo_gp.predict(at, oo_mean);
-            stage.c_oi_gp.predict(at, oi_mean);
             Eigen::VectorXd miss = (oo_mean - measured_oo).cwiseAbs().cwiseMax((oi_mean - measured_oi).cwiseAbs());
             Eigen::Index worst = 0;
             miss.maxCoeff(&worst);
@@ -566,11 +571,15 @@ SampledStage sample_stage(const CellContext& context, const ArcSpec& arc, double
 
         fit_all(stage);
         update_scales(stage, options);
-        stage.converged = !good.empty() && record.worst_current < options.current_target &&
-                          record.worst_capacitance < options.capacitance_target;
+        stage.converged = batch_meets_targets(record, options);
     }
-    if (!stage.converged && stage.failure.empty())
+    if (!stage.converged && stage.failure.empty()) {
         stage.failure = "targets not met after " + std::to_string(options.max_rounds) + " rounds";
+        if (!stage.rounds.empty())
+            stage.failure += "; last batch worst current " + format_number(100 * stage.rounds.back().worst_current) +
+                             "% of switching, worst capacitance " +
+                             format_number(100 * stage.rounds.back().worst_capacitance) + "% of largest";
+    }
 
     // grids and calibrated spread
     if (!current_history.empty()) {

@@ -119,6 +119,10 @@ double frequency_spread(const double low[4], const double high[4]);
 std::string ramp_copy(const CellContext& context, const ArcSpec& arc, const std::string& tag, double v0,
                       double start, double ramp, double load);
 
+// A batch with tested points whose worst current and capacitance errors are
+// both below their targets ends the sampling.
+bool batch_meets_targets(const RoundRecord& record, const SamplingOptions& options);
+
 // |model - measured| / |measured| of a ramp's charge.
 double charge_error(double model, double measured);
 

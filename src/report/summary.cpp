@@ -131,11 +131,8 @@ std::string write_summary(const std::string& build_dir, const std::vector<std::s
 
                 double low = 1e300, high = 0.0;
                 for (const auto& point : arc.at("confidence")) {
-                    double relative = point.at("delay_sd_s").get<double>() /
-                                      std::max(std::abs(point.at("delay_s").get<double>()), 1e-12);
                     low = std::min(low, point.at("delay_sd_s").get<double>());
                     high = std::max(high, point.at("delay_sd_s").get<double>());
-                    (void)relative;
                 }
                 confidence_rows.push_back({full, std::to_string(arc.at("confidence").size()),
                                            fixed(low * 1e12, 3), fixed(high * 1e12, 3)});

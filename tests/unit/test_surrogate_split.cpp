@@ -153,3 +153,33 @@ TEST(FlowRailAxis, GarbledRangeThrows) {
     EXPECT_THROW(sds::rail_axis(-0.1, 2.0, 1.8, 3), sds::Error);
     EXPECT_THROW(sds::rail_axis(-100.0, 2.0, 1.8, 41), sds::Error);
 }
+
+// ==== stop rule ===============================================================
+TEST(FlowStopRule, BothTargetsMustBeMetInOneBatch) {
+    sds::SamplingOptions options;
+    sds::RoundRecord record;
+    record.points = 48;
+    record.worst_current = 0.0049;
+    record.worst_capacitance = 0.0199;
+    EXPECT_TRUE(sds::batch_meets_targets(record, options));
+
+    // just past each target, one at a time and in both orders
+    record.worst_current = 0.0051;
+    EXPECT_FALSE(sds::batch_meets_targets(record, options));
+    record.worst_current = 0.0049;
+    record.worst_capacitance = 0.0201;
+    EXPECT_FALSE(sds::batch_meets_targets(record, options));
+    record.worst_current = 0.0201;
+    record.worst_capacitance = 0.0049;
+    EXPECT_FALSE(sds::batch_meets_targets(record, options));
+}
+
+TEST(FlowStopRule, EmptyOrGarbledBatchDoesNotStop) {
+    sds::SamplingOptions options;
+    sds::RoundRecord record;
+    record.points = 0;
+    EXPECT_FALSE(sds::batch_meets_targets(record, options));
+    record.points = 48;
+    record.worst_current = std::nan("");
+    EXPECT_THROW(sds::batch_meets_targets(record, options), sds::Error);
+}
