@@ -6,7 +6,10 @@
 #include <algorithm>
 #include <cerrno>
 #include <chrono>
+#include <cstdlib>
 #include <cstring>
+#include <filesystem>
+#include <sstream>
 #include <thread>
 
 #include <fcntl.h>
@@ -117,6 +120,28 @@ ProcessOutcome run_process(const std::vector<std::string>& command, const std::s
     if (WIFEXITED(status)) outcome.exit_status = WEXITSTATUS(status);
     if (WIFSIGNALED(status)) outcome.signal = WTERMSIG(status);
     return outcome;
+}
+
+// ==== program lookup ==========================================================
+std::string find_on_path(const std::string& program) {
+    namespace fs = std::filesystem;
+    auto runnable = [](const fs::path& candidate) {
+        std::error_code code;
+        return fs::is_regular_file(candidate, code) && access(candidate.c_str(), X_OK) == 0;
+    };
+    if (program.empty()) return "";
+    if (program.find('/') != std::string::npos)
+        return runnable(program) ? fs::absolute(program).lexically_normal().string() : "";
+
+    const char* path = std::getenv("PATH");
+    std::istringstream folders(path ? path : "");
+    std::string folder;
+    while (std::getline(folders, folder, ':')) {
+        if (folder.empty()) continue;
+        fs::path candidate = fs::path(folder) / program;
+        if (runnable(candidate)) return fs::absolute(candidate).lexically_normal().string();
+    }
+    return "";
 }
 
 }  // namespace sds

@@ -25,4 +25,8 @@ ProcessOutcome run_process(const std::vector<std::string>& command, const std::s
                            const std::map<std::string, std::string>& environment,
                            double time_limit);
 
+// Absolute path of an executable program, looked up on PATH unless the name
+// holds a '/'. Empty when there is none.
+std::string find_on_path(const std::string& program);
+
 }  // namespace sds
