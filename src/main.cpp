@@ -12,6 +12,9 @@
 
 #include "common/error.hpp"
 #include "flow/library.hpp"
+#include "flow/routes.hpp"
+#include "load/actest.hpp"
+#include "load/route.hpp"
 #include "report/summary.hpp"
 #include "views/readcheck.hpp"
 
@@ -42,7 +45,78 @@ int main(int argc, char** argv) {
     report->add_option("--build", options.build_dir, "build folder");
     report->add_option("-o,--output", report_path, "report file");
 
+    std::string ladder_library = "hdll", ladder_layer = "met1", ladder_work = "build/ladders";
+    double ladder_length = 1000.0;
+    int ladder_workers = 2;
+    std::string ladder_report_path;
+    auto* ladders = app.add_subcommand("ladders", "AC test of the route ladders against a divided line");
+    ladders->add_option("--lib", ladder_library, "library whose technology LEF gives the route");
+    ladders->add_option("--layer", ladder_layer, "routing layer (met1 to met5)");
+    ladders->add_option("--length", ladder_length, "route length, um")->check(CLI::PositiveNumber);
+    ladders->add_option("--work", ladder_work, "work and cache folder");
+    ladders->add_option("-j,--jobs", ladder_workers, "ngspice workers")->check(CLI::Range(1, 64));
+    ladders->add_option("--report", ladder_report_path, "also write the short report (doc/ladders.rst)");
+
+    auto* routes = app.add_subcommand("routes", "write the route loads of the checks as subcircuits and SPEF");
+    routes->add_option("--lib", libraries, "libraries");
+    routes->add_option("--corner", corners, "kit corners");
+    routes->add_option("--build", options.build_dir, "build folder");
+
     CLI11_PARSE(app, argc, argv);
+
+    if (*routes) {
+        try {
+            int failures = 0;
+            for (const auto& library_name : libraries)
+                for (const auto& corner_name : corners) {
+                    auto library = sds::find_library(library_name);
+                    auto corner = sds::parse_corner(corner_name);
+                    auto outcome = sds::write_route_views(library, corner, options.build_dir);
+                    std::cout << library.name << " " << corner.name << ": receiver pin "
+                              << outcome.pin_capacitance * 1e15 << " fF\n";
+                    for (const auto& view : outcome.routes)
+                        std::cout << (view.read_ok ? "    read ok " : "    FAILED  ") << view.name << " R "
+                                  << view.resistance << " ohm, C " << view.capacitance * 1e15 << " fF: "
+                                  << view.message << "\n";
+                    failures += outcome.failures;
+                }
+            return failures ? 3 : 0;
+        } catch (const sds::Error& error) {
+            std::cerr << "sds: " << error.what() << "\n";
+            return 2;
+        }
+    }
+
+    if (*ladders) {
+        try {
+            auto layers = sds::read_routing_layers(sds::find_library(ladder_library));
+            sds::RouteLoad load = sds::route_load(layers, {ladder_layer, ladder_length, 0.0});
+            sds::JobPool pool(ladder_work + "/runs", ladder_work + "/cache", ladder_workers);
+            sds::LadderAcResult result = sds::run_ladder_ac_test(load.resistance, load.capacitance, pool);
+            std::ostringstream route;
+            route << ladder_length << " um of " << ladder_layer << " from the " << ladder_library
+                  << " technology LEF";
+            for (const auto& row : result.rows)
+                std::cerr << row.name << ": bandwidth " << row.measured << " (specified " << row.specified
+                          << "), band error " << 100.0 * row.band_error << " %, Y22 " << 100.0 * row.band_error_y22
+                          << " %\n";
+            if (!ladder_report_path.empty()) {
+                std::ostringstream run;
+                run << "sds ladders --lib " << ladder_library << " --layer " << ladder_layer << " --length "
+                    << ladder_length;
+                std::ofstream out(ladder_report_path);
+                out << sds::ladder_report(result, route.str(), run.str());
+                out.close();
+                if (!out) throw sds::Error("cannot write " + ladder_report_path);
+                std::cerr << "wrote " << ladder_report_path << "\n";
+            }
+            for (const auto& figure : result.figures) std::cout << figure.name << " = " << figure.value << "\n";
+            return 0;
+        } catch (const sds::Error& error) {
+            std::cerr << "sds: " << error.what() << "\n";
+            return 2;
+        }
+    }
 
     if (*report) {
         try {

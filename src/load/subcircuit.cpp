@@ -1,0 +1,63 @@
+// ------------------------------------------------------------------------------
+// subcircuit.cpp    ngspice subcircuit of a ladder
+// ------------------------------------------------------------------------------
+#include "load/subcircuit.hpp"
+
+#include <cctype>
+#include <cmath>
+#include <cstdio>
+#include <sstream>
+
+#include "common/error.hpp"
+
+namespace sds {
+
+namespace {
+
+std::string number(double value) {
+    char text[32];
+    std::snprintf(text, sizeof text, "%.12g", value);
+    return text;
+}
+
+bool is_spice_name(const std::string& name) {
+    if (name.empty() || !std::isalpha(static_cast<unsigned char>(name[0]))) return false;
+    for (char c : name)
+        if (!std::isalnum(static_cast<unsigned char>(c)) && c != '_') return false;
+    return true;
+}
+
+}  // namespace
+
+std::string ladder_subcircuit(const Ladder& ladder, const std::string& name, double pin_capacitance) {
+    if (!is_spice_name(name)) throw Error("bad ladder subcircuit name '" + name + "'");
+    const size_t sections = ladder.resistors.size();
+    if (sections == 0) throw Error("ladder " + name + " has no resistor");
+    if (ladder.capacitors.size() != sections + 1)
+        throw Error("ladder " + name + " has " + std::to_string(ladder.capacitors.size()) +
+                    " capacitors for " + std::to_string(sections) + " resistors");
+    for (double value : ladder.resistors)
+        if (!std::isfinite(value) || value <= 0.0) throw Error("ladder " + name + " has a resistor of " + number(value));
+    for (double value : ladder.capacitors)
+        if (!std::isfinite(value) || value < 0.0) throw Error("ladder " + name + " has a capacitor of " + number(value));
+    if (!std::isfinite(pin_capacitance) || pin_capacitance < 0.0)
+        throw Error("ladder " + name + " has a pin capacitance of " + number(pin_capacitance));
+
+    auto node = [&](size_t k) {
+        if (k == 0) return std::string("near");
+        if (k == sections) return std::string("far");
+        return name + "_" + std::to_string(k);
+    };
+
+    std::ostringstream out;
+    out << ".subckt " << name << " near far\n";
+    for (size_t k = 0; k < sections; ++k)
+        out << "r" << k + 1 << " " << node(k) << " " << node(k + 1) << " " << number(ladder.resistors[k]) << "\n";
+    for (size_t k = 0; k <= sections; ++k)
+        if (ladder.capacitors[k] > 0.0) out << "c" << k << " " << node(k) << " 0 " << number(ladder.capacitors[k]) << "\n";
+    if (pin_capacitance > 0.0) out << "cpin far 0 " << number(pin_capacitance) << "\n";
+    out << ".ends " << name << "\n";
+    return out.str();
+}
+
+}  // namespace sds

@@ -1,0 +1,94 @@
+// ------------------------------------------------------------------------------
+// test_flow_routes.cpp    route loads written as subcircuits and SPEF
+// ------------------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <string>
+
+#include "common/error.hpp"
+#include "common/kit.hpp"
+#include "flow/routes.hpp"
+
+namespace fs = std::filesystem;
+
+namespace {
+
+class FlowRoutes : public ::testing::Test {
+protected:
+    void SetUp() override {
+        std::string pattern = ::testing::TempDir() + "sds_flow_routes_XXXXXX";
+        ASSERT_NE(mkdtemp(pattern.data()), nullptr);
+        build = pattern;
+        library = sds::find_library("hdll");
+        corner = sds::parse_corner("tt_025C_1v80");
+    }
+    void TearDown() override { fs::remove_all(build); }
+
+    void write(const fs::path& path, const std::string& text) {
+        fs::create_directories(path.parent_path());
+        std::ofstream(path) << text;
+    }
+
+    void add_model(const std::string& text) {
+        std::string name = sds::full_cell_name(library, "inv_2") + ".json";
+        write(fs::path(build) / "models" / library.name / corner.name / name, text);
+    }
+
+    void add_liberty() {
+        std::string name = "sds_" + library.name + "__" + corner.name + ".lib";
+        fs::path sample = fs::path(SDS_SOURCE_DIR) / "lib" / library.name / corner.name / name;
+        fs::path target = fs::path(build) / "lib" / library.name / corner.name / name;
+        fs::create_directories(target.parent_path());
+        fs::copy_file(sample, target);
+    }
+
+    std::string build;
+    sds::Library library;
+    sds::Corner corner;
+};
+
+const char* const model_text = R"({"arcs": [{"pin_capacitance_F": {"rise": 2.2e-15, "fall": 1.8e-15}}]})";
+
+}  // namespace
+
+TEST_F(FlowRoutes, WritesEveryCheckLoadAndStaReadsIt) {
+    add_model(model_text);
+    add_liberty();
+    sds::RouteViewsOutcome outcome = sds::write_route_views(library, corner, build);
+    EXPECT_NEAR(outcome.pin_capacitance, 2.0e-15, 1e-27);
+    ASSERT_EQ(outcome.routes.size(), 18u);
+    EXPECT_EQ(outcome.failures, 0);
+    for (const auto& view : outcome.routes) {
+        EXPECT_TRUE(view.read_ok) << view.name << ": " << view.message;
+        EXPECT_TRUE(fs::is_regular_file(view.subcircuit)) << view.subcircuit;
+        EXPECT_TRUE(fs::is_regular_file(view.spef)) << view.spef;
+    }
+
+    // 0.5 mm of met1: 0.125 / 0.14 ohm/um and 25.7784e-6 * 0.14 + 2 * 40.567e-6 pF/um
+    const sds::RouteView& first = outcome.routes.front();
+    EXPECT_EQ(first.name, "met1_500um_n1");
+    EXPECT_NEAR(first.resistance, 500.0 * 0.125 / 0.14, 1e-9);
+    EXPECT_NEAR(first.capacitance, 500.0 * (25.7784e-6 * 0.14 + 2 * 40.567e-6) * 1e-12, 1e-24);
+    std::string subcircuit = sds::read_text_file(first.subcircuit);
+    EXPECT_NE(subcircuit.find("cpin far 0 2e-15"), std::string::npos) << subcircuit;
+    EXPECT_EQ(outcome.routes.back().name, "met3_2000um_n4");
+}
+
+TEST_F(FlowRoutes, MissingOrGarbledModelFails) {
+    add_liberty();
+    EXPECT_THROW(sds::write_route_views(library, corner, build), sds::Error);
+    add_model(R"({"arcs": [{"pin_capacitance_F": {"rise": 2.2e-15}}]})");
+    EXPECT_THROW(sds::write_route_views(library, corner, build), sds::Error);
+    add_model(R"({"arcs": [{"pin_capacitance_F": {"rise": 2.2e-15, "fall": -1e-15}}]})");
+    EXPECT_THROW(sds::write_route_views(library, corner, build), sds::Error);
+    add_model("{\"arcs\": [");
+    EXPECT_THROW(sds::write_route_views(library, corner, build), sds::Error);
+}
+
+TEST_F(FlowRoutes, MissingLibertyFails) {
+    add_model(model_text);
+    EXPECT_THROW(sds::write_route_views(library, corner, build), sds::Error);
+}

@@ -1,0 +1,226 @@
+// ------------------------------------------------------------------------------
+// test_load_actest.cpp    AC test of ladders: sweeps, band errors, bandwidth
+// ------------------------------------------------------------------------------
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <complex>
+#include <cstdlib>
+#include <filesystem>
+#include <string>
+#include <vector>
+
+#include "common/error.hpp"
+#include "load/actest.hpp"
+#include "load/ladder.hpp"
+#include "load/subcircuit.hpp"
+#include "spice/pool.hpp"
+
+namespace {
+
+const double two_pi = 6.283185307179586;
+
+std::vector<std::complex<double>> constant(std::complex<double> value, size_t count) {
+    return std::vector<std::complex<double>>(count, value);
+}
+
+}  // namespace
+
+// ==== sweep table =============================================================
+TEST(LoadAcSweep, ReadsAdmittancesWithTheNetworkSign) {
+    double resistance = 1000.0, capacitance = 1e-13;
+    double frequency = 1.0 / (two_pi * resistance * capacitance);
+    sds::Table rows = {{frequency, -1e-3, -2e-4, 9e-4, 1e-5, -1.1e-3, -3e-4},
+                       {2 * frequency, -1.1e-3, -4e-4, 8e-4, 2e-5, -1.2e-3, -5e-4}};
+    sds::AdmittanceSweep sweep = sds::read_admittance_sweep(rows, resistance, capacitance);
+    ASSERT_EQ(sweep.omega_rc.size(), 2u);
+    EXPECT_NEAR(sweep.omega_rc[0], 1.0, 1e-12);
+    EXPECT_NEAR(sweep.omega_rc[1], 2.0, 1e-12);
+    EXPECT_EQ(sweep.y11[0], std::complex<double>(1e-3, 2e-4));
+    EXPECT_EQ(sweep.y21[0], std::complex<double>(-9e-4, -1e-5));
+    EXPECT_EQ(sweep.y22[1], std::complex<double>(1.2e-3, 5e-4));
+}
+
+TEST(LoadAcSweep, GarbledTablesFail) {
+    sds::Table good = {{1e6, 1, 2, 3, 4, 5, 6}, {2e6, 1, 2, 3, 4, 5, 6}};
+    EXPECT_NO_THROW(sds::read_admittance_sweep(good, 1e3, 1e-13));
+
+    sds::Table narrow = {{1e6, 1, 2, 3, 4, 5}, {2e6, 1, 2, 3, 4, 5}};
+    EXPECT_THROW(sds::read_admittance_sweep(narrow, 1e3, 1e-13), sds::Error);
+    sds::Table falling = {{2e6, 1, 2, 3, 4, 5, 6}, {1e6, 1, 2, 3, 4, 5, 6}};
+    EXPECT_THROW(sds::read_admittance_sweep(falling, 1e3, 1e-13), sds::Error);
+    sds::Table single = {{1e6, 1, 2, 3, 4, 5, 6}};
+    EXPECT_THROW(sds::read_admittance_sweep(single, 1e3, 1e-13), sds::Error);
+    sds::Table not_finite = {{1e6, 1, 2, 3, 4, 5, 6}, {2e6, 1, std::nan(""), 3, 4, 5, 6}};
+    EXPECT_THROW(sds::read_admittance_sweep(not_finite, 1e3, 1e-13), sds::Error);
+    EXPECT_THROW(sds::read_admittance_sweep(good, 0.0, 1e-13), sds::Error);
+    EXPECT_THROW(sds::read_admittance_sweep({}, 1e3, 1e-13), sds::Error);
+}
+
+// ==== errors ==================================================================
+TEST(LoadAcErrors, RelativeErrorOfComplexValues) {
+    auto errors = sds::relative_errors({{1.01, 0.0}, {0.0, 1.0}}, {{1.0, 0.0}, {0.0, 2.0}});
+    EXPECT_NEAR(errors[0], 0.01, 1e-12);
+    EXPECT_NEAR(errors[1], 0.5, 1e-12);
+    EXPECT_THROW(sds::relative_errors(constant(1.0, 2), constant(1.0, 3)), sds::Error);
+    EXPECT_THROW(sds::relative_errors({}, {}), sds::Error);
+    EXPECT_THROW(sds::relative_errors(constant(1.0, 1), constant(0.0, 1)), sds::Error);
+}
+
+TEST(LoadAcErrors, WorseOfPicksTheLargerInEitherOrder) {
+    std::vector<double> first = {0.1, 0.5, 0.2}, second = {0.3, 0.4, 0.2};
+    std::vector<double> expected = {0.3, 0.5, 0.2};
+    EXPECT_EQ(sds::worse_of(first, second), expected);
+    EXPECT_EQ(sds::worse_of(second, first), expected);
+    EXPECT_THROW(sds::worse_of({0.1}, {0.1, 0.2}), sds::Error);
+}
+
+// ==== band ====================================================================
+TEST(LoadAcBand, EndsAreInterpolatedInLogOmega) {
+    std::vector<double> omega = {0.01, 0.1, 1.0, 10.0};
+    std::vector<double> errors = {0.001, 0.002, 0.004, 0.03};
+
+    // top end off the grid in the last interval: sqrt(10) is halfway in log
+    EXPECT_NEAR(sds::worst_in_band(omega, errors, 0.01, std::sqrt(10.0)), 0.017, 1e-12);
+    // both ends off the grid, inner points below the ends
+    EXPECT_NEAR(sds::worst_in_band(omega, errors, std::sqrt(0.001), std::sqrt(0.1)), 0.003, 1e-12);
+    // ends on grid points
+    EXPECT_NEAR(sds::worst_in_band(omega, errors, 0.01, 1.0), 0.004, 1e-12);
+}
+
+TEST(LoadAcBand, WorstInsideTheBandInEitherOrder) {
+    std::vector<double> omega = {1.0, 2.0, 3.0, 4.0, 5.0};
+    std::vector<double> rising = {0.001, 0.009, 0.002, 0.003, 0.001};
+    std::vector<double> falling = {0.001, 0.003, 0.002, 0.009, 0.001};
+    EXPECT_DOUBLE_EQ(sds::worst_in_band(omega, rising, 1.0, 5.0), 0.009);
+    EXPECT_DOUBLE_EQ(sds::worst_in_band(omega, falling, 1.0, 5.0), 0.009);
+
+    // a peak outside the band does not count
+    EXPECT_DOUBLE_EQ(sds::worst_in_band(omega, falling, 1.0, 3.0), 0.003);
+}
+
+TEST(LoadAcBand, BandOutsideTheSweepOrBadCurveFails) {
+    std::vector<double> omega = {0.01, 0.1, 1.0};
+    std::vector<double> errors = {0.001, 0.002, 0.004};
+    EXPECT_THROW(sds::worst_in_band(omega, errors, 0.005, 1.0), sds::Error);
+    EXPECT_THROW(sds::worst_in_band(omega, errors, 0.01, 1.01), sds::Error);
+    EXPECT_THROW(sds::worst_in_band(omega, errors, 0.5, 0.1), sds::Error);
+    EXPECT_THROW(sds::worst_in_band({0.01, 0.01, 1.0}, errors, 0.01, 1.0), sds::Error);
+    EXPECT_THROW(sds::worst_in_band({0.01, 0.1}, errors, 0.01, 0.1), sds::Error);
+    EXPECT_THROW(sds::worst_in_band(omega, {0.001, std::nan(""), 0.004}, 0.01, 1.0), sds::Error);
+}
+
+// ==== bandwidth ===============================================================
+TEST(LoadAcBandwidth, CrossingInterpolatedInTheLastInterval) {
+    std::vector<double> omega = {1.0, 2.0, 4.0};
+    std::vector<double> errors = {0.005, 0.008, 0.012};
+    EXPECT_NEAR(sds::first_crossing(omega, errors, 0.01), 2.0 * std::sqrt(2.0), 1e-12);
+}
+
+TEST(LoadAcBandwidth, JustPastTheLimitCrosses) {
+    std::vector<double> omega = {1.0, 2.0, 4.0, 8.0};
+    std::vector<double> at_limit = {0.001, 0.01, 0.01, 0.02};
+    EXPECT_NEAR(sds::first_crossing(omega, at_limit, 0.01), 4.0, 1e-12);
+    std::vector<double> just_past = {0.001, 0.01 * (1 + 1e-9), 0.01, 0.02};
+    EXPECT_NEAR(sds::first_crossing(omega, just_past, 0.01), 2.0, 1e-6);
+}
+
+TEST(LoadAcBandwidth, FirstCrossingEvenWhenTheErrorDipsBack) {
+    std::vector<double> omega = {1.0, 2.0, 4.0, 8.0, 16.0};
+    std::vector<double> dips = {0.002, 0.02, 0.002, 0.004, 0.03};
+    double first = sds::first_crossing(omega, dips, 0.01);
+    EXPECT_GT(first, 1.0);
+    EXPECT_LT(first, 2.0);
+}
+
+TEST(LoadAcBandwidth, UndecidedCrossingFails) {
+    std::vector<double> omega = {1.0, 2.0, 4.0};
+    EXPECT_THROW(sds::first_crossing(omega, {0.02, 0.03, 0.04}, 0.01), sds::Error);
+    EXPECT_THROW(sds::first_crossing(omega, {0.001, 0.002, 0.004}, 0.01), sds::Error);
+    EXPECT_THROW(sds::first_crossing(omega, {0.001, 0.002, 0.04}, 0.0), sds::Error);
+    EXPECT_THROW(sds::first_crossing(omega, {0.001, 0.04}, 0.01), sds::Error);
+}
+
+// ==== deck ====================================================================
+TEST(LoadAcJob, DeckHoldsTheLadderAndTheSweep) {
+    sds::Ladder ladder{{500.0, 500.0}, {1e-14, 4e-14, 1e-14}};
+    sds::Job job = sds::ladder_ac_job(ladder, "two_section", 0.01, 10.0, 50);
+    double stop = 10.0 / (two_pi * 1000.0 * 6e-14);
+    EXPECT_NEAR(job.span / stop, 1.0, 1e-12);
+    EXPECT_EQ(job.tables, std::vector<std::string>{"ladder_ac.txt"});
+    EXPECT_NE(job.deck.find(".subckt two_section near far"), std::string::npos) << job.deck;
+    EXPECT_NE(job.deck.find("ac dec 50 "), std::string::npos) << job.deck;
+    EXPECT_EQ(job.deck.rfind("* sds ladder admittances: two_section", 0), 0u) << job.deck;
+
+    EXPECT_THROW(sds::ladder_ac_job(ladder, "two_section", 0.0, 10.0, 50), sds::Error);
+    EXPECT_THROW(sds::ladder_ac_job(ladder, "two_section", 1.0, 0.5, 50), sds::Error);
+    EXPECT_THROW(sds::ladder_ac_job(ladder, "two_section", 0.01, 10.0, 0), sds::Error);
+    EXPECT_THROW(sds::ladder_ac_job(ladder, "2bad", 0.01, 10.0, 50), sds::Error);
+}
+
+TEST(LoadSubcircuit, WritesEveryElementAndThePin) {
+    sds::Ladder ladder{{100.0, 200.0}, {1e-15, 0.0, 3e-15}};
+    std::string text = sds::ladder_subcircuit(ladder, "route", 2e-15);
+    EXPECT_NE(text.find(".subckt route near far\n"), std::string::npos) << text;
+    EXPECT_NE(text.find("r1 near route_1 100\n"), std::string::npos) << text;
+    EXPECT_NE(text.find("r2 route_1 far 200\n"), std::string::npos) << text;
+    EXPECT_NE(text.find("c0 near 0 1e-15\n"), std::string::npos) << text;
+    EXPECT_EQ(text.find("c1 "), std::string::npos) << text;
+    EXPECT_NE(text.find("c2 far 0 3e-15\n"), std::string::npos) << text;
+    EXPECT_NE(text.find("cpin far 0 2e-15\n"), std::string::npos) << text;
+    EXPECT_NE(text.find(".ends route\n"), std::string::npos) << text;
+
+    EXPECT_THROW(sds::ladder_subcircuit({{100.0}, {1e-15}}, "route"), sds::Error);
+    EXPECT_THROW(sds::ladder_subcircuit({{-100.0}, {1e-15, 1e-15}}, "route"), sds::Error);
+    EXPECT_THROW(sds::ladder_subcircuit({{100.0}, {1e-15, std::nan("")}}, "route"), sds::Error);
+    EXPECT_THROW(sds::ladder_subcircuit({{}, {1e-15}}, "route"), sds::Error);
+    EXPECT_THROW(sds::ladder_subcircuit(ladder, "route", -1e-15), sds::Error);
+}
+
+// ==== second calculation ======================================================
+class LoadAcRuns : public ::testing::Test {
+protected:
+    void SetUp() override {
+        std::string pattern = ::testing::TempDir() + "sds_load_ac_XXXXXX";
+        ASSERT_NE(mkdtemp(pattern.data()), nullptr);
+        folder = pattern;
+    }
+    void TearDown() override { std::filesystem::remove_all(folder); }
+
+    sds::AdmittanceSweep run(const sds::Ladder& ladder, const std::string& name, double low, double high) {
+        sds::JobPool pool(folder + "/work", folder + "/cache", 1);
+        auto results = pool.run({sds::ladder_ac_job(ladder, name, low, high, 10)});
+        EXPECT_TRUE(results[0].ok) << results[0].error;
+        return sds::read_admittance_sweep(results[0].tables.at("ladder_ac.txt"), ladder.total_resistance(),
+                                          ladder.total_capacitance());
+    }
+
+    std::string folder;
+};
+
+// The 1000-section line in ngspice against the closed form, at omega RC = 1.
+TEST_F(LoadAcRuns, DividedLineMatchesTheClosedForm) {
+    double resistance = 893.0, capacitance = 84.7e-15;
+    sds::AdmittanceSweep sweep = run(sds::divided_line(resistance, capacitance, 1000), "line", 1.0, 10.0);
+    ASSERT_NEAR(sweep.omega_rc.front(), 1.0, 1e-6);
+    sds::PortAdmittances exact = sds::line_admittances(resistance, capacitance, 1.0 / (resistance * capacitance));
+    EXPECT_LT(std::abs(sweep.y11.front() / exact.y11 - 1.0), 1e-5);
+    EXPECT_LT(std::abs(sweep.y21.front() / exact.y21 - 1.0), 1e-5);
+    EXPECT_LT(std::abs(sweep.y22.front() / exact.y11 - 1.0), 1e-5);
+
+    // a factor of two in C is far outside that
+    sds::PortAdmittances doubled = sds::line_admittances(resistance, 2 * capacitance, 1.0 / (resistance * capacitance));
+    EXPECT_GT(std::abs(sweep.y11.front() / doubled.y11 - 1.0), 0.05);
+}
+
+// The derived two-stage ladder in ngspice against nodal analysis, at omega RC = 2.
+TEST_F(LoadAcRuns, LadderMatchesNodalAnalysis) {
+    double resistance = 893.0, capacitance = 84.7e-15;
+    sds::Ladder ladder = sds::partition_route(resistance, capacitance, 2, sds::Partition::derived);
+    sds::AdmittanceSweep sweep = run(ladder, "ladder", 2.0, 20.0);
+    sds::PortAdmittances nodal = sds::ladder_admittances(ladder, 2.0 / (resistance * capacitance));
+    EXPECT_LT(std::abs(sweep.y11.front() / nodal.y11 - 1.0), 1e-6);
+    EXPECT_LT(std::abs(sweep.y21.front() / nodal.y21 - 1.0), 1e-6);
+    EXPECT_LT(std::abs(sweep.y22.front() / nodal.y22 - 1.0), 1e-6);
+    EXPECT_LT(sweep.y21.front().real(), 0.0);
+}
