@@ -124,7 +124,106 @@ load at which the output slew of the weaker edge reaches 1.5 ns at 10 ps input s
 with 7 geometric points and gains midpoints where bilinear interpolation misses the evaluator by more
 than 1% or 0.5 ps, up to 24 points.
 
-5 Checks
+5 Route loads
+=============
+
+A route of total resistance R and capacitance C is modelled as an RC ladder, partitioned by the
+two-section model of the resistor paper (A 3-Terminal Model for Diffused and Ion-Implanted Resistors,
+section II-D). The share of C held by the central capacitor is solved each time a ladder is built,
+from the first-order terms of the power series in s of the short-circuit input admittance and
+transadmittance, for the distributed line and for the two-section network. Both terms give 2/3, and a
+build whose two solutions differ by more than 1e-9 fails.
+
+An N-stage ladder has the elements given below, from the near end to the far end. The equal
+partition is kept for comparison only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Derived partition
+     - Equal partition
+   * - Resistors, 2N in series
+     - R/2N
+     - R/2N
+   * - Capacitor at each end
+     - C/6N
+     - C/4N
+   * - Capacitor at each stage centre
+     - 2C/3N
+     - C/2N
+   * - Capacitor at each joint between stages
+     - C/3N
+     - C/2N
+
+Route R and C per micrometre are read from the kit's technology LEF. Both libraries use the
+sky130_fd_sc_hd nominal technology LEF, since hdll ships none of its own. Resistance is ``RPERSQ`` over
+``WIDTH`` and capacitance is ``CPERSQDIST`` times ``WIDTH`` plus twice ``EDGECAPACITANCE``, at the
+layer's default width. The values that result are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Width, um
+     - R, ohm/um
+     - C, fF/um
+   * - met1
+     - 0.14
+     - 0.893
+     - 0.0847
+   * - met2
+     - 0.14
+     - 0.893
+     - 0.0779
+   * - met3
+     - 0.30
+     - 0.157
+     - 0.0857
+   * - met4
+     - 0.30
+     - 0.157
+     - 0.0759
+   * - met5
+     - 1.60
+     - 0.0178
+     - 0.0878
+
+``sds routes`` writes the check loads, 0.5, 1 and 2 mm of met1 and met3 at N of 1, 2 and 4 in the
+derived partition, for each library and corner. Each is an ngspice subcircuit
+(``build/routes/LIB/CORNER/NAME.sp``, ports ``near`` and ``far``) with the receiver's pin capacitance
+at the far end, and a SPEF file (``NAME.spef``) of the net between a driving and a receiving inv_2 of
+the same library. The receiver's pin capacitance is the mean of the rise and fall values of its own
+model file. OpenSTA reads each SPEF with the written Liberty and a two-cell netlist
+(``sta/read_spef.tcl``), and a warning, an error or a wire capacitance off by more than 1e-5 fails.
+
+The ladders are tested in ngspice AC analysis against a line of 1000 equal sections, each ladder and
+the line in its own run through the job pool. The route is 1 mm of met1. The figures are held to their
+limits by ``signoff run`` on ``signoff/sds-hdll.toml``, as the command bench ``ladder``, and are given in
+the table below. The band of each ladder runs from omega RC of 0.01 to 0.9 times its specified
+bandwidth (architecture section 5: 0.24, 0.96, 3.51 and 10.7 for the equal partition and 1.11, 2.71,
+6.14 and 14.3 for the derived partition, at N of 1, 2, 4 and 8).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+   * - Y11 and Y21 with the far end shorted, worst relative error over the band
+     - 1%
+   * - Y22 with the near end shorted, worst relative error over the band
+     - 1%
+   * - Bandwidth of the derived partition over that of the equal partition, each N
+     - above 1
+   * - Line of 1000 sections against the closed form, whole sweep from omega RC 0.005 to 40
+     - 0.01%
+
+Y22 is held as well because a capacitor at the far end is shorted out of Y11 and Y21. The planted
+fault ``tests/faults/ladder_lumped.patch`` moves all ladder capacitance to the far end, and must fail
+the row ``derived_n1_y11_y21`` on its value. The bandwidths and errors of the latest run are in
+``doc/ladders.rst``, which ``sds ladders --report`` writes.
+
+6 Checks
 ========
 
 ``signoff run`` judges the Liberty files: reading, function, arcs on and between grid points, pin
@@ -158,12 +257,28 @@ checks are listed below with the test that holds each one.
    * - Mapping of ``synth/small.v``
      - library cells only, proved equal
      - main job, ``ViewsReadCheck`` tests
+   * - Central share from Y11 against the share from Y21
+     - 1e-9
+     - ``LoadLadder`` tests
+   * - Ladder AC figures
+     - section 5
+     - ``signoff run``, bench ``ladder``; ``LoadAc*`` tests
+   * - Ladder in ngspice against the tool's nodal analysis, N of 2, omega RC of 2
+     - 1e-6
+     - ``LoadAcRuns.LadderMatchesNodalAnalysis``
+   * - Line of 1000 sections in ngspice against the closed form, omega RC of 1
+     - 1e-5
+     - ``LoadAcRuns.DividedLineMatchesTheClosedForm``
+   * - SPEF of every check load read by OpenSTA
+     - no warning, capacitance within 1e-5
+     - ``sds routes`` in the main job, ``ViewsSpef`` and ``FlowRoutes`` tests
 
 The figures of the latest run are in ``doc/results.rst``, which ``sds report`` writes.
 
-6 Limits of this release
+7 Limits of this release
 ========================
 
-Only one-stage cells without stack nodes are characterised, at tt_025C_1v80. Two-stage cells, stack
-nodes, the other corners, route ladders, playback, CCS noise, SPEF, SDF and timed paths are listed in
-``signoff/pending`` with their reasons.
+Only one-stage cells without stack nodes are characterised, at tt_025C_1v80. The route ladders are
+built and tested, but the evaluator is not yet run on them. Two-stage cells, stack nodes, the other
+corners, playback, CCS noise, SDF and timed paths are listed in ``signoff/pending`` with their
+reasons.

@@ -29,7 +29,8 @@ covers it. Where the part is not built yet, the row names its entry in ``signoff
      - TR-BDF2 with local error control, step from the waveform, window of ten dominant time constants
        with four extensions, 200000 steps; running out is a failed evaluation.
      - Unit tests ``Model*`` (stiff ladder, window and step limits); the inv_2 model test against
-       ngspice at 1.5 ns and 10 ps into 0.5 fF. Ladder loads: ``sds:ladder:*`` pending.
+       ngspice at 1.5 ns and 10 ps into 0.5 fF. The route ladders are built (``sds routes``), but the
+       evaluator is not yet run on them: ``sds:report:twins-ladder``, ``sds:playback:*`` pending.
    * - R2
      - ngspice-45 exits 0 after "Timestep too small" and "aborted", and leaves short output; failed
        results were cached.
@@ -142,9 +143,8 @@ design as built; none of them was simulated in that reading.
      - The ladder AC test shorts the far end, so a wrong far-end capacitor passes while the Elmore
        delay rises by 33%.
      - high
-     - Not built yet. The AC test must also drive the far end with the near end shorted and hold Y22
-       to 1%.
-     - ``sds:ladder:ac-test`` pending row.
+     - The AC test also drives the far end with the near end shorted and holds Y22 to 1%.
+     - ``signoff run`` rows ``*_y22`` of the bench ``ladder``; ``LoadLadder.OutputAdmittanceSeesTheFarEnd``.
    * - C3
      - SDF delays and CCS noise voltages are written without a check of their values.
      - medium
@@ -265,3 +265,54 @@ on the kit's schematic netlists.
      - low
      - Not built yet. Three-axis stages must draw samples pathwise or on the visited stencils only.
      - ``nand2_4`` pending row.
+
+5 Route ladders
+===============
+
+The route ladders were built against the plan's section on loads and the cases that the first review
+found sound there. The table below gives each case that this work holds, the measured result and the
+test or run that covers it. The run is ``sds ladders --lib hdll --layer met1 --length 1000``, whose
+figures are in ``doc/ladders.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Cover
+   * - L1
+     - A central share stored as a constant would survive a wrong expansion of the line.
+     - high
+     - The share is solved from the series of Y11 and of Y21 on every build, and a disagreement over
+       1e-9 fails the build. Both give 2/3.
+     - ``LoadLadder.CentralShareIsTwoThirds``, ``WrongFirstOrderTermThrows``,
+       ``AgreementToleranceEdge``.
+   * - L2
+     - A partition whose capacitors do not sum to C shifts every delay of the route.
+     - medium
+     - Capacitors and resistors are summed for N of 1, 2, 3, 4 and 8, and N of 3 is checked term by
+       term.
+     - ``LoadLadder.PartitionSums``, ``DerivedPartitionOfThreeStages``.
+   * - L3
+     - The plan's bandwidths of 1.11 and 6.14 (derived, N of 1 and 4) and 0.96 (equal, N of 2) lie
+       above the measured 1.105, 6.122 and 0.953, by at most 0.8%. The first review had recomputed
+       1.10 and 6.12.
+     - low
+     - No change. The band of each ladder ends at 0.9 of the plan's value, which stays below every
+       measured bandwidth, and the measured and calculated values are reported side by side.
+     - ``signoff run`` rows of the bench ``ladder``; ``LoadLadder.BandwidthAgainstThePlanTable``.
+   * - L4
+     - The CMake folder copied with a fault keeps the original folder's absolute paths in its cache
+       and makefiles, so building there cannot compile the patched sources of the copy.
+     - high
+     - The fault's build step removes the copied CMake folder and configures the copy afresh.
+     - ``[[fault]]`` ``ladder_lumped.patch`` fails ``spec:derived_n1_y11_y21`` in ``signoff run``.
+   * - L5
+     - The 1000-section reference line could itself be off and hide a ladder error.
+     - medium
+     - The line is held against the closed form over the whole sweep, to 0.01%.
+     - ``signoff run`` row ``line_closed_form``; ``LoadAcRuns.DividedLineMatchesTheClosedForm``.
+

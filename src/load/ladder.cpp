@@ -44,25 +44,6 @@ void check_frequency(double omega) {
                     format_number(omega));
 }
 
-void check_ladder(const Ladder& ladder) {
-    if (ladder.resistors.empty())
-        throw Error("ladder has no resistors");
-    if (ladder.capacitors.size() != ladder.resistors.size() + 1)
-        throw Error("ladder has " + std::to_string(ladder.resistors.size()) + " resistors and " +
-                    std::to_string(ladder.capacitors.size()) + " capacitors, needs one more " +
-                    "capacitor than resistors");
-    for (size_t k = 0; k < ladder.resistors.size(); ++k)
-        if (!(ladder.resistors[k] > 0.0) || !std::isfinite(ladder.resistors[k]))
-            throw Error("ladder resistor " + std::to_string(k) +
-                        " must be positive and finite, got " +
-                        format_number(ladder.resistors[k]));
-    for (size_t k = 0; k < ladder.capacitors.size(); ++k)
-        if (!(ladder.capacitors[k] >= 0.0) || !std::isfinite(ladder.capacitors[k]))
-            throw Error("ladder capacitor " + std::to_string(k) +
-                        " must be finite and not negative, got " +
-                        format_number(ladder.capacitors[k]));
-}
-
 void check_line_series(const Series& series, const char* name) {
     if (int(series.size()) < share_order + 1)
         throw Error(std::string("line expansion of ") + name + " has " +
@@ -84,6 +65,25 @@ Complex exp_minus_one(Complex z) {
 }  // namespace
 
 // ==== ladders =================================================================
+void check_ladder(const Ladder& ladder) {
+    if (ladder.resistors.empty())
+        throw Error("ladder has no resistors");
+    if (ladder.capacitors.size() != ladder.resistors.size() + 1)
+        throw Error("ladder has " + std::to_string(ladder.resistors.size()) + " resistors and " +
+                    std::to_string(ladder.capacitors.size()) + " capacitors, needs one more " +
+                    "capacitor than resistors");
+    for (size_t k = 0; k < ladder.resistors.size(); ++k)
+        if (!(ladder.resistors[k] > 0.0) || !std::isfinite(ladder.resistors[k]))
+            throw Error("ladder resistor " + std::to_string(k) +
+                        " must be positive and finite, got " +
+                        format_number(ladder.resistors[k]));
+    for (size_t k = 0; k < ladder.capacitors.size(); ++k)
+        if (!(ladder.capacitors[k] >= 0.0) || !std::isfinite(ladder.capacitors[k]))
+            throw Error("ladder capacitor " + std::to_string(k) +
+                        " must be finite and not negative, got " +
+                        format_number(ladder.capacitors[k]));
+}
+
 Ladder partition_route(double resistance, double capacitance, int stages, Partition partition) {
     check_route(resistance, capacitance);
     if (stages < 1)

@@ -28,6 +28,10 @@ private:
     }
 };
 
+// Throws sds::Error unless the ladder has a resistor, one more capacitor
+// than resistors, positive finite resistors and finite capacitors of zero or more.
+void check_ladder(const Ladder& ladder);
+
 enum class Partition { derived, equal };
 
 // Unequal N-stage partition of a route of total R and C: 2N resistors of

@@ -31,15 +31,8 @@ bool is_spice_name(const std::string& name) {
 
 std::string ladder_subcircuit(const Ladder& ladder, const std::string& name, double pin_capacitance) {
     if (!is_spice_name(name)) throw Error("bad ladder subcircuit name '" + name + "'");
+    check_ladder(ladder);
     const size_t sections = ladder.resistors.size();
-    if (sections == 0) throw Error("ladder " + name + " has no resistor");
-    if (ladder.capacitors.size() != sections + 1)
-        throw Error("ladder " + name + " has " + std::to_string(ladder.capacitors.size()) +
-                    " capacitors for " + std::to_string(sections) + " resistors");
-    for (double value : ladder.resistors)
-        if (!std::isfinite(value) || value <= 0.0) throw Error("ladder " + name + " has a resistor of " + number(value));
-    for (double value : ladder.capacitors)
-        if (!std::isfinite(value) || value < 0.0) throw Error("ladder " + name + " has a capacitor of " + number(value));
     if (!std::isfinite(pin_capacitance) || pin_capacitance < 0.0)
         throw Error("ladder " + name + " has a pin capacitance of " + number(pin_capacitance));
 

@@ -232,7 +232,7 @@ std::string write_summary(const std::string& build_dir, const std::vector<std::s
         << "Each hdll cell is compared with its hd twin below. Times are physical, so the input is a ramp\n"
         << "of 50 ps from 20 to 80% and output slews are 20 to 80% times, whatever each library's derate.\n"
         << "The difference is hdll against hd. The far-end delay of a ladder is not given, because the\n"
-        << "ladder loads are not built yet.\n\n"
+        << "evaluator is not yet run on the route ladders.\n\n"
         << list_table({"Cell", "Figure", "hdll", "hd", "Difference (%)"}, twin_rows);
     return out.str();
 }

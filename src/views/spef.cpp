@@ -39,21 +39,6 @@ void check_names(const RouteNetNames& names) {
         if (!used.insert(*value).second) throw Error("route views: name '" + *value + "' is used twice");
 }
 
-void check_ladder(const Ladder& ladder) {
-    if (ladder.resistors.empty()) throw Error("SPEF writer: the ladder holds no resistor");
-    if (ladder.capacitors.size() != ladder.resistors.size() + 1)
-        throw Error("SPEF writer: the ladder has " + std::to_string(ladder.resistors.size()) + " resistors but " +
-                    std::to_string(ladder.capacitors.size()) + " capacitors");
-    for (size_t k = 0; k < ladder.resistors.size(); ++k)
-        if (!std::isfinite(ladder.resistors[k]) || ladder.resistors[k] <= 0.0)
-            throw Error("SPEF writer: resistor " + std::to_string(k) + " is " + number(ladder.resistors[k]) +
-                        " ohm, not positive");
-    for (size_t k = 0; k < ladder.capacitors.size(); ++k)
-        if (!std::isfinite(ladder.capacitors[k]) || ladder.capacitors[k] < 0.0)
-            throw Error("SPEF writer: capacitor " + std::to_string(k) + " is " + number(ladder.capacitors[k]) +
-                        " F, which is negative or not finite");
-}
-
 }  // namespace
 
 // ==== SPEF ====================================================================

@@ -14,45 +14,13 @@
 #include <vector>
 
 #include "spice/process.hpp"
+#include "views/complaint.hpp"
 
 namespace sds {
 
 namespace {
 
 namespace fs = std::filesystem;
-
-std::string lower(std::string text) {
-    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
-    return text;
-}
-
-std::vector<std::string> lines_of(const std::string& text) {
-    std::vector<std::string> lines;
-    std::istringstream stream(text);
-    std::string line;
-    while (std::getline(stream, line)) {
-        if (!line.empty() && line.back() == '\r') line.pop_back();
-        lines.push_back(line);
-    }
-    return lines;
-}
-
-// First line naming a warning or error. The file and folder names are blanked
-// first, so that a path holding either word cannot fail the check.
-std::string first_complaint(const std::string& output, const std::vector<std::string>& paths) {
-    for (const std::string& line : lines_of(output)) {
-        std::string scanned = lower(line);
-        for (const std::string& path : paths) {
-            std::string name = lower(path);
-            if (name.empty()) continue;
-            for (size_t at = scanned.find(name); at != std::string::npos; at = scanned.find(name, at))
-                scanned.replace(at, name.size(), std::string(name.size(), ' '));
-        }
-        if (scanned.find("warning") != std::string::npos || scanned.find("error") != std::string::npos)
-            return line;
-    }
-    return "";
-}
 
 std::string read_log(const std::string& path) {
     std::ifstream input(path);

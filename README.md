@@ -5,10 +5,12 @@ current-source models. A model gives the output current over input and output vo
 capacitance matrix of the output and input nodes, from a few ngspice runs. A Gaussian-process surrogate
 chooses the operating points, fills a 41 by 41 voltage grid and reports its own confidence. The model is
 played back by the tool's own evaluator into lumped loads, and NLDM Liberty is derived from it for
-OpenSTA and Yosys.
+OpenSTA and Yosys. Long routes are RC ladders partitioned by the two-section model of the resistor
+paper, with route R and C from the kit's technology LEF, written as ngspice subcircuits and SPEF.
 
-This release characterises inv_2 of both libraries at tt_025C_1v80. Everything else that the request
-names stands in `signoff/pending`, a row each, with its reason.
+This release characterises inv_2 of both libraries at tt_025C_1v80 and builds the route ladders with
+their AC test. Everything else that the request names stands in `signoff/pending`, a row each, with
+its reason.
 
 ## 1 Commands
 
@@ -17,7 +19,7 @@ then a CMake build into `build/cmake`).
 
 | Purpose | Command |
 |---|---|
-| Main job: characterise and write the Liberty and model files | `bash scripts/characterise.sh` |
+| Main job: characterise, write the Liberty and model files and the route loads | `bash scripts/characterise.sh` |
 | Unit tests (ctest) | `bash scripts/test.sh` |
 
 The main job writes these files.
@@ -27,10 +29,14 @@ The main job writes these files.
 | `build/lib/LIB/CORNER/sds_LIB__CORNER.lib` | Liberty of every cell whose arcs pass |
 | `build/lib/LIB/CORNER/misses.txt` | cells left out, with the measured reason |
 | `build/models/LIB/CORNER/CELL.json` | grids, calibrated deviations, points used, ngspice runs, checks |
+| `build/routes/LIB/CORNER/NAME.sp`, `NAME.spef` | check loads (0.5, 1 and 2 mm of met1 and met3, N of 1, 2 and 4) as subcircuits and SPEF, each read by OpenSTA |
 | `build/cache/` | reduced ngspice results, keyed by the SHA-256 of the normalised deck |
 
 `sds characterise --lib hdll --corner tt_025C_1v80 --cell inv_2 -j 2` narrows the run; `-j` sets the
-number of ngspice workers (two by default, one thread each).
+number of ngspice workers (two by default, one thread each). `sds routes` writes the route loads of the
+libraries and corners already characterised. `sds ladders` runs the AC test of the ladders against a
+line of 1000 sections and prints its figures; `signoff run` calls it as the bench `ladder`, and
+`sds ladders --report doc/ladders.rst` writes the short report.
 
 ## 2 Sign-off
 
