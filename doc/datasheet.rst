@@ -269,6 +269,9 @@ checks are listed below with the test that holds each one.
    * - Line of 1000 sections in ngspice against the closed form, omega RC of 1
      - 1e-5
      - ``LoadAcRuns.DividedLineMatchesTheClosedForm``
+   * - Bandwidth from ngspice against the nodal calculation, N of 1, derived partition
+     - 0.1%
+     - ``LoadAcRuns.MeasuredBandwidthMatchesTheCalculation``
    * - SPEF of every check load read by OpenSTA
      - no warning, capacitance within 1e-5
      - ``sds routes`` in the main job, ``ViewsSpef`` and ``FlowRoutes`` tests

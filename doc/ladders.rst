@@ -18,14 +18,15 @@ each centre and C/3N at each joint. The equal partition (share 1/2) is kept for 
 2 AC test
 =========
 
-The run drove 1000 um of met1 from the hdll technology LEF (R 892.86 ohm, C 84.743 fF) in ngspice AC analysis from omega RC 0.005 to 40 at 200 points a decade. Y11 and Y21
-were taken with the far end shorted and Y22 with the near end shorted. The reference is a line of
-1000 equal sections in the same run, which differed from the closed form of the distributed line by
-at most 0.00145 % over the sweep.
+The run drove 1000 um of met1 from the technology LEF of sky130_fd_sc_hdll, of R 892.86 ohm and C 84.743 fF,
+in ngspice AC analysis from omega RC 0.005 to 40 at 200 points a decade. Y11 and Y21 were taken
+with the far end shorted and Y22 with the near end shorted. The reference is a line of 1000 equal
+sections in the same run, which differed from the closed form of the distributed line by at most
+0.00145 % over the sweep.
 
 The bandwidth is the omega RC at which Y11 or Y21 first leaves the line by more than 1 %. The table
-below gives it as specified (architecture section 5), as measured in this run and as calculated
-by the tool's nodal analysis against the closed form.
+below gives it as specified (Segmented driver surrogate: architecture, section 5), as measured in
+this run and as calculated by the tool's nodal analysis against the closed form.
 
 .. list-table::
    :header-rows: 1

@@ -10,6 +10,7 @@
 #include <sstream>
 
 #include "common/error.hpp"
+#include "model/grid.hpp"
 #include "load/subcircuit.hpp"
 #include "spice/template.hpp"
 
@@ -29,12 +30,6 @@ const double same_point        = 1e-6;   // relative, frequencies of two tables
 
 const double two_pi = 6.283185307179586;
 
-std::string number(double value) {
-    char text[32];
-    std::snprintf(text, sizeof text, "%.12g", value);
-    return text;
-}
-
 std::string fixed(double value, int digits) {
     char text[32];
     std::snprintf(text, sizeof text, "%.*f", digits, value);
@@ -51,7 +46,7 @@ const char* partition_name(Partition partition) {
 Job ladder_ac_job(const Ladder& ladder, const std::string& name, double low, double high, int points) {
     double resistance = ladder.total_resistance(), capacitance = ladder.total_capacitance();
     if (!(low > 0.0) || !(high > low) || !std::isfinite(high))
-        throw Error("ladder " + name + ": bad sweep from omega RC " + number(low) + " to " + number(high));
+        throw Error("ladder " + name + ": bad sweep from omega RC " + format_number(low) + " to " + format_number(high));
     if (points < 1) throw Error("ladder " + name + ": bad points per decade " + std::to_string(points));
     if (!(resistance > 0.0) || !(capacitance > 0.0))
         throw Error("ladder " + name + " has no resistance or no capacitance");
@@ -63,8 +58,8 @@ Job ladder_ac_job(const Ladder& ladder, const std::string& name, double low, dou
                                {{"ladder", name},
                                 {"subcircuit", ladder_subcircuit(ladder, name)},
                                 {"points_per_decade", std::to_string(points)},
-                                {"start", number(low / (two_pi * time_constant))},
-                                {"stop", number(high / (two_pi * time_constant))}});
+                                {"start", format_number(low / (two_pi * time_constant))},
+                                {"stop", format_number(high / (two_pi * time_constant))}});
     job.tables = {"ladder_ac.txt"};
     job.span = high / (two_pi * time_constant);
     return job;
@@ -84,7 +79,7 @@ AdmittanceSweep read_admittance_sweep(const Table& rows, double resistance, doub
             if (!std::isfinite(value)) throw Error("admittance sweep holds a value that is not finite");
         double omega_rc = two_pi * row[0] * resistance * capacitance;
         if (!(omega_rc > 0.0) || (!sweep.omega_rc.empty() && omega_rc <= sweep.omega_rc.back()))
-            throw Error("admittance sweep frequencies do not rise at " + number(row[0]) + " Hz");
+            throw Error("admittance sweep frequencies do not rise at " + format_number(row[0]) + " Hz");
         sweep.omega_rc.push_back(omega_rc);
         sweep.y11.emplace_back(-row[1], -row[2]);
         sweep.y21.emplace_back(-row[3], -row[4]);
@@ -128,8 +123,8 @@ double error_at(const std::vector<double>& omega_rc, const std::vector<double>& 
     size_t upper = std::lower_bound(omega_rc.begin(), omega_rc.end(), x) - omega_rc.begin();
     if (upper < omega_rc.size() && omega_rc[upper] == x) return errors[upper];
     if (upper == 0 || upper == omega_rc.size())
-        throw Error("omega RC " + number(x) + " lies outside the sweep from " + number(omega_rc.front()) +
-                    " to " + number(omega_rc.back()));
+        throw Error("omega RC " + format_number(x) + " lies outside the sweep from " + format_number(omega_rc.front()) +
+                    " to " + format_number(omega_rc.back()));
     size_t lower = upper - 1;
     double t = std::log(x / omega_rc[lower]) / std::log(omega_rc[upper] / omega_rc[lower]);
     return errors[lower] + t * (errors[upper] - errors[lower]);
@@ -141,7 +136,7 @@ double worst_in_band(const std::vector<double>& omega_rc, const std::vector<doub
                      double high) {
     check_curve(omega_rc, errors);
     if (!(low > 0.0) || !(high > low) || !std::isfinite(high))
-        throw Error("bad band from omega RC " + number(low) + " to " + number(high));
+        throw Error("bad band from omega RC " + format_number(low) + " to " + format_number(high));
     double worst = std::max(error_at(omega_rc, errors, low), error_at(omega_rc, errors, high));
     for (size_t k = 0; k < omega_rc.size(); ++k)
         if (omega_rc[k] > low && omega_rc[k] < high) worst = std::max(worst, errors[k]);
@@ -150,15 +145,15 @@ double worst_in_band(const std::vector<double>& omega_rc, const std::vector<doub
 
 double first_crossing(const std::vector<double>& omega_rc, const std::vector<double>& errors, double limit) {
     check_curve(omega_rc, errors);
-    if (!(limit > 0.0) || !std::isfinite(limit)) throw Error("bad error limit " + number(limit));
+    if (!(limit > 0.0) || !std::isfinite(limit)) throw Error("bad error limit " + format_number(limit));
     if (errors.front() > limit)
-        throw Error("error is past the limit at the sweep's first point, omega RC " + number(omega_rc.front()));
+        throw Error("error is past the limit at the sweep's first point, omega RC " + format_number(omega_rc.front()));
     for (size_t k = 1; k < errors.size(); ++k) {
         if (errors[k] <= limit) continue;
         double t = (limit - errors[k - 1]) / (errors[k] - errors[k - 1]);
         return omega_rc[k - 1] * std::pow(omega_rc[k] / omega_rc[k - 1], t);
     }
-    throw Error("error stays within the limit up to omega RC " + number(omega_rc.back()) +
+    throw Error("error stays within the limit up to omega RC " + format_number(omega_rc.back()) +
                 ", so the bandwidth is not found in the sweep");
 }
 
@@ -290,16 +285,17 @@ std::string ladder_report(const LadderAcResult& result, const std::string& route
         << "each centre and C/3N at each joint. The equal partition (share 1/2) is kept for comparison only.\n\n"
         << "2 AC test\n"
         << "=========\n\n"
-        << "The run drove " << route << " (R " << fixed(result.resistance, 2) << " ohm, C "
-        << fixed(result.capacitance * 1e15, 3) << " fF) in ngspice AC analysis from omega RC "
-        << sweep_low << " to " << sweep_high << " at " << points_per_decade << " points a decade. Y11 and Y21\n"
-        << "were taken with the far end shorted and Y22 with the near end shorted. The reference is a line of\n"
-        << line_sections << " equal sections in the same run, which differed from the closed form of the distributed line by\n"
-        << "at most " << fixed(100.0 * result.line_error, 5) << " % over the sweep.\n\n"
+        << "The run drove " << route << ", of R " << fixed(result.resistance, 2) << " ohm and C "
+        << fixed(result.capacitance * 1e15, 3) << " fF,\nin ngspice AC analysis from omega RC " << sweep_low
+        << " to " << sweep_high << " at " << points_per_decade << " points a decade. Y11 and Y21 were taken\n"
+        << "with the far end shorted and Y22 with the near end shorted. The reference is a line of "
+        << line_sections << " equal\nsections in the same run, which differed from the closed form of the"
+        << " distributed line by at most\n" << fixed(100.0 * result.line_error, 5) << " % over the sweep.\n\n"
         << "The bandwidth is the omega RC at which Y11 or Y21 first leaves the line by more than "
         << 100.0 * error_limit << " %. The table\n"
-        << "below gives it as specified (architecture section 5), as measured in this run and as calculated\n"
-        << "by the tool's nodal analysis against the closed form.\n\n"
+        << "below gives it as specified (Segmented driver surrogate: architecture, section 5), as measured in\n"
+        << "this run and as calculated"
+        << " by the tool's nodal analysis against the closed form.\n\n"
         << ".. list-table::\n   :header-rows: 1\n\n"
         << "   * - N\n     - Equal, specified\n     - Equal, measured\n     - Equal, calculated\n"
         << "     - Derived, specified\n     - Derived, measured\n     - Derived, calculated\n";

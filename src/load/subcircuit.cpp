@@ -5,20 +5,14 @@
 
 #include <cctype>
 #include <cmath>
-#include <cstdio>
 #include <sstream>
 
 #include "common/error.hpp"
+#include "model/grid.hpp"
 
 namespace sds {
 
 namespace {
-
-std::string number(double value) {
-    char text[32];
-    std::snprintf(text, sizeof text, "%.12g", value);
-    return text;
-}
 
 bool is_spice_name(const std::string& name) {
     if (name.empty() || !std::isalpha(static_cast<unsigned char>(name[0]))) return false;
@@ -34,7 +28,7 @@ std::string ladder_subcircuit(const Ladder& ladder, const std::string& name, dou
     check_ladder(ladder);
     const size_t sections = ladder.resistors.size();
     if (!std::isfinite(pin_capacitance) || pin_capacitance < 0.0)
-        throw Error("ladder " + name + " has a pin capacitance of " + number(pin_capacitance));
+        throw Error("ladder " + name + " has a pin capacitance of " + format_number(pin_capacitance));
 
     auto node = [&](size_t k) {
         if (k == 0) return std::string("near");
@@ -45,10 +39,10 @@ std::string ladder_subcircuit(const Ladder& ladder, const std::string& name, dou
     std::ostringstream out;
     out << ".subckt " << name << " near far\n";
     for (size_t k = 0; k < sections; ++k)
-        out << "r" << k + 1 << " " << node(k) << " " << node(k + 1) << " " << number(ladder.resistors[k]) << "\n";
+        out << "r" << k + 1 << " " << node(k) << " " << node(k + 1) << " " << format_number(ladder.resistors[k]) << "\n";
     for (size_t k = 0; k <= sections; ++k)
-        if (ladder.capacitors[k] > 0.0) out << "c" << k << " " << node(k) << " 0 " << number(ladder.capacitors[k]) << "\n";
-    if (pin_capacitance > 0.0) out << "cpin far 0 " << number(pin_capacitance) << "\n";
+        if (ladder.capacitors[k] > 0.0) out << "c" << k << " " << node(k) << " 0 " << format_number(ladder.capacitors[k]) << "\n";
+    if (pin_capacitance > 0.0) out << "cpin far 0 " << format_number(pin_capacitance) << "\n";
     out << ".ends " << name << "\n";
     return out.str();
 }

@@ -224,3 +224,22 @@ TEST_F(LoadAcRuns, LadderMatchesNodalAnalysis) {
     EXPECT_LT(std::abs(sweep.y22.front() / nodal.y22 - 1.0), 1e-6);
     EXPECT_LT(sweep.y21.front().real(), 0.0);
 }
+
+// Bandwidth from ngspice sweeps of a ladder and the 1000-section line, against
+// the nodal calculation, for N of 1 in the derived partition.
+TEST_F(LoadAcRuns, MeasuredBandwidthMatchesTheCalculation) {
+    double resistance = 893.0, capacitance = 84.7e-15;
+    sds::JobPool pool(folder + "/work", folder + "/cache", 2);
+    sds::Ladder ladder = sds::partition_route(resistance, capacitance, 1, sds::Partition::derived);
+    sds::Ladder line = sds::divided_line(resistance, capacitance, 1000);
+    auto results = pool.run({sds::ladder_ac_job(ladder, "ladder", 0.1, 10.0, 200),
+                             sds::ladder_ac_job(line, "line", 0.1, 10.0, 200)});
+    ASSERT_TRUE(results[0].ok && results[1].ok) << results[0].error << results[1].error;
+    auto ladder_sweep = sds::read_admittance_sweep(results[0].tables.at("ladder_ac.txt"), resistance, capacitance);
+    auto line_sweep = sds::read_admittance_sweep(results[1].tables.at("ladder_ac.txt"), resistance, capacitance);
+    auto error = sds::worse_of(sds::relative_errors(ladder_sweep.y11, line_sweep.y11),
+                               sds::relative_errors(ladder_sweep.y21, line_sweep.y21));
+    double measured = sds::first_crossing(ladder_sweep.omega_rc, error, 0.01);
+    double calculated = sds::calculated_bandwidth(1, sds::Partition::derived, 0.01);
+    EXPECT_NEAR(measured / calculated, 1.0, 1e-3) << measured << " against " << calculated;
+}
