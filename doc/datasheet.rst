@@ -218,7 +218,10 @@ bandwidth (architecture section 5: 0.24, 0.96, 3.51 and 10.7 for the equal parti
    * - Line of 1000 sections against the closed form, whole sweep from omega RC 0.005 to 40
      - 0.01%
 
-Y22 is held as well because a capacitor at the far end is shorted out of Y11 and Y21. The planted
+Y22 is held as well because a capacitor at the far end is shorted out of Y11 and Y21. With the far end
+open, as at a receiver pin, the derived partition misses the line by up to 2.59% within its band
+(N of 1). These open-end figures are printed as stretch rows, which gate nothing, and the misses stand
+in ``signoff/pending``. The planted
 fault ``tests/faults/ladder_lumped.patch`` moves all ladder capacitance to the far end, and must fail
 the row ``derived_n1_y11_y21`` on its value. The bandwidths and errors of the latest run are in
 ``doc/ladders.rst``, which ``sds ladders --report`` writes.

@@ -315,4 +315,30 @@ figures are in ``doc/ladders.rst``.
      - medium
      - The line is held against the closed form over the whole sweep, to 0.01%.
      - ``signoff run`` row ``line_closed_form``; ``LoadAcRuns.DividedLineMatchesTheClosedForm``.
+   * - L6
+     - The AC rows short one end, but every route ends at an open receiver pin. With the far end open
+       the derived partition misses the line by up to 2.59% (N of 1) within its band, and its open-end
+       bandwidth at N of 1 and 8 is below the equal partition's (0.364 against 0.461, 12.9 against
+       15.7).
+     - medium
+     - Not fixed. The open-end input admittance and V2/V1 are measured in every run and printed as
+       stretch rows, and the misses stand in ``signoff/pending``. The route loads are to take N from
+       the open-end figures.
+     - Stretch rows ``derived_n*_open_end``; ``sds:ladder:open-end``; ``LoadAcOpenEnd`` tests.
+   * - L7
+     - The AC figures are in omega RC, so a wrong R or C per micrometre (an edge capacitance counted
+       once, say) passes every ladder row.
+     - medium
+     - R and C per micrometre are held to hand calculations from the LEF's numbers for met1 and met3.
+     - ``LoadRoute.Met1PerLengthFromHandCalculation``, ``FlowRoutes.WritesEveryCheckLoadAndStaReadsIt``.
+   * - L8
+     - A central share of 0.65 in place of 2/3 passes every ladder row.
+     - low
+     - No row change. The share is held to 2/3 within 1e-12, and the partition of three stages is
+       checked element by element, so a share applied wrongly fails there.
+     - ``LoadLadder.CentralShareIsTwoThirds``, ``DerivedPartitionOfThreeStages``.
+
+The cases L6 to L8 come from a reading of this work by one reader who had only the requirements, the
+plan and a summary of the work as built. That reader's numbers for L6 were computed with NumPy and
+ngspice; the figures above are from ``sds ladders``.
 

@@ -118,3 +118,49 @@ limit is 1 % for each figure.
      - 9.630
      - 0.874
      - 0.449
+
+With the far end open, as a route ends at a receiver pin, the input admittance is
+Y11 - Y21^2/Y22 and the far-end voltage over the near-end voltage is -Y21/Y22. The table below
+gives the worst error of the two over the same band and the omega RC at which either first
+leaves the line by more than 1 %. These figures are recorded, not held to a limit, and the derived
+partition's misses stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - Partition
+     - Open end, worst over the band, %
+     - Open-end bandwidth, omega RC
+   * - 1
+     - derived
+     - 2.592
+     - 0.364
+   * - 1
+     - equal
+     - 0.454
+     - 0.461
+   * - 2
+     - derived
+     - 1.491
+     - 1.844
+   * - 2
+     - equal
+     - 0.508
+     - 1.488
+   * - 4
+     - derived
+     - 1.204
+     - 4.819
+   * - 4
+     - equal
+     - 0.645
+     - 4.693
+   * - 8
+     - derived
+     - 0.994
+     - 12.924
+   * - 8
+     - equal
+     - 0.492
+     - 15.669

@@ -100,6 +100,24 @@ std::vector<double> relative_errors(const std::vector<std::complex<double>>& val
     return errors;
 }
 
+std::vector<std::complex<double>> open_input_admittance(const AdmittanceSweep& sweep) {
+    std::vector<std::complex<double>> values;
+    for (size_t k = 0; k < sweep.y11.size(); ++k) {
+        if (std::abs(sweep.y22[k]) == 0.0) throw Error("open-end admittance with a zero Y22");
+        values.push_back(sweep.y11[k] - sweep.y21[k] * sweep.y21[k] / sweep.y22[k]);
+    }
+    return values;
+}
+
+std::vector<std::complex<double>> open_transfer(const AdmittanceSweep& sweep) {
+    std::vector<std::complex<double>> values;
+    for (size_t k = 0; k < sweep.y21.size(); ++k) {
+        if (std::abs(sweep.y22[k]) == 0.0) throw Error("open-end transfer with a zero Y22");
+        values.push_back(-sweep.y21[k] / sweep.y22[k]);
+    }
+    return values;
+}
+
 std::vector<double> worse_of(const std::vector<double>& first, const std::vector<double>& second) {
     if (first.size() != second.size()) throw Error("error curves of different lengths");
     std::vector<double> worst(first.size());
@@ -232,6 +250,9 @@ LadderAcResult run_ladder_ac_test(double resistance, double capacitance, JobPool
         const AdmittanceSweep& sweep = sweeps[k];
         std::vector<double> error = worse_of(relative_errors(sweep.y11, line.y11), relative_errors(sweep.y21, line.y21));
         std::vector<double> error22 = relative_errors(sweep.y22, line.y22);
+        std::vector<double> open_error =
+            worse_of(relative_errors(open_input_admittance(sweep), open_input_admittance(line)),
+                     relative_errors(open_transfer(sweep), open_transfer(line)));
 
         LadderRow row;
         row.name = item.name;
@@ -243,12 +264,16 @@ LadderAcResult run_ladder_ac_test(double resistance, double capacitance, JobPool
         row.band_error_y22 = worst_in_band(sweep.omega_rc, error22, band_start, row.band_top);
         row.measured = first_crossing(sweep.omega_rc, error, error_limit);
         row.calculated = calculated_bandwidth(item.stages, item.partition, error_limit);
+        row.open_band_error = worst_in_band(sweep.omega_rc, open_error, band_start, row.band_top);
+        row.open_bandwidth = first_crossing(sweep.omega_rc, open_error, error_limit);
         (item.partition == Partition::derived ? derived_bandwidth : equal_bandwidth)[item.stages] = row.measured;
 
         result.figures.push_back({item.name + "_y_error_pct", 100.0 * row.band_error});
         result.figures.push_back({item.name + "_y22_error_pct", 100.0 * row.band_error_y22});
         result.figures.push_back({item.name + "_bandwidth", row.measured});
         result.figures.push_back({item.name + "_calculated_bandwidth", row.calculated});
+        result.figures.push_back({item.name + "_open_error_pct", 100.0 * row.open_band_error});
+        result.figures.push_back({item.name + "_open_bandwidth", row.open_bandwidth});
         result.rows.push_back(row);
     }
     for (const auto& row : specified_bandwidths())
@@ -316,6 +341,18 @@ std::string ladder_report(const LadderAcResult& result, const std::string& route
         out << "   * - " << row.stages << "\n     - " << partition_name(row.partition) << "\n     - "
             << fixed(row.band_top, 3) << "\n     - " << fixed(100.0 * row.band_error, 3) << "\n     - "
             << fixed(100.0 * row.band_error_y22, 3) << "\n";
+
+    out << "\nWith the far end open, as a route ends at a receiver pin, the input admittance is\n"
+        << "Y11 - Y21^2/Y22 and the far-end voltage over the near-end voltage is -Y21/Y22. The table below\n"
+        << "gives the worst error of the two over the same band and the omega RC at which either first\n"
+        << "leaves the line by more than " << 100.0 * error_limit << " %. These figures are recorded, not held to a"
+        << " limit, and the derived\npartition's misses stand in ``signoff/pending``.\n\n"
+        << ".. list-table::\n   :header-rows: 1\n\n"
+        << "   * - N\n     - Partition\n     - Open end, worst over the band, %\n"
+        << "     - Open-end bandwidth, omega RC\n";
+    for (const auto& row : result.rows)
+        out << "   * - " << row.stages << "\n     - " << partition_name(row.partition) << "\n     - "
+            << fixed(100.0 * row.open_band_error, 3) << "\n     - " << fixed(row.open_bandwidth, 3) << "\n";
     return out.str();
 }
 

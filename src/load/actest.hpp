@@ -34,6 +34,11 @@ AdmittanceSweep read_admittance_sweep(const Table& rows, double resistance, doub
 std::vector<double> relative_errors(const std::vector<std::complex<double>>& values,
                                     const std::vector<std::complex<double>>& reference);
 
+// Far end open, from the short-circuit parameters of a symmetric ladder:
+// input admittance Y11 - Y21^2 / Y22 and transfer V2/V1 = -Y21 / Y22.
+std::vector<std::complex<double>> open_input_admittance(const AdmittanceSweep& sweep);
+std::vector<std::complex<double>> open_transfer(const AdmittanceSweep& sweep);
+
 // Larger of two error curves, point by point.
 std::vector<double> worse_of(const std::vector<double>& first, const std::vector<double>& second);
 
@@ -72,6 +77,8 @@ struct LadderRow {
     double band_top = 0.0;      // omega RC
     double band_error = 0.0;    // worst of Y11 and Y21, relative
     double band_error_y22 = 0.0;
+    double open_band_error = 0.0;  // far end open: worst of Yin and V2/V1
+    double open_bandwidth = 0.0;   // omega RC, far end open
 };
 
 struct LadderAcResult {

@@ -74,7 +74,12 @@ TEST_F(FlowRoutes, WritesEveryCheckLoadAndStaReadsIt) {
     EXPECT_NEAR(first.capacitance, 500.0 * (25.7784e-6 * 0.14 + 2 * 40.567e-6) * 1e-12, 1e-24);
     std::string subcircuit = sds::read_text_file(first.subcircuit);
     EXPECT_NE(subcircuit.find("cpin far 0 2e-15"), std::string::npos) << subcircuit;
-    EXPECT_EQ(outcome.routes.back().name, "met3_2000um_n4");
+
+    // 2 mm of met3: 0.047 / 0.3 ohm/um and 12.3729e-6 * 0.3 + 2 * 40.989e-6 pF/um
+    const sds::RouteView& last = outcome.routes.back();
+    EXPECT_EQ(last.name, "met3_2000um_n4");
+    EXPECT_NEAR(last.resistance, 2000.0 * 0.047 / 0.3, 1e-9);
+    EXPECT_NEAR(last.capacitance, 2000.0 * (12.3729e-6 * 0.3 + 2 * 40.989e-6) * 1e-12, 1e-24);
 }
 
 TEST_F(FlowRoutes, MissingOrGarbledModelFails) {

@@ -10,6 +10,8 @@
 #include <string>
 #include <vector>
 
+#include <Eigen/Dense>
+
 #include "common/error.hpp"
 #include "load/actest.hpp"
 #include "load/ladder.hpp"
@@ -242,4 +244,56 @@ TEST_F(LoadAcRuns, MeasuredBandwidthMatchesTheCalculation) {
     double measured = sds::first_crossing(ladder_sweep.omega_rc, error, 0.01);
     double calculated = sds::calculated_bandwidth(1, sds::Partition::derived, 0.01);
     EXPECT_NEAR(measured / calculated, 1.0, 1e-3) << measured << " against " << calculated;
+}
+
+// ==== open far end ============================================================
+// One resistor R and a far-end capacitor C: Y11 = 1/R, Y21 = -1/R and
+// Y22 = 1/R + sC, so the open-end input is sC / (1 + sRC) and V2/V1 is
+// 1 / (1 + sRC).
+TEST(LoadAcOpenEnd, SingleSectionByHand) {
+    double resistance = 1000.0, capacitance = 1e-13, omega = 1e10;
+    std::complex<double> s(0.0, omega);
+    sds::AdmittanceSweep sweep;
+    sweep.omega_rc = {omega * resistance * capacitance};
+    sweep.y11 = {1.0 / resistance};
+    sweep.y21 = {-1.0 / resistance};
+    sweep.y22 = {1.0 / resistance + s * capacitance};
+    std::complex<double> input = s * capacitance / (1.0 + s * resistance * capacitance);
+    std::complex<double> transfer = 1.0 / (1.0 + s * resistance * capacitance);
+    EXPECT_LT(std::abs(sds::open_input_admittance(sweep)[0] / input - 1.0), 1e-12);
+    EXPECT_LT(std::abs(sds::open_transfer(sweep)[0] / transfer - 1.0), 1e-12);
+
+    sweep.y22 = {0.0};
+    EXPECT_THROW(sds::open_input_admittance(sweep), sds::Error);
+    EXPECT_THROW(sds::open_transfer(sweep), sds::Error);
+}
+
+// The same quantities from nodal analysis of a derived two-stage ladder, with
+// the far end left open, against the short-circuit parameters.
+TEST(LoadAcOpenEnd, AgreesWithAnOpenLadder) {
+    double resistance = 893.0, capacitance = 84.7e-15, omega = 3.0 / (resistance * capacitance);
+    sds::Ladder ladder = sds::partition_route(resistance, capacitance, 2, sds::Partition::derived);
+    sds::PortAdmittances ports = sds::ladder_admittances(ladder, omega);
+    sds::AdmittanceSweep sweep;
+    sweep.omega_rc = {3.0};
+    sweep.y11 = {ports.y11};
+    sweep.y21 = {ports.y21};
+    sweep.y22 = {ports.y22};
+
+    // open ladder: drive the near end with 1 V, solve the far nodes
+    const size_t nodes = ladder.capacitors.size();
+    Eigen::MatrixXcd matrix = Eigen::MatrixXcd::Zero(nodes, nodes);
+    for (size_t k = 0; k < ladder.resistors.size(); ++k) {
+        double g = 1.0 / ladder.resistors[k];
+        matrix(k, k) += g;
+        matrix(k + 1, k + 1) += g;
+        matrix(k, k + 1) -= g;
+        matrix(k + 1, k) -= g;
+    }
+    for (size_t k = 0; k < nodes; ++k) matrix(k, k) += std::complex<double>(0.0, omega * ladder.capacitors[k]);
+    Eigen::MatrixXcd inner = matrix.bottomRightCorner(nodes - 1, nodes - 1);
+    Eigen::VectorXcd voltages = inner.fullPivLu().solve(-matrix.col(0).tail(nodes - 1));
+    std::complex<double> input = matrix(0, 0) + (matrix.row(0).tail(nodes - 1) * voltages)(0);
+    EXPECT_LT(std::abs(sds::open_input_admittance(sweep)[0] / input - 1.0), 1e-9);
+    EXPECT_LT(std::abs(sds::open_transfer(sweep)[0] / voltages(nodes - 2) - 1.0), 1e-9);
 }
