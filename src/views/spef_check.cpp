@@ -64,6 +64,10 @@ SpefCheck check_spef_with_sta(const SpefCheckInputs& inputs, const std::string& 
     const std::string work = absolute(work_dir);
     const std::string log = work + "/sta_read_spef.log";
 
+    // run_process appends, so a log left by an earlier run must go first
+    fs::remove(log, code);
+    if (fs::exists(log)) return failed("cannot remove the old log " + log);
+
     // run
     std::map<std::string, std::string> environment = {{"SDS_LIBERTY", absolute(inputs.liberty)},
                                                        {"SDS_VERILOG", absolute(inputs.verilog)},

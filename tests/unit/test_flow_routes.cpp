@@ -97,3 +97,15 @@ TEST_F(FlowRoutes, MissingLibertyFails) {
     add_model(model_text);
     EXPECT_THROW(sds::write_route_views(library, corner, build), sds::Error);
 }
+
+// A second run into the same folder reads only its own log.
+TEST_F(FlowRoutes, RerunKeepsNoOldLog) {
+    add_model(model_text);
+    add_liberty();
+    fs::path log = fs::path(build) / "routes" / library.name / corner.name / "sta" / "met1_500um_n1" /
+                   "sta_read_spef.log";
+    fs::create_directories(log.parent_path());
+    std::ofstream(log) << "Warning: left by an earlier run\n";
+    sds::RouteViewsOutcome outcome = sds::write_route_views(library, corner, build);
+    EXPECT_EQ(outcome.failures, 0) << outcome.routes.front().message;
+}
