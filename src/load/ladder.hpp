@@ -6,6 +6,7 @@
 #include <complex>
 #include <vector>
 
+#include "load/series.hpp"
 #include "model/network.hpp"
 
 namespace sds {
@@ -48,9 +49,6 @@ Ladder divided_line(double resistance, double capacitance, int sections);
 Network to_network(const Ladder& ladder);
 
 // ==== central share ===========================================================
-// Truncated power series, coefficient k of x^k.
-using Series = std::vector<double>;
-
 // Short-circuit admittances of a distributed line of unit R and C, as power
 // series in s (so in sRC): theta coth(theta) and -theta / sinh(theta) with
 // theta^2 = sRC. Tests replace it with a double that has a wrong term.

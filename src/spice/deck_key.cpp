@@ -18,6 +18,7 @@
 #include <unistd.h>
 
 #include "common/error.hpp"
+#include "common/text.hpp"
 #include "common/kit.hpp"
 
 namespace sds {
@@ -33,17 +34,6 @@ bool is_blank(char c) { return std::strchr(blanks, c) != nullptr && c != '\0'; }
 std::string lower(std::string text) {
     for (char& c : text) c = static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
     return text;
-}
-
-std::vector<std::string> split_lines(const std::string& text) {
-    std::vector<std::string> lines;
-    std::istringstream in(text);
-    std::string line;
-    while (std::getline(in, line)) {
-        if (!line.empty() && line.back() == '\r') line.pop_back();
-        lines.push_back(line);
-    }
-    return lines;
 }
 
 std::string collapse_blanks(const std::string& text) {
@@ -117,7 +107,7 @@ fs::path resolve(const std::string& path, const std::string& base_dir) {
 
 std::string normalise_text(const std::string& text, const std::string& base_dir,
                            ReferenceHashes& hashes, bool has_title) {
-    std::vector<std::string> physical = split_lines(text);
+    std::vector<std::string> physical = lines_of(text);
     std::vector<std::string> logical;
     std::string out;
 
@@ -192,7 +182,7 @@ const std::string& ngspice_version() {
         while ((count = fread(buffer.data(), 1, buffer.size(), pipe.get())) > 0)
             text.append(buffer.data(), count);
 
-        for (const std::string& line : split_lines(text)) {
+        for (const std::string& line : lines_of(text)) {
             if (line.find("ngspice-") == std::string::npos) continue;
             size_t first = line.find_first_not_of("* \t");
             size_t last = line.find_last_not_of("* \t");
@@ -316,7 +306,7 @@ std::string cache_key(const std::string& deck, const std::string& base_dir,
 }
 
 std::string absolute_references(const std::string& deck, const std::string& base_dir) {
-    std::vector<std::string> physical = split_lines(deck);
+    std::vector<std::string> physical = lines_of(deck);
     std::string out;
     bool in_control = false;
 

@@ -5,7 +5,6 @@
 
 #include <algorithm>
 #include <cctype>
-#include <sstream>
 
 namespace sds {
 
@@ -17,17 +16,6 @@ std::string lower(std::string text) {
 }
 
 }  // namespace
-
-std::vector<std::string> lines_of(const std::string& text) {
-    std::vector<std::string> lines;
-    std::istringstream stream(text);
-    std::string line;
-    while (std::getline(stream, line)) {
-        if (!line.empty() && line.back() == '\r') line.pop_back();
-        lines.push_back(line);
-    }
-    return lines;
-}
 
 std::string first_complaint(const std::string& output, const std::vector<std::string>& paths) {
     for (const std::string& line : lines_of(output)) {

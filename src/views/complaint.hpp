@@ -6,10 +6,9 @@
 #include <string>
 #include <vector>
 
-namespace sds {
+#include "common/text.hpp"
 
-// Lines of text, without a trailing carriage return.
-std::vector<std::string> lines_of(const std::string& text);
+namespace sds {
 
 // First line naming a warning or an error, in any case, or empty. The given
 // file and folder names are blanked first, so that a path holding either word
