@@ -3,6 +3,8 @@
 // ------------------------------------------------------------------------------
 #include <algorithm>
 #include <chrono>
+#include <cstdlib>
+#include <filesystem>
 #include <future>
 #include <sstream>
 #include <fstream>
@@ -31,7 +33,8 @@ int main(int argc, char** argv) {
     characterise->add_option("--lib", libraries, "libraries (hdll, hd or full names)");
     characterise->add_option("--corner", corners, "kit corners");
     characterise->add_option("--cell", cells, "cells, by base name (inv_2)");
-    characterise->add_option("-j,--jobs", options.workers, "ngspice workers")->check(CLI::Range(1, 64));
+    characterise->add_option("-j,--jobs", options.workers, "ngspice runs at once, over all libraries and corners")
+        ->check(CLI::Range(1, 64));
     characterise->add_option("--build", options.build_dir, "build folder");
     int parallel = 2;
     characterise->add_option("-p,--parallel", parallel, "libraries and corners characterised at once")
@@ -145,11 +148,15 @@ int main(int argc, char** argv) {
             for (const auto& corner_name : corners) tasks.push_back({library, sds::parse_corner(corner_name)});
         }
 
+        // One pool serves every library and corner, so -j bounds the ngspice
+        // runs of the whole process.
+        sds::JobPool pool(options.build_dir + "/runs", options.build_dir + "/cache", options.workers);
+
         // each library and corner on its own thread, `parallel` at a time
         auto run_task = [&](const Task& task, int& failures) {
             std::ostringstream out;
             auto begin = std::chrono::steady_clock::now();
-            auto outcome = sds::characterise_library(task.library, task.corner, cells, options);
+            auto outcome = sds::characterise_library(task.library, task.corner, cells, options, pool);
             double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
             for (const auto& cell : outcome.cells) {
                 out << (cell.written ? "written  " : "left out ") << cell.cell << " " << task.corner.name << "\n";
@@ -157,14 +164,22 @@ int main(int argc, char** argv) {
                 if (!cell.written) ++failures;
             }
             if (!outcome.liberty_path.empty() && std::ifstream(outcome.liberty_path)) {
-                auto mapping = sds::map_design_with_yosys(
-                    outcome.liberty_path,
-                    options.build_dir + "/synth/" + task.library.short_name + "_" + task.corner.name);
+                // a folder of this process's own, kept only when the mapping fails
+                std::filesystem::create_directories(options.build_dir + "/synth");
+                std::string folder =
+                    options.build_dir + "/synth/" + task.library.short_name + "_" + task.corner.name + "-XXXXXX";
+                if (!mkdtemp(folder.data())) throw sds::Error("cannot make a mapping folder from " + folder);
+                auto mapping = sds::map_design_with_yosys(outcome.liberty_path, folder);
                 out << (mapping.ok ? "mapped   " : "FAILED   ") << mapping.message << "\n";
-                if (!mapping.ok) ++failures;
+                if (mapping.ok) {
+                    std::filesystem::remove_all(folder);
+                } else {
+                    out << "         its files are kept in " << folder << "\n";
+                    ++failures;
+                }
             }
-            out << task.library.name << " " << task.corner.name << ": " << outcome.ngspice_runs << " ngspice runs, "
-                << outcome.cache_hits << " from the cache, " << static_cast<int>(seconds) << " s\n";
+            out << task.library.name << " " << task.corner.name << ": " << outcome.decks << " ngspice decks, "
+                << static_cast<int>(seconds) << " s\n";
             return out.str();
         };
 
@@ -186,6 +201,8 @@ int main(int argc, char** argv) {
                 failures += counts[i];
             }
         }
+        std::cout << "ngspice: " << pool.runs() << " runs, " << pool.cache_hits() << " from the cache, at most "
+                  << options.workers << " at once\n";
         if (errors) return 2;
         return failures ? 3 : 0;
     } catch (const sds::Error& error) {

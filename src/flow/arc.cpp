@@ -32,50 +32,54 @@ Thresholds thresholds_of(const LibertyHeader& header) {
 }
 
 // ==== transistor check transients =============================================
-void run_checks(const CellContext& context, const SampledStage& stage, const DriverStage& driver,
-                const LibertyHeader& header, ArcResult& arc, const ArcSettings& settings, JobPool& pool,
-                int& runs) {
+// The transistor runs set their own length: each deck starts with a window
+// from the load and the measured switching current and is run again with the
+// window doubled, a fixed number of times, until every output has settled
+// within the band of its final rail. The model's delay plays no part, so a
+// model that is far too fast is measured, not cut short.
+struct CheckDeck {
+    bool input_rising = true;
+    std::vector<size_t> cases;  // into arc.checks
+    double window = 0.0;        // s from the ramp start to the stop time
+    int extensions = 0;
+};
+
+const double check_start = 20e-12;
+
+// First window: the ramp and this many times load x vdd / switching current.
+const double settle_charge_times = 5.0;
+
+Job check_job(const CellContext& context, const ArcResult& arc, const LibertyHeader& header,
+              const CheckDeck& deck) {
     const double vdd = context.corner.vdd;
     const Thresholds t = thresholds_of(header);
-    Eigen::MatrixXd design = space_filling(2, settings.checks, settings.seed);
-    const double start = 20e-12;
+    const double stop = check_start + deck.window;
+    double shortest = 1.0;
+    for (size_t k : deck.cases)
+        shortest = std::min(shortest, full_ramp_time(arc.checks[k].slew, header, arc.checks[k].input_rising));
 
-    // model first, so the deck knows how long to run
-    double stop = 0.0, shortest = 1.0;
+    // the final value is read one step before the stop time, which ngspice
+    // may not land on exactly
+    const double settle_at = stop - shortest / 50;
     std::string copies, measures;
-    int k = 0;
-    for (int c = 0; c < design.rows(); ++c) {
-        double slew = settings.slew_min * std::pow(settings.slew_max / settings.slew_min, design(c, 0));
-        double load = settings.load_min * std::pow(arc.max_capacitance / settings.load_min, design(c, 1));
-        for (int edge = 0; edge < 2; ++edge, ++k) {
-            CheckCase check;
-            check.slew = slew;
-            check.load = load;
-            check.input_rising = edge == 0;
-            bool output_rising = check.input_rising != arc.spec.negative;
-            auto point = evaluate_edge(driver, header, vdd, check.input_rising, output_rising, slew, load);
-            if (!point.ok) throw Error(context.cell + ": evaluator failed at a check point: " + point.error);
-            check.model_delay = point.delay;
-            check.model_slew = point.slew;
-            arc.checks.push_back(check);
+    for (size_t k : deck.cases) {
+        const CheckCase& check = arc.checks[k];
+        bool output_rising = check.input_rising != arc.spec.negative;
+        double ramp = full_ramp_time(check.slew, header, check.input_rising);
+        std::string tag = std::to_string(k);
+        copies += ramp_copy(context, arc.spec, tag, check.input_rising ? 0.0 : vdd, check_start, ramp, check.load);
 
-            double ramp = full_ramp_time(slew, header, check.input_rising);
-            shortest = std::min(shortest, ramp);
-            stop = std::max(stop, start + ramp + 3.0 * (std::abs(point.delay) + point.slew));
-            std::string tag = std::to_string(k);
-            copies += ramp_copy(context, arc.spec, tag, check.input_rising ? 0.0 : vdd, start, ramp, load);
-
-            const char* in_dir = check.input_rising ? "rise" : "fall";
-            const char* out_dir = output_rising ? "rise" : "fall";
-            double in_level = (check.input_rising ? t.input_rise : t.input_fall) * vdd;
-            double out_level = (output_rising ? t.output_rise : t.output_fall) * vdd;
-            double lower = (output_rising ? t.slew_lower_rise : t.slew_lower_fall) * vdd;
-            double upper = (output_rising ? t.slew_upper_rise : t.slew_upper_fall) * vdd;
-            measures += "meas tran tin" + tag + " when v(a" + tag + ")=" + format_number(in_level) + " " + in_dir + "=1\n";
-            measures += "meas tran tout" + tag + " when v(y" + tag + ")=" + format_number(out_level) + " " + out_dir + "=1\n";
-            measures += "meas tran tlow" + tag + " when v(y" + tag + ")=" + format_number(lower) + " " + out_dir + "=1\n";
-            measures += "meas tran thigh" + tag + " when v(y" + tag + ")=" + format_number(upper) + " " + out_dir + "=1\n";
-        }
+        const char* in_dir = check.input_rising ? "rise" : "fall";
+        const char* out_dir = output_rising ? "rise" : "fall";
+        double in_level = (check.input_rising ? t.input_rise : t.input_fall) * vdd;
+        double out_level = (output_rising ? t.output_rise : t.output_fall) * vdd;
+        double lower = (output_rising ? t.slew_lower_rise : t.slew_lower_fall) * vdd;
+        double upper = (output_rising ? t.slew_upper_rise : t.slew_upper_fall) * vdd;
+        measures += "meas tran tin" + tag + " when v(a" + tag + ")=" + format_number(in_level) + " " + in_dir + "=1\n";
+        measures += "meas tran tout" + tag + " when v(y" + tag + ")=" + format_number(out_level) + " " + out_dir + "=1\n";
+        measures += "meas tran tlow" + tag + " when v(y" + tag + ")=" + format_number(lower) + " " + out_dir + "=1\n";
+        measures += "meas tran thigh" + tag + " when v(y" + tag + ")=" + format_number(upper) + " " + out_dir + "=1\n";
+        measures += "meas tran yend" + tag + " find v(y" + tag + ") at=" + format_number(settle_at) + "\n";
     }
     auto values = deck_values(context);
     values["copies"] = copies;
@@ -84,34 +88,13 @@ void run_checks(const CellContext& context, const SampledStage& stage, const Dri
     values["stop"] = format_number(stop);
     values["max_step"] = format_number(shortest / 50);
     Job job;
-    job.label = context.cell + "/" + context.corner.name + "/" + arc.spec.pin + "/checks";
+    job.label = context.cell + "/" + context.corner.name + "/" + arc.spec.pin + "/checks-" +
+                (deck.input_rising ? "rise" : "fall") + (deck.extensions ? "-x" + std::to_string(deck.extensions) : "");
     job.deck = render_template(load_deck_template("tran"), values);
-    ++runs;
-    auto result = run_one(pool, job);
-
-    for (size_t i = 0; i < arc.checks.size(); ++i) {
-        auto& check = arc.checks[i];
-        std::string tag = std::to_string(i);
-        for (const char* name : {"tin", "tout", "tlow", "thigh"})
-            if (!result.values.count(name + tag)) throw Error(job.label + ": " + name + tag + " not measured");
-        check.spice_delay = result.values.at("tout" + tag) - result.values.at("tin" + tag);
-        check.spice_slew = std::abs(result.values.at("thigh" + tag) - result.values.at("tlow" + tag)) / t.derate;
-        check.delay_error = relative_error(check.model_delay, check.spice_delay, settings.residual_floor);
-        check.slew_error = relative_error(check.model_slew, check.spice_slew, settings.residual_floor);
-        check.ok = std::abs(check.delay_error) <= settings.residual_limit &&
-                   std::abs(check.slew_error) <= settings.residual_limit;
-        if (!check.ok)
-            arc.misses.push_back("check transient at slew " + format_number(check.slew * 1e12) + " ps, load " +
-                                 format_number(check.load * 1e15) + " fF, input " +
-                                 (check.input_rising ? "rise" : "fall") + ": delay error " +
-                                 format_number(100 * check.delay_error) + "%, slew error " +
-                                 format_number(100 * check.slew_error) + "%");
-    }
+    return job;
 }
 
-// ==== pin capacitance =========================================================
-void run_pin_capacitance(const CellContext& context, const LibertyHeader& header, ArcResult& arc,
-                         JobPool& pool, int& runs) {
+Job pin_capacitance_job(const CellContext& context, const LibertyHeader& header, const ArcResult& arc) {
     const double vdd = context.corner.vdd;
     const double start = 20e-12, slew = 100e-12;
     const double load = std::sqrt(arc.max_capacitance * 0.5e-15);
@@ -138,8 +121,11 @@ void run_pin_capacitance(const CellContext& context, const LibertyHeader& header
     Job job;
     job.label = context.cell + "/" + context.corner.name + "/" + arc.spec.pin + "/pincap";
     job.deck = render_template(load_deck_template("tran"), values);
-    ++runs;
-    auto result = run_one(pool, job);
+    return job;
+}
+
+void read_pin_capacitance(const Job& job, const JobResult& result, double vdd, ArcResult& arc) {
+    require_ok(job, result);
     for (const char* name : {"qin0", "qin1"})
         if (!result.values.count(name)) throw Error(job.label + ": " + name + " not measured");
 
@@ -148,6 +134,108 @@ void run_pin_capacitance(const CellContext& context, const LibertyHeader& header
     arc.pin_fall_capacitance = result.values.at("qin1") / vdd;
     if (!(arc.pin_rise_capacitance > 0) || !(arc.pin_fall_capacitance > 0))
         throw Error(job.label + ": pin charge has the wrong sign");
+}
+
+void read_checks(const Job& job, const JobResult& result, const CheckDeck& deck, const LibertyHeader& header,
+                 const ArcSettings& settings, ArcResult& arc) {
+    const Thresholds t = thresholds_of(header);
+    for (size_t k : deck.cases) {
+        auto& check = arc.checks[k];
+        std::string tag = std::to_string(k);
+        for (const char* name : {"tin", "tout", "tlow", "thigh"})
+            if (!result.values.count(name + tag)) throw Error(job.label + ": " + name + tag + " not measured");
+        check.spice_delay = result.values.at("tout" + tag) - result.values.at("tin" + tag);
+        check.spice_slew = std::abs(result.values.at("thigh" + tag) - result.values.at("tlow" + tag)) / t.derate;
+        check.delay_error = relative_error(check.model_delay, check.spice_delay, settings.residual_floor);
+        check.slew_error = relative_error(check.model_slew, check.spice_slew, settings.residual_floor);
+        check.ok = std::abs(check.delay_error) <= settings.residual_limit &&
+                   std::abs(check.slew_error) <= settings.residual_limit;
+        if (!check.ok)
+            arc.misses.push_back("check transient at slew " + format_number(check.slew * 1e12) + " ps, load " +
+                                 format_number(check.load * 1e15) + " fF, input " +
+                                 (check.input_rising ? "rise" : "fall") + ": delay error " +
+                                 format_number(100 * check.delay_error) + "%, slew error " +
+                                 format_number(100 * check.slew_error) + "%");
+    }
+}
+
+// Check transients of both input edges and the pin charge, all decks at once.
+void run_transistor_decks(const CellContext& context, const SampledStage& stage, const DriverStage& driver,
+                          const LibertyHeader& header, ArcResult& arc, const ArcSettings& settings, JobPool& pool,
+                          int& runs) {
+    const double vdd = context.corner.vdd;
+    Eigen::MatrixXd design = space_filling(2, settings.checks, settings.seed);
+
+    // model figures
+    std::vector<CheckDeck> decks(2);
+    for (int edge = 0; edge < 2; ++edge) decks[edge].input_rising = edge == 0;
+    for (int c = 0; c < design.rows(); ++c) {
+        double slew = settings.slew_min * std::pow(settings.slew_max / settings.slew_min, design(c, 0));
+        double load = settings.load_min * std::pow(arc.max_capacitance / settings.load_min, design(c, 1));
+        for (int edge = 0; edge < 2; ++edge) {
+            CheckCase check;
+            check.slew = slew;
+            check.load = load;
+            check.input_rising = edge == 0;
+            bool output_rising = check.input_rising != arc.spec.negative;
+            auto point = evaluate_edge(driver, header, vdd, check.input_rising, output_rising, slew, load);
+            if (!point.ok) throw Error("evaluator failed at a check point: " + point.error);
+            check.model_delay = point.delay;
+            check.model_slew = point.slew;
+            decks[edge].cases.push_back(arc.checks.size());
+            decks[edge].window = std::max(decks[edge].window, full_ramp_time(slew, header, check.input_rising) +
+                                                                  settle_charge_times * load * vdd /
+                                                                      stage.switching_current);
+            arc.checks.push_back(check);
+        }
+    }
+
+    // first runs, then longer runs of any deck whose outputs have not settled
+    Job pin_job = pin_capacitance_job(context, header, arc);
+    std::vector<size_t> open = {0, 1};
+    bool first = true;
+    while (!open.empty()) {
+        std::vector<Job> batch;
+        for (size_t d : open) batch.push_back(check_job(context, arc, header, decks[d]));
+        if (first) batch.push_back(pin_job);
+        runs += static_cast<int>(batch.size());
+        auto results = pool.run(batch);
+        if (first) read_pin_capacitance(pin_job, results.back(), vdd, arc);
+        first = false;
+
+        // A window too short also fails the run, because the crossings it
+        // measures never come, so the settled outputs are read first.
+        std::vector<size_t> still_open;
+        for (size_t i = 0; i < open.size(); ++i) {
+            CheckDeck& deck = decks[open[i]];
+            if (results[i].lost) require_ok(batch[i], results[i]);
+            std::vector<size_t> unsettled;
+            for (size_t k : deck.cases) {
+                std::string name = "yend" + std::to_string(k);
+                auto end = results[i].values.find(name);
+                if (end == results[i].values.end()) {
+                    require_ok(batch[i], results[i]);
+                    throw Error(batch[i].label + ": " + name + " not measured");
+                }
+                bool output_rising = arc.checks[k].input_rising != arc.spec.negative;
+                if (!output_settled(end->second, output_rising, vdd, settings.settle_band)) unsettled.push_back(k);
+            }
+            if (unsettled.empty()) {
+                require_ok(batch[i], results[i]);
+                read_checks(batch[i], results[i], deck, header, settings, arc);
+                continue;
+            }
+            if (deck.extensions == settings.settle_extensions)
+                throw Error(batch[i].label + ": " + std::to_string(unsettled.size()) +
+                            " outputs still outside " + format_number(100 * settings.settle_band) +
+                            "% of the rail after " + format_number(deck.window * 1e9) + " ns");
+            deck.window *= 2;
+            ++deck.extensions;
+            ++arc.check_extensions;
+            still_open.push_back(open[i]);
+        }
+        open = still_open;
+    }
 }
 
 // ==== confidence ==============================================================
@@ -211,6 +299,13 @@ double relative_error(double model, double reference, double floor) {
     return error / std::abs(reference);
 }
 
+bool output_settled(double volts, bool output_rising, double vdd, double band) {
+    if (!std::isfinite(volts) || !(vdd > 0) || !(band > 0) || !(band < 1))
+        throw Error("settling test on a figure that is not a number");
+    double rail = output_rising ? vdd : 0.0;
+    return std::abs(volts - rail) <= band * vdd;
+}
+
 // ==== one edge ================================================================
 ArcPoint evaluate_edge(const DriverStage& driver, const LibertyHeader& header, double vdd, bool input_rising,
                        bool output_rising, double table_slew, double load) {
@@ -245,10 +340,10 @@ ArcPoint evaluate_edge(const DriverStage& driver, const LibertyHeader& header, d
 }
 
 // ==== arc =====================================================================
-ArcResult characterise_arc(const CellContext& context, const SampledStage& stage, const LibertyHeader& header,
-                           const ArcSettings& settings, JobPool& pool, int& runs) {
-    ArcResult arc;
-    arc.spec = stage.arc;
+namespace {
+
+void build_arc(const CellContext& context, const SampledStage& stage, const LibertyHeader& header,
+               const ArcSettings& settings, JobPool& pool, int& runs, ArcResult& arc) {
     const double vdd = context.corner.vdd;
     const std::string label = context.cell + "/" + context.corner.name + "/" + arc.spec.pin;
     DriverStage driver = driver_from(stage);
@@ -285,9 +380,24 @@ ArcResult characterise_arc(const CellContext& context, const SampledStage& stage
                   << " evaluations\n";
     }
 
-    run_checks(context, stage, driver, header, arc, settings, pool, runs);
-    run_pin_capacitance(context, header, arc, pool, runs);
+    run_transistor_decks(context, stage, driver, header, arc, settings, pool, runs);
     run_confidence(stage, header, arc, settings);
+}
+
+}  // namespace
+
+// A failure anywhere in the arc leaves the arc out with its reason, so the
+// other arcs and cells of the library are still written.
+ArcResult characterise_arc(const CellContext& context, const SampledStage& stage, const LibertyHeader& header,
+                           const ArcSettings& settings, JobPool& pool, int& runs) {
+    ArcResult arc;
+    arc.spec = stage.arc;
+    const std::string label = context.cell + "/" + context.corner.name + "/" + arc.spec.pin;
+    try {
+        build_arc(context, stage, header, settings, pool, runs, arc);
+    } catch (const std::exception& problem) {
+        arc.misses.push_back(problem.what());
+    }
 
     if (!stage.converged) arc.misses.push_back("sampling: " + stage.failure);
     for (const auto& ramp : stage.charges)
@@ -329,7 +439,7 @@ nlohmann::json arc_json(const ArcResult& arc) {
                                                       {"worst_miss_s", r.worst_miss}, {"error", r.error}}}};
     };
     return json{{"pin", arc.spec.pin}, {"when", arc.spec.when}, {"ok", arc.ok}, {"misses", arc.misses},
-                {"max_capacitance_F", arc.max_capacitance},
+                {"max_capacitance_F", arc.max_capacitance}, {"check_windows_doubled", arc.check_extensions},
                 {"pin_capacitance_F", {{"rise", arc.pin_rise_capacitance}, {"fall", arc.pin_fall_capacitance}}},
                 {"rise", table(arc.rise, arc.rise_report)}, {"fall", table(arc.fall, arc.fall_report)},
                 {"check_transients", checks}, {"confidence", confidence}};

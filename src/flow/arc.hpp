@@ -28,12 +28,17 @@ struct ArcSettings {
     unsigned seed = 1;
     double residual_limit = 0.02;  // of the transistor figure
     double residual_floor = 0.5e-12;
+    double settle_band = 0.01;     // of vdd, output at the end of a check transient
+    int settle_extensions = 4;     // check runs again with the window doubled
     int posterior_samples = 8;
     int confidence_points = 4;     // per index
 };
 
 // (model - reference) / |reference|, or 0 where the difference is within floor.
 double relative_error(double model, double reference, double floor);
+
+// True when the output is within band x vdd of the rail it moves to.
+bool output_settled(double volts, bool output_rising, double vdd, double band);
 
 // One edge of an arc through the evaluator: delay and table slew.
 ArcPoint evaluate_edge(const DriverStage& driver, const LibertyHeader& header, double vdd, bool input_rising,
@@ -63,6 +68,7 @@ struct ArcResult {
     NldmTable rise, fall;              // output edges
     RefineReport rise_report, fall_report;
     std::vector<CheckCase> checks;
+    int check_extensions = 0;          // check decks run again with a longer window
     std::vector<ConfidencePoint> confidence;
     double pin_rise_capacitance = 0.0, pin_fall_capacitance = 0.0;  // F, of the arc's input
 };

@@ -51,9 +51,13 @@ std::string instance_line(const CellContext& context, const std::string& name,
     return line + " " + context.cell;
 }
 
+void require_ok(const Job& job, const JobResult& result) {
+    if (!result.ok) throw Error("ngspice run " + job.label + " failed: " + result.error);
+}
+
 JobResult run_one(JobPool& pool, const Job& job) {
     auto results = pool.run({job});
-    if (!results.front().ok) throw Error("ngspice run " + job.label + " failed: " + results.front().error);
+    require_ok(job, results.front());
     return results.front();
 }
 

@@ -35,6 +35,9 @@ std::map<std::string, std::string> deck_values(const CellContext& context);
 std::string instance_line(const CellContext& context, const std::string& name,
                           const std::map<std::string, std::string>& nets);
 
+// Throws with the run's reason unless it ended well.
+void require_ok(const Job& job, const JobResult& result);
+
 // Runs one job and throws with its reason when it fails.
 JobResult run_one(JobPool& pool, const Job& job);
 

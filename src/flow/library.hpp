@@ -3,10 +3,12 @@
 // ------------------------------------------------------------------------------
 #pragma once
 
+#include <functional>
 #include <string>
 #include <vector>
 
 #include "flow/arc.hpp"
+#include "views/liberty.hpp"
 
 namespace sds {
 
@@ -26,15 +28,33 @@ struct CellOutcome {
 struct LibraryOutcome {
     std::string liberty_path;
     std::vector<CellOutcome> cells;
-    int ngspice_runs = 0;
-    int cache_hits = 0;
+    int decks = 0;  // ngspice decks submitted, cache hits included
 };
 
-// Extracts the missing netlists of all six cells with signoff, characterises
-// the cells given, writes
-// build/models/LIB/CORNER/CELL.json, the Liberty of the cells whose arcs all
-// pass and build/lib/LIB/CORNER/misses.txt with every cell left out.
+// One cell's Liberty group, written only when the cell has no miss.
+struct CellWork {
+    LibertyCell liberty;
+    CellOutcome outcome;
+    int decks = 0;
+};
+
+using CellRunner = std::function<CellWork(const std::string& cell)>;
+
+// Writes build/models/LIB/CORNER/CELL.json and returns the cell's group.
+CellWork characterise_cell(const Library& library, const Corner& corner, const LibertyHeader& header,
+                           const std::string& cell, const RunOptions& options, JobPool& pool);
+
+// Runs every cell; a cell whose runner throws is left out and listed with
+// the error, and the others are still written. Writes the Liberty of the
+// cells without a miss and build/lib/LIB/CORNER/misses.txt.
+LibraryOutcome assemble_library(const Library& library, const Corner& corner, const LibertyHeader& header,
+                                const std::vector<std::string>& cells, const CellRunner& runner,
+                                const std::string& build_dir);
+
+// Extracts the missing netlists of all six cells with signoff, then
+// characterises the cells given on the pool shared by the whole run.
 LibraryOutcome characterise_library(const Library& library, const Corner& corner,
-                                    const std::vector<std::string>& cells, const RunOptions& options);
+                                    const std::vector<std::string>& cells, const RunOptions& options,
+                                    JobPool& pool);
 
 }  // namespace sds

@@ -125,8 +125,7 @@ GridTable grid_table(const SampledStage& stage, const Eigen::VectorXd& values, c
 }
 
 // ==== dense sweep =============================================================
-DenseCheck run_dense(const CellContext& context, SampledStage& stage, const SamplingOptions& options,
-                     JobPool& pool) {
+Job dense_job(const CellContext& context, const SampledStage& stage, const SamplingOptions& options) {
     const int n = options.dense_nodes;
     const Axis& in = stage.input_axis;
     const Axis& out = stage.output_axis;
@@ -143,8 +142,16 @@ DenseCheck run_dense(const CellContext& context, SampledStage& stage, const Samp
     job.label = context.cell + "/" + context.corner.name + "/" + stage.arc.pin + "/dense";
     job.deck = render_template(load_deck_template("dense"), values);
     job.tables = {"dense.txt"};
-    ++stage.runs;
-    auto result = run_one(pool, job);
+    return job;
+}
+
+DenseCheck read_dense(const Job& job, const JobResult& result, const SampledStage& stage,
+                      const SamplingOptions& options) {
+    const int n = options.dense_nodes;
+    const Axis& in = stage.input_axis;
+    const Axis& out = stage.output_axis;
+    double in_step = (in.max - in.min) / (n - 1), out_step = (out.max - out.min) / (n - 1);
+    require_ok(job, result);
     const auto& rows = result.tables.at("dense.txt");
     if (rows.size() != static_cast<size_t>(n * n))
         throw Error(job.label + ": " + std::to_string(rows.size()) + " rows, expected " + std::to_string(n * n));
@@ -191,22 +198,27 @@ DenseCheck run_dense(const CellContext& context, SampledStage& stage, const Samp
 // the same deck, not from the fit. The integration runs on past the ramp
 // because a little charge (a lag near 0.4 ps on inv_2) still flows after it.
 // A held output stays off the rails, where the capacitance steps.
-void run_charge_ramps(const CellContext& context, SampledStage& stage, const SamplingOptions& options,
-                      JobPool& pool) {
+struct RampPath {
+    std::string name;
+    bool output_moves;
+    double held, from, to;
+};
+
+const int sweep_points = 181;
+
+std::vector<RampPath> ramp_paths(const SampledStage& stage) {
     const double vdd = stage.vdd;
-    struct Path {
-        std::string name;
-        bool output_moves;
-        double held, from, to;
-    };
-    const std::vector<Path> paths = {{"output 0 to vdd, input at 0", true, 0.0, 0.0, vdd},
+    return {{"output 0 to vdd, input at 0", true, 0.0, 0.0, vdd},
                                      {"output vdd to 0, input at vdd", true, vdd, vdd, 0.0},
                                      {"input 0 to vdd, output at 0.1 vdd", false, 0.1 * vdd, 0.0, vdd},
                                      {"input vdd to 0, output at 0.9 vdd", false, 0.9 * vdd, vdd, 0.0},
                                      {"output vdd to axis top, input at 0", true, 0.0, vdd, stage.output_axis.max},
                                      {"output 0 to axis bottom, input at vdd", true, vdd, 0.0, stage.output_axis.min}};
+}
+
+Job charge_job(const CellContext& context, const SampledStage& stage, const SamplingOptions& options) {
+    const auto paths = ramp_paths(stage);
     const double start = 10e-12, ramp = options.charge_ramp, tail = options.charge_tail;
-    const int sweep_points = 181;
     std::string copies, measures, sweeps;
     std::vector<std::string> tables;
     for (size_t k = 0; k < paths.size(); ++k) {
@@ -238,9 +250,14 @@ void run_charge_ramps(const CellContext& context, SampledStage& stage, const Sam
     job.label = context.cell + "/" + context.corner.name + "/" + stage.arc.pin + "/charge";
     job.deck = render_template(load_deck_template("tran"), values);
     job.tables = tables;
-    ++stage.runs;
-    auto result = run_one(pool, job);
+    return job;
+}
 
+void read_charge_ramps(const Job& job, const JobResult& result, SampledStage& stage,
+                       const SamplingOptions& options) {
+    const auto paths = ramp_paths(stage);
+    const double ramp = options.charge_ramp, tail = options.charge_tail;
+    require_ok(job, result);
     stage.charges.clear();
     stage.charges_ok = true;
     for (size_t k = 0; k < paths.size(); ++k) {
@@ -391,6 +408,9 @@ std::vector<OperatingPoint> measure_points(const CellContext& context, const Arc
         points[k].vo = volts[k].second;
         points[k].round = round;
     }
+    // A lost run says nothing about these points, so the stage stops rather
+    // than sampling on along another path.
+    if (result.lost) throw Error("ngspice run " + job.label + " was lost: " + result.error);
     if (!result.ok) {
         for (auto& point : points) point.error = result.error;
         return points;
@@ -608,9 +628,12 @@ SampledStage sample_stage(const CellContext& context, const ArcSpec& arc, double
     stage.c_io_gp.predict(grid, mean);
     stage.c_io = grid_table(stage, mean, "c_io");
 
-    // checks the fit never saw
-    stage.dense = run_dense(context, stage, options, pool);
-    run_charge_ramps(context, stage, options, pool);
+    // checks the fit never saw, both decks at once
+    std::vector<Job> checks = {dense_job(context, stage, options), charge_job(context, stage, options)};
+    stage.runs += static_cast<int>(checks.size());
+    auto results = pool.run(checks);
+    stage.dense = read_dense(checks[0], results[0], stage, options);
+    read_charge_ramps(checks[1], results[1], stage, options);
     std::cerr << "[sds] " << label << ": dense sweep worst " << format_number(100 * stage.dense.worst_error)
               << "% of switching, " << format_number(100 * stage.dense.within_two_sd)
               << "% within two sd; charge ramps " << (stage.charges_ok ? "pass" : "FAIL") << "\n";

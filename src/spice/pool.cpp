@@ -233,13 +233,14 @@ JobResult JobPool::execute(const Job& job, const std::string& key, const std::st
         }
     }
 
+    // values measured before a failure are kept for the caller's diagnosis
+    result.values = std::move(scan.values);
     if (!problems.empty()) {
         result.error = join(problems);
         result.tables.clear();
         return result;
     }
     result.ok = true;
-    result.values = std::move(scan.values);
     return result;
 }
 

@@ -22,9 +22,10 @@ struct Job {
 struct JobResult {
     bool ok = false;
     bool from_cache = false;
+    bool lost = false;  // the run did not finish by itself, so its failure says nothing of the circuit
     std::string error;
     std::string key;
-    std::map<std::string, double> values;
+    std::map<std::string, double> values;  // also those printed before a failure
     std::map<std::string, std::vector<std::vector<double>>> tables;
 };
 

@@ -59,3 +59,21 @@ TEST(FlowChecks, ChargeErrorRejectsZeroAndNan) {
     EXPECT_THROW(sds::charge_error(not_a_number, 1 * fc), sds::Error);
     EXPECT_THROW(sds::charge_error(1 * fc, not_a_number), sds::Error);
 }
+
+TEST(FlowChecks, OutputSettledAroundBand) {
+    const double vdd = 1.8, band = 0.01;
+    EXPECT_TRUE(sds::output_settled(1.8 - 0.0179, true, vdd, band));
+    EXPECT_FALSE(sds::output_settled(1.8 - 0.0181, true, vdd, band));
+    EXPECT_TRUE(sds::output_settled(0.0179, false, vdd, band));
+    EXPECT_FALSE(sds::output_settled(0.0181, false, vdd, band));
+    EXPECT_TRUE(sds::output_settled(-0.0179, false, vdd, band));
+    EXPECT_FALSE(sds::output_settled(1.8, false, vdd, band));
+    EXPECT_FALSE(sds::output_settled(0.0, true, vdd, band));
+}
+
+TEST(FlowChecks, OutputSettledRejectsGarbledInput) {
+    EXPECT_THROW(sds::output_settled(not_a_number, true, 1.8, 0.01), sds::Error);
+    EXPECT_THROW(sds::output_settled(1.8, true, 0.0, 0.01), sds::Error);
+    EXPECT_THROW(sds::output_settled(1.8, true, 1.8, 0.0), sds::Error);
+    EXPECT_THROW(sds::output_settled(1.8, true, 1.8, 1.0), sds::Error);
+}

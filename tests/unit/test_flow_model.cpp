@@ -116,6 +116,32 @@ TEST(FlowModel, InverterAgainstTransistorRuns) {
     EXPECT_NEAR(logic.leakage_w[0], low, 0.02 * std::abs(low));
     EXPECT_NEAR(logic.leakage_w[1], high, 0.02 * std::abs(high));
 
+    // ==== h. a model five times too fast ======================================
+    // The transistor runs must still reach their settled output, so the
+    // model's error is measured and listed, not thrown.
+    sds::SampledStage fast = stage;
+    fast.current = sds::GridTable(stage.current.axes(), 5.0 * stage.current.values(), stage.current.names());
+    fast.switching_current = 5.0 * stage.switching_current;
+    sds::ArcSettings wide = settings;
+    wide.load_search_max = 10 * settings.load_search_max;
+    int fast_runs = 0;
+    auto fast_arc = sds::characterise_arc(context, fast, header, wide, pool, fast_runs);
+    for (const auto& miss : fast_arc.misses) std::cout << "    " << miss << "\n";
+    std::cout << "model five times too fast: " << fast_arc.misses.size() << " misses, " << fast_runs
+              << " ngspice decks, " << fast_arc.check_extensions << " check windows doubled\n";
+    ASSERT_EQ(fast_arc.checks.size(), 2u * settings.checks);
+    EXPECT_FALSE(fast_arc.ok);
+    EXPECT_GT(fast_arc.check_extensions, 0);
+    int too_fast = 0;
+    for (const auto& check : fast_arc.checks) {
+        EXPECT_GT(check.spice_delay, 0.0);
+        EXPECT_GT(check.spice_slew, 0.0);
+        if (check.delay_error < -settings.residual_limit) ++too_fast;
+    }
+    EXPECT_GT(too_fast, 0);
+    for (const auto& miss : fast_arc.misses)
+        EXPECT_EQ(miss.find("not measured"), std::string::npos) << miss;
+
     // ==== f. pin capacitance ===================================================
     // Last, because a listed miss skips what follows it.
     const double load = std::sqrt(arc.max_capacitance * 0.5 * ff);
