@@ -173,7 +173,9 @@ TEST_F(SpicePool, FailedRunsNameTheCauseAndStayOutOfCache) {
         EXPECT_NE(lower(result.error).find(item.cause), std::string::npos)
             << item.job.label << ": " << result.error;
         EXPECT_TRUE(result.tables.empty());
-        if (item.job.label == "rc_1k") EXPECT_FALSE(result.values.empty()) << "values printed before the failure";
+        if (item.job.label == "rc_1k") {
+            EXPECT_FALSE(result.values.empty()) << "values printed before the failure";
+        }
         EXPECT_FALSE(fs::exists(entry(result.key))) << item.job.label;
 
         sds::JobResult again = pool.run({item.job}).at(0);
