@@ -122,6 +122,13 @@ TEST(FlowModel, InverterAgainstTransistorRuns) {
     sds::SampledStage fast = stage;
     fast.current = sds::GridTable(stage.current.axes(), 5.0 * stage.current.values(), stage.current.names());
     fast.switching_current = 5.0 * stage.switching_current;
+    int narrow_runs = 0;
+    auto narrow_arc = sds::characterise_arc(context, fast, header, settings, pool, narrow_runs);
+    ASSERT_EQ(narrow_arc.misses.size(), 1u) << "the load range of 2 pF never reaches the slew limit";
+    EXPECT_NE(narrow_arc.misses[0].find("max capacitance: output slew does not cross"), std::string::npos)
+        << narrow_arc.misses[0];
+    EXPECT_FALSE(narrow_arc.ok);
+
     sds::ArcSettings wide = settings;
     wide.load_search_max = 10 * settings.load_search_max;
     int fast_runs = 0;
