@@ -353,9 +353,12 @@ double charge_error(double model, double measured) {
 }
 
 // ==== operating points ========================================================
-std::vector<OperatingPoint> measure_points(const CellContext& context, const ArcSpec& arc,
-                                           const std::vector<std::pair<double, double>>& volts, int round,
-                                           const SamplingOptions& options, JobPool& pool, int& runs) {
+namespace {
+
+using Volts = std::vector<std::pair<double, double>>;
+
+Job opac_job(const CellContext& context, const ArcSpec& arc, const Volts& volts, const std::string& label,
+             const SamplingOptions& options) {
     const int count = static_cast<int>(volts.size());
     std::string copies;
     std::vector<std::string> currents, all_vectors;
@@ -396,12 +399,15 @@ std::vector<OperatingPoint> measure_points(const CellContext& context, const Arc
     values["op_prints"] = join_lines("print", currents, 8);
     values["ac_runs"] = ac_runs;
     Job job;
-    job.label = context.cell + "/" + context.corner.name + "/" + arc.pin + "/opac" + std::to_string(round);
+    job.label = label;
     job.deck = render_template(load_deck_template("opac"), values);
     job.tables = tables;
-    auto result = pool.run({job}).front();
-    ++runs;
+    return job;
+}
 
+std::vector<OperatingPoint> read_opac(const Job& job, const JobResult& result, const Volts& volts, int round,
+                                      const SamplingOptions& options) {
+    const int count = static_cast<int>(volts.size());
     std::vector<OperatingPoint> points(count);
     for (int k = 0; k < count; ++k) {
         points[k].vi = volts[k].first;
@@ -449,6 +455,34 @@ std::vector<OperatingPoint> measure_points(const CellContext& context, const Arc
             continue;
         }
         point.ok = true;
+    }
+    return points;
+}
+
+}  // namespace
+
+// The points go into decks of at most points_per_deck copies, all submitted
+// at once, so every worker of the pool has a deck.
+std::vector<OperatingPoint> measure_points(const CellContext& context, const ArcSpec& arc, const Volts& volts,
+                                           int round, const SamplingOptions& options, JobPool& pool, int& runs) {
+    if (options.points_per_deck < 1) throw Error("operating points: at least one point per deck");
+    const size_t per_deck = static_cast<size_t>(options.points_per_deck);
+    const std::string label = context.cell + "/" + context.corner.name + "/" + arc.pin + "/opac" +
+                              std::to_string(round);
+    std::vector<Volts> parts;
+    for (size_t first = 0; first < volts.size(); first += per_deck)
+        parts.emplace_back(volts.begin() + first, volts.begin() + std::min(volts.size(), first + per_deck));
+    std::vector<Job> jobs;
+    for (size_t p = 0; p < parts.size(); ++p)
+        jobs.push_back(opac_job(context, arc, parts[p],
+                                parts.size() == 1 ? label : label + "." + std::to_string(p + 1), options));
+    auto results = pool.run(jobs);
+    runs += static_cast<int>(jobs.size());
+
+    std::vector<OperatingPoint> points;
+    for (size_t p = 0; p < parts.size(); ++p) {
+        auto part = read_opac(jobs[p], results[p], parts[p], round, options);
+        points.insert(points.end(), part.begin(), part.end());
     }
     return points;
 }

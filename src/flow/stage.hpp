@@ -20,6 +20,7 @@ namespace sds {
 struct SamplingOptions {
     int initial_per_axis = 5;         // Chebyshev design
     int batch = 48;
+    int points_per_deck = 24;         // operating points in one ngspice deck
     int max_rounds = 16;
     int grid_nodes = 41;
     double current_target = 0.005;    // of the switching current
