@@ -3,17 +3,23 @@
 // ------------------------------------------------------------------------------
 #include "common/kit.hpp"
 
-#include <array>
-#include <cstdio>
 #include <cstdlib>
+#include <filesystem>
 #include <fstream>
-#include <memory>
 #include <regex>
 #include <sstream>
 
 #include "common/error.hpp"
+#include "spice/process.hpp"
 
 namespace sds {
+
+namespace {
+
+// Guard against a hung gzip only. The largest kit file takes well under a second.
+const double gzip_time_limit = 600.0;
+
+}  // namespace
 
 // ==== corner ==================================================================
 Corner parse_corner(const std::string& name) {
@@ -111,15 +117,25 @@ std::string read_text_file(const std::string& path) {
     std::ifstream probe(path, std::ios::binary);
     if (!probe) throw Error("cannot read " + path);
     if (path.size() > 3 && path.compare(path.size() - 3, 3, ".gz") == 0) {
-        std::string command = "gzip -dc '" + path + "'";
-        std::unique_ptr<FILE, int (*)(FILE*)> pipe(popen(command.c_str(), "r"), pclose);
-        if (!pipe) throw Error("cannot run gzip on " + path);
-        std::string text;
-        std::array<char, 65536> buffer;
-        size_t count;
-        while ((count = fread(buffer.data(), 1, buffer.size(), pipe.get())) > 0) text.append(buffer.data(), count);
-        if (text.empty()) throw Error("empty or broken gzip file " + path);
-        return text;
+        std::string gzip = find_on_path("gzip");
+        if (gzip.empty()) throw Error("cannot read " + path + ": gzip not found on PATH");
+
+        // gzip runs in a private folder, so its argument must be absolute
+        CapturedRun run = run_for_output({gzip, "-dc", std::filesystem::absolute(path).string()}, gzip_time_limit);
+        std::string reason;
+        if (!run.outcome.started) reason = run.outcome.start_error;
+        else if (run.outcome.timed_out) reason = "gzip hung and was stopped";
+        else if (run.outcome.signal != 0) reason = "gzip died on signal " + std::to_string(run.outcome.signal);
+        else if (run.outcome.exit_status != 0) reason = "gzip exited with code " + std::to_string(run.outcome.exit_status);
+        else if (run.output.empty()) reason = "empty text";
+        if (!reason.empty()) {
+            // stderr shares the log, so the complaint is the last gzip line
+            size_t said = run.output.rfind("gzip: ");
+            if (said != std::string::npos)
+                reason += " (" + run.output.substr(said, run.output.find('\n', said) - said) + ")";
+            throw Error("broken gzip file " + path + ": " + reason);
+        }
+        return run.output;
     }
     std::ostringstream text;
     text << probe.rdbuf();

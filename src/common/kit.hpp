@@ -41,7 +41,8 @@ std::string kit_liberty_path(const Library& library, const Corner& corner);
 std::string kit_cell_lef_path(const Library& library);
 std::string kit_tech_lef_path(const Library& library);
 
-// Reads a text file, gunzipping a .gz; throws sds::Error when unreadable.
+// Reads a text file. A .gz file is unpacked by gzip, and a gzip failure or an
+// empty text throws sds::Error like an unreadable file.
 std::string read_text_file(const std::string& path);
 
 }  // namespace sds

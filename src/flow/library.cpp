@@ -9,6 +9,7 @@
 #include <iostream>
 
 #include "common/error.hpp"
+#include "spice/process.hpp"
 #include "views/liberty.hpp"
 
 namespace sds {
@@ -16,6 +17,9 @@ namespace sds {
 namespace fs = std::filesystem;
 
 namespace {
+
+// Guard against a hung signoff only. All six cells extract within a minute.
+const double extract_time_limit = 1800.0;
 
 void write_file(const std::string& path, const std::string& text) {
     fs::create_directories(fs::path(path).parent_path());
@@ -28,21 +32,60 @@ void write_file(const std::string& path, const std::string& text) {
     fs::rename(temporary, path);
 }
 
-// signoff writes the netlist that its own checks simulate
+}  // namespace
+
+// ==== extraction ==============================================================
 void extract_netlists(const Library& library, const std::vector<std::string>& cells, const std::string& build_dir) {
-    std::string missing;
+    const fs::path extracted = fs::absolute(fs::path(build_dir) / "extracted");
+    std::vector<std::string> missing;
+    std::string listed;
     for (const auto& cell : cells) {
         std::string name = full_cell_name(library, cell);
-        if (!fs::exists(build_dir + "/extracted/" + name + ".spice")) missing += " " + name;
+        if (fs::exists(extracted / (name + ".spice"))) continue;
+        missing.push_back(name);
+        listed += " " + name;
     }
     if (missing.empty()) return;
-    std::string command = "signoff extract signoff/sds-" + library.short_name + ".toml" + missing + " --to " +
-                          build_dir + "/extracted";
-    std::cerr << "[sds] " << command << "\n";
-    if (std::system(command.c_str()) != 0) throw Error("signoff extract failed: " + command);
-}
 
-}  // namespace
+    const std::string signoff = find_on_path("signoff");
+    if (signoff.empty()) throw Error("signoff not found on PATH, needed to extract" + listed);
+
+    // Another sds run may extract into the same build folder, so each run
+    // extracts into a private folder and renames the netlists into place.
+    std::error_code code;
+    fs::create_directories(extracted, code);
+    if (!fs::is_directory(extracted)) throw Error("cannot create " + extracted.string());
+    const std::string temporary = make_private_folder(extracted.string(), ".tmp-");
+    const std::string log = temporary + "/signoff_extract.log";
+
+    // signoff reads the configuration and its include from the source folder.
+    // --out goes to the private folder too, because signoff empties it first.
+    std::vector<std::string> command = {signoff, "extract", "signoff/sds-" + library.short_name + ".toml"};
+    command.insert(command.end(), missing.begin(), missing.end());
+    for (const std::string& word : {std::string("--to"), temporary, std::string("--out"), temporary + "/signoff"})
+        command.push_back(word);
+    std::cerr << "[sds] signoff extract" << listed << " into " << extracted.string() << "\n";
+    ProcessOutcome outcome = run_process(command, SDS_SOURCE_DIR, log, {}, extract_time_limit);
+
+    std::string failure;
+    if (!outcome.started) failure = outcome.start_error;
+    else if (outcome.timed_out) failure = "signoff hung and was stopped";
+    else if (outcome.signal != 0) failure = "signoff died on signal " + std::to_string(outcome.signal);
+    else if (outcome.exit_status != 0) failure = "signoff exited with code " + std::to_string(outcome.exit_status);
+    if (!failure.empty()) throw Error("signoff extract of" + listed + " failed: " + failure + " (log " + log + ")");
+
+    // into place, the netlist last because it marks the cell done
+    for (const auto& name : missing) {
+        const fs::path netlist = fs::path(temporary) / (name + ".spice");
+        const fs::path layout = fs::path(temporary) / (name + ".gds");
+        if (!fs::is_regular_file(netlist))
+            throw Error("signoff extract wrote no " + netlist.filename().string() + " (log " + log + ")");
+        if (fs::is_regular_file(layout)) fs::rename(layout, extracted / layout.filename(), code);
+        if (!code) fs::rename(netlist, extracted / netlist.filename(), code);
+        if (code) throw Error("cannot move " + name + " into " + extracted.string() + ": " + code.message());
+    }
+    fs::remove_all(temporary, code);
+}
 
 LibraryOutcome characterise_library(const Library& library, const Corner& corner,
                                     const std::vector<std::string>& cells, const RunOptions& options) {

@@ -37,4 +37,9 @@ struct LibraryOutcome {
 LibraryOutcome characterise_library(const Library& library, const Corner& corner,
                                     const std::vector<std::string>& cells, const RunOptions& options);
 
+// Extracts with `signoff extract` every netlist of cells not yet in
+// build_dir/extracted. Throws sds::Error naming the signoff log on a failure,
+// and the private folder holding that log is kept.
+void extract_netlists(const Library& library, const std::vector<std::string>& cells, const std::string& build_dir);
+
 }  // namespace sds

@@ -4,8 +4,10 @@
 #include "netlist/cell.hpp"
 
 #include <algorithm>
+#include <cmath>
 #include <functional>
 #include <numeric>
+#include <regex>
 #include <set>
 #include <sstream>
 
@@ -26,6 +28,41 @@ std::vector<std::string> split_words(const std::string& line) {
 std::string lower(std::string text) {
     std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
     return text;
+}
+
+// Plain decimal number without a SPICE scale suffix, which would change the
+// meaning of a size given in um.
+bool read_plain_number(const std::string& text, double& value) {
+    static const std::regex plain(R"(^\+?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?$)");
+    if (!std::regex_match(text, plain)) return false;
+    value = std::stod(text);
+    return std::isfinite(value);
+}
+
+// w= and l= of a fet line, whose parameters follow the model name
+void read_size(const std::vector<std::string>& words, const std::string& cell, Transistor& device) {
+    const std::string device_label = cell + ": device " + device.name + " (" + device.model + ")";
+    for (size_t i = 6; i < words.size(); ++i)
+        if (words[i].front() == '=' || words[i].back() == '=')
+            throw Error(device_label + " has a parameter split around '=' near '" + words[i] + "'");
+
+    bool has_width = false, has_length = false;
+    for (size_t i = 6; i < words.size(); ++i) {
+        size_t equals = words[i].find('=');
+        if (equals == std::string::npos)
+            throw Error(device_label + " has the stray word '" + words[i] + "' among its parameters");
+        std::string name = lower(words[i].substr(0, equals));
+        if (name != "w" && name != "l") continue;
+
+        bool& seen = name == "w" ? has_width : has_length;
+        if (seen) throw Error(device_label + " gives " + name + "= twice");
+        seen = true;
+        double& value = name == "w" ? device.width : device.length;
+        if (!read_plain_number(words[i].substr(equals + 1), value) || !(value > 0.0))
+            throw Error(device_label + " has " + words[i] + ", which is not a plain positive number");
+    }
+    if (!has_width) throw Error(device_label + " has no w= parameter, so ngspice would simulate a default width");
+    if (!has_length) throw Error(device_label + " has no l= parameter, so ngspice would simulate a default length");
 }
 
 }  // namespace
@@ -80,6 +117,7 @@ Netlist read_netlist(const std::string& text, const std::string& cell) {
             if (device.model.find("fet") == std::string::npos)
                 throw Error(cell + ": device " + device.name + " of unknown model " + device.model);
             device.p_type = device.model.find("pfet") != std::string::npos;
+            read_size(words, cell, device);
             netlist.transistors.push_back(device);
         } else if (kind == 'c') {
             if (words.size() < 4) throw Error(cell + ": short capacitor line '" + line + "'");

@@ -15,6 +15,8 @@ struct Transistor {
     std::string drain, gate, source, body;
     std::string model;
     bool p_type = false;
+    double width = 0.0;   // w= as written, um for the sky130 fets
+    double length = 0.0;  // l= as written
 };
 
 struct Netlist {
@@ -25,6 +27,8 @@ struct Netlist {
 };
 
 // Reads the one .subckt of an extracted cell netlist; throws on anything else.
+// Every m or x fet line must give w= and l= once each as a plain positive
+// number, because ngspice silently simulates a default device without them.
 Netlist read_netlist(const std::string& text, const std::string& cell);
 
 // ==== kit pins ================================================================

@@ -8,18 +8,14 @@
 #include <algorithm>
 #include <array>
 #include <cctype>
-#include <cstdio>
-#include <cstdlib>
 #include <cstring>
 #include <filesystem>
 #include <memory>
-#include <sstream>
-
-#include <unistd.h>
 
 #include "common/error.hpp"
 #include "common/text.hpp"
 #include "common/kit.hpp"
+#include "spice/process.hpp"
 
 namespace sds {
 
@@ -28,6 +24,9 @@ namespace fs = std::filesystem;
 namespace {
 
 const char* const blanks = " \t\r\f\v";
+
+// Guard against a hung ngspice only. `ngspice -v` returns at once.
+const double version_time_limit = 60.0;
 
 bool is_blank(char c) { return std::strchr(blanks, c) != nullptr && c != '\0'; }
 
@@ -157,32 +156,23 @@ std::string normalise_text(const std::string& text, const std::string& base_dir,
 // ==== ngspice setup ===========================================================
 const std::string& ngspice_program() {
     static const std::string program = [] {
-        const char* path = std::getenv("PATH");
-        std::istringstream folders(path ? path : "");
-        std::string folder;
-        while (std::getline(folders, folder, ':')) {
-            if (folder.empty()) continue;
-            fs::path candidate = fs::path(folder) / "ngspice";
-            if (fs::is_regular_file(candidate) && ::access(candidate.c_str(), X_OK) == 0)
-                return fs::absolute(candidate).string();
-        }
-        throw Error("ngspice not found on PATH");
+        std::string found = find_on_path("ngspice");
+        if (found.empty()) throw Error("ngspice not found on PATH");
+        return found;
     }();
     return program;
 }
 
 const std::string& ngspice_version() {
     static const std::string version = [] {
-        std::string command = "'" + ngspice_program() + "' -v 2>&1";
-        std::unique_ptr<FILE, int (*)(FILE*)> pipe(popen(command.c_str(), "r"), pclose);
-        if (!pipe) throw Error("cannot run " + command);
-        std::string text;
-        std::array<char, 4096> buffer;
-        size_t count;
-        while ((count = fread(buffer.data(), 1, buffer.size(), pipe.get())) > 0)
-            text.append(buffer.data(), count);
+        CapturedRun run = run_for_output({ngspice_program(), "-v"}, version_time_limit);
+        if (!run.outcome.started) throw Error("cannot start " + ngspice_program() + ": " + run.outcome.start_error);
+        if (run.outcome.timed_out) throw Error("`ngspice -v` hung and was stopped");
+        if (run.outcome.signal != 0 || run.outcome.exit_status != 0)
+            throw Error("`ngspice -v` failed with exit code " + std::to_string(run.outcome.exit_status) +
+                        ", signal " + std::to_string(run.outcome.signal));
 
-        for (const std::string& line : lines_of(text)) {
+        for (const std::string& line : lines_of(run.output)) {
             if (line.find("ngspice-") == std::string::npos) continue;
             size_t first = line.find_first_not_of("* \t");
             size_t last = line.find_last_not_of("* \t");

@@ -9,6 +9,7 @@
 #include <cstdlib>
 #include <cstring>
 #include <filesystem>
+#include <fstream>
 #include <sstream>
 #include <thread>
 
@@ -142,6 +143,39 @@ std::string find_on_path(const std::string& program) {
         if (runnable(candidate)) return fs::absolute(candidate).lexically_normal().string();
     }
     return "";
+}
+
+// ==== captured output =========================================================
+std::string make_private_folder(const std::string& parent, const std::string& prefix) {
+    namespace fs = std::filesystem;
+    std::error_code code;
+    fs::path base = parent.empty() ? fs::temp_directory_path(code) : fs::path(parent);
+    if (code) throw Error("no system temporary folder: " + code.message());
+    std::string pattern = (fs::absolute(base) / (prefix + "XXXXXX")).string();
+    if (!mkdtemp(pattern.data()))
+        throw Error("cannot make a private folder " + pattern + ": " + std::strerror(errno));
+    return pattern;
+}
+
+CapturedRun run_for_output(const std::vector<std::string>& command, double time_limit, const std::string& parent) {
+    namespace fs = std::filesystem;
+    const std::string folder = make_private_folder(parent, "sds-run-");
+    const std::string log = folder + "/output.log";
+    CapturedRun run;
+    try {
+        run.outcome = run_process(command, folder, log, {}, time_limit);
+        std::ifstream input(log, std::ios::binary);
+        std::ostringstream text;
+        text << input.rdbuf();
+        run.output = text.str();
+    } catch (...) {
+        std::error_code ignored;
+        fs::remove_all(folder, ignored);
+        throw;
+    }
+    std::error_code ignored;
+    fs::remove_all(folder, ignored);
+    return run;
 }
 
 }  // namespace sds

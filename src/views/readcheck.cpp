@@ -3,33 +3,21 @@
 // ------------------------------------------------------------------------------
 #include "views/readcheck.hpp"
 
-#include <fcntl.h>
-#include <signal.h>
-#include <spawn.h>
-#include <sys/wait.h>
-#include <unistd.h>
-
 #include <algorithm>
 #include <cctype>
-#include <cerrno>
-#include <chrono>
-#include <cstdlib>
-#include <cstring>
 #include <filesystem>
 #include <fstream>
 #include <regex>
 #include <set>
 #include <sstream>
-#include <thread>
 #include <vector>
 
 #include <nlohmann/json.hpp>
 
 #include "common/error.hpp"
 #include "common/kit.hpp"
+#include "spice/process.hpp"
 #include "views/complaint.hpp"
-
-extern char** environ;
 
 namespace sds {
 
@@ -38,7 +26,7 @@ namespace {
 namespace fs = std::filesystem;
 
 // Guard against a hung tool only. A normal read takes well under a second.
-const std::chrono::seconds hang_guard(600);
+const double hang_guard = 600.0;
 
 // ==== process =================================================================
 struct Run {
@@ -49,100 +37,35 @@ struct Run {
     std::string output;
 };
 
-std::string find_program(const std::string& program) {
-    if (program.find('/') != std::string::npos) return access(program.c_str(), X_OK) == 0 ? program : "";
-    const char* path = std::getenv("PATH");
-    std::stringstream directories(path ? path : "");
-    std::string directory;
-    while (std::getline(directories, directory, ':')) {
-        if (directory.empty()) continue;
-        std::string candidate = directory + "/" + program;
-        if (access(candidate.c_str(), X_OK) == 0 && fs::is_regular_file(candidate)) return candidate;
-    }
-    return "";
-}
-
-Run run_tool(const std::vector<std::string>& arguments, const std::vector<std::string>& environment_overrides,
+Run run_tool(const std::vector<std::string>& arguments, const std::map<std::string, std::string>& environment,
              const std::string& work_dir, const std::string& log_path) {
     Run run;
-    std::string program = find_program(arguments.front());
-    if (program.empty()) {
+    std::vector<std::string> command = arguments;
+    command.front() = find_on_path(arguments.front());
+    if (command.front().empty()) {
         run.failure = arguments.front() + " not found on PATH";
         return run;
     }
+    const std::string& program = command.front();
 
-    // environment
-    std::vector<std::string> environment;
-    for (char** entry = environ; entry && *entry; ++entry) {
-        std::string line = *entry;
-        std::string key = line.substr(0, line.find('='));
-        bool replaced = std::any_of(environment_overrides.begin(), environment_overrides.end(),
-                                    [&](const std::string& o) { return o.substr(0, o.find('=')) == key; });
-        if (!replaced) environment.push_back(line);
-    }
-    environment.insert(environment.end(), environment_overrides.begin(), environment_overrides.end());
-    std::vector<char*> environment_pointers;
-    for (auto& line : environment) environment_pointers.push_back(line.data());
-    environment_pointers.push_back(nullptr);
-
-    std::vector<std::string> argument_copy = arguments;
-    argument_copy.front() = program;
-    std::vector<char*> argument_pointers;
-    for (auto& argument : argument_copy) argument_pointers.push_back(argument.data());
-    argument_pointers.push_back(nullptr);
-
-    // spawn into its own process group, output to the log
-    posix_spawn_file_actions_t actions;
-    posix_spawn_file_actions_init(&actions);
-    posix_spawn_file_actions_addopen(&actions, 0, "/dev/null", O_RDONLY, 0);
-    posix_spawn_file_actions_addopen(&actions, 1, log_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
-    posix_spawn_file_actions_adddup2(&actions, 1, 2);
-    posix_spawn_file_actions_addchdir_np(&actions, work_dir.c_str());
-    posix_spawnattr_t attributes;
-    posix_spawnattr_init(&attributes);
-    posix_spawnattr_setflags(&attributes, POSIX_SPAWN_SETPGROUP);
-    posix_spawnattr_setpgroup(&attributes, 0);
-
-    pid_t pid = 0;
-    int status = posix_spawn(&pid, program.c_str(), &actions, &attributes, argument_pointers.data(),
-                             environment_pointers.data());
-    posix_spawn_file_actions_destroy(&actions);
-    posix_spawnattr_destroy(&attributes);
-    if (status != 0) {
-        run.failure = "cannot start " + program + ": " + std::strerror(status);
+    ProcessOutcome outcome = run_process(command, work_dir, log_path, environment, hang_guard);
+    if (!outcome.started) {
+        run.failure = "cannot start " + program + ": " + outcome.start_error;
         return run;
     }
     run.started = true;
-
-    // wait
-    auto start = std::chrono::steady_clock::now();
-    int wait_status = 0;
-    while (true) {
-        pid_t done = waitpid(pid, &wait_status, WNOHANG);
-        if (done == pid) break;
-        if (done < 0 && errno != EINTR) {
-            run.failure = "lost track of " + program;
-            return run;
-        }
-        if (std::chrono::steady_clock::now() - start > hang_guard) {
-            kill(-pid, SIGKILL);
-            waitpid(pid, &wait_status, 0);
-            run.timed_out = true;
-            run.failure = program + " hung and was stopped";
-            break;
-        }
-        std::this_thread::sleep_for(std::chrono::milliseconds(20));
-    }
 
     std::ifstream log(log_path);
     std::ostringstream text;
     text << log.rdbuf();
     run.output = text.str();
-    if (run.timed_out) return run;
-    if (WIFEXITED(wait_status)) {
-        run.exit_code = WEXITSTATUS(wait_status);
-    } else if (WIFSIGNALED(wait_status)) {
-        run.failure = program + " died on signal " + std::to_string(WTERMSIG(wait_status));
+    if (outcome.timed_out) {
+        run.timed_out = true;
+        run.failure = program + " hung and was stopped";
+    } else if (outcome.signal != 0) {
+        run.failure = program + " died on signal " + std::to_string(outcome.signal);
+    } else {
+        run.exit_code = outcome.exit_status;
     }
     return run;
 }
@@ -197,7 +120,7 @@ std::string source_file(const std::string& relative) { return std::string(SDS_SO
 std::string yosys_temporary(const std::string& work) {
     std::error_code code;
     fs::create_directories(work + "/yosys_temp", code);
-    return "TMPDIR=" + work + "/yosys_temp";
+    return work + "/yosys_temp";
 }
 
 // ABC refuses libraries with fewer than three cell classes. Classes are
@@ -231,7 +154,7 @@ ToolCheck check_liberty_with_sta(const std::string& lib_path, const std::string&
         return check;
     }
 
-    Run run = run_tool({program, "-no_init", "-no_splash", "-exit", script}, {"SDS_LIBERTY_FILES=" + prepared.lib},
+    Run run = run_tool({program, "-no_init", "-no_splash", "-exit", script}, {{"SDS_LIBERTY_FILES", prepared.lib}},
                        prepared.work, prepared.work + "/sta_read_liberty.log");
     check.output = run.output;
     check.exit_code = run.exit_code;
@@ -277,7 +200,8 @@ ToolCheck check_liberty_with_yosys(const std::string& lib_path, const std::strin
     fs::remove(listing, code);
     Run run = run_tool({program, "-q", "-p",
                         "read_liberty -lib " + prepared.lib + "; tee -q -o " + listing + " select -list =*"},
-                       {yosys_temporary(prepared.work)}, prepared.work, prepared.work + "/yosys_read_liberty.log");
+                       {{"TMPDIR", yosys_temporary(prepared.work)}}, prepared.work,
+                       prepared.work + "/yosys_read_liberty.log");
     check.output = run.output;
     check.exit_code = run.exit_code;
     std::string failure = run_failure(run, "yosys", {prepared.lib, prepared.work});
@@ -328,8 +252,11 @@ ToolCheck map_design_with_yosys(const std::string& lib_path, const std::string& 
     fs::remove(statistics, code);
     const std::string mapper = function_classes(prepared.lib) >= 3 ? "abc" : "extract";
     Run run = run_tool({program, "-q", "-l", prepared.work + "/yosys_map_full.log", "-c", script},
-                       {"SDS_LIBERTY=" + prepared.lib, "SDS_DESIGN=" + design, "SDS_STAT=" + statistics,
-                        "SDS_MAPPER=" + mapper, yosys_temporary(prepared.work)},
+                       {{"SDS_LIBERTY", prepared.lib},
+                        {"SDS_DESIGN", design},
+                        {"SDS_STAT", statistics},
+                        {"SDS_MAPPER", mapper},
+                        {"TMPDIR", yosys_temporary(prepared.work)}},
                        prepared.work, prepared.work + "/yosys_map.log");
     check.output = run.output;
     check.exit_code = run.exit_code;

@@ -99,6 +99,81 @@ TEST(FlowLogic, RejectsGarbledNetlists) {
     expect_error([] { sds::read_netlist("", inverter_cell); }, "no .subckt");
 }
 
+// ==== device sizes ============================================================
+namespace {
+
+std::string netlist_case(const std::string& name) {
+    return sds::read_text_file(std::string(SDS_TEST_DIR) + "/cases/netlist/" + name);
+}
+
+// Message of the sds::Error the call throws, empty when it throws none.
+template <typename Call>
+std::string error_message(Call call) {
+    try {
+        call();
+    } catch (const sds::Error& error) {
+        return error.what();
+    }
+    return "";
+}
+
+void expect_size_error(const std::string& text, const std::string& device, const std::string& parameter) {
+    std::string message = error_message([&] { sds::read_netlist(text, inverter_cell); });
+    ASSERT_FALSE(message.empty()) << "device " << device << " without a proper " << parameter << " was accepted";
+    for (const std::string& part : {inverter_cell, device, parameter})
+        EXPECT_NE(message.find(part), std::string::npos) << "message '" << message << "' does not name '" << part << "'";
+}
+
+}  // namespace
+
+TEST(FlowLogic, RejectsDeviceWithoutLength) {
+    expect_size_error(netlist_case("inv_2_no_length.spice"), "X1", "l=");
+}
+
+TEST(FlowLogic, RejectsDeviceWithoutWidth) {
+    expect_size_error(netlist_case("inv_2_no_width.spice"), "X3", "w=");
+}
+
+TEST(FlowLogic, RejectsSizeThatIsNoNumber) {
+    expect_size_error(netlist_case("inv_2_garbled_width.spice"), "X2", "w=abc");
+}
+
+TEST(FlowLogic, RejectsBadSizesOnAnyFetLine) {
+    const std::string pfet = "X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.18\n";
+    const std::string nfet = "sky130_fd_pr__nfet_01v8";
+    expect_size_error(netlist_text(pfet + "M1 Y A VGND VNB " + nfet + " l=0.15\n.ends\n"), "M1", "w=");
+    expect_size_error(netlist_text(pfet + "M1 Y A VGND VNB " + nfet + " w=0.65\n.ends\n"), "M1", "l=");
+    expect_size_error(netlist_text(pfet + "X1 Y A VGND VNB " + nfet + " w=0 l=0.15\n.ends\n"), "X1", "w=0");
+    expect_size_error(netlist_text(pfet + "X1 Y A VGND VNB " + nfet + " w=0.65 l=-0.15\n.ends\n"), "X1", "l=-0.15");
+    expect_size_error(netlist_text(pfet + "X1 Y A VGND VNB " + nfet + " w=0.65u l=0.15\n.ends\n"), "X1", "w=0.65u");
+    expect_size_error(netlist_text(pfet + "X1 Y A VGND VNB " + nfet + " w=0.65 l=0.15 w=1\n.ends\n"), "X1", "w=");
+    expect_size_error(netlist_text(pfet + "X1 Y A VGND VNB " + nfet + " W = 0.65 l=0.15\n.ends\n"), "X1", "'='");
+    expect_size_error(netlist_text(pfet + "X1 Y A VGND VNB " + nfet + "\n+ w=0.65\n.ends\n"), "X1", "l=");
+}
+
+TEST(FlowLogic, ReadsDeviceSizes) {
+    for (const char* library : {"hdll", "hd"}) {
+        SCOPED_TRACE(library);
+        std::string cell = sds::full_cell_name(sds::find_library(library), "inv_2");
+        auto netlist = sds::read_netlist(
+            sds::read_text_file(flow_case::fixtures() + "/extracted/" + cell + ".spice"), cell);
+        ASSERT_EQ(netlist.transistors.size(), 4u);
+        EXPECT_DOUBLE_EQ(netlist.transistors[1].width, 0.65);
+        EXPECT_DOUBLE_EQ(netlist.transistors[1].length, 0.15);
+    }
+
+    // upper case names, an m line and a size on a continuation line
+    auto netlist = sds::read_netlist(
+        netlist_text("X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt W=1 L=0.18\n"
+                     "M1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65\n+ l=0.15\n.ends\n"),
+        inverter_cell);
+    ASSERT_EQ(netlist.transistors.size(), 2u);
+    EXPECT_DOUBLE_EQ(netlist.transistors[0].width, 1.0);
+    EXPECT_DOUBLE_EQ(netlist.transistors[0].length, 0.18);
+    EXPECT_DOUBLE_EQ(netlist.transistors[1].width, 0.65);
+    EXPECT_DOUBLE_EQ(netlist.transistors[1].length, 0.15);
+}
+
 TEST(FlowLogic, RejectsMissingCellAndKit) {
     flow_case::Scratch scratch("flow_missing");
     auto hdll = sds::find_library("hdll");

@@ -52,7 +52,7 @@ TEST(SpiceDigest, Sha256OfKnownText) {
 }
 
 TEST(SpiceDigest, NgspiceVersionLine) {
-    EXPECT_EQ(sds::ngspice_version().rfind("ngspice-", 0), 0u) << sds::ngspice_version();
+    EXPECT_EQ(sds::ngspice_version().rfind("ngspice-45 ", 0), 0u) << sds::ngspice_version();
     EXPECT_EQ(sds::ngspice_program().front(), '/');
 }
 

@@ -63,6 +63,28 @@ TEST_F(SpiceProcess, MissingProgramDoesNotStart) {
     EXPECT_NE(outcome.start_error.find("nokit_program"), std::string::npos) << outcome.start_error;
 }
 
+TEST_F(SpiceProcess, ProgramMissingFromPathIsNotFound) {
+    EXPECT_EQ(sds::find_on_path("nokit_program"), "");
+    EXPECT_EQ(sds::find_on_path(folder + "/nokit_program"), "");
+    EXPECT_EQ(sds::find_on_path("sh").front(), '/');
+}
+
+// ==== captured output =========================================================
+TEST_F(SpiceProcess, CapturedRunLeavesNoFolder) {
+    sds::CapturedRun run = sds::run_for_output({"/bin/sh", "-c", "echo out; echo err >&2; exit 4"}, 10.0, folder);
+    ASSERT_TRUE(run.outcome.started) << run.outcome.start_error;
+    EXPECT_EQ(run.outcome.exit_status, 4);
+    EXPECT_EQ(run.output, "out\nerr\n");
+    EXPECT_TRUE(fs::is_empty(folder));
+}
+
+TEST_F(SpiceProcess, CapturedRunOfMissingProgramDoesNotStart) {
+    sds::CapturedRun run = sds::run_for_output({folder + "/nokit_program"}, 10.0, folder);
+    EXPECT_FALSE(run.outcome.started);
+    EXPECT_NE(run.outcome.start_error.find("nokit_program"), std::string::npos) << run.outcome.start_error;
+    EXPECT_TRUE(fs::is_empty(folder));
+}
+
 TEST_F(SpiceProcess, HangGuardKillsTheWholeGroup) {
     std::string pid_file = folder + "/child.pid";
     sds::ProcessOutcome outcome = shell("sleep 30 & echo $! > child.pid; wait", 0.3);
