@@ -11,6 +11,7 @@
 #include <CLI/CLI.hpp>
 
 #include "common/error.hpp"
+#include "common/files.hpp"
 #include "flow/library.hpp"
 #include "flow/routes.hpp"
 #include "load/actest.hpp"
@@ -104,10 +105,7 @@ int main(int argc, char** argv) {
                 std::ostringstream run;
                 run << "sds ladders --lib " << ladder_library << " --layer " << ladder_layer << " --length "
                     << ladder_length;
-                std::ofstream out(ladder_report_path);
-                out << sds::ladder_report(result, route.str(), run.str());
-                out.close();
-                if (!out) throw sds::Error("cannot write " + ladder_report_path);
+                sds::write_file_atomic(ladder_report_path, sds::ladder_report(result, route.str(), run.str()));
                 std::cerr << "wrote " << ladder_report_path << "\n";
             }
             for (const auto& figure : result.figures) std::cout << figure.name << " = " << figure.value << "\n";
@@ -121,9 +119,7 @@ int main(int argc, char** argv) {
     if (*report) {
         try {
             std::string text = sds::summary_report(options.build_dir, libraries, corners, cells);
-            std::ofstream out(report_path);
-            out << text;
-            if (!out) throw sds::Error("cannot write " + report_path);
+            sds::write_file_atomic(report_path, text);
             std::cout << "wrote " << report_path << "\n";
             return 0;
         } catch (const sds::Error& error) {
@@ -144,6 +140,7 @@ int main(int argc, char** argv) {
             for (const auto& cell : cells) sds::full_cell_name(library, cell);
             for (const auto& corner_name : corners) tasks.push_back({library, sds::parse_corner(corner_name)});
         }
+        sds::check_writable(options.build_dir);
 
         // each library and corner on its own thread, `parallel` at a time
         auto run_task = [&](const Task& task, int& failures) {

@@ -11,6 +11,7 @@
 #include <nlohmann/json.hpp>
 
 #include "common/error.hpp"
+#include "common/files.hpp"
 #include "load/ladder.hpp"
 #include "load/route.hpp"
 #include "load/subcircuit.hpp"
@@ -28,21 +29,6 @@ const char* const route_layers[] = {"met1", "met3"};
 const double route_lengths[] = {500.0, 1000.0, 2000.0};  // um
 const int route_stages[] = {1, 2, 4};
 const char* const receiver_cell = "inv_2";
-
-void write_text(const fs::path& path, const std::string& text) {
-    fs::path partial = path;
-    partial += ".partial";
-    {
-        std::ofstream out(partial, std::ios::binary | std::ios::trunc);
-        out << text;
-        out.close();
-        if (!out) {
-            fs::remove(partial);
-            throw Error("cannot write " + path.string());
-        }
-    }
-    fs::rename(partial, path);
-}
 
 double receiver_pin_capacitance(const Library& library, const Corner& corner, const std::string& build_dir) {
     std::string path = build_dir + "/models/" + library.name + "/" + corner.name + "/" +
@@ -83,7 +69,7 @@ RouteViewsOutcome write_route_views(const Library& library, const Corner& corner
     fs::create_directories(folder);
     RouteNetNames names;
     fs::path verilog = folder / (names.design + ".v");
-    write_text(verilog, write_route_verilog(library, names));
+    write_file_atomic(verilog.string(), write_route_verilog(library, names));
 
     for (const char* layer : route_layers)
         for (double length : route_lengths)
@@ -97,8 +83,8 @@ RouteViewsOutcome write_route_views(const Library& library, const Corner& corner
 
                 view.subcircuit = (folder / (view.name + ".sp")).string();
                 view.spef = (folder / (view.name + ".spef")).string();
-                write_text(view.subcircuit, ladder_subcircuit(ladder, view.name, load.pin_capacitance));
-                write_text(view.spef, write_spef(ladder, names));
+                write_file_atomic(view.subcircuit, ladder_subcircuit(ladder, view.name, load.pin_capacitance));
+                write_file_atomic(view.spef, write_spef(ladder, names));
 
                 SpefCheckInputs inputs{liberty, verilog.string(), names.design, view.spef, names.net,
                                        view.capacitance};

@@ -3,20 +3,17 @@
 // ------------------------------------------------------------------------------
 #include "spice/cache.hpp"
 
-#include <atomic>
 #include <cctype>
 #include <cmath>
-#include <cstdio>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
 #include <sstream>
 
-#include <unistd.h>
-
 #include <nlohmann/json.hpp>
 
 #include "common/error.hpp"
+#include "common/files.hpp"
 #include "spice/output.hpp"
 
 namespace sds {
@@ -27,8 +24,6 @@ using nlohmann::json;
 namespace {
 
 const char* const schema = "sds-cache-1";
-
-std::atomic<unsigned long> temporary_count{0};
 
 bool is_key(const std::string& key) {
     if (key.size() != 64) return false;
@@ -104,32 +99,17 @@ bool ResultCache::load(const std::string& key, const Job& job, JobResult& result
 void ResultCache::store(const std::string& key, const std::string& label,
                         const JobResult& result) const {
     fs::path path = entry_path(key);
+    if (!result.ok || result.lost) throw Error("cache entry not stored: run " + label + " did not pass");
     json entry = {{"schema", schema},
                   {"key", key},
                   {"label", label},
                   {"values", result.values},
                   {"tables", result.tables}};
 
-    std::error_code error;
-    fs::create_directories(path.parent_path(), error);
-    if (error)
-        throw Error("cannot create cache folder " + path.parent_path().string() + ": " + error.message());
-
-    // temporary name, then rename
-    std::string temporary = path.string() + ".tmp-" + std::to_string(::getpid()) + "-" +
-                            std::to_string(temporary_count++);
-    {
-        std::ofstream out(temporary, std::ios::binary | std::ios::trunc);
-        out << entry.dump();
-        out.flush();
-        if (!out) {
-            fs::remove(temporary, error);
-            throw Error("cannot write cache entry " + temporary);
-        }
-    }
-    if (std::rename(temporary.c_str(), path.c_str()) != 0) {
-        fs::remove(temporary, error);
-        throw Error("cannot rename cache entry to " + path.string());
+    try {
+        write_file_atomic(path.string(), entry.dump());
+    } catch (const Error& problem) {
+        throw Error(std::string("cache entry not stored: ") + problem.what());
     }
 }
 

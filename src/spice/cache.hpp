@@ -22,7 +22,8 @@ public:
     // lacks a table the job expects or falls short of its span is a miss.
     bool load(const std::string& key, const Job& job, JobResult& result) const;
 
-    // Throws sds::Error when the entry cannot be written.
+    // Throws sds::Error when the entry cannot be written or the result did
+    // not pass.
     void store(const std::string& key, const std::string& label, const JobResult& result) const;
 
 private:

@@ -260,6 +260,26 @@ std::vector<FileReference> find_references(const std::string& line, bool in_cont
     return refs;
 }
 
+ReferenceHashes::Stamp ReferenceHashes::stamp(const std::string& path) {
+    Stamp out;
+    out.path = path;
+    std::error_code error;
+    out.size = fs::file_size(path, error);
+    if (error) throw Error("cannot read the size of " + path + ": " + error.message());
+    out.time = static_cast<std::int64_t>(fs::last_write_time(path, error).time_since_epoch().count());
+    if (error) throw Error("cannot read the time of " + path + ": " + error.message());
+    return out;
+}
+
+bool ReferenceHashes::current(const Known& known) const {
+    for (const Stamp& file : known.files) {
+        std::error_code error;
+        if (!fs::is_regular_file(file.path, error)) return false;
+        if (!(stamp(file.path) == file)) return false;
+    }
+    return true;
+}
+
 std::string ReferenceHashes::digest(const std::string& path, const std::string& base_dir, bool spice) {
     fs::path target = resolve(path, base_dir);
     std::error_code error;
@@ -269,24 +289,38 @@ std::string ReferenceHashes::digest(const std::string& path, const std::string& 
     std::string name = fs::weakly_canonical(target).string();
     std::string memo = (spice ? "spice:" : "data:") + name;
     auto known = known_.find(memo);
-    if (known != known_.end()) return known->second;
+    if (known != known_.end() && current(known->second)) {
+        if (!reading_.empty())
+            reading_.back().insert(reading_.back().end(), known->second.files.begin(), known->second.files.end());
+        return known->second.digest;
+    }
 
+    // The stamp is taken before the read, so a change during the read shows next time.
+    Known fresh;
+    fresh.files.push_back(stamp(name));
     std::string text = read_text_file(name);
-    std::string digest;
     if (spice) {
         if (!open_.insert(name).second) throw Error("include cycle through " + name);
+        reading_.emplace_back();
         try {
-            digest = sha256_hex(normalise_text(text, fs::path(name).parent_path().string(), *this, false));
+            fresh.digest = sha256_hex(normalise_text(text, fs::path(name).parent_path().string(), *this, false));
         } catch (...) {
+            reading_.pop_back();
             open_.erase(name);
             throw;
         }
+        std::set<std::string> listed = {name};
+        for (const Stamp& file : reading_.back())
+            if (listed.insert(file.path).second) fresh.files.push_back(file);
+        reading_.pop_back();
         open_.erase(name);
     } else {
-        digest = sha256_hex(text);
+        fresh.digest = sha256_hex(text);
     }
-    known_[memo] = digest;
-    return digest;
+
+    if (!reading_.empty()) reading_.back().insert(reading_.back().end(), fresh.files.begin(), fresh.files.end());
+    known_[memo] = fresh;
+    return fresh.digest;
 }
 
 // ==== normalised deck =========================================================

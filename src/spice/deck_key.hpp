@@ -3,6 +3,7 @@
 // ------------------------------------------------------------------------------
 #pragma once
 
+#include <cstdint>
 #include <map>
 #include <set>
 #include <string>
@@ -35,15 +36,33 @@ struct FileReference {
 
 std::vector<FileReference> find_references(const std::string& line, bool in_control);
 
-// File digests for a batch of decks. Files must stay unchanged while one
-// ReferenceHashes is in use, because every digest is kept after the first read.
+// File digests for many decks. A digest is read again only when the size or
+// modification time of the file, or of a file it references, has changed.
+// Not safe for concurrent use.
 class ReferenceHashes {
 public:
     std::string digest(const std::string& path, const std::string& base_dir, bool spice);
 
 private:
-    std::map<std::string, std::string> known_;
+    struct Stamp {
+        std::string path;
+        std::uintmax_t size = 0;
+        std::int64_t time = 0;
+        bool operator==(const Stamp& other) const {
+            return path == other.path && size == other.size && time == other.time;
+        }
+    };
+    struct Known {
+        std::string digest;
+        std::vector<Stamp> files;  // the file itself and every file it references
+    };
+
+    static Stamp stamp(const std::string& path);
+    bool current(const Known& known) const;
+
+    std::map<std::string, Known> known_;
     std::set<std::string> open_;
+    std::vector<std::vector<Stamp>> reading_;  // referenced files of each SPICE file being read
 };
 
 // ==== normalised deck =========================================================

@@ -3,17 +3,20 @@
 // ------------------------------------------------------------------------------
 #include "spice/pool.hpp"
 
+#include <cctype>
+#include <cerrno>
 #include <cmath>
+#include <cstdlib>
+#include <cstring>
 #include <filesystem>
 #include <fstream>
 #include <iostream>
-#include <mutex>
 #include <sstream>
 #include <thread>
 
 #include "common/error.hpp"
+#include "common/files.hpp"
 #include "spice/cache.hpp"
-#include "spice/deck_key.hpp"
 #include "spice/output.hpp"
 #include "spice/process.hpp"
 
@@ -24,13 +27,7 @@ namespace fs = std::filesystem;
 namespace {
 
 const size_t log_lines_in_reason = 4;
-
-void write_file(const fs::path& path, const std::string& text) {
-    std::ofstream out(path, std::ios::binary | std::ios::trunc);
-    out << text;
-    out.flush();
-    if (!out) throw Error("cannot write " + path.string());
-}
+const size_t label_length_in_folder = 60;
 
 std::string read_file(const fs::path& path) {
     std::ifstream in(path, std::ios::binary);
@@ -60,6 +57,13 @@ std::string join(const std::vector<std::string>& parts) {
     return out;
 }
 
+std::string folder_word(const std::string& label) {
+    std::string out;
+    for (char c : label.substr(0, label_length_in_folder))
+        out += std::isalnum(static_cast<unsigned char>(c)) || c == '-' || c == '.' ? c : '_';
+    return out;
+}
+
 }  // namespace
 
 // ==== pool ====================================================================
@@ -76,6 +80,25 @@ JobPool::JobPool(std::string work_dir, std::string cache_dir, int workers)
         fs::create_directories(folder, error);
         if (error) throw Error("cannot create " + folder + ": " + error.message());
     }
+
+    // private run folder
+    std::string pattern = (fs::path(work_dir_) / "run-XXXXXX").string();
+    if (!::mkdtemp(pattern.data()))
+        throw Error("cannot create a run folder in " + work_dir_ + ": " + std::strerror(errno));
+    run_dir_ = pattern;
+    slot_busy_.assign(static_cast<size_t>(workers_), false);
+}
+
+// A pool with a failed run keeps its folder for the failed runs and drops
+// only the worker folders.
+JobPool::~JobPool() {
+    std::error_code error;
+    if (failed_ == 0) {
+        fs::remove_all(run_dir_, error);
+        return;
+    }
+    for (int slot = 0; slot < workers_; ++slot)
+        fs::remove_all(fs::path(run_dir_) / ("worker-" + std::to_string(slot)), error);
 }
 
 void JobPool::set_time_limit(double seconds) {
@@ -83,20 +106,49 @@ void JobPool::set_time_limit(double seconds) {
     time_limit_ = seconds;
 }
 
+void JobPool::say(const std::string& line) {
+    std::lock_guard<std::mutex> hold(output_lock_);
+    std::cerr << line << "\n";
+}
+
+// ==== worker slots ============================================================
+int JobPool::take_slot() {
+    std::unique_lock<std::mutex> hold(slot_lock_);
+    while (true) {
+        for (size_t slot = 0; slot < slot_busy_.size(); ++slot)
+            if (!slot_busy_[slot]) {
+                slot_busy_[slot] = true;
+                return static_cast<int>(slot);
+            }
+        slot_free_.wait(hold);
+    }
+}
+
+void JobPool::give_slot(int slot) {
+    {
+        std::lock_guard<std::mutex> hold(slot_lock_);
+        slot_busy_[static_cast<size_t>(slot)] = false;
+    }
+    slot_free_.notify_one();
+}
+
+// ==== batch ===================================================================
 std::vector<JobResult> JobPool::run(const std::vector<Job>& jobs) {
     const size_t total = jobs.size();
     std::vector<JobResult> results(total);
     ResultCache cache(cache_dir_);
 
     // keys
-    ReferenceHashes hashes;
     std::vector<std::string> keys;
-    for (const Job& job : jobs) {
-        check_job(job);
-        try {
-            keys.push_back(cache_key(job.deck, job.base_dir, &hashes));
-        } catch (const Error& problem) {
-            throw Error("ngspice job " + job.label + ": " + problem.what());
+    for (const Job& job : jobs) check_job(job);
+    {
+        std::lock_guard<std::mutex> hold(hashes_lock_);
+        for (const Job& job : jobs) {
+            try {
+                keys.push_back(cache_key(job.deck, job.base_dir, &hashes_));
+            } catch (const Error& problem) {
+                throw Error("ngspice job " + job.label + ": " + problem.what());
+            }
         }
     }
 
@@ -104,10 +156,17 @@ std::vector<JobResult> JobPool::run(const std::vector<Job>& jobs) {
     std::mutex progress_lock;
     size_t finished = 0;
     auto report = [&](size_t index, const std::string& note) {
-        std::lock_guard<std::mutex> hold(progress_lock);
         const JobResult& result = results[index];
-        std::cerr << "[spice] " << ++finished << "/" << total << " " << jobs[index].label
-                  << (result.ok ? " ok" : " FAILED: " + result.error) << note << "\n";
+        std::ostringstream line;
+        {
+            std::lock_guard<std::mutex> hold(progress_lock);
+            line << "[spice] " << ++finished << "/" << total << " " << jobs[index].label;
+        }
+        if (result.ok) line << " ok";
+        else line << (result.lost ? " LOST: " : " FAILED: ") << result.error;
+        if (result.attempts > 1) line << " (" << result.attempts << " attempts)";
+        line << note;
+        say(line.str());
     };
 
     // cache hits and repeated jobs
@@ -135,33 +194,24 @@ std::vector<JobResult> JobPool::run(const std::vector<Job>& jobs) {
 
     // workers
     std::atomic<size_t> next{0};
-    auto work = [&](int worker) {
-        std::string folder = (fs::path(work_dir_) / ("worker-" + std::to_string(worker))).string();
-        for (size_t slot = next++; slot < pending.size(); slot = next++) {
-            size_t index = pending[slot];
-            JobResult result;
-            try {
-                result = execute(jobs[index], keys[index], folder);
-            } catch (const std::exception& problem) {
-                result = JobResult{};
-                result.key = keys[index];
-                result.error = std::string("pool error: ") + problem.what();
-            }
+    auto work = [&]() {
+        for (size_t place = next++; place < pending.size(); place = next++) {
+            size_t index = pending[place];
+            JobResult result = execute(jobs[index], keys[index]);
             if (result.ok) {
                 try {
                     cache.store(keys[index], jobs[index].label, result);
                 } catch (const Error& problem) {
-                    std::lock_guard<std::mutex> hold(progress_lock);
-                    std::cerr << "[spice] " << problem.what() << "\n";
+                    say(std::string("[spice] ") + problem.what());
                 }
             }
             results[index] = std::move(result);
             report(index, "");
         }
     };
-    int count = static_cast<int>(std::min<size_t>(workers_, pending.size()));
+    size_t count = std::min<size_t>(static_cast<size_t>(workers_), pending.size());
     std::vector<std::thread> threads;
-    for (int worker = 0; worker < count; ++worker) threads.emplace_back(work, worker);
+    for (size_t worker = 0; worker < count; ++worker) threads.emplace_back(work);
     for (auto& thread : threads) thread.join();
 
     for (const auto& [index, same] : repeats) {
@@ -172,21 +222,73 @@ std::vector<JobResult> JobPool::run(const std::vector<Job>& jobs) {
     return results;
 }
 
-// ==== one run =================================================================
-JobResult JobPool::execute(const Job& job, const std::string& key, const std::string& folder) {
+// ==== one job =================================================================
+// A run killed by a signal, or one that ends without SDS_END and without a
+// failure line in its log, is started again in an emptied folder. A time-out
+// is not repeated, because the guard is there to stop a hang.
+JobResult JobPool::execute(const Job& job, const std::string& key) {
+    struct Hold {
+        JobPool& pool;
+        int slot;
+        ~Hold() { pool.give_slot(slot); }
+    } hold{*this, take_slot()};
+    const int slot = hold.slot;
+    std::string folder = (fs::path(run_dir_) / ("worker-" + std::to_string(slot))).string();
+
+    JobResult result;
+    for (int number = 1;; ++number) {
+        Ending ending = Ending::unstarted;
+        try {
+            result = attempt(job, key, folder, ending);
+        } catch (const std::exception& problem) {
+            result = JobResult{};
+            result.key = key;
+            result.error = std::string("pool error: ") + problem.what();
+            ending = Ending::unstarted;
+        }
+        result.attempts = number;
+        if (ending == Ending::finished) break;
+
+        result.lost = true;
+        if (ending != Ending::unfinished || number == max_attempts) break;
+        ++retries_;
+        say("[spice] " + job.label + " did not finish (" + result.error + "), retry " + std::to_string(number) +
+            " of " + std::to_string(max_attempts - 1));
+    }
+
+    if (!result.ok) {
+        try {
+            result.error += "; run folder kept as " + keep_failed(folder, job.label);
+        } catch (const std::exception& problem) {
+            result.error += std::string("; run folder not kept: ") + problem.what();
+        }
+    }
+    return result;
+}
+
+std::string JobPool::keep_failed(const std::string& folder, const std::string& label) {
+    int number = ++failed_;
+    fs::path kept = fs::path(run_dir_) / ("failed-" + std::to_string(number) + "-" + folder_word(label));
+    fs::rename(folder, kept);
+    return kept.string();
+}
+
+JobResult JobPool::attempt(const Job& job, const std::string& key, const std::string& folder, Ending& ending) {
     JobResult result;
     result.key = key;
+    ending = Ending::unstarted;
 
     // run folder
     fs::path run_dir(folder);
     empty_folder(run_dir);
-    write_file(run_dir / "deck.sp", absolute_references(job.deck, job.base_dir));
-    write_file(run_dir / ".spiceinit", spiceinit_text());
+    write_file_atomic((run_dir / "deck.sp").string(), absolute_references(job.deck, job.base_dir));
+    write_file_atomic((run_dir / ".spiceinit").string(), spiceinit_text());
 
     // ngspice
+    const double limit = time_limit_;
     fs::path log_path = run_dir / "deck.log";
     ProcessOutcome outcome = run_process({ngspice_program(), "-b", "deck.sp"}, run_dir.string(),
-                                         log_path.string(), {{"OMP_NUM_THREADS", "1"}}, time_limit_);
+                                         log_path.string(), {{"OMP_NUM_THREADS", "1"}}, limit);
     if (!outcome.started) {
         result.error = "ngspice could not be started: " + outcome.start_error;
         return result;
@@ -196,7 +298,7 @@ JobResult JobPool::execute(const Job& job, const std::string& key, const std::st
     std::vector<std::string> problems;
     if (outcome.timed_out) {
         std::ostringstream text;
-        text << "time-out after " << time_limit_ << " s, ngspice killed";
+        text << "time-out after " << limit << " s, ngspice killed";
         problems.push_back(text.str());
     } else if (outcome.signal) {
         problems.push_back("ngspice killed by signal " + std::to_string(outcome.signal));
@@ -217,8 +319,13 @@ JobResult JobPool::execute(const Job& job, const std::string& key, const std::st
     }
     if (!scan.end_marker && !outcome.timed_out) problems.push_back("no SDS_END line in the log");
 
+    // how it ended
+    if (outcome.timed_out) ending = Ending::hung;
+    else if (outcome.signal || (!scan.end_marker && scan.problems.empty())) ending = Ending::unfinished;
+    else ending = Ending::finished;
+
     // tables
-    if (!outcome.timed_out) {
+    if (ending == Ending::finished) {
         for (const std::string& name : job.tables) {
             fs::path path = run_dir / name;
             if (!fs::is_regular_file(path)) {

@@ -4,9 +4,13 @@
 #pragma once
 
 #include <atomic>
+#include <condition_variable>
 #include <map>
+#include <mutex>
 #include <string>
 #include <vector>
+
+#include "spice/deck_key.hpp"
 
 namespace sds {
 
@@ -22,6 +26,11 @@ struct Job {
 struct JobResult {
     bool ok = false;
     bool from_cache = false;
+    // The run did not finish by itself (killed on every attempt, timed out or
+    // never started), so its failure says nothing about the circuit. The flow
+    // must fail the stage instead of treating the point as a failed sample.
+    bool lost = false;
+    int attempts = 0;  // tries made, 0 for a cache hit
     std::string error;
     std::string key;
     std::map<std::string, double> values;
@@ -29,9 +38,16 @@ struct JobResult {
 };
 
 // ==== pool ====================================================================
+// One pool serves a whole run. run() may be called from several threads at
+// once, and at most `workers` ngspice processes run at a time across all
+// calls. Run folders live in a private folder WORK/run-XXXXXX of this pool,
+// so pools of other processes on the same work folder never touch them.
 class JobPool {
 public:
     JobPool(std::string work_dir, std::string cache_dir, int workers = 2);
+    ~JobPool();
+    JobPool(const JobPool&) = delete;
+    JobPool& operator=(const JobPool&) = delete;
 
     // Results come back in job order. A failed run gives ok = false with the
     // reason; bad jobs and unreadable referenced files throw sds::Error.
@@ -39,19 +55,46 @@ public:
 
     int runs() const { return runs_; }
     int cache_hits() const { return cache_hits_; }
+    int retries() const { return retries_; }
 
     // Guard against a hung ngspice, 600 s unless set.
     void set_time_limit(double seconds);
 
+    // Private folder of this pool. It is removed with the pool unless a run
+    // failed, and every failed run keeps its own sub-folder.
+    const std::string& run_folder() const { return run_dir_; }
+
+    static constexpr int max_attempts = 3;
+
 private:
-    JobResult execute(const Job& job, const std::string& key, const std::string& folder);
+    enum class Ending { finished, unfinished, hung, unstarted };
+
+    JobResult execute(const Job& job, const std::string& key);
+    JobResult attempt(const Job& job, const std::string& key, const std::string& folder, Ending& ending);
+    std::string keep_failed(const std::string& folder, const std::string& label);
+    int take_slot();
+    void give_slot(int slot);
+    void say(const std::string& line);
 
     std::string work_dir_;
     std::string cache_dir_;
+    std::string run_dir_;
     int workers_;
-    double time_limit_ = 600.0;
+    std::atomic<double> time_limit_{600.0};
+
     std::atomic<int> runs_{0};
     std::atomic<int> cache_hits_{0};
+    std::atomic<int> retries_{0};
+    std::atomic<int> failed_{0};
+
+    std::mutex slot_lock_;
+    std::condition_variable slot_free_;
+    std::vector<bool> slot_busy_;
+
+    std::mutex hashes_lock_;
+    ReferenceHashes hashes_;
+
+    std::mutex output_lock_;
 };
 
 }  // namespace sds

@@ -3,6 +3,7 @@
 // ------------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include <chrono>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -201,6 +202,56 @@ TEST_F(SpiceKey, LibrarySectionHeaderIsNoReference) {
     ASSERT_EQ(refs.size(), 1u);
     EXPECT_EQ(refs[0].path, "a b.txt");
     EXPECT_FALSE(refs[0].spice);
+}
+
+// ==== shared digests ==========================================================
+TEST_F(SpiceKey, KeyMaterialIsUnchanged) {
+    write("part.sp", "* part\nC1 a 0   1p\n");
+    const std::string deck = "pinned layout\n.include part.sp\nR1 a 0 1k\n";
+
+    // schema, ngspice version, .spiceinit and normalised deck, each as SIZE:TEXT
+    std::string normalised = "pinned layout\n.include sha256:" + sds::sha256_hex("C1 a 0 1p\n") + "\nR1 a 0 1k\n";
+    std::string material;
+    for (const std::string& field : {std::string("sds-cache-1"), sds::ngspice_version(), sds::spiceinit_text(),
+                                     normalised})
+        material += std::to_string(field.size()) + ":" + field + "\n";
+
+    sds::ReferenceHashes hashes;
+    EXPECT_EQ(sds::cache_key(deck, folder), sds::sha256_hex(material));
+    EXPECT_EQ(sds::cache_key(deck, folder, &hashes), sds::sha256_hex(material));
+    EXPECT_EQ(sds::cache_key(deck, folder, &hashes), sds::sha256_hex(material));
+}
+
+TEST_F(SpiceKey, SharedDigestsSeeChangedFiles) {
+    const std::string deck = "top\n.inc 'lib/outer.sp'\nR2 b 0 1k\n.end\n";
+    write("lib/outer.sp", ".include inner.sp\n");
+    write("lib/inner.sp", "R1 a b 1k\n");
+    sds::ReferenceHashes hashes;
+    std::string first = sds::cache_key(deck, folder, &hashes);
+
+    // nested file of another size
+    write("lib/inner.sp", "R1 a b 10k\n");
+    std::string second = sds::cache_key(deck, folder, &hashes);
+    EXPECT_NE(second, first);
+    EXPECT_EQ(second, key(deck));
+
+    // same size, other time
+    fs::path inner = fs::path(folder) / "lib/inner.sp";
+    auto time = fs::last_write_time(inner);
+    write("lib/inner.sp", "R1 a b 20k\n");
+    fs::last_write_time(inner, time + std::chrono::seconds(5));
+    std::string third = sds::cache_key(deck, folder, &hashes);
+    EXPECT_NE(third, second);
+    EXPECT_EQ(third, key(deck));
+
+    // top file
+    write("lib/outer.sp", ".include inner.sp\n.param unused=1\n");
+    EXPECT_EQ(sds::cache_key(deck, folder, &hashes), key(deck));
+    EXPECT_NE(sds::cache_key(deck, folder, &hashes), third);
+
+    // removed file
+    fs::remove(inner);
+    EXPECT_THROW(sds::cache_key(deck, folder, &hashes), sds::Error);
 }
 
 // ==== deck for the run folder =================================================

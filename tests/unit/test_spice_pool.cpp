@@ -4,14 +4,17 @@
 #include <gtest/gtest.h>
 
 #include <algorithm>
+#include <atomic>
 #include <cctype>
 #include <cmath>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
+#include <thread>
 
 #include "common/error.hpp"
+#include "common/files.hpp"
 #include "common/kit.hpp"
 #include "spice/cache.hpp"
 #include "spice/deck_key.hpp"
@@ -87,7 +90,8 @@ TEST_F(SpicePool, HealthyRunIsCachedAndReused) {
     EXPECT_DOUBLE_EQ(rows.back()[1], first.values.at("vfinal"));
 
     // run folder
-    fs::path run_dir = fs::path(work) / "worker-0";
+    fs::path run_dir = fs::path(pool.run_folder()) / "worker-0";
+    EXPECT_EQ(fs::path(pool.run_folder()).parent_path(), fs::path(work));
     EXPECT_EQ(sds::read_text_file((run_dir / ".spiceinit").string()),
               "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n");
     EXPECT_NE(sds::read_text_file((run_dir / "deck.log").string()).find("SDS_END"), std::string::npos);
@@ -156,7 +160,6 @@ TEST_F(SpicePool, FailedRunsNameTheCauseAndStayOutOfCache) {
     };
     std::vector<Case> cases = {
         {case_job("timestep_too_small", {"out.txt"}, 5e-9), "timestep too small"},
-        {case_job("no_end_marker", {"out.txt"}, 10e-9), "no sds_end line"},
         {case_job("short_table", {"out.txt"}, 10e-9), "short of the span"},
         {case_job("prints_nan"), "value of x is not finite"},
         {case_job("syntax_error"), "exit status 1"},
@@ -170,6 +173,8 @@ TEST_F(SpicePool, FailedRunsNameTheCauseAndStayOutOfCache) {
         int before = pool.runs();
         sds::JobResult result = pool.run({item.job}).at(0);
         EXPECT_FALSE(result.ok) << item.job.label;
+        EXPECT_FALSE(result.lost) << item.job.label;
+        EXPECT_EQ(result.attempts, 1) << item.job.label;
         EXPECT_NE(lower(result.error).find(item.cause), std::string::npos)
             << item.job.label << ": " << result.error;
         EXPECT_TRUE(result.values.empty());
@@ -182,6 +187,61 @@ TEST_F(SpicePool, FailedRunsNameTheCauseAndStayOutOfCache) {
         EXPECT_EQ(pool.runs(), before + 2) << item.job.label;
     }
     EXPECT_EQ(pool.cache_hits(), 0);
+    EXPECT_EQ(pool.retries(), 0);
+}
+
+// A deck that never echoes the marker looks like a run cut short.
+TEST_F(SpicePool, RunWithoutMarkerIsRetriedThenLost) {
+    sds::JobPool pool(work, cache);
+    sds::JobResult result = pool.run({case_job("no_end_marker", {"out.txt"}, 10e-9)}).at(0);
+    EXPECT_FALSE(result.ok);
+    EXPECT_TRUE(result.lost);
+    EXPECT_EQ(result.attempts, sds::JobPool::max_attempts);
+    EXPECT_EQ(pool.runs(), 3);
+    EXPECT_EQ(pool.retries(), 2);
+    EXPECT_NE(lower(result.error).find("no sds_end line"), std::string::npos) << result.error;
+    EXPECT_FALSE(fs::exists(entry(result.key)));
+}
+
+TEST_F(SpicePool, FailedRunKeepsItsFolder) {
+    std::string private_folder, kept;
+    {
+        sds::JobPool pool(work, cache);
+        private_folder = pool.run_folder();
+        std::vector<sds::JobResult> results = pool.run({case_job("syntax_error"), case_job("prints_nan")});
+        std::vector<std::string> folders;
+        for (const auto& result : results) {
+            ASSERT_FALSE(result.ok);
+            size_t at = result.error.find("run folder kept as ");
+            ASSERT_NE(at, std::string::npos) << result.error;
+            folders.push_back(result.error.substr(at + std::string("run folder kept as ").size()));
+        }
+        EXPECT_NE(folders[0], folders[1]);
+
+        // a later run does not empty them
+        ASSERT_TRUE(pool.run({rc_job()}).at(0).ok);
+        EXPECT_NE(sds::read_text_file(folders[0] + "/deck.sp").find("C1 out 0 1p 2p 3p"), std::string::npos);
+        EXPECT_NE(sds::read_text_file(folders[1] + "/deck.log").find("x = nan"), std::string::npos);
+        kept = folders[0];
+    }
+    EXPECT_TRUE(fs::is_regular_file(kept + "/deck.log"));
+    EXPECT_FALSE(fs::exists(private_folder + "/worker-0"));
+}
+
+TEST_F(SpicePool, CleanPoolRemovesItsFolder) {
+    std::string private_folder;
+    {
+        sds::JobPool pool(work, cache);
+        private_folder = pool.run_folder();
+        ASSERT_TRUE(pool.run({rc_job()}).at(0).ok);
+        EXPECT_TRUE(fs::is_directory(private_folder + "/worker-0"));
+
+        // a second pool on the same work folder has a folder of its own
+        sds::JobPool other(work, cache);
+        EXPECT_NE(other.run_folder(), private_folder);
+    }
+    EXPECT_FALSE(fs::exists(private_folder));
+    EXPECT_TRUE(fs::is_empty(work));
 }
 
 TEST_F(SpicePool, LongFailureListIsCut) {
@@ -204,6 +264,9 @@ TEST_F(SpicePool, HungRunIsKilled) {
     sds::JobResult result = pool.run({case_job("hung")}).at(0);
     EXPECT_FALSE(result.ok);
     EXPECT_NE(result.error.find("time-out"), std::string::npos) << result.error;
+    EXPECT_TRUE(result.lost);
+    EXPECT_EQ(result.attempts, 1);
+    EXPECT_EQ(pool.retries(), 0);
     EXPECT_FALSE(fs::exists(entry(result.key)));
 }
 
@@ -266,6 +329,64 @@ TEST_F(SpicePool, IncompleteOrGarbledEntryIsNotRead) {
     EXPECT_FALSE(result.ok);
     EXPECT_EQ(pool.runs(), 5);
     EXPECT_TRUE(pool.run({rc_job()}).at(0).from_cache);
+}
+
+TEST_F(SpicePool, GarbledEntriesAreMisses) {
+    sds::JobPool pool(work, cache);
+    sds::JobResult good = pool.run({rc_job()}).at(0);
+    ASSERT_TRUE(good.ok) << good.error;
+    std::string path = entry(good.key);
+    std::string head = "{\"schema\":\"sds-cache-1\",\"key\":\"" + good.key + "\",";
+
+    sds::ResultCache reader(cache);
+    for (const std::string& text :
+         {std::string(""), std::string("[1,2]"), std::string("{\"schema\":3}"),
+          head + "\"values\":[\"a\"],\"tables\":{}}",
+          head + "\"values\":{\"x\":\"one\"},\"tables\":{}}",
+          head + "\"values\":{},\"tables\":5}",
+          head + "\"values\":{},\"tables\":{\"rc_out.txt\":[[\"a\",1]]}}",
+          head + "\"values\":{},\"tables\":{\"rc_out.txt\":[[0,1],[1e-8]]}}",
+          head + "\"values\":{},\"tables\":{\"rc_out.txt\":{}}}"}) {
+        sds::write_file_atomic(path, text);
+        sds::JobResult loaded;
+        EXPECT_FALSE(reader.load(good.key, rc_job(), loaded)) << text;
+        EXPECT_FALSE(loaded.ok) << text;
+    }
+}
+
+TEST_F(SpicePool, OnlyPassedResultsAreStored) {
+    sds::ResultCache store(cache);
+    sds::JobResult result;
+    result.key = std::string(64, 'b');
+    EXPECT_THROW(store.store(result.key, "failed", result), sds::Error);
+    result.ok = true;
+    result.lost = true;
+    EXPECT_THROW(store.store(result.key, "lost", result), sds::Error);
+    EXPECT_FALSE(fs::exists(store.entry_path(result.key)));
+}
+
+// A reader racing a writer of the same entry sees the whole entry or none.
+TEST_F(SpicePool, ReaderNeverSeesPartialEntry) {
+    sds::JobPool pool(work, cache);
+    sds::JobResult good = pool.run({rc_job()}).at(0);
+    ASSERT_TRUE(good.ok) << good.error;
+
+    sds::ResultCache store(cache);
+    std::atomic<bool> done{false};
+    std::thread writer([&] {
+        for (int n = 0; n < 200; ++n) store.store(good.key, "rc", good);
+        done = true;
+    });
+    int loads = 0, misses = 0;
+    while (!done || loads < 200) {
+        sds::JobResult loaded;
+        if (!store.load(good.key, rc_job(), loaded) || loaded.tables != good.tables) ++misses;
+        ++loads;
+    }
+    writer.join();
+    EXPECT_EQ(misses, 0) << "of " << loads << " loads";
+    for (const auto& item : fs::directory_iterator(fs::path(entry(good.key)).parent_path()))
+        EXPECT_EQ(item.path().extension(), ".json") << item.path();
 }
 
 // ==== sky130 operating point ==================================================

@@ -31,10 +31,12 @@ The main job writes these files.
 | `build/models/LIB/CORNER/CELL.json` | grids, calibrated deviations, points used, ngspice runs, checks |
 | `build/routes/LIB/CORNER/NAME.sp`, `NAME.spef` | check loads (0.5, 1 and 2 mm of met1 and met3, N of 1, 2 and 4) as subcircuits and SPEF, each read by OpenSTA |
 | `build/cache/` | reduced ngspice results, keyed by the SHA-256 of the normalised deck |
+| `build/runs/.../run-XXXXXX/failed-N-LABEL/` | deck, log and tables of a failed ngspice run, kept for inspection (a run folder without failures is removed) |
 
 `sds characterise --lib hdll --corner tt_025C_1v80 --cell inv_2 -j 2` narrows the run; `-j` sets the
-number of ngspice workers (two by default, one thread each). `sds routes` writes the route loads of the
-libraries and corners already characterised. `sds ladders` runs the AC test of the ladders against a
+number of ngspice workers (two by default, one thread each). An ngspice run killed by a signal or
+ending without its end marker is started again, up to three attempts in all. `sds routes` writes the
+route loads of the libraries and corners already characterised. `sds ladders` runs the AC test of the ladders against a
 line of 1000 sections and prints its figures; `signoff run` calls it as the bench `ladder`, and
 `sds ladders --report doc/ladders.rst` writes the short report.
 
