@@ -64,7 +64,8 @@ SpefCheck check_spef_with_sta(const SpefCheckInputs& inputs, const std::string& 
     const std::string work = absolute(work_dir);
     const std::string log = work + "/sta_read_spef.log";
 
-    // run_process appends, so a log left by an earlier run must go first
+    // a log left by an earlier run must not pass for this run's, should the
+    // tool never start
     fs::remove(log, code);
     if (fs::exists(log)) return failed("cannot remove the old log " + log);
 
