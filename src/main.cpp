@@ -70,6 +70,7 @@ int main(int argc, char** argv) {
 
     if (*routes) {
         try {
+            sds::check_path_characters(options.build_dir);
             int failures = 0;
             for (const auto& library_name : libraries)
                 for (const auto& corner_name : corners) {
@@ -143,11 +144,7 @@ int main(int argc, char** argv) {
             for (const auto& cell : cells) sds::full_cell_name(library, cell);
             for (const auto& corner_name : corners) tasks.push_back({library, sds::parse_corner(corner_name)});
         }
-        // ngspice include lines end at a blank, so the decks could not name
-        // files under such a folder
-        if (std::filesystem::absolute(options.build_dir).string().find_first_of(" \t\n") != std::string::npos)
-            throw sds::Error("build folder " + std::filesystem::absolute(options.build_dir).string() +
-                             " holds a blank, which ngspice include lines cannot carry");
+        sds::check_path_characters(options.build_dir);
         sds::check_writable(options.build_dir);
 
         // One pool serves every library and corner, so -j bounds the ngspice

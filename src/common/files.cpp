@@ -3,6 +3,8 @@
 // ------------------------------------------------------------------------------
 #include "common/files.hpp"
 
+#include <cctype>
+
 #include <atomic>
 #include <cerrno>
 #include <cstdio>
@@ -81,6 +83,20 @@ void write_file_atomic(const std::string& path, const std::string& text) {
     if (!written) {
         ::unlink(temporary.c_str());
         throw Error("cannot write " + path + ": " + reason(failure));
+    }
+}
+
+void check_path_characters(const std::string& folder) {
+    if (folder.empty()) throw Error("no folder given for the output");
+    const std::string path = fs::absolute(folder).string();
+    for (char c : path) {
+        if (std::isalnum(static_cast<unsigned char>(c)) || std::string("/._-+,=@%~").find(c) != std::string::npos)
+            continue;
+        std::string shown = std::isprint(static_cast<unsigned char>(c)) ? std::string(1, c)
+                                                                         : "code " + std::to_string(int(c) & 0xff);
+        throw Error("folder " + path + " holds the character '" + shown +
+                    "', which ngspice, Yosys or Tcl scripts would read as syntax; use letters, digits and / . _ - "
+                    "+ , = @ % ~");
     }
 }
 

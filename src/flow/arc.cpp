@@ -190,6 +190,11 @@ void run_transistor_decks(const CellContext& context, const SampledStage& stage,
         }
     }
 
+    for (const auto& deck : decks)
+        if (!std::isfinite(deck.window) || !(deck.window > 0))
+            throw Error("check transients: no usable first window from a switching current of " +
+                        format_number(stage.switching_current) + " A");
+
     // first runs, then longer runs of any deck whose outputs have not settled
     Job pin_job = pin_capacitance_job(context, header, arc);
     std::vector<size_t> open = {0, 1};

@@ -163,3 +163,18 @@ TEST_F(CommonFiles, FolderUnderAFileIsRefused) {
     }
     EXPECT_THROW(sds::check_writable(""), sds::Error);
 }
+
+TEST_F(CommonFiles, PathCharactersOfTheBuildFolder) {
+    sds::check_path_characters("/tmp/build-1.2_a+b,c=d@e%f~g/x");
+    sds::check_path_characters("relative/build");
+    for (const char* odd : {" ", "\t", "#", ";", "$", "[", "]", "\"", "'", "`", "(", "*", "?", "\\", "{"}) {
+        std::string path = "/tmp/build" + std::string(odd) + "x";
+        try {
+            sds::check_path_characters(path);
+            ADD_FAILURE() << "no error for " << path;
+        } catch (const sds::Error& problem) {
+            EXPECT_NE(std::string(problem.what()).find("holds the character"), std::string::npos) << problem.what();
+        }
+    }
+    EXPECT_THROW(sds::check_path_characters(""), sds::Error);
+}
