@@ -157,6 +157,7 @@ int main(int argc, char** argv) {
                 if (!cell.written) ++failures;
             }
             if (!outcome.liberty_path.empty() && std::ifstream(outcome.liberty_path)) {
+                sds::ScopedPhase timer(outcome.phases, "mapping");
                 auto mapping = sds::map_design_with_yosys(
                     outcome.liberty_path,
                     options.build_dir + "/synth/" + task.library.short_name + "_" + task.corner.name);
@@ -165,6 +166,7 @@ int main(int argc, char** argv) {
             }
             out << task.library.name << " " << task.corner.name << ": " << outcome.ngspice_runs << " ngspice runs, "
                 << outcome.cache_hits << " from the cache, " << static_cast<int>(seconds) << " s\n";
+            out << task.library.name << " " << task.corner.name << ": " << sds::phase_line(outcome.phases) << "\n";
             return out.str();
         };
 

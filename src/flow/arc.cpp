@@ -8,6 +8,7 @@
 #include <iostream>
 
 #include "common/error.hpp"
+#include "common/phase.hpp"
 #include "model/evaluator.hpp"
 #include "model/measure.hpp"
 #include "spice/template.hpp"
@@ -48,6 +49,7 @@ void run_checks(const CellContext& context, const SampledStage& stage, const Dri
         double slew = settings.slew_min * std::pow(settings.slew_max / settings.slew_min, design(c, 0));
         double load = settings.load_min * std::pow(arc.max_capacitance / settings.load_min, design(c, 1));
         for (int edge = 0; edge < 2; ++edge, ++k) {
+            ScopedPhase timer("checks");
             CheckCase check;
             check.slew = slew;
             check.load = load;
@@ -153,6 +155,7 @@ void run_pin_capacitance(const CellContext& context, const LibertyHeader& header
 // ==== confidence ==============================================================
 void run_confidence(const SampledStage& stage, const LibertyHeader& header, ArcResult& arc,
                     const ArcSettings& settings) {
+    ScopedPhase timer("confidence");
     auto drivers = posterior_drivers(stage, settings.posterior_samples, settings.seed);
     const int n = settings.confidence_points;
     for (int edge = 0; edge < 2; ++edge) {
@@ -263,6 +266,7 @@ ArcResult characterise_arc(const CellContext& context, const SampledStage& stage
     // max_capacitance: the weaker edge's output reaches the slew limit
     arc.max_capacitance = settings.load_search_max;
     for (int edge = 0; edge < 2; ++edge) {
+        ScopedPhase timer("tables");
         double load = max_capacitance_for_slew(evaluator(edge == 0), settings.slew_min, settings.max_slew,
                                                settings.load_min, settings.load_search_max);
         arc.max_capacitance = std::min(arc.max_capacitance, load);
@@ -270,6 +274,7 @@ ArcResult characterise_arc(const CellContext& context, const SampledStage& stage
 
     // tables by output edge
     for (int edge = 0; edge < 2; ++edge) {
+        ScopedPhase timer("tables");
         bool input_rising = edge == 0;
         bool output_rising = input_rising != arc.spec.negative;
         RefineReport report;

@@ -7,6 +7,7 @@
 #include <filesystem>
 
 #include "common/error.hpp"
+#include "common/phase.hpp"
 
 namespace sds {
 
@@ -52,6 +53,7 @@ std::string instance_line(const CellContext& context, const std::string& name,
 }
 
 JobResult run_one(JobPool& pool, const Job& job) {
+    ScopedPhase timer("ngspice");
     auto results = pool.run({job});
     if (!results.front().ok) throw Error("ngspice run " + job.label + " failed: " + results.front().error);
     return results.front();

@@ -47,6 +47,7 @@ void extract_netlists(const Library& library, const std::vector<std::string>& ce
 LibraryOutcome characterise_library(const Library& library, const Corner& corner,
                                     const std::vector<std::string>& cells, const RunOptions& options) {
     LibraryOutcome outcome;
+    PhaseBinding phases(outcome.phases);
     for (const auto& cell : cells) full_cell_name(library, cell);
     extract_netlists(library, supported_cells(), options.build_dir);
     LibertyHeader header = read_kit_header(read_text_file(kit_liberty_path(library, corner)));

@@ -6,6 +6,7 @@
 #include <string>
 #include <vector>
 
+#include "common/phase.hpp"
 #include "flow/arc.hpp"
 
 namespace sds {
@@ -28,6 +29,7 @@ struct LibraryOutcome {
     std::vector<CellOutcome> cells;
     int ngspice_runs = 0;
     int cache_hits = 0;
+    PhaseTimes phases;
 };
 
 // Extracts the missing netlists of all six cells with signoff, characterises

@@ -8,6 +8,8 @@
 #include <iostream>
 
 #include "common/error.hpp"
+#include "common/parallel.hpp"
+#include "common/phase.hpp"
 #include "spice/template.hpp"
 #include "surrogate/design.hpp"
 
@@ -89,16 +91,35 @@ Eigen::VectorXd training_values(const SampledStage& stage, double OperatingPoint
     return Eigen::Map<Eigen::VectorXd>(values.data(), values.size());
 }
 
+// Each fit runs on a thread of its own, seven with three pieces per split.
+// The fits share no state, which keeps every result independent of the
+// thread count and of the order in which the threads finish.
 void fit_all(SampledStage& stage) {
+    ScopedPhase timer("fits");
     Eigen::MatrixXd inputs = training_inputs(stage);
-    stage.current_gp.fit(inputs, training_values(stage, &OperatingPoint::current));
-    stage.c_oo_gp.fit(inputs, training_values(stage, &OperatingPoint::c_oo));
-    stage.c_oi_gp.fit(inputs, training_values(stage, &OperatingPoint::c_oi));
+    Eigen::VectorXd current = training_values(stage, &OperatingPoint::current);
+    std::vector<ParallelJob> jobs = {[&] { stage.current_gp.fit(inputs, current); }};
+    for (auto* split : {&stage.c_oo_gp, &stage.c_oi_gp}) {
+        auto field = split == &stage.c_oo_gp ? &OperatingPoint::c_oo : &OperatingPoint::c_oi;
+        for (auto& job : split->fit_jobs(inputs, training_values(stage, field))) jobs.push_back(std::move(job));
+    }
+    run_together(jobs);
+}
+
+void fit_input_row(SampledStage& stage) {
+    ScopedPhase timer("fits");
+    Eigen::MatrixXd inputs = training_inputs(stage);
+    std::vector<ParallelJob> jobs = stage.c_ii_gp.fit_jobs(inputs, training_values(stage, &OperatingPoint::c_ii));
+    for (auto& job : stage.c_io_gp.fit_jobs(inputs, training_values(stage, &OperatingPoint::c_io)))
+        jobs.push_back(std::move(job));
+    run_together(jobs);
 }
 
 Eigen::MatrixXd grid_inputs(int nodes) { return uniform_grid(2, nodes); }
 
 void update_scales(SampledStage& stage, const SamplingOptions& options) {
+    ScopedPhase timer("grids");
+
     // switching current: input at a rail, output between the rails
     const int count = options.grid_nodes;
     Eigen::MatrixXd rails(2 * count, 2);
@@ -145,6 +166,7 @@ DenseCheck run_dense(const CellContext& context, SampledStage& stage, const Samp
     job.tables = {"dense.txt"};
     ++stage.runs;
     auto result = run_one(pool, job);
+    ScopedPhase timer("grids");
     const auto& rows = result.tables.at("dense.txt");
     if (rows.size() != static_cast<size_t>(n * n))
         throw Error(job.label + ": " + std::to_string(rows.size()) + " rows, expected " + std::to_string(n * n));
@@ -382,7 +404,11 @@ std::vector<OperatingPoint> measure_points(const CellContext& context, const Arc
     job.label = context.cell + "/" + context.corner.name + "/" + arc.pin + "/opac" + std::to_string(round);
     job.deck = render_template(load_deck_template("opac"), values);
     job.tables = tables;
-    auto result = pool.run({job}).front();
+    JobResult result;
+    {
+        ScopedPhase timer("ngspice");
+        result = pool.run({job}).front();
+    }
     ++runs;
 
     std::vector<OperatingPoint> points(count);
@@ -494,9 +520,12 @@ SampledStage sample_stage(const CellContext& context, const ArcSpec& arc, double
     std::vector<BatchScore> current_history, c_oo_history, c_oi_history;
     for (int round = 1; round <= options.max_rounds && !stage.converged; ++round) {
         Eigen::VectorXd current_mean, current_sd, c_oo_mean, c_oo_sd, c_oi_mean, c_oi_sd;
-        stage.current_gp.predict(candidates, current_mean, &current_sd);
-        stage.c_oo_gp.predict(candidates, c_oo_mean, &c_oo_sd);
-        stage.c_oi_gp.predict(candidates, c_oi_mean, &c_oi_sd);
+        {
+            ScopedPhase timer("grids");
+            run_together({[&] { stage.current_gp.predict(candidates, current_mean, &current_sd); },
+                          [&] { stage.c_oo_gp.predict(candidates, c_oo_mean, &c_oo_sd); },
+                          [&] { stage.c_oi_gp.predict(candidates, c_oi_mean, &c_oi_sd); }});
+        }
         double current_tolerance = options.current_target * stage.switching_current;
         double capacitance_tolerance = options.capacitance_target * stage.largest_capacitance;
         Eigen::VectorXd score = (current_sd / current_tolerance)
@@ -524,6 +553,7 @@ SampledStage sample_stage(const CellContext& context, const ArcSpec& arc, double
         }
         record.points = static_cast<int>(good.size());
         if (!good.empty()) {
+            ScopedPhase timer("grids");
             Eigen::MatrixXd at(good.size(), 2);
             Eigen::VectorXd measured_current(good.size()), measured_oo(good.size()), measured_oi(good.size());
             for (size_t i = 0; i < good.size(); ++i) {
@@ -588,25 +618,30 @@ SampledStage sample_stage(const CellContext& context, const ArcSpec& arc, double
         stage.c_oi_calibration = calibration_factor(c_oi_history);
     }
     Eigen::MatrixXd grid = grid_inputs(options.grid_nodes);
-    Eigen::VectorXd mean, sd;
-    stage.current_gp.predict(grid, mean, &sd);
-    stage.current = grid_table(stage, mean, "current");
-    stage.current_sd = grid_table(stage, sd * stage.current_calibration, "current_sd");
-    stage.c_oo_gp.predict(grid, mean, &sd);
-    stage.c_oo = grid_table(stage, mean, "c_oo");
-    stage.c_oo_sd = grid_table(stage, sd * stage.c_oo_calibration, "c_oo_sd");
-    stage.c_oi_gp.predict(grid, mean, &sd);
-    stage.c_oi = grid_table(stage, mean, "c_oi");
-    stage.c_oi_sd = grid_table(stage, sd * stage.c_oi_calibration, "c_oi_sd");
+    {
+        ScopedPhase timer("grids");
+        Eigen::VectorXd current_mean, current_sd, c_oo_mean, c_oo_sd, c_oi_mean, c_oi_sd;
+        run_together({[&] { stage.current_gp.predict(grid, current_mean, &current_sd); },
+                      [&] { stage.c_oo_gp.predict(grid, c_oo_mean, &c_oo_sd); },
+                      [&] { stage.c_oi_gp.predict(grid, c_oi_mean, &c_oi_sd); }});
+        stage.current = grid_table(stage, current_mean, "current");
+        stage.current_sd = grid_table(stage, current_sd * stage.current_calibration, "current_sd");
+        stage.c_oo = grid_table(stage, c_oo_mean, "c_oo");
+        stage.c_oo_sd = grid_table(stage, c_oo_sd * stage.c_oo_calibration, "c_oo_sd");
+        stage.c_oi = grid_table(stage, c_oi_mean, "c_oi");
+        stage.c_oi_sd = grid_table(stage, c_oi_sd * stage.c_oi_calibration, "c_oi_sd");
+    }
 
     // input row, fitted once at the end
-    Eigen::MatrixXd inputs = training_inputs(stage);
-    stage.c_ii_gp.fit(inputs, training_values(stage, &OperatingPoint::c_ii));
-    stage.c_io_gp.fit(inputs, training_values(stage, &OperatingPoint::c_io));
-    stage.c_ii_gp.predict(grid, mean);
-    stage.c_ii = grid_table(stage, mean, "c_ii");
-    stage.c_io_gp.predict(grid, mean);
-    stage.c_io = grid_table(stage, mean, "c_io");
+    fit_input_row(stage);
+    {
+        ScopedPhase timer("grids");
+        Eigen::VectorXd mean;
+        stage.c_ii_gp.predict(grid, mean);
+        stage.c_ii = grid_table(stage, mean, "c_ii");
+        stage.c_io_gp.predict(grid, mean);
+        stage.c_io = grid_table(stage, mean, "c_io");
+    }
 
     // checks the fit never saw
     stage.dense = run_dense(context, stage, options, pool);
@@ -629,13 +664,20 @@ DriverStage driver_from(const SampledStage& stage) {
 
 std::vector<DriverStage> posterior_drivers(const SampledStage& stage, int count, unsigned seed) {
     Eigen::MatrixXd grid = grid_inputs(stage.input_axis.count);
-    Eigen::MatrixXd current = stage.current_gp.sample(grid, count, seed);
-    Eigen::MatrixXd c_oo = stage.c_oo_gp.sample(grid, count, seed + 1);
-    Eigen::MatrixXd c_oi = stage.c_oi_gp.sample(grid, count, seed + 2);
+    Eigen::MatrixXd current, c_oo, c_oi;
     Eigen::VectorXd mean_current, mean_oo, mean_oi;
-    stage.current_gp.predict(grid, mean_current);
-    stage.c_oo_gp.predict(grid, mean_oo);
-    stage.c_oi_gp.predict(grid, mean_oi);
+    run_together({[&] {
+                      current = stage.current_gp.sample(grid, count, seed);
+                      stage.current_gp.predict(grid, mean_current);
+                  },
+                  [&] {
+                      c_oo = stage.c_oo_gp.sample(grid, count, seed + 1);
+                      stage.c_oo_gp.predict(grid, mean_oo);
+                  },
+                  [&] {
+                      c_oi = stage.c_oi_gp.sample(grid, count, seed + 2);
+                      stage.c_oi_gp.predict(grid, mean_oi);
+                  }});
 
     // draws scaled about the mean by the calibration factors
     std::vector<DriverStage> drivers;

@@ -101,9 +101,12 @@ MatrixXd scaled_columns(const MatrixXd& points, const VectorXd& length_scales) {
     return scaled;
 }
 
+double matern(double distance, double signal, double decay) {
+    return signal * (1.0 + root_five * distance + 5.0 / 3.0 * distance * distance) * decay;
+}
+
 double matern(double distance, double signal) {
-    return signal * (1.0 + root_five * distance + 5.0 / 3.0 * distance * distance) *
-           std::exp(-root_five * distance);
+    return matern(distance, signal, std::exp(-root_five * distance));
 }
 
 // Columns of left against columns of right, both already divided by the
@@ -126,6 +129,28 @@ MatrixXd self_covariance(const MatrixXd& scaled, double signal) {
         result(j, j) = signal;
         for (Index i = j + 1; i < count; ++i) {
             double value = matern((scaled.col(i) - scaled.col(j)).norm(), signal);
+            result(i, j) = value;
+            result(j, i) = value;
+        }
+    }
+    return result;
+}
+
+// The same arithmetic as above, keeping the distance and the decay of every
+// pair below the diagonal for the likelihood gradient.
+MatrixXd self_covariance(const MatrixXd& scaled, double signal, MatrixXd& distances, MatrixXd& decays) {
+    Index count = scaled.cols();
+    MatrixXd result(count, count);
+    distances.resize(count, count);
+    decays.resize(count, count);
+    for (Index j = 0; j < count; ++j) {
+        result(j, j) = signal;
+        for (Index i = j + 1; i < count; ++i) {
+            double distance = (scaled.col(i) - scaled.col(j)).norm();
+            double decay = std::exp(-root_five * distance);
+            double value = matern(distance, signal, decay);
+            distances(i, j) = distance;
+            decays(i, j) = decay;
             result(i, j) = value;
             result(j, i) = value;
         }
@@ -168,55 +193,74 @@ MatrixXd inverse_lower(const MatrixXd& lower) {
 }
 
 // ==== likelihood ==============================================================
+// Value at one parameter point, with the terms its gradient is taken from.
 struct Likelihood {
     double value = -std::numeric_limits<double>::infinity();
-    VectorXd gradient;
     bool valid = false;
+    double signal = 0.0;
+    double noise = 0.0;
+    MatrixXd scaled;
+    MatrixXd distances;  // of the pairs below the diagonal, with keep_pairs
+    MatrixXd decays;
+    MatrixXd covariance;
+    MatrixXd lower;
+    VectorXd alpha;
 };
 
 // Parameters are the log length scales, log signal and log noise variance.
+// keep_pairs holds on to the pair terms that likelihood_gradient() needs.
 Likelihood evaluate_likelihood(const MatrixXd& points, const VectorXd& values,
-                               const VectorXd& parameters, bool with_gradient) {
+                               const VectorXd& parameters, bool keep_pairs) {
     Index dims = points.cols();
     Index count = points.rows();
     VectorXd length_scales = parameters.head(dims).array().exp();
-    double signal = std::exp(parameters(dims));
-    double noise = std::exp(parameters(dims + 1));
-
-    MatrixXd scaled = scaled_columns(points, length_scales);
-    MatrixXd covariance = self_covariance(scaled, signal);
-    covariance.diagonal().array() += noise;
-
     Likelihood result;
+    result.signal = std::exp(parameters(dims));
+    result.noise = std::exp(parameters(dims + 1));
+
+    result.scaled = scaled_columns(points, length_scales);
+    result.covariance =
+        keep_pairs ? self_covariance(result.scaled, result.signal, result.distances, result.decays)
+                   : self_covariance(result.scaled, result.signal);
+    result.covariance.diagonal().array() += result.noise;
+
     Eigen::LLT<MatrixXd> factor;
     double jitter = 0.0;
-    if (!factorise_with_jitter(covariance, signal, factor, jitter)) return result;
+    if (!factorise_with_jitter(result.covariance, result.signal, factor, jitter)) return result;
 
-    VectorXd alpha = factor.solve(values);
-    MatrixXd lower = factor.matrixL();
-    double log_determinant = 2.0 * lower.diagonal().array().log().sum();
-    result.value = -0.5 * values.dot(alpha) - 0.5 * log_determinant -
+    result.alpha = factor.solve(values);
+    result.lower = factor.matrixL();
+    double log_determinant = 2.0 * result.lower.diagonal().array().log().sum();
+    result.value = -0.5 * values.dot(result.alpha) - 0.5 * log_determinant -
                    0.5 * static_cast<double>(count) * log_two_pi;
     result.valid = std::isfinite(result.value);
-    if (!with_gradient || !result.valid) return result;
+    return result;
+}
+
+// Gradient of a valid likelihood evaluated with keep_pairs.
+VectorXd likelihood_gradient(const Likelihood& likelihood) {
+    const MatrixXd& scaled = likelihood.scaled;
+    const double signal = likelihood.signal;
+    Index dims = scaled.rows();
+    Index count = scaled.cols();
 
     // weight matrix alpha alpha' - inverse(K)
-    MatrixXd inverse_factor = inverse_lower(lower);
+    MatrixXd inverse_factor = inverse_lower(likelihood.lower);
     MatrixXd weight =
         -(inverse_factor.transpose() * inverse_factor.triangularView<Eigen::Lower>());
-    weight.noalias() += alpha * alpha.transpose();
+    weight.noalias() += likelihood.alpha * likelihood.alpha.transpose();
 
-    // trace(weight * dK) over the pairs
+    // trace(weight * dK) over the pairs, with the distance, decay and kernel
+    // value of each pair taken from the covariance pass
     VectorXd gradient = VectorXd::Zero(dims + 2);
     VectorXd difference(dims);
     for (Index j = 0; j < count; ++j) {
         gradient(dims) += weight(j, j) * signal;
         for (Index i = j + 1; i < count; ++i) {
             difference = scaled.col(i) - scaled.col(j);
-            double distance = difference.norm();
-            double decay = std::exp(-root_five * distance);
-            double value = signal * (1.0 + root_five * distance +
-                                     5.0 / 3.0 * distance * distance) * decay;
+            double distance = likelihood.distances(i, j);
+            double decay = likelihood.decays(i, j);
+            double value = likelihood.covariance(i, j);
             double radial = signal * 5.0 / 3.0 * (1.0 + root_five * distance) * decay;
             double pair_weight = 2.0 * weight(i, j);
             gradient(dims) += pair_weight * value;
@@ -224,9 +268,8 @@ Likelihood evaluate_likelihood(const MatrixXd& points, const VectorXd& values,
                 gradient(axis) += pair_weight * radial * difference(axis) * difference(axis);
         }
     }
-    gradient(dims + 1) = noise * weight.trace();
-    result.gradient = 0.5 * gradient;
-    return result;
+    gradient(dims + 1) = likelihood.noise * weight.trace();
+    return 0.5 * gradient;
 }
 
 // ==== optimiser ===============================================================
@@ -246,16 +289,23 @@ struct Box {
     }
 };
 
+// The gradient is taken only where the line search keeps the cost, because
+// a rejected step needs no gradient.
 struct Objective {
     const MatrixXd& points;
     const VectorXd& values;
 
-    // Negative log likelihood and its gradient in the log parameters.
-    bool operator()(const VectorXd& parameters, double& cost, VectorXd& gradient) const {
-        Likelihood likelihood = evaluate_likelihood(points, values, parameters, true);
-        if (!likelihood.valid) return false;
-        cost = -likelihood.value;
-        gradient = -likelihood.gradient;
+    // Negative log likelihood, with the terms of its gradient.
+    bool cost(const VectorXd& parameters, double& cost, Likelihood& terms) const {
+        terms = evaluate_likelihood(points, values, parameters, true);
+        if (!terms.valid) return false;
+        cost = -terms.value;
+        return true;
+    }
+
+    // Its gradient in the log parameters.
+    bool gradient(const Likelihood& terms, VectorXd& gradient) const {
+        gradient = -likelihood_gradient(terms);
         return gradient.allFinite();
     }
 };
@@ -269,7 +319,8 @@ VectorXd minimise(const Objective& objective, const Box& box, const VectorXd& st
     VectorXd position = box.clamp(start);
     VectorXd gradient;
     double cost = 0.0;
-    if (!objective(position, cost, gradient)) {
+    Likelihood terms;
+    if (!objective.cost(position, cost, terms) || !objective.gradient(terms, gradient)) {
         best_cost = std::numeric_limits<double>::infinity();
         return position;
     }
@@ -312,8 +363,8 @@ VectorXd minimise(const Objective& objective, const Box& box, const VectorXd& st
         for (int trial = 0; trial < line_search_steps; ++trial) {
             next_position = box.clamp(position + step * direction);
             double predicted = gradient.dot(next_position - position);
-            if (predicted < 0.0 && objective(next_position, next_cost, next_gradient) &&
-                next_cost <= cost + 1e-4 * predicted) {
+            if (predicted < 0.0 && objective.cost(next_position, next_cost, terms) &&
+                next_cost <= cost + 1e-4 * predicted && objective.gradient(terms, next_gradient)) {
                 accepted = true;
                 break;
             }
@@ -398,7 +449,7 @@ double gp_log_likelihood(const MatrixXd& X, const VectorXd& y, const GpHyper& hy
     Likelihood likelihood = evaluate_likelihood(X, y, parameters, gradient != nullptr);
     if (!likelihood.valid)
         throw Error(where + ": covariance is not positive definite even with jitter");
-    if (gradient) *gradient = likelihood.gradient;
+    if (gradient) *gradient = likelihood_gradient(likelihood);
     return likelihood.value;
 }
 

@@ -44,24 +44,39 @@ std::vector<int> SplitFit::rows_of(const Eigen::MatrixXd& X, int which) const {
     return rows;
 }
 
+bool SplitFit::empty_piece(int which) const {
+    return (which == 0 && lower_ <= 0.0) || (which == 2 && upper_ >= 1.0);
+}
+
+bool SplitFit::fitted() const {
+    for (int which = 0; which < 3; ++which)
+        if (!empty_piece(which) && !pieces_[which].fitted()) return false;
+    return true;
+}
+
 void SplitFit::fit(const Eigen::MatrixXd& X, const Eigen::VectorXd& y) {
+    for (const auto& job : fit_jobs(X, y)) job();
+}
+
+std::vector<ParallelJob> SplitFit::fit_jobs(const Eigen::MatrixXd& X, const Eigen::VectorXd& y) {
     if (X.rows() != y.size()) throw Error("split fit: point and value counts differ");
+    std::vector<ParallelJob> jobs;
     for (int which = 0; which < 3; ++which) {
         auto rows = rows_of(X, which);
-        bool empty_piece = (which == 0 && lower_ <= 0.0) || (which == 2 && upper_ >= 1.0);
-        if (empty_piece) continue;
+        if (empty_piece(which)) continue;
         if (static_cast<int>(rows.size()) < fewest_points)
             throw Error("split fit: piece " + std::to_string(which) + " holds " + std::to_string(rows.size()) +
                         " points, fewer than " + std::to_string(fewest_points));
         Eigen::VectorXd values(rows.size());
         for (size_t i = 0; i < rows.size(); ++i) values(i) = y(rows[i]);
-        pieces_[which].fit(take_rows(X, rows), values);
+        GaussianProcess* piece = &pieces_[which];
+        jobs.push_back([piece, points = take_rows(X, rows), values] { piece->fit(points, values); });
     }
-    fitted_ = true;
+    return jobs;
 }
 
 void SplitFit::predict(const Eigen::MatrixXd& Xs, Eigen::VectorXd& mean, Eigen::VectorXd* sd) const {
-    if (!fitted_) throw Error("split fit: predict before fit");
+    if (!fitted()) throw Error("split fit: predict before fit");
     mean.resize(Xs.rows());
     if (sd) sd->resize(Xs.rows());
     for (int which = 0; which < 3; ++which) {
@@ -78,7 +93,7 @@ void SplitFit::predict(const Eigen::MatrixXd& Xs, Eigen::VectorXd& mean, Eigen::
 }
 
 Eigen::MatrixXd SplitFit::sample(const Eigen::MatrixXd& Xs, int count, unsigned seed) const {
-    if (!fitted_) throw Error("split fit: sample before fit");
+    if (!fitted()) throw Error("split fit: sample before fit");
     Eigen::MatrixXd draws(Xs.rows(), count);
     for (int which = 0; which < 3; ++which) {
         auto rows = rows_of(Xs, which);

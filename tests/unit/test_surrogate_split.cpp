@@ -76,6 +76,43 @@ TEST(SurrogateSplit, PredictBeforeFitThrows) {
     EXPECT_THROW(fit.sample(at, 2, 1), sds::Error);
 }
 
+TEST(SurrogateSplit, PiecesFittedTogetherMatchOneAfterTheOther) {
+    Eigen::MatrixXd points;
+    Eigen::VectorXd values;
+    grid_points(9, -1.0, points, values);
+    sds::SplitFit sequential(1, 0.2, 0.7), together(1, 0.2, 0.7);
+    sequential.fit(points, values);
+    std::vector<sds::ParallelJob> jobs = together.fit_jobs(points, values);
+    ASSERT_EQ(jobs.size(), 3u);
+    EXPECT_FALSE(together.fitted());
+    sds::run_together(jobs);
+    ASSERT_TRUE(together.fitted());
+
+    Eigen::MatrixXd at(3, 2);
+    at << 0.3, 0.1, 0.6, 0.45, 0.2, 0.85;
+    Eigen::VectorXd sequential_mean, sequential_sd, together_mean, together_sd;
+    sequential.predict(at, sequential_mean, &sequential_sd);
+    together.predict(at, together_mean, &together_sd);
+    for (int r = 0; r < at.rows(); ++r) {
+        EXPECT_EQ(sequential_mean(r), together_mean(r));
+        EXPECT_EQ(sequential_sd(r), together_sd(r));
+    }
+    for (int piece = 0; piece < 3; ++piece)
+        EXPECT_EQ(sequential.fit_of(piece).hyper().length_scales, together.fit_of(piece).hyper().length_scales);
+}
+
+TEST(SurrogateSplit, EmptyEndPieceGetsNoJob) {
+    Eigen::MatrixXd points;
+    Eigen::VectorXd values;
+    grid_points(9, -1.0, points, values);
+    sds::SplitFit split(1, 0.0, 0.7);
+    std::vector<sds::ParallelJob> jobs = split.fit_jobs(points, values);
+    EXPECT_EQ(jobs.size(), 2u);
+    sds::run_together(jobs);
+    EXPECT_TRUE(split.fitted());
+    EXPECT_FALSE(split.fit_of(0).fitted());
+}
+
 // ==== step ====================================================================
 TEST(SurrogateSplit, StepAtTheEdgeIsKept) {
     Eigen::MatrixXd points;

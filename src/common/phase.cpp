@@ -1,0 +1,106 @@
+// ------------------------------------------------------------------------------
+// phase.cpp    wall time of the phases of a library run
+// ------------------------------------------------------------------------------
+#include "common/phase.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <iomanip>
+#include <sstream>
+#include <vector>
+
+#include "common/error.hpp"
+
+namespace sds {
+
+namespace {
+
+thread_local PhaseTimes* bound_times = nullptr;
+
+const std::vector<std::string> run_phases = {"fits",       "grids",   "tables", "checks",
+                                             "confidence", "mapping", "ngspice"};
+
+void check_name(const std::string& name) {
+    if (name.empty()) throw Error("phase time without a phase name");
+}
+
+}  // namespace
+
+// ==== accumulator =============================================================
+PhaseTimes::PhaseTimes(const PhaseTimes& other) : totals_(other.totals()) {}
+
+PhaseTimes& PhaseTimes::operator=(const PhaseTimes& other) {
+    if (this == &other) return *this;
+    std::map<std::string, double> copied = other.totals();
+    std::lock_guard<std::mutex> hold(lock_);
+    totals_ = std::move(copied);
+    return *this;
+}
+
+void PhaseTimes::add(const std::string& name, double seconds) {
+    check_name(name);
+    if (!std::isfinite(seconds) || seconds < 0.0)
+        throw Error("phase " + name + ": time of " + std::to_string(seconds) + " s is not a duration");
+    std::lock_guard<std::mutex> hold(lock_);
+    totals_[name] += seconds;
+}
+
+bool PhaseTimes::has(const std::string& name) const {
+    std::lock_guard<std::mutex> hold(lock_);
+    return totals_.count(name) != 0;
+}
+
+double PhaseTimes::seconds(const std::string& name) const {
+    std::lock_guard<std::mutex> hold(lock_);
+    auto found = totals_.find(name);
+    if (found == totals_.end()) throw Error("phase " + name + " has no time recorded");
+    return found->second;
+}
+
+std::map<std::string, double> PhaseTimes::totals() const {
+    std::lock_guard<std::mutex> hold(lock_);
+    return totals_;
+}
+
+// ==== timers ==================================================================
+PhaseBinding::PhaseBinding(PhaseTimes& times) : previous_(bound_times) { bound_times = &times; }
+
+PhaseBinding::~PhaseBinding() { bound_times = previous_; }
+
+ScopedPhase::ScopedPhase(PhaseTimes& times, std::string name)
+    : times_(&times), name_(std::move(name)), begin_(std::chrono::steady_clock::now()) {
+    check_name(name_);
+}
+
+ScopedPhase::ScopedPhase(std::string name)
+    : times_(bound_times), name_(std::move(name)), begin_(std::chrono::steady_clock::now()) {
+    check_name(name_);
+}
+
+// The name was checked and a steady clock never runs back, so add() cannot
+// throw here.
+ScopedPhase::~ScopedPhase() {
+    if (!times_) return;
+    times_->add(name_, std::chrono::duration<double>(std::chrono::steady_clock::now() - begin_).count());
+}
+
+// ==== report ==================================================================
+std::string phase_line(const PhaseTimes& times) {
+    std::map<std::string, double> totals = times.totals();
+    std::ostringstream line;
+    line << "phases";
+    const char* separator = " ";
+    auto write = [&](const std::string& name) {
+        line << separator << name;
+        auto found = totals.find(name);
+        if (found == totals.end()) line << " not run";
+        else line << " " << std::fixed << std::setprecision(1) << found->second << " s";
+        separator = ", ";
+    };
+    for (const auto& name : run_phases) write(name);
+    for (const auto& [name, seconds] : totals)
+        if (std::find(run_phases.begin(), run_phases.end(), name) == run_phases.end()) write(name);
+    return line.str();
+}
+
+}  // namespace sds

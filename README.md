@@ -38,6 +38,11 @@ libraries and corners already characterised. `sds ladders` runs the AC test of t
 line of 1000 sections and prints its figures; `signoff run` calls it as the bench `ladder`, and
 `sds ladders --report doc/ladders.rst` writes the short report.
 
+The Gaussian-process fits of a stage run on threads of their own besides the ngspice workers, one per
+fit and at most seven for each library and corner. The last lines of a run give, for each library and
+corner, the wall time of its phases (fits, grids, tables, checks, confidence, mapping and the wait on
+ngspice or its cache).
+
 ## 2 Sign-off
 
 The project needs the machine's `signoff` command, with ngspice 45, OpenSTA (`sta`), Yosys and Magic
