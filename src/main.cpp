@@ -3,7 +3,6 @@
 // ------------------------------------------------------------------------------
 #include <algorithm>
 #include <chrono>
-#include <cstdlib>
 #include <filesystem>
 #include <future>
 #include <sstream>
@@ -14,11 +13,13 @@
 
 #include "common/error.hpp"
 #include "common/files.hpp"
+#include "common/phase.hpp"
 #include "flow/library.hpp"
 #include "flow/routes.hpp"
 #include "load/actest.hpp"
 #include "load/route.hpp"
 #include "report/summary.hpp"
+#include "spice/process.hpp"
 #include "views/readcheck.hpp"
 
 int main(int argc, char** argv) {
@@ -165,9 +166,9 @@ int main(int argc, char** argv) {
             if (!outcome.liberty_path.empty() && std::ifstream(outcome.liberty_path)) {
                 // a folder of this process's own, kept only when the mapping fails
                 std::filesystem::create_directories(options.build_dir + "/synth");
-                std::string folder =
-                    options.build_dir + "/synth/" + task.library.short_name + "_" + task.corner.name + "-XXXXXX";
-                if (!mkdtemp(folder.data())) throw sds::Error("cannot make a mapping folder from " + folder);
+                std::string folder = sds::make_private_folder(
+                    options.build_dir + "/synth", task.library.short_name + "_" + task.corner.name + "-");
+                sds::ScopedPhase timer(outcome.phases, "mapping");
                 auto mapping = sds::map_design_with_yosys(outcome.liberty_path, folder);
                 out << (mapping.ok ? "mapped   " : "FAILED   ") << mapping.message << "\n";
                 if (mapping.ok) {
@@ -179,6 +180,7 @@ int main(int argc, char** argv) {
             }
             out << task.library.name << " " << task.corner.name << ": " << outcome.decks << " ngspice decks, "
                 << static_cast<int>(seconds) << " s\n";
+            out << task.library.name << " " << task.corner.name << ": " << sds::phase_line(outcome.phases) << "\n";
             return out.str();
         };
 

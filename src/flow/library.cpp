@@ -203,6 +203,8 @@ LibraryOutcome assemble_library(const Library& library, const Corner& corner, co
 LibraryOutcome characterise_library(const Library& library, const Corner& corner,
                                     const std::vector<std::string>& cells, const RunOptions& options,
                                     JobPool& pool) {
+    PhaseTimes phases;
+    PhaseBinding binding(phases);
     for (const auto& cell : cells) full_cell_name(library, cell);
     extract_netlists(library, supported_cells(), options.build_dir);
     LibertyHeader header = read_kit_header(read_text_file(kit_liberty_path(library, corner)));
@@ -211,7 +213,9 @@ LibraryOutcome characterise_library(const Library& library, const Corner& corner
     auto runner = [&](const std::string& base) {
         return characterise_cell(library, corner, header, base, options, pool);
     };
-    return assemble_library(library, corner, header, cells, runner, options.build_dir);
+    LibraryOutcome outcome = assemble_library(library, corner, header, cells, runner, options.build_dir);
+    outcome.phases = phases;
+    return outcome;
 }
 
 }  // namespace sds

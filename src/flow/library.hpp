@@ -7,6 +7,7 @@
 #include <string>
 #include <vector>
 
+#include "common/phase.hpp"
 #include "flow/arc.hpp"
 #include "views/liberty.hpp"
 
@@ -29,6 +30,7 @@ struct LibraryOutcome {
     std::string liberty_path;
     std::vector<CellOutcome> cells;
     int decks = 0;  // ngspice decks submitted, cache hits included
+    PhaseTimes phases;
 };
 
 // One cell's Liberty group, written only when the cell has no miss.

@@ -15,6 +15,7 @@
 #include <thread>
 
 #include "common/error.hpp"
+#include "common/phase.hpp"
 #include "common/files.hpp"
 #include "spice/cache.hpp"
 #include "spice/output.hpp"
@@ -134,6 +135,7 @@ void JobPool::give_slot(int slot) {
 
 // ==== batch ===================================================================
 std::vector<JobResult> JobPool::run(const std::vector<Job>& jobs) {
+    ScopedPhase timer("ngspice");
     const size_t total = jobs.size();
     std::vector<JobResult> results(total);
     ResultCache cache(cache_dir_);
