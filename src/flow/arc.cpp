@@ -8,6 +8,7 @@
 #include <iostream>
 
 #include "common/error.hpp"
+#include "common/parallel.hpp"
 #include "common/phase.hpp"
 #include "model/evaluator.hpp"
 #include "model/measure.hpp"
@@ -364,30 +365,45 @@ void build_arc(const CellContext& context, const SampledStage& stage, const Libe
     };
 
     // max_capacitance: the weaker edge's output reaches the slew limit
-    arc.max_capacitance = settings.load_search_max;
-    for (int edge = 0; edge < 2; ++edge) {
+    // The two edges are independent and go on threads of their own; the
+    // evaluator keeps no state between calls.
+    {
         ScopedPhase timer("tables");
-        double load = max_capacitance_for_slew(evaluator(edge == 0), settings.slew_min, settings.max_slew,
-                                               settings.load_min, settings.load_search_max);
-        arc.max_capacitance = std::min(arc.max_capacitance, load);
+        double loads[2] = {0.0, 0.0};
+        std::vector<ParallelJob> jobs;
+        for (int edge = 0; edge < 2; ++edge)
+            jobs.push_back([&, edge] {
+                loads[edge] = max_capacitance_for_slew(evaluator(edge == 0), settings.slew_min, settings.max_slew,
+                                                       settings.load_min, settings.load_search_max);
+            });
+        run_together(jobs);
+        arc.max_capacitance = std::min({settings.load_search_max, loads[0], loads[1]});
     }
 
     // tables by output edge
-    for (int edge = 0; edge < 2; ++edge) {
+    {
         ScopedPhase timer("tables");
-        bool input_rising = edge == 0;
-        bool output_rising = input_rising != arc.spec.negative;
-        RefineReport report;
-        NldmTable table = build_nldm(evaluator(input_rising), settings.slew_min, settings.slew_max, settings.load_min,
-                                     arc.max_capacitance, settings.table_points, settings.table_max_points,
-                                     settings.table_rel_tol, settings.table_abs_tol, &report);
-        if (!report.ok) arc.misses.push_back(std::string("index refinement of the ") + (output_rising ? "rise" : "fall") +
-                                             " tables: " + report.error);
-        (output_rising ? arc.rise : arc.fall) = table;
-        (output_rising ? arc.rise_report : arc.fall_report) = report;
-        std::cerr << "[sds] " << label << ": " << (output_rising ? "rise" : "fall") << " tables "
-                  << table.slew_index.size() << " by " << table.load_index.size() << ", " << report.evaluations
-                  << " evaluations\n";
+        NldmTable tables[2];
+        RefineReport reports[2];
+        std::vector<ParallelJob> jobs;
+        for (int edge = 0; edge < 2; ++edge)
+            jobs.push_back([&, edge] {
+                tables[edge] = build_nldm(evaluator(edge == 0), settings.slew_min, settings.slew_max, settings.load_min,
+                                          arc.max_capacitance, settings.table_points, settings.table_max_points,
+                                          settings.table_rel_tol, settings.table_abs_tol, &reports[edge]);
+            });
+        run_together(jobs);
+        for (int edge = 0; edge < 2; ++edge) {
+            bool output_rising = (edge == 0) != arc.spec.negative;
+            if (!reports[edge].ok)
+                arc.misses.push_back(std::string("index refinement of the ") + (output_rising ? "rise" : "fall") +
+                                     " tables: " + reports[edge].error);
+            (output_rising ? arc.rise : arc.fall) = tables[edge];
+            (output_rising ? arc.rise_report : arc.fall_report) = reports[edge];
+            std::cerr << "[sds] " << label << ": " << (output_rising ? "rise" : "fall") << " tables "
+                      << tables[edge].slew_index.size() << " by " << tables[edge].load_index.size() << ", "
+                      << reports[edge].evaluations << " evaluations\n";
+        }
     }
 
     run_transistor_decks(context, stage, driver, header, arc, settings, pool, runs);

@@ -12,6 +12,7 @@
 #include <vector>
 
 #include "common/error.hpp"
+#include "common/parallel.hpp"
 
 namespace sds {
 namespace {
@@ -505,13 +506,19 @@ void GaussianProcess::fit(const MatrixXd& X, const VectorXd& y) {
     Objective objective{subset_points, subset_values};
     double best_cost = std::numeric_limits<double>::infinity();
     VectorXd best_parameters = ranked.front().second;
+    // Each start is refined on a thread of its own; the best is still picked
+    // in rank order, so the result does not depend on the threads.
     int refined = std::min<int>(trial_starts_kept, static_cast<int>(ranked.size()));
+    std::vector<double> costs(refined, 0.0);
+    std::vector<VectorXd> refined_parameters(refined);
+    std::vector<ParallelJob> jobs;
+    for (int i = 0; i < refined; ++i)
+        jobs.push_back([&, i] { refined_parameters[i] = minimise(objective, box, ranked[i].second, costs[i]); });
+    run_together(jobs);
     for (int i = 0; i < refined; ++i) {
-        double cost = 0.0;
-        VectorXd parameters = minimise(objective, box, ranked[i].second, cost);
-        if (cost < best_cost) {
-            best_cost = cost;
-            best_parameters = parameters;
+        if (costs[i] < best_cost) {
+            best_cost = costs[i];
+            best_parameters = refined_parameters[i];
         }
     }
 
