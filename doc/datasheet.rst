@@ -124,7 +124,94 @@ load at which the output slew of the weaker edge reaches 1.5 ns at 10 ps input s
 with 7 geometric points and gains midpoints where bilinear interpolation misses the evaluator by more
 than 1% or 0.5 ps, up to 24 points.
 
-5 Route loads
+5 Runs and failures
+===================
+
+One job pool serves every library and corner of a run. ``-j`` bounds the ngspice processes of the
+whole run, each with one thread (``set num_threads=1`` in every run folder's .spiceinit), and ``-p``
+sets how many libraries and corners are characterised at once. Independent decks go to the pool
+together: the operating points of a round as two decks of 24 copies, the dense sweep with the charge
+ramps, and the check transients of each input edge with the pin-charge deck. The written Liberty is
+the same byte for byte whatever ``-j`` and ``-p`` are.
+
+The handling of a run that goes wrong is given in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Handling
+   * - ngspice killed by a signal, or ending without its end marker and without an error line
+     - run again in an emptied run folder, at most twice; then the run is lost
+   * - Error line, convergence failure, missing or short table
+     - the run fails and is not repeated; its operating points fail and are never used
+   * - Hung run (600 s)
+     - killed with its process group; the run is lost
+   * - Lost run
+     - the stage fails, and the cell is left out and listed
+   * - Any other failure inside an arc or a cell
+     - that arc or cell is left out and listed in ``misses.txt`` with its reason; the other cells are
+       written and the run exits with status 3
+   * - Failed run
+     - its folder is kept as ``build/runs/run-XXXXXX/failed-N-LABEL`` and named in the reason
+
+Each process makes run folders of its own under ``build/runs``, extracts netlists and maps the design
+in private folders, and renames finished files into place. Every file is written under a temporary
+name, checked after it is closed and renamed, so a full disk leaves the old file or none, never a
+short one. Two processes on one build folder and one cache both finish with the same Liberty. A
+build folder that cannot be written, or whose path holds a character other than letters, digits and
+``/ . _ - + , = @ % ~``, stops the run before any ngspice run. A transistor line of a netlist without
+``w=`` and ``l=`` as plain positive numbers (in um, exponent allowed, no scale suffix) is an error.
+
+The check transients set their own length. Each edge's deck runs for the input ramp plus five times
+load times vdd over the switching current, and is run again with the window doubled, at most four
+times, until every output has settled within 1% of vdd of its final rail. A model that is wrong in
+speed is therefore measured against a complete transistor run, not against one cut short by the
+model's own delay.
+
+The times below were measured on 2026-12-20 on two cores of this machine (``taskset -c 6,7``), each
+run three times on a build folder holding only the extracted netlists; the medians are given. The
+run is ``sds characterise`` with the options shown, and a warm run is the same command again on the
+filled cache. The phase times are those that the run prints, summed over fits, grids, tables, checks and
+confidence.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+     - Fits, grids, tables and confidence
+     - Wait on ngspice
+   * - both libraries, ``-j 1``, cold
+     - 44.6 s
+     - 10.1 s hdll, 13.7 s hd
+     - 28.5 s hdll, 30.5 s hd
+   * - both libraries, ``-j 2``, cold
+     - 32.7 s
+     - 11.7 s hdll, 14.4 s hd
+     - 15.4 s hdll, 17.5 s hd
+   * - both libraries, warm
+     - 14.8 s
+     - 13.0 s hdll, 14.4 s hd
+     - 0.1 s
+   * - ``--lib hd -j 2``, cold
+     - 19.9 s
+     - 10.1 s
+     - 9.4 s
+   * - ``--lib hdll -j 2``, cold
+     - 17.0 s
+     - 7.4 s
+     - 9.1 s
+
+``-j 2`` runs both libraries 1.36 times as fast as ``-j 1`` (44.6 s against 32.7 s). For one library
+alone the fits and the evaluator of hdll inv_2 take less time than its ngspice runs on two workers
+(7.4 s against 9.1 s), and those of hd inv_2 do not yet (10.1 s against 9.4 s). The fits are the
+larger part. The independent fits of a round (the current and three pieces of each of the two output
+capacitances) run on threads of their own, each fit refines its two best starts at once, and both
+edges of the tables are evaluated at once. Every result is the same as on one thread. Peak memory of
+the run of both libraries was 0.35 GB.
+
+6 Route loads
 =============
 
 A route of total resistance R and capacitance C is modelled as an RC ladder, partitioned by the
@@ -226,7 +313,7 @@ fault ``tests/faults/ladder_lumped.patch`` moves all ladder capacitance to the f
 the row ``derived_n1_y11_y21`` on its value. The bandwidths and errors of the latest run are in
 ``doc/ladders.rst``, which ``sds ladders --report`` writes.
 
-6 Checks
+7 Checks
 ========
 
 ``signoff run`` judges the Liberty files: reading, function, arcs on and between grid points, pin
@@ -257,6 +344,16 @@ checks are listed below with the test that holds each one.
    * - Leakage against a transient of static inputs
      - 2%
      - ``FlowModel.InverterAgainstTransistorRuns``
+   * - Check transient output at its stop time
+     - within 1% of vdd of the final rail, window doubled at most 4 times
+     - ``FlowChecks.OutputSettled*``, ``FlowModel.InverterAgainstTransistorRuns`` (a model five times
+       too fast is measured)
+   * - A cell or arc that fails
+     - left out and listed, the others written
+     - ``FlowLibrary`` tests
+   * - A run killed once, and two processes on one build folder
+     - Liberty equal to the committed sample
+     - ``Flow.KilledRunGivesTheCommittedLiberty``, ``Flow.TwoProcessesOnOneBuildFolder``
    * - Mapping of ``synth/small.v``
      - library cells only, proved equal
      - main job, ``ViewsReadCheck`` tests
@@ -264,7 +361,7 @@ checks are listed below with the test that holds each one.
      - 1e-9
      - ``LoadLadder`` tests
    * - Ladder AC figures
-     - section 5
+     - section 6
      - ``signoff run``, bench ``ladder``; ``LoadAc*`` tests
    * - Ladder in ngspice against the tool's nodal analysis, N of 2, omega RC of 2
      - 1e-6
@@ -281,7 +378,7 @@ checks are listed below with the test that holds each one.
 
 The figures of the latest run are in ``doc/results.rst``, which ``sds report`` writes.
 
-7 Limits of this release
+8 Limits of this release
 ========================
 
 Only one-stage cells without stack nodes are characterised, at tt_025C_1v80. The route ladders are

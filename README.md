@@ -33,15 +33,20 @@ The main job writes these files.
 | `build/cache/` | reduced ngspice results, keyed by the SHA-256 of the normalised deck |
 | `build/runs/.../run-XXXXXX/failed-N-LABEL/` | deck, log and tables of a failed ngspice run, kept for inspection (a run folder without failures is removed) |
 
-`sds characterise --lib hdll --corner tt_025C_1v80 --cell inv_2 -j 2` narrows the run; `-j` sets the
-number of ngspice workers (two by default, one thread each). An ngspice run killed by a signal or
-ending without its end marker is started again, up to three attempts in all. `sds routes` writes the
-route loads of the libraries and corners already characterised. `sds ladders` runs the AC test of the ladders against a
-line of 1000 sections and prints its figures; `signoff run` calls it as the bench `ladder`, and
-`sds ladders --report doc/ladders.rst` writes the short report.
+`sds characterise --lib hdll --corner tt_025C_1v80 --cell inv_2 -j 2` narrows the run. `-j` sets the
+number of ngspice runs at once over all libraries and corners of the run (two by default, one thread
+each), and `-p` the number of libraries and corners characterised at once (two by default). An ngspice
+run killed by a signal or ending without its end marker is started again, up to three attempts in all.
+A cell or arc that cannot be characterised is left out of the Liberty and listed in `misses.txt` with
+its reason, the other cells are still written, and the run exits with status 3. The build folder must
+be writable and its path may hold only letters, digits and `/ . _ - + , = @ % ~`.
 
-The Gaussian-process fits of a stage run on threads of their own besides the ngspice workers, one per
-fit and at most seven for each library and corner. The last lines of a run give, for each library and
+`sds routes` writes the route loads of the libraries and corners already characterised. `sds ladders`
+runs the AC test of the ladders against a line of 1000 sections and prints its figures. `signoff run`
+calls it as the bench `ladder`, and `sds ladders --report doc/ladders.rst` writes the short report.
+
+The Gaussian-process fits of a stage run on threads of their own besides the ngspice runs, one per fit
+and at most seven for each library and corner. The last lines of a run give, for each library and
 corner, the wall time of its phases (fits, grids, tables, checks, confidence, mapping and the wait on
 ngspice or its cache).
 
