@@ -342,3 +342,161 @@ The cases L6 to L8 come from a reading of this work by one reader who had only t
 plan and a summary of the work as built. That reader's numbers for L6 were computed with NumPy and
 ngspice; the figures above are from ``sds ladders``.
 
+
+6 Runs, failures and speed
+==========================
+
+These cases were found by reading the code and by running the tool against bad input and faults
+after the first release. Each was mended at its cause, and the test that covers it failed on the
+earlier tool (the runs named here were made on 2026-12-20). The table gives each case, its severity,
+the fix and its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Cover
+   * - F1
+     - An evaluator failure at a check point, an unmeasured crossing, a failed posterior draw or a
+       load range that never reaches the slew limit threw out of the library, which then had no
+       Liberty and no ``misses.txt``.
+     - high
+     - Each arc and each cell runs under its own guard. The failure is listed with its reason, the
+       other cells are written and the run exits with status 3.
+     - ``FlowLibrary`` tests (failed with the guard removed); ``FlowModel`` holds that a too-small
+       load range gives one arc miss.
+   * - F2
+     - The transistor check transients stopped at a time taken from the model's own delay, so a
+       model several times too fast cut its own reference short and threw.
+     - high
+     - The window is the ramp plus 5 load x vdd / switching current, doubled up to 4 times until
+       every output is within 1% of vdd of its rail. A model five times too fast gives 16 measured
+       check misses and 4 doubled windows.
+     - ``FlowModel.InverterAgainstTransistorRuns`` (failed with the model's window);
+       ``FlowChecks.OutputSettled*``.
+   * - F3
+     - An ngspice run killed by a signal failed a round of 48 points, sampling went on along another
+       path, and the run exited 0 with other Liberty.
+     - high
+     - Such a run is repeated in an emptied folder at most twice, then lost; a lost run fails the
+       stage and the cell is listed. Simulation failures are not repeated.
+     - ``SpiceRetry`` tests; ``Flow.KilledRunGivesTheCommittedLiberty`` (the earlier tool took 11
+       runs and another path).
+   * - F4
+     - Two ``sds`` processes on one build folder emptied each other's run folders, and wrote the
+       same ``.partial`` files and the same extraction and mapping folders.
+     - high
+     - Each pool makes a private run folder; extraction and mapping work in private folders; every
+       file is written under a unique temporary name and renamed.
+     - ``SpiceShared`` tests; ``Flow.TwoProcessesOnOneBuildFolder`` (the earlier tool lost runs).
+   * - F5
+     - ``signoff extract`` ran through a shell with the build folder unquoted, so ``$(...)`` in its
+       name ran a command.
+     - high
+     - Every process starts through ``run_process`` with an argument vector. A build folder whose
+       path holds a character outside letters, digits and ``/ . _ - + , = @ % ~`` is refused,
+       because the decks, Yosys and Tcl scripts could not carry it.
+     - ``FlowExtract.BuildFolderNameRunsNoCommand`` (the earlier tool made the marker files);
+       ``CommonFiles.PathCharactersOfTheBuildFolder``; ``Cli.RejectsBuildFolderWithBlank``.
+   * - F6
+     - ``write_file`` checked the stream before the buffer was written and renamed a short file into
+       place; a full disk gave an empty ``misses.txt``.
+     - high
+     - One writer checks after close, removes the temporary file on failure and names the path. The
+       build folder is checked for writing before any ngspice run.
+     - ``CommonFiles.FullDisk*`` (under a file-size limit; the earlier writer renamed 100 bytes into
+       place).
+   * - F7
+     - A transistor line without ``w=`` or ``l=`` was accepted, and ngspice simulated a default
+       device.
+     - medium
+     - Such a line, or a size that is not a plain positive number, is an error naming the cell,
+       device and parameter. Scale suffixes are refused, because the kit's devices take um.
+     - ``FlowLogic.RejectsDeviceWithout*``, ``RejectsSizeThatIsNoNumber``, ``RejectsBadSizesOnAnyFetLine``.
+   * - F8
+     - Every flow call passed one job, so ``-j 2`` used one core, and ``-p 2 -j 2`` started four
+       ngspice runs.
+     - medium
+     - One pool for the run bounds ngspice runs in all; independent decks go together. ``-j 2``
+       runs both libraries 1.36 times as fast as ``-j 1``.
+     - ``SpiceShared.SharedPoolKeepsToItsWorkers``; datasheet section 5.
+   * - F9
+     - The fits and the evaluator took more time than the ngspice runs.
+     - medium
+     - Phase times are printed for each run. Independent fits, the two refinements of a fit and both
+       table edges run on threads of their own, with every result unchanged. hdll inv_2 now meets the
+       goal (7.4 s against 9.1 s); hd inv_2 does not yet (10.1 s against 9.4 s).
+     - Phase line of every run; datasheet section 5.
+   * - F10
+     - ``gzip -dc`` of a kit Liberty ignored gzip's exit status, so a garbled or cut file gave partial
+       text.
+     - medium
+     - gzip runs through ``run_process``, and a failure or empty output is an error.
+     - ``KitGzip.RejectsGarbledFiles``, ``RejectsTruncatedFile`` (both accepted by the earlier code).
+   * - F11
+     - ``signoff extract`` empties its default ``--out`` folder, so two extractions could remove each
+       other's logs.
+     - low
+     - ``--out`` goes to the private extraction folder.
+     - ``FlowExtract.NetlistLandsInTheBuildFolder``.
+
+The work above was then given, with the requirements and the plan only, to one reader who had no
+part in it. The reader's cases and what was done with them are listed below. No case was run by the
+reader.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Cover
+   * - F12
+     - A missing tool or an unreadable netlist becomes a listed cell, not a stop of the run.
+     - high
+     - No change. The issue asks that the other cells be written. A listed cell makes the run exit
+       with status 3, which fails CI, and a library with no cell left has its old Liberty removed.
+     - ``FlowLibrary.NoCellWrittenRemovesTheLiberty``.
+   * - F13
+     - A side state or a pin pair of a multi-input cell that misses could leave an optimistic table
+       or an unconstrained pin.
+     - high
+     - No change needed. Any miss of any arc leaves the whole cell out of the Liberty.
+     - ``FlowLibrary.CellWithArcMissIsLeftOut``.
+   * - F14
+     - A build path with ``#``, ``;``, ``$`` or ``[`` breaks the Yosys and Tcl scripts. A run with
+       such a folder mapped nothing.
+     - low
+     - Fixed by the character check of F5.
+     - ``CommonFiles.PathCharactersOfTheBuildFolder``.
+   * - F15
+     - A first check window from a switching current near zero is negative or endless.
+     - medium
+     - A window that is not finite and positive is an error of the arc. The switching current comes
+       from the fit at the rails and is checked to be positive when the stage is sampled.
+     - ``FlowModel.InverterAgainstTransistorRuns`` covers the doubled window; the guard itself has no
+       separate test.
+   * - F16
+     - A failed run's folder would be emptied by the worker's next job.
+     - low
+     - No change needed. The failed folder is renamed to ``failed-N-LABEL`` before the worker runs
+       again.
+     - ``SpicePool.FailedRunKeepsItsFolder``.
+   * - F17
+     - Fit threads come on top of the ngspice runs that ``-j`` bounds.
+     - low
+     - No change. Peak memory of both libraries on two cores was 0.35 GB, and the results do not
+       depend on the thread count.
+     - Datasheet section 5.
+   * - F18
+     - A signal to ``sds`` itself could be taken for killed ngspice runs and end in a short Liberty.
+     - medium
+     - No change. ngspice runs in process groups of their own, so a terminal's interrupt reaches
+       ``sds``, which dies without writing. Nothing tests this.
+     - None.
