@@ -500,3 +500,11 @@ reader.
      - No change. ngspice runs in process groups of their own, so a terminal's interrupt reaches
        ``sds``, which dies without writing. Nothing tests this.
      - None.
+   * - F19
+     - A crossing that a check transient never reaches becomes a listed reason, not a value, so it
+       would be missing from error histograms and the calibration of the confidence.
+     - medium
+     - No change yet. With the window now run until the output settles, a missing crossing means a
+       wrong function or a failed run. The histograms and the calibration are not built and stand
+       in ``signoff/pending``.
+     - ``sds:report:histograms``, ``sds:confidence:calibration``.
