@@ -8,6 +8,7 @@
 #include <string>
 
 #include "../cases/flow/flow_case.hpp"
+#include "../cases/expect_error.hpp"
 #include "common/error.hpp"
 #include "flow/logic.hpp"
 #include "netlist/cell.hpp"
@@ -15,18 +16,6 @@
 namespace {
 
 const std::string inverter_cell = "sky130_fd_sc_hdll__inv_2";
-
-// The call must throw sds::Error whose message holds `part`.
-template <typename Call>
-void expect_error(Call call, const std::string& part) {
-    try {
-        call();
-        ADD_FAILURE() << "no sds::Error, expected one naming '" << part << "'";
-    } catch (const sds::Error& error) {
-        EXPECT_NE(std::string(error.what()).find(part), std::string::npos)
-            << "message '" << error.what() << "' does not name '" << part << "'";
-    }
-}
 
 std::string netlist_text(const std::string& body) {
     return ".subckt " + inverter_cell + " A VGND VNB VPB VPWR Y\n" + body;

@@ -10,6 +10,7 @@
 #include <iterator>
 #include <string>
 
+#include "../cases/expect_error.hpp"
 #include "common/error.hpp"
 #include "common/kit.hpp"
 #include "spice/deck_key.hpp"
@@ -45,18 +46,6 @@ TEST(Kit, RejectsUnknownCell) {
 namespace {
 
 std::string common_case(const std::string& name) { return std::string(SDS_TEST_DIR) + "/cases/common/" + name; }
-
-// The call must throw sds::Error whose message holds `part`.
-template <typename Call>
-void expect_error(Call call, const std::string& part) {
-    try {
-        call();
-        ADD_FAILURE() << "no sds::Error, expected one naming '" << part << "'";
-    } catch (const sds::Error& error) {
-        EXPECT_NE(std::string(error.what()).find(part), std::string::npos)
-            << "message '" << error.what() << "' does not name '" << part << "'";
-    }
-}
 
 }  // namespace
 
