@@ -237,6 +237,8 @@ void run_transistor_decks(const CellContext& context, const SampledStage& stage,
                 throw Error(batch[i].label + ": " + std::to_string(unsettled.size()) +
                             " outputs still outside " + format_number(100 * settings.settle_band) +
                             "% of the rail after " + format_number(deck.window * 1e9) + " ns");
+            std::cerr << "[sds] " << batch[i].label << ": " << unsettled.size() << " outputs not settled after "
+                      << format_number(deck.window * 1e9) << " ns, run again with the window doubled\n";
             deck.window *= 2;
             ++deck.extensions;
             ++arc.check_extensions;

@@ -15,8 +15,8 @@
 #include <thread>
 
 #include "common/error.hpp"
-#include "common/phase.hpp"
 #include "common/files.hpp"
+#include "common/phase.hpp"
 #include "spice/cache.hpp"
 #include "spice/output.hpp"
 #include "spice/process.hpp"
@@ -83,10 +83,7 @@ JobPool::JobPool(std::string work_dir, std::string cache_dir, int workers)
     }
 
     // private run folder
-    std::string pattern = (fs::path(work_dir_) / "run-XXXXXX").string();
-    if (!::mkdtemp(pattern.data()))
-        throw Error("cannot create a run folder in " + work_dir_ + ": " + std::strerror(errno));
-    run_dir_ = pattern;
+    run_dir_ = make_private_folder(work_dir_, "run-");
     slot_busy_.assign(static_cast<size_t>(workers_), false);
 }
 
