@@ -165,10 +165,10 @@ TEST_F(CommonFiles, FolderUnderAFileIsRefused) {
 }
 
 TEST_F(CommonFiles, PathCharactersOfTheBuildFolder) {
-    sds::check_path_characters("/tmp/build-1.2_a+b,c=d@e%f~g/x");
+    sds::check_path_characters("out/build-1.2_a+b,c=d@e%f~g/x");
     sds::check_path_characters("relative/build");
     for (const char* odd : {" ", "\t", "#", ";", "$", "[", "]", "\"", "'", "`", "(", "*", "?", "\\", "{"}) {
-        std::string path = "/tmp/build" + std::string(odd) + "x";
+        std::string path = "out/build" + std::string(odd) + "x";
         try {
             sds::check_path_characters(path);
             ADD_FAILURE() << "no error for " << path;
