@@ -122,12 +122,8 @@ std::string read_text_file(const std::string& path) {
 
         // gzip runs in a private folder, so its argument must be absolute
         CapturedRun run = run_for_output({gzip, "-dc", std::filesystem::absolute(path).string()}, gzip_time_limit);
-        std::string reason;
-        if (!run.outcome.started) reason = run.outcome.start_error;
-        else if (run.outcome.timed_out) reason = "gzip hung and was stopped";
-        else if (run.outcome.signal != 0) reason = "gzip died on signal " + std::to_string(run.outcome.signal);
-        else if (run.outcome.exit_status != 0) reason = "gzip exited with code " + std::to_string(run.outcome.exit_status);
-        else if (run.output.empty()) reason = "empty text";
+        std::string reason = process_failure(run.outcome, "gzip");
+        if (reason.empty() && run.output.empty()) reason = "empty text";
         if (!reason.empty()) {
             // stderr shares the log, so the complaint is the last gzip line
             size_t said = run.output.rfind("gzip: ");

@@ -57,11 +57,7 @@ void extract_netlists(const Library& library, const std::vector<std::string>& ce
     std::cerr << "[sds] signoff extract" << listed << " into " << extracted.string() << "\n";
     ProcessOutcome outcome = run_process(command, SDS_SOURCE_DIR, log, {}, extract_time_limit);
 
-    std::string failure;
-    if (!outcome.started) failure = outcome.start_error;
-    else if (outcome.timed_out) failure = "signoff hung and was stopped";
-    else if (outcome.signal != 0) failure = "signoff died on signal " + std::to_string(outcome.signal);
-    else if (outcome.exit_status != 0) failure = "signoff exited with code " + std::to_string(outcome.exit_status);
+    std::string failure = process_failure(outcome, "signoff");
     if (!failure.empty()) throw Error("signoff extract of" + listed + " failed: " + failure + " (log " + log + ")");
 
     // into place, the netlist last because it marks the cell done

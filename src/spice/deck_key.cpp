@@ -166,11 +166,8 @@ const std::string& ngspice_program() {
 const std::string& ngspice_version() {
     static const std::string version = [] {
         CapturedRun run = run_for_output({ngspice_program(), "-v"}, version_time_limit);
-        if (!run.outcome.started) throw Error("cannot start " + ngspice_program() + ": " + run.outcome.start_error);
-        if (run.outcome.timed_out) throw Error("`ngspice -v` hung and was stopped");
-        if (run.outcome.signal != 0 || run.outcome.exit_status != 0)
-            throw Error("`ngspice -v` failed with exit code " + std::to_string(run.outcome.exit_status) +
-                        ", signal " + std::to_string(run.outcome.signal));
+        std::string failure = process_failure(run.outcome, "`ngspice -v`");
+        if (!failure.empty()) throw Error("cannot read the ngspice version: " + failure);
 
         for (const std::string& line : lines_of(run.output)) {
             if (line.find("ngspice-") == std::string::npos) continue;

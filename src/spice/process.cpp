@@ -145,6 +145,14 @@ std::string find_on_path(const std::string& program) {
     return "";
 }
 
+std::string process_failure(const ProcessOutcome& outcome, const std::string& program) {
+    if (!outcome.started) return outcome.start_error;
+    if (outcome.timed_out) return program + " hung and was stopped";
+    if (outcome.signal != 0) return program + " died on signal " + std::to_string(outcome.signal);
+    if (outcome.exit_status != 0) return program + " exited with code " + std::to_string(outcome.exit_status);
+    return "";
+}
+
 // ==== captured output =========================================================
 std::string make_private_folder(const std::string& parent, const std::string& prefix) {
     namespace fs = std::filesystem;

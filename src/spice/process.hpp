@@ -31,6 +31,10 @@ ProcessOutcome run_process(const std::vector<std::string>& command, const std::s
 // holds a '/'. Empty when there is none.
 std::string find_on_path(const std::string& program);
 
+// Why the process did not end well, for a message: its start error, a hang,
+// a signal or a non-zero exit. Empty when it exited 0.
+std::string process_failure(const ProcessOutcome& outcome, const std::string& program);
+
 // ==== captured output =========================================================
 // New folder made by mkdtemp under parent, or under the system temporary
 // folder when parent is empty. Throws sds::Error when it cannot be made.

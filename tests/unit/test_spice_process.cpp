@@ -116,3 +116,24 @@ TEST_F(SpiceProcess, QuickRunIsNotCutShort) {
     EXPECT_FALSE(outcome.timed_out);
     EXPECT_EQ(outcome.exit_status, 0);
 }
+
+TEST(SpiceProcessFailure, NamesEachEnding) {
+    sds::ProcessOutcome outcome;
+    outcome.start_error = "exec /nokit/gzip: No such file or directory";
+    EXPECT_EQ(sds::process_failure(outcome, "gzip"), outcome.start_error);
+
+    outcome.started = true;
+    outcome.timed_out = true;
+    EXPECT_EQ(sds::process_failure(outcome, "gzip"), "gzip hung and was stopped");
+
+    outcome.timed_out = false;
+    outcome.signal = 9;
+    EXPECT_EQ(sds::process_failure(outcome, "gzip"), "gzip died on signal 9");
+
+    outcome.signal = 0;
+    outcome.exit_status = 1;
+    EXPECT_EQ(sds::process_failure(outcome, "gzip"), "gzip exited with code 1");
+
+    outcome.exit_status = 0;
+    EXPECT_EQ(sds::process_failure(outcome, "gzip"), "");
+}
