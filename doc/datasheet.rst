@@ -80,10 +80,14 @@ rail.
 3 Sampling
 ==========
 
-Sampling starts from a Chebyshev design of 5 by 5 points. Each round adds 48 grid nodes where the
-predicted standard deviation over its target is largest, at least one grid step from every earlier
-point. Each batch is compared with the fit before it joins it, and the ratio of its errors to the
-predicted deviation calibrates the reported deviation. The limits are given in the table below.
+Sampling starts from a Chebyshev design of 5 by 5 points. Each round adds 48 grid nodes, at least one
+grid step from every earlier point, shared equally among the current, C_oo and C_oi. Each takes the
+16 nodes where its own predicted standard deviation is largest, so each has its own test points in
+every batch. Each batch is compared with the fit before it joins it, and the ratio of its errors to
+the predicted deviation calibrates the reported deviation. The target of each capacitance entry is
+taken from that entry's own largest magnitude over the grid nodes between the rails, because past
+the rails the junction capacitance grows and would set a loose target for the small Miller entry.
+The limits are given in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -93,9 +97,11 @@ predicted deviation calibrates the reported deviation. The limits are given in t
    * - Current target, worst point of the last batch
      - 0.5% of the switching current
    * - Capacitance target, worst point of the last batch
-     - 2% of the largest entry
+     - 2% of the entry's largest magnitude between the rails
    * - Rounds
      - 16; a stage that misses after them fails and its cell is left out
+   * - Dense sweep of 61 by 61 operating points that the fit never saw, grid table against ngspice
+     - 0.5% of the switching current, else the cell is left out
    * - Capacitances at 1 MHz and 1 GHz
      - 1% of the point's largest entry, else the point fails
    * - Charge ramps, one per path, against the fitted capacitances

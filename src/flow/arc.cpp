@@ -427,11 +427,7 @@ ArcResult characterise_arc(const CellContext& context, const SampledStage& stage
         arc.misses.push_back(problem.what());
     }
 
-    if (!stage.converged) arc.misses.push_back("sampling: " + stage.failure);
-    for (const auto& ramp : stage.charges)
-        if (!ramp.ok)
-            arc.misses.push_back("charge ramp " + ramp.path + ": error " + format_number(100 * ramp.error) +
-                                 "% of the measured charge");
+    for (const auto& miss : stage_misses(stage)) arc.misses.push_back(miss);
     arc.ok = arc.misses.empty();
     double worst = 0.0;
     for (const auto& check : arc.checks)

@@ -117,6 +117,15 @@ void fit_input_row(SampledStage& stage) {
 
 Eigen::MatrixXd grid_inputs(int nodes) { return uniform_grid(2, nodes); }
 
+Eigen::MatrixXd grid_volts(const SampledStage& stage, const Eigen::MatrixXd& unit) {
+    Eigen::MatrixXd volts(unit.rows(), 2);
+    for (int r = 0; r < unit.rows(); ++r) {
+        volts(r, 0) = stage.input_axis.min + unit(r, 0) * (stage.input_axis.max - stage.input_axis.min);
+        volts(r, 1) = stage.output_axis.min + unit(r, 1) * (stage.output_axis.max - stage.output_axis.min);
+    }
+    return volts;
+}
+
 void update_scales(SampledStage& stage, const SamplingOptions& options) {
     ScopedPhase timer("grids");
 
@@ -132,12 +141,16 @@ void update_scales(SampledStage& stage, const SamplingOptions& options) {
     stage.current_gp.predict(rails, mean);
     stage.switching_current = mean.cwiseAbs().maxCoeff();
 
+    // each capacitance entry against its own largest value between the rails
     Eigen::VectorXd c_oo, c_oi;
     Eigen::MatrixXd grid = grid_inputs(count);
     stage.c_oo_gp.predict(grid, c_oo);
     stage.c_oi_gp.predict(grid, c_oi);
-    stage.largest_capacitance = std::max(c_oo.cwiseAbs().maxCoeff(), c_oi.cwiseAbs().maxCoeff());
-    if (!(stage.switching_current > 0) || !(stage.largest_capacitance > 0))
+    Eigen::MatrixXd volts = grid_volts(stage, grid);
+    stage.c_oo_scale = largest_between_rails(volts, c_oo, stage.vdd);
+    stage.c_oi_scale = largest_between_rails(volts, c_oi, stage.vdd);
+    stage.largest_capacitance = std::max(stage.c_oo_scale, stage.c_oi_scale);
+    if (!(stage.switching_current > 0) || !(stage.c_oo_scale > 0) || !(stage.c_oi_scale > 0))
         throw Error(stage.cell + ": the fit gives no switching current or capacitance");
 }
 
@@ -168,50 +181,32 @@ Job dense_job(const CellContext& context, const SampledStage& stage, const Sampl
 
 DenseCheck read_dense(const Job& job, const JobResult& result, const SampledStage& stage,
                       const SamplingOptions& options) {
-    const int n = options.dense_nodes;
-    const Axis& in = stage.input_axis;
-    const Axis& out = stage.output_axis;
-    double in_step = (in.max - in.min) / (n - 1), out_step = (out.max - out.min) / (n - 1);
     require_ok(job, result);
     ScopedPhase timer("grids");
-    const auto& rows = result.tables.at("dense.txt");
-    if (rows.size() != static_cast<size_t>(n * n))
-        throw Error(job.label + ": " + std::to_string(rows.size()) + " rows, expected " + std::to_string(n * n));
-
-    // inner sweep is the input source
-    DenseCheck check;
-    check.points = n * n;
-    Eigen::MatrixXd inputs(n * n, 2);
-    Eigen::VectorXd measured(n * n), table(n * n);
-    for (int r = 0; r < n * n; ++r) {
-        double vi = in.min + (r % n) * in_step, vo = out.min + (r / n) * out_step;
-        vi = std::min(vi, in.max);
-        vo = std::min(vo, out.max);
-        if (rows[r].size() < 2 || std::abs(rows[r][0] - vi) > 1e-6 * std::max(1.0, std::abs(vi)))
-            throw Error(job.label + ": row " + std::to_string(r) + " is not at the expected input voltage");
-        inputs.row(r) = stage.normalise(vi, vo);
-        measured(r) = rows[r][1];
-        double point[2] = {vi, vo};
-        table(r) = stage.current.value(point);
+    std::vector<DensePoint> points;
+    try {
+        points = dense_points(result.tables.at("dense.txt"), stage.input_axis, stage.output_axis, options.dense_nodes);
+    } catch (const Error& problem) {
+        throw Error(job.label + ": " + problem.what());
     }
+    DenseCheck check = dense_worst(points, stage.current, stage.switching_current, options.current_target);
+
+    // spread against the calibrated sd
+    Eigen::MatrixXd inputs(points.size(), 2);
+    for (size_t r = 0; r < points.size(); ++r) inputs.row(r) = stage.normalise(points[r].vi, points[r].vo);
     Eigen::VectorXd mean, sd;
     stage.current_gp.predict(inputs, mean, &sd);
     sd *= stage.current_calibration;
     double sum_ratio = 0.0;
     int within = 0;
-    for (int r = 0; r < n * n; ++r) {
-        double error = std::abs(table(r) - measured(r));
-        if (error > check.worst_error * stage.switching_current) {
-            check.worst_error = error / stage.switching_current;
-            check.worst_at_vi = in.min + (r % n) * in_step;
-            check.worst_at_vo = out.min + (r / n) * out_step;
-        }
-        double ratio = error / std::max(sd(r), 1e-30);
+    for (size_t r = 0; r < points.size(); ++r) {
+        double point[2] = {points[r].vi, points[r].vo};
+        double ratio = std::abs(stage.current.value(point) - points[r].measured) / std::max(sd(r), 1e-30);
         sum_ratio += ratio * ratio;
         if (ratio <= 2.0) ++within;
     }
-    check.within_two_sd = static_cast<double>(within) / (n * n);
-    check.rms_ratio = std::sqrt(sum_ratio / (n * n));
+    check.within_two_sd = static_cast<double>(within) / points.size();
+    check.rms_ratio = std::sqrt(sum_ratio / points.size());
     return check;
 }
 
@@ -374,6 +369,83 @@ double charge_error(double model, double measured) {
     return std::abs(model - measured) / std::abs(measured);
 }
 
+double largest_between_rails(const Eigen::MatrixXd& volts, const Eigen::VectorXd& values, double vdd) {
+    if (volts.cols() != 2 || volts.rows() != values.size()) throw Error("capacitance scale: grid and values differ");
+    double largest = 0.0;
+    bool any = false;
+    for (int r = 0; r < volts.rows(); ++r) {
+        double vi = volts(r, 0), vo = volts(r, 1);
+        if (vi < -1e-9 * vdd || vi > vdd * (1 + 1e-9) || vo <= 1e-6 * vdd || vo >= vdd * (1 - 1e-6)) continue;
+        if (!std::isfinite(values(r))) throw Error("capacitance that is not a number");
+        largest = std::max(largest, std::abs(values(r)));
+        any = true;
+    }
+    if (!any) throw Error("capacitance scale: no grid node lies between the rails");
+    return largest;
+}
+
+// ==== dense sweep =============================================================
+std::vector<DensePoint> dense_points(const std::vector<std::vector<double>>& rows, const Axis& input,
+                                     const Axis& output, int nodes) {
+    const size_t expected = static_cast<size_t>(nodes) * nodes;
+    if (nodes < 2) throw Error("dense sweep: at least two nodes per axis");
+    if (rows.size() != expected)
+        throw Error(std::to_string(rows.size()) + " rows, expected " + std::to_string(expected));
+    double in_step = (input.max - input.min) / (nodes - 1), out_step = (output.max - output.min) / (nodes - 1);
+
+    // the input source is the inner sweep
+    std::vector<DensePoint> points(expected);
+    for (size_t r = 0; r < expected; ++r) {
+        double vi = std::min(input.min + (r % nodes) * in_step, input.max);
+        double vo = std::min(output.min + (r / nodes) * out_step, output.max);
+        const auto& row = rows[r];
+        if (row.size() < 2 || !std::isfinite(row[0]) || !std::isfinite(row[1]))
+            throw Error("row " + std::to_string(r) + " is garbled");
+        if (std::abs(row[0] - vi) > 1e-6 * std::max(1.0, std::abs(vi)))
+            throw Error("row " + std::to_string(r) + " is not at the expected input voltage");
+        points[r] = {vi, vo, row[1]};
+    }
+    return points;
+}
+
+DenseCheck dense_worst(const std::vector<DensePoint>& points, const GridTable& table, double switching_current,
+                       double limit) {
+    if (points.empty()) throw Error("dense sweep: no points");
+    if (!(switching_current > 0) || !(limit > 0)) throw Error("dense sweep: bad switching current or limit");
+    DenseCheck check;
+    check.points = static_cast<int>(points.size());
+    check.limit = limit;
+    double worst = -1.0;
+    for (const auto& point : points) {
+        double at[2] = {point.vi, point.vo};
+        double error = std::abs(table.value(at) - point.measured);
+        if (!std::isfinite(error)) throw Error("dense sweep: error that is not a number");
+        if (error > worst) {
+            worst = error;
+            check.worst_at_vi = point.vi;
+            check.worst_at_vo = point.vo;
+        }
+    }
+    check.worst_error = worst / switching_current;
+    check.ok = check.worst_error <= limit;
+    return check;
+}
+
+std::vector<std::string> stage_misses(const SampledStage& stage) {
+    std::vector<std::string> misses;
+    if (!stage.converged) misses.push_back("sampling: " + stage.failure);
+    if (!stage.dense.ok)
+        misses.push_back("dense sweep: worst current error " + format_number(100 * stage.dense.worst_error) +
+                         "% of switching at (" + format_number(stage.dense.worst_at_vi) + ", " +
+                         format_number(stage.dense.worst_at_vo) + ") V, limit " +
+                         format_number(100 * stage.dense.limit) + "%");
+    for (const auto& ramp : stage.charges)
+        if (!ramp.ok)
+            misses.push_back("charge ramp " + ramp.path + ": error " + format_number(100 * ramp.error) +
+                             "% of the measured charge");
+    return misses;
+}
+
 // ==== operating points ========================================================
 namespace {
 
@@ -515,18 +587,27 @@ Eigen::RowVector2d SampledStage::normalise(double vi, double vo) const {
                               (vo - output_axis.min) / (output_axis.max - output_axis.min));
 }
 
-SampledStage sample_stage(const CellContext& context, const ArcSpec& arc, double fastest_ramp,
-                          double smallest_load, const SamplingOptions& options, JobPool& pool) {
-    SampledStage stage;
-    stage.cell = context.cell;
-    stage.corner = context.corner.name;
-    stage.arc = arc;
-    stage.vdd = context.corner.vdd;
-    const double vdd = stage.vdd;
-    const std::string label = context.cell + "/" + context.corner.name + "/" + arc.pin;
+namespace {
 
-    // output axis from the probe
-    auto [low, high] = run_probe(context, arc, fastest_ramp, smallest_load, pool, stage.runs);
+// Batch scores of every round, for the calibration of the spread.
+struct ScoreHistory {
+    std::vector<BatchScore> current, c_oo, c_oi;
+};
+
+std::string stage_label(const SampledStage& stage) { return stage.cell + "/" + stage.corner + "/" + stage.arc.pin; }
+
+Volts to_volts(const SampledStage& stage, const Eigen::MatrixXd& unit) {
+    Eigen::MatrixXd volts = grid_volts(stage, unit);
+    Volts pairs;
+    for (int r = 0; r < volts.rows(); ++r) pairs.emplace_back(volts(r, 0), volts(r, 1));
+    return pairs;
+}
+
+// ==== axes from the probe =====================================================
+void place_axes(SampledStage& stage, const CellContext& context, double fastest_ramp, double smallest_load,
+                const SamplingOptions& options, JobPool& pool) {
+    const double vdd = stage.vdd;
+    auto [low, high] = run_probe(context, stage.arc, fastest_ramp, smallest_load, pool, stage.runs);
     stage.probe_low = low;
     stage.probe_high = high;
     stage.input_axis = rail_axis(options.input_low * vdd, options.input_high * vdd, vdd, options.grid_nodes);
@@ -537,171 +618,219 @@ SampledStage sample_stage(const CellContext& context, const ArcSpec& arc, double
     stage.c_oi_gp = SplitFit(1, lower_rail, upper_rail);
     stage.c_ii_gp = SplitFit(1, lower_rail, upper_rail);
     stage.c_io_gp = SplitFit(1, lower_rail, upper_rail);
-    std::cerr << "[sds] " << label << ": output axis " << format_number(stage.output_axis.min) << " to "
-              << format_number(stage.output_axis.max) << " V from the probe\n";
+    std::cerr << "[sds] " << stage_label(stage) << ": output axis " << format_number(stage.output_axis.min)
+              << " to " << format_number(stage.output_axis.max) << " V from the probe\n";
+}
 
-    // initial design
-    auto to_volts = [&](const Eigen::MatrixXd& unit) {
-        std::vector<std::pair<double, double>> volts;
-        for (int r = 0; r < unit.rows(); ++r)
-            volts.emplace_back(stage.input_axis.min + unit(r, 0) * (stage.input_axis.max - stage.input_axis.min),
-                               stage.output_axis.min + unit(r, 1) * (stage.output_axis.max - stage.output_axis.min));
-        return volts;
-    };
-    auto first = measure_points(context, arc, to_volts(chebyshev_design(2, options.initial_per_axis)), 0, options,
-                                pool, stage.runs);
-    stage.points = first;
-    if (training_inputs(stage).rows() < 10) throw Error(label + ": too few operating points of the first design");
+// ==== first design ============================================================
+void fit_first_design(SampledStage& stage, const CellContext& context, const SamplingOptions& options,
+                      JobPool& pool) {
+    stage.points = measure_points(context, stage.arc, to_volts(stage, chebyshev_design(2, options.initial_per_axis)),
+                                  0, options, pool, stage.runs);
+    if (training_inputs(stage).rows() < 10)
+        throw Error(stage_label(stage) + ": too few operating points of the first design");
     fit_all(stage);
     update_scales(stage, options);
+}
 
-    // rounds: every batch is a test set before it joins the fit
-    // The capacitance at an output exactly on a rail belongs to either side of
-    // its step by accident of rounding, so no point is placed there.
-    const Eigen::MatrixXd all_nodes = grid_inputs(options.grid_nodes);
+// ==== rounds ==================================================================
+// The capacitance at an output exactly on a rail belongs to either side of
+// its step by accident of rounding, so no point is placed there.
+Eigen::MatrixXd round_candidates(const SampledStage& stage, const SamplingOptions& options) {
+    const Eigen::MatrixXd nodes = grid_inputs(options.grid_nodes);
+    const Eigen::MatrixXd volts = grid_volts(stage, nodes);
     std::vector<int> off_rail;
-    for (int r = 0; r < all_nodes.rows(); ++r) {
-        double vo = stage.output_axis.min + all_nodes(r, 1) * (stage.output_axis.max - stage.output_axis.min);
-        if (std::abs(vo) > 1e-6 * vdd && std::abs(vo - vdd) > 1e-6 * vdd) off_rail.push_back(r);
+    for (int r = 0; r < nodes.rows(); ++r) {
+        double vo = volts(r, 1);
+        if (std::abs(vo) > 1e-6 * stage.vdd && std::abs(vo - stage.vdd) > 1e-6 * stage.vdd) off_rail.push_back(r);
     }
     Eigen::MatrixXd candidates(off_rail.size(), 2);
-    for (size_t i = 0; i < off_rail.size(); ++i) candidates.row(i) = all_nodes.row(off_rail[i]);
+    for (size_t i = 0; i < off_rail.size(); ++i) candidates.row(i) = nodes.row(off_rail[i]);
+    return candidates;
+}
+
+// The batch is shared equally among the current and the two capacitance
+// entries, each taking the candidates where its own fit is least sure. A
+// batch picked on one combined score tests mostly the entry that dominates
+// the score, so another entry could pass its test on points that say little.
+std::vector<int> choose_batch(const SampledStage& stage, const Eigen::MatrixXd& candidates,
+                              const SamplingOptions& options) {
+    Eigen::VectorXd mean, sd[3];
+    {
+        ScopedPhase timer("grids");
+        run_together({[&] { stage.current_gp.predict(candidates, mean, &sd[0]); },
+                      [&] {
+                          Eigen::VectorXd unused;
+                          stage.c_oo_gp.predict(candidates, unused, &sd[1]);
+                      },
+                      [&] {
+                          Eigen::VectorXd unused;
+                          stage.c_oi_gp.predict(candidates, unused, &sd[2]);
+                      }});
+    }
+    Eigen::MatrixXd existing(stage.points.size(), 2);
+    for (size_t i = 0; i < stage.points.size(); ++i)
+        existing.row(i) = stage.normalise(stage.points[i].vi, stage.points[i].vo);
     const double spacing = 1.0 / (options.grid_nodes - 1) - 1e-9;
-    std::vector<BatchScore> current_history, c_oo_history, c_oi_history;
+    return select_shared_batch(candidates, {sd[0], sd[1], sd[2]}, existing, options.batch, spacing);
+}
+
+// Every batch is a test set of the fit it has not joined yet.
+RoundRecord test_batch(const SampledStage& stage, const std::vector<OperatingPoint>& batch, int round,
+                       ScoreHistory& history) {
+    RoundRecord record;
+    record.round = round;
+    std::vector<int> good;
+    for (size_t i = 0; i < batch.size(); ++i) {
+        if (batch[i].ok) good.push_back(static_cast<int>(i));
+        else ++record.failed;
+    }
+    record.points = static_cast<int>(good.size());
+    if (good.empty()) return record;
+
+    ScopedPhase timer("grids");
+    Eigen::MatrixXd at(good.size(), 2);
+    Eigen::VectorXd measured_current(good.size()), measured_oo(good.size()), measured_oi(good.size());
+    for (size_t i = 0; i < good.size(); ++i) {
+        const auto& point = batch[good[i]];
+        at.row(i) = stage.normalise(point.vi, point.vo);
+        measured_current(i) = point.current;
+        measured_oo(i) = point.c_oo;
+        measured_oi(i) = point.c_oi;
+    }
+
+    // current
+    Eigen::VectorXd mean, sd;
+    stage.current_gp.predict(at, mean, &sd);
+    record.current_score = score_batch(measured_current, mean, sd.cwiseMax(1e-30));
+    Eigen::Index worst_current = 0;
+    (mean - measured_current).cwiseAbs().maxCoeff(&worst_current);
+    record.worst_current_vi = batch[good[worst_current]].vi;
+    record.worst_current_vo = batch[good[worst_current]].vo;
+    record.worst_current = record.current_score.worst_abs_error / stage.switching_current;
+
+    // capacitances, each against its own scale
+    Eigen::VectorXd oo_mean, oo_sd, oi_mean, oi_sd;
+    stage.c_oo_gp.predict(at, oo_mean, &oo_sd);
+    record.c_oo_score = score_batch(measured_oo, oo_mean, oo_sd.cwiseMax(1e-30));
+    stage.c_oi_gp.predict(at, oi_mean, &oi_sd);
+    record.c_oi_score = score_batch(measured_oi, oi_mean, oi_sd.cwiseMax(1e-30));
+    record.worst_capacitance = std::max(record.c_oo_score.worst_abs_error / stage.c_oo_scale,
+                                        record.c_oi_score.worst_abs_error / stage.c_oi_scale);
+    Eigen::VectorXd miss = ((oo_mean - measured_oo).cwiseAbs() / stage.c_oo_scale)
+                               .cwiseMax((oi_mean - measured_oi).cwiseAbs() / stage.c_oi_scale);
+    Eigen::Index worst = 0;
+    miss.maxCoeff(&worst);
+    record.worst_capacitance_vi = batch[good[worst]].vi;
+    record.worst_capacitance_vo = batch[good[worst]].vo;
+
+    history.current.push_back(record.current_score);
+    history.c_oo.push_back(record.c_oo_score);
+    history.c_oi.push_back(record.c_oi_score);
+    return record;
+}
+
+void run_rounds(SampledStage& stage, const CellContext& context, const SamplingOptions& options, JobPool& pool,
+                ScoreHistory& history) {
+    const Eigen::MatrixXd candidates = round_candidates(stage, options);
     for (int round = 1; round <= options.max_rounds && !stage.converged; ++round) {
-        Eigen::VectorXd current_mean, current_sd, c_oo_mean, c_oo_sd, c_oi_mean, c_oi_sd;
-        {
-            ScopedPhase timer("grids");
-            run_together({[&] { stage.current_gp.predict(candidates, current_mean, &current_sd); },
-                          [&] { stage.c_oo_gp.predict(candidates, c_oo_mean, &c_oo_sd); },
-                          [&] { stage.c_oi_gp.predict(candidates, c_oi_mean, &c_oi_sd); }});
-        }
-        double current_tolerance = options.current_target * stage.switching_current;
-        double capacitance_tolerance = options.capacitance_target * stage.largest_capacitance;
-        Eigen::VectorXd score = (current_sd / current_tolerance)
-                                    .cwiseMax(c_oo_sd / capacitance_tolerance)
-                                    .cwiseMax(c_oi_sd / capacitance_tolerance);
-        Eigen::MatrixXd existing(stage.points.size(), 2);
-        for (size_t i = 0; i < stage.points.size(); ++i)
-            existing.row(i) = stage.normalise(stage.points[i].vi, stage.points[i].vo);
-        auto chosen = select_batch(candidates, score, existing, options.batch, spacing);
+        auto chosen = choose_batch(stage, candidates, options);
         if (chosen.empty()) {
             stage.failure = "no candidate point is left in round " + std::to_string(round);
-            break;
+            return;
         }
         Eigen::MatrixXd unit(chosen.size(), 2);
         for (size_t i = 0; i < chosen.size(); ++i) unit.row(i) = candidates.row(chosen[i]);
-        auto batch = measure_points(context, arc, to_volts(unit), round, options, pool, stage.runs);
+        auto batch = measure_points(context, stage.arc, to_volts(stage, unit), round, options, pool, stage.runs);
 
-        // test the batch against the fit it has not joined yet
-        RoundRecord record;
-        record.round = round;
-        std::vector<int> good;
-        for (size_t i = 0; i < batch.size(); ++i) {
-            if (batch[i].ok) good.push_back(static_cast<int>(i));
-            else ++record.failed;
-        }
-        record.points = static_cast<int>(good.size());
-        if (!good.empty()) {
-            ScopedPhase timer("grids");
-            Eigen::MatrixXd at(good.size(), 2);
-            Eigen::VectorXd measured_current(good.size()), measured_oo(good.size()), measured_oi(good.size());
-            for (size_t i = 0; i < good.size(); ++i) {
-                const auto& point = batch[good[i]];
-                at.row(i) = stage.normalise(point.vi, point.vo);
-                measured_current(i) = point.current;
-                measured_oo(i) = point.c_oo;
-                measured_oi(i) = point.c_oi;
-            }
-            Eigen::VectorXd mean, sd;
-            stage.current_gp.predict(at, mean, &sd);
-            record.current_score = score_batch(measured_current, mean, sd.cwiseMax(1e-30));
-            Eigen::Index worst_current = 0;
-            (mean - measured_current).cwiseAbs().maxCoeff(&worst_current);
-            record.worst_current_vi = batch[good[worst_current]].vi;
-            record.worst_current_vo = batch[good[worst_current]].vo;
-            record.worst_current = record.current_score.worst_abs_error / stage.switching_current;
-            Eigen::VectorXd oo_mean, oo_sd, oi_mean, oi_sd;
-            stage.c_oo_gp.predict(at, oo_mean, &oo_sd);
-            record.c_oo_score = score_batch(measured_oo, oo_mean, oo_sd.cwiseMax(1e-30));
-            stage.c_oi_gp.predict(at, oi_mean, &oi_sd);
-            record.c_oi_score = score_batch(measured_oi, oi_mean, oi_sd.cwiseMax(1e-30));
-            record.worst_capacitance =
-                std::max(record.c_oo_score.worst_abs_error, record.c_oi_score.worst_abs_error) /
-                stage.largest_capacitance;
-
-            // where the capacitance fit missed most
-            Eigen::VectorXd miss = (oo_mean - measured_oo).cwiseAbs().cwiseMax((oi_mean - measured_oi).cwiseAbs());
-            Eigen::Index worst = 0;
-            miss.maxCoeff(&worst);
-            record.worst_capacitance_vi = batch[good[worst]].vi;
-            record.worst_capacitance_vo = batch[good[worst]].vo;
-            current_history.push_back(record.current_score);
-            c_oo_history.push_back(record.c_oo_score);
-            c_oi_history.push_back(record.c_oi_score);
-        }
+        RoundRecord record = test_batch(stage, batch, round, history);
         stage.points.insert(stage.points.end(), batch.begin(), batch.end());
         stage.rounds.push_back(record);
-        std::cerr << "[sds] " << label << ": round " << round << ", " << record.points << " points ("
+        std::cerr << "[sds] " << stage_label(stage) << ": round " << round << ", " << record.points << " points ("
                   << record.failed << " failed), worst current " << format_number(100 * record.worst_current)
                   << "% of switching at (" << format_number(record.worst_current_vi) << ", "
-                  << format_number(record.worst_current_vo) << ") V, worst capacitance " << format_number(100 * record.worst_capacitance)
-                  << "% of largest at (" << format_number(record.worst_capacitance_vi) << ", "
+                  << format_number(record.worst_current_vo) << ") V, worst capacitance "
+                  << format_number(100 * record.worst_capacitance) << "% of the entry's largest at ("
+                  << format_number(record.worst_capacitance_vi) << ", "
                   << format_number(record.worst_capacitance_vo) << ") V\n";
 
         fit_all(stage);
         update_scales(stage, options);
         stage.converged = batch_meets_targets(record, options);
     }
-    if (!stage.converged && stage.failure.empty()) {
+    if (!stage.converged) {
         stage.failure = "targets not met after " + std::to_string(options.max_rounds) + " rounds";
         if (!stage.rounds.empty())
             stage.failure += "; last batch worst current " + format_number(100 * stage.rounds.back().worst_current) +
                              "% of switching, worst capacitance " +
-                             format_number(100 * stage.rounds.back().worst_capacitance) + "% of largest";
+                             format_number(100 * stage.rounds.back().worst_capacitance) + "% of the entry's largest";
     }
+}
 
-    // grids and calibrated spread
-    if (!current_history.empty()) {
-        stage.current_calibration = calibration_factor(current_history);
-        stage.c_oo_calibration = calibration_factor(c_oo_history);
-        stage.c_oi_calibration = calibration_factor(c_oi_history);
+// ==== grids ===================================================================
+void fill_grids(SampledStage& stage, const ScoreHistory& history, const SamplingOptions& options) {
+    if (!history.current.empty()) {
+        stage.current_calibration = calibration_factor(history.current);
+        stage.c_oo_calibration = calibration_factor(history.c_oo);
+        stage.c_oi_calibration = calibration_factor(history.c_oi);
     }
     Eigen::MatrixXd grid = grid_inputs(options.grid_nodes);
-    {
-        ScopedPhase timer("grids");
-        Eigen::VectorXd current_mean, current_sd, c_oo_mean, c_oo_sd, c_oi_mean, c_oi_sd;
-        run_together({[&] { stage.current_gp.predict(grid, current_mean, &current_sd); },
-                      [&] { stage.c_oo_gp.predict(grid, c_oo_mean, &c_oo_sd); },
-                      [&] { stage.c_oi_gp.predict(grid, c_oi_mean, &c_oi_sd); }});
-        stage.current = grid_table(stage, current_mean, "current");
-        stage.current_sd = grid_table(stage, current_sd * stage.current_calibration, "current_sd");
-        stage.c_oo = grid_table(stage, c_oo_mean, "c_oo");
-        stage.c_oo_sd = grid_table(stage, c_oo_sd * stage.c_oo_calibration, "c_oo_sd");
-        stage.c_oi = grid_table(stage, c_oi_mean, "c_oi");
-        stage.c_oi_sd = grid_table(stage, c_oi_sd * stage.c_oi_calibration, "c_oi_sd");
-    }
+    ScopedPhase timer("grids");
+    Eigen::VectorXd current_mean, current_sd, c_oo_mean, c_oo_sd, c_oi_mean, c_oi_sd;
+    run_together({[&] { stage.current_gp.predict(grid, current_mean, &current_sd); },
+                  [&] { stage.c_oo_gp.predict(grid, c_oo_mean, &c_oo_sd); },
+                  [&] { stage.c_oi_gp.predict(grid, c_oi_mean, &c_oi_sd); }});
+    stage.current = grid_table(stage, current_mean, "current");
+    stage.current_sd = grid_table(stage, current_sd * stage.current_calibration, "current_sd");
+    stage.c_oo = grid_table(stage, c_oo_mean, "c_oo");
+    stage.c_oo_sd = grid_table(stage, c_oo_sd * stage.c_oo_calibration, "c_oo_sd");
+    stage.c_oi = grid_table(stage, c_oi_mean, "c_oi");
+    stage.c_oi_sd = grid_table(stage, c_oi_sd * stage.c_oi_calibration, "c_oi_sd");
+}
 
-    // input row, fitted once at the end
+// The input row is fitted once, at the end, for the pin-charge cross-check.
+void fill_input_row(SampledStage& stage, const SamplingOptions& options) {
     fit_input_row(stage);
-    {
-        ScopedPhase timer("grids");
-        Eigen::VectorXd mean;
-        stage.c_ii_gp.predict(grid, mean);
-        stage.c_ii = grid_table(stage, mean, "c_ii");
-        stage.c_io_gp.predict(grid, mean);
-        stage.c_io = grid_table(stage, mean, "c_io");
-    }
+    Eigen::MatrixXd grid = grid_inputs(options.grid_nodes);
+    ScopedPhase timer("grids");
+    Eigen::VectorXd mean;
+    stage.c_ii_gp.predict(grid, mean);
+    stage.c_ii = grid_table(stage, mean, "c_ii");
+    stage.c_io_gp.predict(grid, mean);
+    stage.c_io = grid_table(stage, mean, "c_io");
+}
 
-    // checks the fit never saw, both decks at once
+// ==== unseen checks ===========================================================
+void run_unseen_checks(SampledStage& stage, const CellContext& context, const SamplingOptions& options,
+                       JobPool& pool) {
     std::vector<Job> checks = {dense_job(context, stage, options), charge_job(context, stage, options)};
     stage.runs += static_cast<int>(checks.size());
     auto results = pool.run(checks);
     stage.dense = read_dense(checks[0], results[0], stage, options);
     read_charge_ramps(checks[1], results[1], stage, options);
-    std::cerr << "[sds] " << label << ": dense sweep worst " << format_number(100 * stage.dense.worst_error)
-              << "% of switching, " << format_number(100 * stage.dense.within_two_sd)
-              << "% within two sd; charge ramps " << (stage.charges_ok ? "pass" : "FAIL") << "\n";
+    std::cerr << "[sds] " << stage_label(stage) << ": dense sweep worst " << format_number(100 * stage.dense.worst_error)
+              << "% of switching (" << (stage.dense.ok ? "pass" : "FAIL") << "), "
+              << format_number(100 * stage.dense.within_two_sd) << "% within two sd; charge ramps "
+              << (stage.charges_ok ? "pass" : "FAIL") << "\n";
+}
+
+}  // namespace
+
+SampledStage sample_stage(const CellContext& context, const ArcSpec& arc, double fastest_ramp,
+                          double smallest_load, const SamplingOptions& options, JobPool& pool) {
+    SampledStage stage;
+    stage.cell = context.cell;
+    stage.corner = context.corner.name;
+    stage.arc = arc;
+    stage.vdd = context.corner.vdd;
+
+    ScoreHistory history;
+    place_axes(stage, context, fastest_ramp, smallest_load, options, pool);
+    fit_first_design(stage, context, options, pool);
+    run_rounds(stage, context, options, pool, history);
+    fill_grids(stage, history, options);
+    fill_input_row(stage, options);
+    run_unseen_checks(stage, context, options, pool);
     return stage;
 }
 
@@ -776,7 +905,7 @@ nlohmann::json stage_json(const SampledStage& stage) {
         };
         rounds.push_back({{"round", r.round}, {"points", r.points}, {"failed", r.failed},
                           {"worst_current_of_switching", r.worst_current},
-                          {"worst_capacitance_of_largest", r.worst_capacitance},
+                          {"worst_capacitance_of_entry_largest", r.worst_capacitance},
                           {"worst_capacitance_at_V", {r.worst_capacitance_vi, r.worst_capacitance_vo}},
                           {"worst_current_at_V", {r.worst_current_vi, r.worst_current_vo}},
                           {"current", score(r.current_score)}, {"c_oo", score(r.c_oo_score)},
@@ -799,11 +928,14 @@ nlohmann::json stage_json(const SampledStage& stage) {
         {"failure", stage.failure},
         {"switching_current_A", stage.switching_current},
         {"largest_capacitance_F", stage.largest_capacitance},
+        {"largest_between_rails_F", {{"c_oo", stage.c_oo_scale}, {"c_oi", stage.c_oi_scale}}},
         {"calibration", {{"current", stage.current_calibration}, {"c_oo", stage.c_oo_calibration},
                          {"c_oi", stage.c_oi_calibration}}},
         {"rounds", rounds},
         {"dense_sweep", {{"points", stage.dense.points},
                          {"worst_error_of_switching", stage.dense.worst_error},
+                         {"limit_of_switching", stage.dense.limit},
+                         {"ok", stage.dense.ok},
                          {"worst_at_V", {stage.dense.worst_at_vi, stage.dense.worst_at_vo}},
                          {"within_two_calibrated_sd", stage.dense.within_two_sd},
                          {"rms_error_over_calibrated_sd", stage.dense.rms_ratio}}},

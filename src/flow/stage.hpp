@@ -24,7 +24,7 @@ struct SamplingOptions {
     int max_rounds = 16;
     int grid_nodes = 41;
     double current_target = 0.005;    // of the switching current
-    double capacitance_target = 0.02; // of the largest entry
+    double capacitance_target = 0.02; // of the entry's own largest value between the rails
     double frequency_low = 1e6;       // Hz
     double frequency_high = 1e9;      // Hz
     double frequency_limit = 0.01;    // of the point's largest entry
@@ -53,7 +53,7 @@ struct RoundRecord {
     int points = 0;
     int failed = 0;
     double worst_current = 0.0;      // of the switching current, before the batch joined the fit
-    double worst_capacitance = 0.0;  // of the largest entry
+    double worst_capacitance = 0.0;  // of the entry's own largest value between the rails
     double worst_capacitance_vi = 0.0, worst_capacitance_vo = 0.0;
     double worst_current_vi = 0.0, worst_current_vo = 0.0;
     BatchScore current_score, c_oo_score, c_oi_score;
@@ -67,9 +67,16 @@ struct ChargeRamp {
     bool ok = false;
 };
 
+struct DensePoint {
+    double vi = 0.0, vo = 0.0;
+    double measured = 0.0;         // A, cell into output
+};
+
 struct DenseCheck {
     int points = 0;
     double worst_error = 0.0;      // of the switching current, grid table against the sweep
+    double limit = 0.0;            // of the switching current
+    bool ok = false;
     double worst_at_vi = 0.0, worst_at_vo = 0.0;
     double within_two_sd = 0.0;    // share, calibrated sd
     double rms_ratio = 0.0;        // error over calibrated sd
@@ -89,7 +96,8 @@ struct SampledStage {
     bool converged = false;
     std::string failure;
     double switching_current = 0.0;
-    double largest_capacitance = 0.0;
+    double c_oo_scale = 0.0, c_oi_scale = 0.0;  // F, each entry's largest between the rails
+    double largest_capacitance = 0.0;           // F, the larger of the two
     double current_calibration = 1.0, c_oo_calibration = 1.0, c_oi_calibration = 1.0;
     GaussianProcess current_gp;
     SplitFit c_oo_gp, c_oi_gp, c_ii_gp, c_io_gp;  // split at the output rails
@@ -123,6 +131,25 @@ std::string ramp_copy(const CellContext& context, const ArcSpec& arc, const std:
 // A batch with tested points whose worst current and capacitance errors are
 // both below their targets ends the sampling.
 bool batch_meets_targets(const RoundRecord& record, const SamplingOptions& options);
+
+// Largest magnitude of a capacitance entry over the grid nodes whose input
+// lies on or between the rails and whose output lies strictly between them.
+// Rows of volts are (input, output) in V.
+double largest_between_rails(const Eigen::MatrixXd& volts, const Eigen::VectorXd& values, double vdd);
+
+// Points of the dense DC sweep in its row order, input innermost. A table of
+// the wrong length, a garbled row or a row off its input voltage throws.
+std::vector<DensePoint> dense_points(const std::vector<std::vector<double>>& rows, const Axis& input,
+                                     const Axis& output, int nodes);
+
+// Worst |table - measured| over the points, as a share of the switching
+// current, and whether it is within the limit.
+DenseCheck dense_worst(const std::vector<DensePoint>& points, const GridTable& table, double switching_current,
+                       double limit);
+
+// Reasons the stage's model is not written: sampling short of its targets,
+// the dense sweep or a charge ramp past its limit.
+std::vector<std::string> stage_misses(const SampledStage& stage);
 
 // |model - measured| / |measured| of a ramp's charge.
 double charge_error(double model, double measured);

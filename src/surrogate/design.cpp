@@ -171,4 +171,24 @@ std::vector<int> select_batch(const MatrixXd& candidates, const VectorXd& score,
     return chosen;
 }
 
+std::vector<int> select_shared_batch(const MatrixXd& candidates, const std::vector<VectorXd>& scores,
+                                     const MatrixXd& existing, int batch_size, double min_spacing) {
+    if (scores.empty()) throw Error("select_shared_batch: no score");
+    if (batch_size < 0) throw Error("select_shared_batch: batch size must not be negative");
+    const int count = static_cast<int>(scores.size());
+    std::vector<int> chosen;
+    for (int s = 0; s < count; ++s) {
+        int share = batch_size / count + (s < batch_size % count ? 1 : 0);
+        MatrixXd taken(existing.rows() + static_cast<Index>(chosen.size()), candidates.cols());
+        if (existing.rows() > 0) {
+            if (existing.cols() != candidates.cols())
+                throw Error("select_shared_batch: existing points and candidates differ in axes");
+            taken.topRows(existing.rows()) = existing;
+        }
+        for (size_t k = 0; k < chosen.size(); ++k) taken.row(existing.rows() + k) = candidates.row(chosen[k]);
+        for (int pick : select_batch(candidates, scores[s], taken, share, min_spacing)) chosen.push_back(pick);
+    }
+    return chosen;
+}
+
 }  // namespace sds

@@ -25,4 +25,10 @@ std::vector<int> select_batch(const Eigen::MatrixXd& candidates, const Eigen::Ve
                               const Eigen::MatrixXd& existing, int batch_size,
                               double min_spacing);
 
+// A batch shared equally among several scores, taken in turn: each score
+// picks its share with the points already chosen counted as existing. The
+// first batch_size % scores get one point more.
+std::vector<int> select_shared_batch(const Eigen::MatrixXd& candidates, const std::vector<Eigen::VectorXd>& scores,
+                                     const Eigen::MatrixXd& existing, int batch_size, double min_spacing);
+
 }  // namespace sds

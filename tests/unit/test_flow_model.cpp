@@ -5,10 +5,12 @@
 
 #include <algorithm>
 #include <cmath>
+#include <iomanip>
 #include <iostream>
 #include <sstream>
 
 #include "../cases/flow/flow_case.hpp"
+#include "../cases/listed_miss.hpp"
 #include "flow/arc.hpp"
 #include "flow/crosscheck.hpp"
 #include "flow/stage.hpp"
@@ -150,7 +152,8 @@ TEST(FlowModel, InverterAgainstTransistorRuns) {
         EXPECT_EQ(miss.find("not measured"), std::string::npos) << miss;
 
     // ==== f. pin capacitance ===================================================
-    // Last, because a listed miss skips what follows it.
+    // A miss stays in as a listed miss: it fails unless a row of the pending
+    // list names it with its measured error.
     const double load = std::sqrt(arc.max_capacitance * 0.5 * ff);
     double rise = sds::pin_charge_from_model(stage, driver, header, true, 100 * ps, load) / vdd;
     double fall = -sds::pin_charge_from_model(stage, driver, header, false, 100 * ps, load) / vdd;
@@ -159,7 +162,14 @@ TEST(FlowModel, InverterAgainstTransistorRuns) {
             << " fF from the input row, fall " << arc.pin_fall_capacitance / ff << " fF against " << fall / ff
             << " fF";
     std::cout << figures.str() << "\n";
-    bool pin_ok = std::abs(arc.pin_rise_capacitance - rise) <= 0.05 * rise &&
-                  std::abs(arc.pin_fall_capacitance - fall) <= 0.05 * fall;
-    if (!pin_ok) GTEST_SKIP() << "listed miss: " << figures.str();
+    double pin_error = std::max(std::abs(arc.pin_rise_capacitance - rise) / rise,
+                                std::abs(arc.pin_fall_capacitance - fall) / fall);
+    if (pin_error > 0.05) {
+        std::ostringstream measured;
+        measured << std::fixed << std::setprecision(2) << 100 * pin_error << "%";
+        const std::string row = "sds:pin-capacitance:" + context.cell;
+        EXPECT_TRUE(listed_miss::listed(listed_miss::pending_text(), row, measured.str()))
+            << "pin capacitance misses its 5% bound by " << measured.str() << " and no row " << row
+            << " of signoff/pending names it with that error: " << figures.str();
+    }
 }

@@ -174,3 +174,44 @@ TEST(SurrogateDesign, BatchRejectsGarbledInput) {
     garbled(1, 0) = std::numeric_limits<double>::infinity();
     EXPECT_THROW(sds::select_batch(garbled, score, none, 1, 0.1), sds::Error);
 }
+
+// ==== shared batches ==========================================================
+TEST(SurrogateDesign, SharedBatchGivesEachScoreItsShare) {
+    MatrixXd candidates(6, 1);
+    candidates << 0.0, 0.2, 0.4, 0.6, 0.8, 1.0;
+    VectorXd first(6), second(6);
+    first << 9, 8, 1, 1, 1, 1;
+    second << 1, 1, 1, 1, 8, 9;
+    auto chosen = sds::select_shared_batch(candidates, {first, second}, MatrixXd(0, 1), 2, 0.1);
+    EXPECT_EQ(chosen, indices({0, 5}));
+
+    // a point that both scores rank first is taken once
+    second << 9, 1, 1, 1, 1, 8;
+    chosen = sds::select_shared_batch(candidates, {first, second}, MatrixXd(0, 1), 2, 0.1);
+    EXPECT_EQ(chosen, indices({0, 5}));
+
+    // the odd point goes to the first score
+    chosen = sds::select_shared_batch(candidates, {first, second}, MatrixXd(0, 1), 3, 0.1);
+    EXPECT_EQ(chosen, indices({0, 1, 5}));
+}
+
+TEST(SurrogateDesign, SharedBatchKeepsSpacingToExistingPoints) {
+    MatrixXd candidates(4, 1);
+    candidates << 0.0, 0.3, 0.6, 0.9;
+    VectorXd score(4);
+    score << 4, 3, 2, 1;
+    MatrixXd existing(1, 1);
+    existing << 0.05;
+    auto chosen = sds::select_shared_batch(candidates, {score, score}, existing, 2, 0.1);
+    EXPECT_EQ(chosen, indices({1, 2}));
+}
+
+TEST(SurrogateDesign, SharedBatchRejectsGarbledInput) {
+    MatrixXd candidates(2, 1);
+    candidates << 0.0, 1.0;
+    EXPECT_THROW(sds::select_shared_batch(candidates, {}, MatrixXd(0, 1), 2, 0.1), sds::Error);
+    EXPECT_THROW(sds::select_shared_batch(candidates, {VectorXd::Ones(3)}, MatrixXd(0, 1), 2, 0.1), sds::Error);
+    EXPECT_THROW(sds::select_shared_batch(candidates, {VectorXd::Ones(2)}, MatrixXd(0, 1), -1, 0.1), sds::Error);
+    EXPECT_THROW(sds::select_shared_batch(candidates, {VectorXd::Ones(2)}, MatrixXd::Zero(1, 2), 2, 0.1),
+                 sds::Error);
+}
