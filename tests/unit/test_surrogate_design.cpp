@@ -215,3 +215,21 @@ TEST(SurrogateDesign, SharedBatchRejectsGarbledInput) {
     EXPECT_THROW(sds::select_shared_batch(candidates, {VectorXd::Ones(2)}, MatrixXd::Zero(1, 2), 2, 0.1),
                  sds::Error);
 }
+
+// One score far larger than the others everywhere, as the smallest
+// capacitance entry's is against its own target, still gets only its share.
+TEST(SurrogateDesign, SharedBatchIsNotTakenByTheLargestScore) {
+    MatrixXd candidates(9, 1);
+    for (int i = 0; i < 9; ++i) candidates(i, 0) = 0.1 * i;
+    VectorXd current(9), small_entry(9), large_entry(9);
+    current << 9, 8, 7, 1, 1, 1, 1, 1, 1;
+    small_entry << 1, 1, 1, 1, 1, 1, 7, 8, 9;
+    large_entry << 100, 100, 100, 300, 200, 250, 100, 100, 100;
+    for (int order = 0; order < 2; ++order) {
+        std::vector<VectorXd> scores = order == 0 ? std::vector<VectorXd>{current, small_entry, large_entry}
+                                                  : std::vector<VectorXd>{large_entry, small_entry, current};
+        auto chosen = sds::select_shared_batch(candidates, scores, MatrixXd(0, 1), 3, 0.05);
+        std::set<int> picked(chosen.begin(), chosen.end());
+        EXPECT_EQ(picked, (std::set<int>{0, 3, 8})) << "order " << order;
+    }
+}
