@@ -356,7 +356,7 @@ checks are listed below with the test that holds each one.
      - ``Flow.KilledRunGivesTheCommittedLiberty``, ``Flow.TwoProcessesOnOneBuildFolder``
    * - Mapping of ``synth/small.v``
      - library cells only, proved equal
-     - main job, ``ViewsReadCheck`` tests
+     - main job, ``ViewsMapping`` and ``ViewsMappingProof`` tests
    * - Central share from Y11 against the share from Y21
      - 1e-9
      - ``LoadLadder`` tests

@@ -20,7 +20,7 @@
 #include "load/route.hpp"
 #include "report/summary.hpp"
 #include "spice/process.hpp"
-#include "views/readcheck.hpp"
+#include "views/mapping.hpp"
 
 int main(int argc, char** argv) {
     CLI::App app{"sds: current-source driver models for sky130 standard cells"};

@@ -1,12 +1,13 @@
 # ------------------------------------------------------------------------------
 # map_small.tcl    Yosys mapping of small.v onto a Liberty library
 # ------------------------------------------------------------------------------
-# Usage: SDS_LIBERTY=x.lib SDS_DESIGN=small.v SDS_STAT=stat.json SDS_MAPPER=abc \
-#        yosys -q -c map_small.tcl
+# Usage: SDS_LIBERTY=x.lib SDS_DESIGN=small.v SDS_STAT=stat.json \
+#        SDS_MAPPED=mapped.v SDS_MAPPER=abc yosys -q -c map_small.tcl
 # ABC refuses a library with fewer than three cell classes. For such a library
 # (an inverter alone) SDS_MAPPER=extract matches the cells' own logic instead.
+# The mapped netlist is proved equal to the source by prove_mapped.tcl.
 
-foreach name {SDS_LIBERTY SDS_DESIGN SDS_STAT SDS_MAPPER} {
+foreach name {SDS_LIBERTY SDS_DESIGN SDS_STAT SDS_MAPPED SDS_MAPPER} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         error "environment variable $name is not set"
     }
@@ -39,24 +40,7 @@ if {$mapper eq "abc"} {
 }
 yosys opt_clean -purge
 
-# ==== statistics ==============================================================
+# ==== statistics and netlist ==================================================
 yosys stat -liberty $liberty
 yosys tee -q -o $::env(SDS_STAT) stat -json -liberty $liberty
-yosys write_verilog -noattr $::env(SDS_STAT).mapped.v
-
-# ==== proof against the source ================================================
-# The gate side takes each cell's logic from its Liberty function.
-yosys design -reset
-yosys read_verilog $design
-yosys rename small gold
-yosys proc
-yosys read_liberty -ignore_miss_func $liberty
-yosys read_verilog $::env(SDS_STAT).mapped.v
-yosys rename small gate
-yosys flatten gate
-yosys equiv_make gold gate equiv
-yosys hierarchy -top equiv
-yosys equiv_simple
-yosys equiv_induct
-yosys equiv_status -assert
-yosys log "MAPPING PROVED EQUAL"
+yosys write_verilog -noattr $::env(SDS_MAPPED)

@@ -1,7 +1,7 @@
 // ------------------------------------------------------------------------------
-// readcheck.cpp    OpenSTA and Yosys read checks of a Liberty file
+// mapping.cpp    Yosys mapping of small.v and its equivalence proof
 // ------------------------------------------------------------------------------
-#include "views/readcheck.hpp"
+#include "views/mapping.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -25,7 +25,7 @@ namespace {
 
 namespace fs = std::filesystem;
 
-// Guard against a hung tool only. A normal read takes well under a second.
+// Guard against a hung tool only. A normal run takes a few seconds.
 const double hang_guard = 600.0;
 
 // ==== process =================================================================
@@ -77,6 +77,10 @@ struct Prepared {
     std::string failure;
 };
 
+std::string absolute(const std::string& path) { return fs::absolute(path).lexically_normal().string(); }
+
+bool readable_file(const std::string& path) { return fs::is_regular_file(path) && std::ifstream(path).good(); }
+
 Prepared prepare(const std::string& lib_path, const std::string& work_dir) {
     Prepared prepared;
     std::error_code code;
@@ -85,10 +89,9 @@ Prepared prepare(const std::string& lib_path, const std::string& work_dir) {
         prepared.failure = "cannot create work folder " + work_dir;
         return prepared;
     }
-    prepared.work = fs::absolute(work_dir).lexically_normal().string();
-    prepared.lib = fs::absolute(lib_path).lexically_normal().string();
-    std::ifstream probe(prepared.lib);
-    if (!probe) prepared.failure = "cannot read Liberty file " + lib_path;
+    prepared.work = absolute(work_dir);
+    prepared.lib = absolute(lib_path);
+    if (!readable_file(prepared.lib)) prepared.failure = "cannot read Liberty file " + lib_path;
     return prepared;
 }
 
@@ -99,8 +102,10 @@ bool has_space(const std::string& text) {
 // Returns an empty string when the run finished cleanly.
 std::string run_failure(const Run& run, const std::string& tool, const std::vector<std::string>& paths) {
     if (!run.failure.empty()) return run.failure;
-    if (run.exit_code != 0) return tool + " exited with code " + std::to_string(run.exit_code);
     std::string complaint = first_complaint(run.output, paths);
+    if (run.exit_code != 0)
+        return tool + " exited with code " + std::to_string(run.exit_code) +
+               (complaint.empty() ? "" : ": " + complaint);
     if (!complaint.empty()) return tool + " complained: " + complaint;
     return "";
 }
@@ -138,103 +143,19 @@ int function_classes(const std::string& lib_path) {
     return static_cast<int>(functions.size());
 }
 
+std::string read_log(const std::string& path) {
+    std::ifstream input(path);
+    std::ostringstream text;
+    text << input.rdbuf();
+    return text.str();
+}
+
 }  // namespace
 
-// ==== OpenSTA =================================================================
-ToolCheck check_liberty_with_sta(const std::string& lib_path, const std::string& work_dir,
-                                 const std::string& program) {
-    ToolCheck check;
-    Prepared prepared = prepare(lib_path, work_dir);
-    const std::string script = source_file("sta/read_liberty.tcl");
-    if (prepared.failure.empty() && !fs::is_regular_file(script)) prepared.failure = "missing script " + script;
-    if (prepared.failure.empty() && prepared.lib.find(':') != std::string::npos)
-        prepared.failure = "Liberty path holds ':', which separates SDS_LIBERTY_FILES entries";
-    if (!prepared.failure.empty()) {
-        check.message = "STA read check: " + prepared.failure;
-        return check;
-    }
-
-    Run run = run_tool({program, "-no_init", "-no_splash", "-exit", script}, {{"SDS_LIBERTY_FILES", prepared.lib}},
-                       prepared.work, prepared.work + "/sta_read_liberty.log");
-    check.output = run.output;
-    check.exit_code = run.exit_code;
-    std::string failure = run_failure(run, "sta", {prepared.lib, prepared.work, script});
-    if (!failure.empty()) {
-        check.message = "STA read check: " + failure;
-        return check;
-    }
-
-    // result line
-    static const std::regex ok_line(R"(^LIBERTY READ OK (\d+)\s*$)");
-    std::vector<std::string> lines = lines_of(run.output);
-    while (!lines.empty() && lines.back().find_first_not_of(" \t") == std::string::npos) lines.pop_back();
-    std::smatch match;
-    if (lines.empty() || !std::regex_match(lines.back(), match, ok_line)) {
-        check.message = "STA read check: no 'LIBERTY READ OK' line at the end of the output";
-        return check;
-    }
-    check.cell_count = std::stoi(match[1]);
-    if (check.cell_count == 0) {
-        check.message = "STA read check: the library holds no cells";
-        return check;
-    }
-    check.ok = true;
-    check.message = "sta read " + std::to_string(check.cell_count) + " cells";
-    return check;
-}
-
-// ==== Yosys ===================================================================
-ToolCheck check_liberty_with_yosys(const std::string& lib_path, const std::string& work_dir,
+// ==== mapping =================================================================
+MappingCheck map_design_with_yosys(const std::string& lib_path, const std::string& work_dir,
                                    const std::string& program) {
-    ToolCheck check;
-    Prepared prepared = prepare(lib_path, work_dir);
-    if (prepared.failure.empty() && (has_space(prepared.lib) || has_space(prepared.work)))
-        prepared.failure = "paths with spaces cannot be passed to Yosys commands";
-    if (!prepared.failure.empty()) {
-        check.message = "Yosys read check: " + prepared.failure;
-        return check;
-    }
-
-    const std::string listing = prepared.work + "/yosys_read_liberty.cells";
-    std::error_code code;
-    fs::remove(listing, code);
-    Run run = run_tool({program, "-q", "-p",
-                        "read_liberty -lib " + prepared.lib + "; tee -q -o " + listing + " select -list =*"},
-                       {{"TMPDIR", yosys_temporary(prepared.work)}}, prepared.work,
-                       prepared.work + "/yosys_read_liberty.log");
-    check.output = run.output;
-    check.exit_code = run.exit_code;
-    std::string failure = run_failure(run, "yosys", {prepared.lib, prepared.work});
-    if (!failure.empty()) {
-        check.message = "Yosys read check: " + failure;
-        return check;
-    }
-
-    // cells loaded, one line per module and one per port
-    std::set<std::string> expected = library_cells(prepared.lib);
-    std::ifstream modules(listing);
-    if (!modules) {
-        check.message = "Yosys read check: no cell listing was written";
-        return check;
-    }
-    std::string line;
-    while (std::getline(modules, line)) {
-        while (!line.empty() && std::isspace(static_cast<unsigned char>(line.back()))) line.pop_back();
-        if (line.find('/') == std::string::npos && expected.count(line)) ++check.cell_count;
-    }
-    if (check.cell_count == 0 || check.cell_count != static_cast<int>(expected.size())) {
-        check.message = "Yosys read check: " + std::to_string(check.cell_count) + " of " +
-                        std::to_string(expected.size()) + " library cells were loaded";
-        return check;
-    }
-    check.ok = true;
-    check.message = "yosys read " + std::to_string(check.cell_count) + " cells";
-    return check;
-}
-
-ToolCheck map_design_with_yosys(const std::string& lib_path, const std::string& work_dir,
-                                const std::string& program) {
-    ToolCheck check;
+    MappingCheck check;
     Prepared prepared = prepare(lib_path, work_dir);
     const std::string script = source_file("synth/map_small.tcl");
     const std::string design = source_file("synth/small.v");
@@ -248,13 +169,15 @@ ToolCheck map_design_with_yosys(const std::string& lib_path, const std::string& 
     }
 
     const std::string statistics = prepared.work + "/yosys_map_stat.json";
+    const std::string mapped = prepared.work + "/small_mapped.v";
     std::error_code code;
-    fs::remove(statistics, code);
+    for (const auto& stale : {statistics, mapped}) fs::remove(stale, code);
     const std::string mapper = function_classes(prepared.lib) >= 3 ? "abc" : "extract";
     Run run = run_tool({program, "-q", "-l", prepared.work + "/yosys_map_full.log", "-c", script},
                        {{"SDS_LIBERTY", prepared.lib},
                         {"SDS_DESIGN", design},
                         {"SDS_STAT", statistics},
+                        {"SDS_MAPPED", mapped},
                         {"SDS_MAPPER", mapper},
                         {"TMPDIR", yosys_temporary(prepared.work)}},
                        prepared.work, prepared.work + "/yosys_map.log");
@@ -307,17 +230,94 @@ ToolCheck map_design_with_yosys(const std::string& lib_path, const std::string& 
     }
 
     // equivalence proof of the mapped netlist
-    std::ifstream full_log(prepared.work + "/yosys_map_full.log");
-    std::stringstream full_text;
-    full_text << full_log.rdbuf();
-    if (full_text.str().find("Equivalence successfully proven!") == std::string::npos ||
-        full_text.str().find("MAPPING PROVED EQUAL") == std::string::npos) {
-        check.message = "Yosys mapping: the mapped netlist was not proved equal to the source";
+    MappingCheck proof = prove_mapping(prepared.lib, design, mapped, prepared.work, program);
+    check.output += proof.output;
+    check.proven = proof.proven;
+    if (!proof.ok) {
+        check.exit_code = proof.exit_code;
+        check.message = proof.message;
         return check;
     }
     check.ok = true;
     check.message = "yosys (" + mapper + ") mapped small onto " + std::to_string(check.cell_count) +
                     " library cells, proved equal to the source";
+    return check;
+}
+
+// ==== proof ===================================================================
+MappingCheck prove_mapping(const std::string& lib_path, const std::string& design_path,
+                           const std::string& mapped_path, const std::string& work_dir,
+                           const std::string& program) {
+    MappingCheck check;
+    Prepared prepared = prepare(lib_path, work_dir);
+    const std::string script = source_file("synth/prove_mapped.tcl");
+    const std::string design = absolute(design_path);
+    const std::string mapped = absolute(mapped_path);
+    if (prepared.failure.empty() && !fs::is_regular_file(script)) prepared.failure = "missing " + script;
+    if (prepared.failure.empty() && !readable_file(design)) prepared.failure = "cannot read design " + design_path;
+    if (prepared.failure.empty() && !readable_file(mapped))
+        prepared.failure = "cannot read mapped netlist " + mapped_path;
+    if (prepared.failure.empty() &&
+        (has_space(prepared.lib) || has_space(prepared.work) || has_space(design) || has_space(mapped)))
+        prepared.failure = "paths with spaces cannot be passed to Yosys commands";
+    if (!prepared.failure.empty()) {
+        check.message = "Yosys mapping proof: " + prepared.failure;
+        return check;
+    }
+
+    // A log left by an earlier proof in this folder must not pass this one.
+    const std::string full_log = prepared.work + "/yosys_prove_full.log";
+    std::error_code code;
+    fs::remove(full_log, code);
+    Run run = run_tool({program, "-q", "-l", full_log, "-c", script},
+                       {{"SDS_LIBERTY", prepared.lib},
+                        {"SDS_DESIGN", design},
+                        {"SDS_MAPPED", mapped},
+                        {"TMPDIR", yosys_temporary(prepared.work)}},
+                       prepared.work, prepared.work + "/yosys_prove.log");
+    check.output = run.output;
+    check.exit_code = run.exit_code;
+    if (!run.failure.empty()) {
+        check.message = "Yosys mapping proof: " + run.failure;
+        return check;
+    }
+    std::string log = read_log(full_log);
+
+    // equiv_status -assert stops Yosys on the first unproven signal
+    static const std::regex unproven_line(R"(Found (\d{1,9}) unproven \$equiv cells in 'equiv_status -assert')");
+    std::smatch match;
+    if (std::regex_search(log, match, unproven_line) || std::regex_search(run.output, match, unproven_line)) {
+        check.message = "Yosys mapping proof failed: " + mapped_path + " was not proved equal to " + design_path +
+                        " (" + match[1].str() + " unproven $equiv cells)";
+        return check;
+    }
+    std::string failure = run_failure(run, "yosys", {prepared.lib, prepared.work, script, design, mapped});
+    if (!failure.empty()) {
+        check.message = "Yosys mapping proof: " + failure;
+        return check;
+    }
+
+    // result lines of equiv_status and the script
+    static const std::regex total_line(R"(Found (\d{1,9}) \$equiv cells in equiv:)");
+    static const std::regex split_line(R"(Of those cells (\d{1,9}) are proven and (\d{1,9}) are unproven\.)");
+    if (log.find("MAPPING PROVED EQUAL") == std::string::npos) {
+        check.message = "Yosys mapping proof: no 'MAPPING PROVED EQUAL' line in the log";
+        return check;
+    }
+    if (!std::regex_search(log, match, total_line) || std::stoi(match[1].str()) == 0) {
+        check.message = "Yosys mapping proof: the proof compared no signal of " + design_path;
+        return check;
+    }
+    int total = std::stoi(match[1].str());
+    bool all_proven = std::regex_search(log, match, split_line) && std::stoi(match[1].str()) == total &&
+                      std::stoi(match[2].str()) == 0;
+    if (!all_proven || log.find("Equivalence successfully proven!") == std::string::npos) {
+        check.message = "Yosys mapping proof failed: " + mapped_path + " was not proved equal to " + design_path;
+        return check;
+    }
+    check.proven = total;
+    check.ok = true;
+    check.message = "yosys proved " + std::to_string(total) + " signals of the mapped netlist equal to the source";
     return check;
 }
 
