@@ -5,11 +5,11 @@
 
 #include <algorithm>
 #include <cmath>
-#include <iomanip>
 #include <sstream>
 #include <vector>
 
 #include "common/error.hpp"
+#include "common/number.hpp"
 
 namespace sds {
 
@@ -94,7 +94,7 @@ std::string phase_line(const PhaseTimes& times) {
         line << separator << name;
         auto found = totals.find(name);
         if (found == totals.end()) line << " not run";
-        else line << " " << std::fixed << std::setprecision(1) << found->second << " s";
+        else line << " " << format_fixed(found->second, 1) << " s";
         separator = ", ";
     };
     for (const auto& name : run_phases) write(name);

@@ -8,6 +8,7 @@
 #include <iostream>
 
 #include "common/error.hpp"
+#include "common/number.hpp"
 #include "common/parallel.hpp"
 #include "common/phase.hpp"
 #include "model/evaluator.hpp"
@@ -18,20 +19,6 @@
 namespace sds {
 
 namespace {
-
-Thresholds thresholds_of(const LibertyHeader& header) {
-    Thresholds t;
-    t.input_rise = header.input_threshold_pct_rise / 100;
-    t.input_fall = header.input_threshold_pct_fall / 100;
-    t.output_rise = header.output_threshold_pct_rise / 100;
-    t.output_fall = header.output_threshold_pct_fall / 100;
-    t.slew_lower_rise = header.slew_lower_threshold_pct_rise / 100;
-    t.slew_upper_rise = header.slew_upper_threshold_pct_rise / 100;
-    t.slew_lower_fall = header.slew_lower_threshold_pct_fall / 100;
-    t.slew_upper_fall = header.slew_upper_threshold_pct_fall / 100;
-    t.derate = header.slew_derate_from_library;
-    return t;
-}
 
 // ==== transistor check transients =============================================
 // The transistor runs set their own length: each deck starts with a window
@@ -148,16 +135,7 @@ void read_checks(const Job& job, const JobResult& result, const CheckDeck& deck,
             if (!result.values.count(name + tag)) throw Error(job.label + ": " + name + tag + " not measured");
         check.spice_delay = result.values.at("tout" + tag) - result.values.at("tin" + tag);
         check.spice_slew = std::abs(result.values.at("thigh" + tag) - result.values.at("tlow" + tag)) / t.derate;
-        check.delay_error = relative_error(check.model_delay, check.spice_delay, settings.residual_floor);
-        check.slew_error = relative_error(check.model_slew, check.spice_slew, settings.residual_floor);
-        check.ok = std::abs(check.delay_error) <= settings.residual_limit &&
-                   std::abs(check.slew_error) <= settings.residual_limit;
-        if (!check.ok)
-            arc.misses.push_back("check transient at slew " + format_number(check.slew * 1e12) + " ps, load " +
-                                 format_number(check.load * 1e15) + " fF, input " +
-                                 (check.input_rising ? "rise" : "fall") + ": delay error " +
-                                 format_number(100 * check.delay_error) + "%, slew error " +
-                                 format_number(100 * check.slew_error) + "%");
+        judge_check(check, settings);
     }
 }
 
@@ -302,12 +280,17 @@ void run_confidence(const SampledStage& stage, const LibertyHeader& header, ArcR
 }  // namespace
 
 // ==== residual ================================================================
-double relative_error(double model, double reference, double floor) {
+double relative_error(double model, double reference) {
     if (!std::isfinite(model) || !std::isfinite(reference)) throw Error("figure that is not a number");
-    double error = model - reference;
-    if (std::abs(error) <= floor) return 0.0;
     if (reference == 0.0) throw Error("relative error against a zero figure");
-    return error / std::abs(reference);
+    return (model - reference) / std::abs(reference);
+}
+
+double error_bound(double reference, double limit, double floor) {
+    if (!std::isfinite(reference) || reference == 0.0) throw Error("error bound against a zero or non-finite figure");
+    if (!std::isfinite(limit) || !(limit > 0.0) || !std::isfinite(floor) || !(floor >= 0.0))
+        throw Error("error bound from a limit or floor that is not a positive number");
+    return std::max(limit, floor / std::abs(reference));
 }
 
 bool output_settled(double volts, bool output_rising, double vdd, double band) {
@@ -348,6 +331,59 @@ ArcPoint evaluate_edge(const DriverStage& driver, const LibertyHeader& header, d
         point.error = error.what();
     }
     return point;
+}
+
+// ==== verdict =================================================================
+namespace {
+
+std::string check_place(const CheckCase& check) {
+    return "check transient at slew " + format_number(check.slew * 1e12) + " ps, load " +
+           format_number(check.load * 1e15) + " fF, input " + (check.input_rising ? "rise" : "fall");
+}
+
+}  // namespace
+
+void judge_check(CheckCase& check, const ArcSettings& settings) {
+    try {
+        check.delay_error = relative_error(check.model_delay, check.spice_delay);
+        check.slew_error = relative_error(check.model_slew, check.spice_slew);
+        check.delay_bound = error_bound(check.spice_delay, settings.residual_limit, settings.residual_floor);
+        check.slew_bound = error_bound(check.spice_slew, settings.residual_limit, settings.residual_floor);
+    } catch (const Error& problem) {
+        throw Error(check_place(check) + ": " + problem.what());
+    }
+    check.ok = std::abs(check.delay_error) <= check.delay_bound && std::abs(check.slew_error) <= check.slew_bound;
+    check.judged = true;
+}
+
+void judge_arc(ArcResult& arc, const SampledStage& stage) {
+    size_t unjudged = 0;
+    for (const auto& check : arc.checks) {
+        if (!check.judged) {
+            ++unjudged;
+            continue;
+        }
+        if (!check.ok)
+            arc.misses.push_back(check_place(check) + ": delay error " + format_fixed(100 * check.delay_error, 2) +
+                                 " % (bound " + format_fixed(100 * check.delay_bound, 2) + " %), slew error " +
+                                 format_fixed(100 * check.slew_error, 2) + " % (bound " +
+                                 format_fixed(100 * check.slew_bound, 2) + " %)");
+    }
+
+    if (!stage.converged) arc.misses.push_back("sampling: " + stage.failure);
+    if (stage.charges.empty()) arc.misses.push_back("charge ramps: none measured");
+    for (const auto& ramp : stage.charges)
+        if (!ramp.ok)
+            arc.misses.push_back("charge ramp " + ramp.path + ": error " + format_number(100 * ramp.error) +
+                                 "% of the measured charge");
+
+    // Checks stop unjudged only behind a failure that is already listed, so
+    // the count is added only where nothing else explains it.
+    if (arc.misses.empty() && arc.checks.empty()) arc.misses.push_back("check transients: none run");
+    if (arc.misses.empty() && unjudged > 0)
+        arc.misses.push_back("check transients: " + std::to_string(unjudged) + " of " +
+                             std::to_string(arc.checks.size()) + " not measured");
+    arc.ok = arc.misses.empty();
 }
 
 // ==== arc =====================================================================
@@ -427,17 +463,15 @@ ArcResult characterise_arc(const CellContext& context, const SampledStage& stage
         arc.misses.push_back(problem.what());
     }
 
-    if (!stage.converged) arc.misses.push_back("sampling: " + stage.failure);
-    for (const auto& ramp : stage.charges)
-        if (!ramp.ok)
-            arc.misses.push_back("charge ramp " + ramp.path + ": error " + format_number(100 * ramp.error) +
-                                 "% of the measured charge");
-    arc.ok = arc.misses.empty();
+    judge_arc(arc, stage);
+
     double worst = 0.0;
     for (const auto& check : arc.checks)
-        worst = std::max({worst, std::abs(check.delay_error), std::abs(check.slew_error)});
-    std::cerr << "[sds] " << label << ": check transients worst " << format_number(100 * worst) << "%, arc "
-              << (arc.ok ? "kept" : "left out") << "\n";
+        if (check.judged)
+            worst = std::max({worst, std::abs(check.delay_error) / check.delay_bound,
+                              std::abs(check.slew_error) / check.slew_bound});
+    std::cerr << "[sds] " << label << ": check transients worst " << format_number(100 * worst, 3)
+              << "% of their bound, arc " << (arc.ok ? "kept" : "left out") << "\n";
     return arc;
 }
 
@@ -449,7 +483,9 @@ nlohmann::json arc_json(const ArcResult& arc) {
         checks.push_back({{"slew_s", c.slew}, {"load_F", c.load}, {"input", c.input_rising ? "rise" : "fall"},
                           {"spice_delay_s", c.spice_delay}, {"model_delay_s", c.model_delay},
                           {"spice_slew_s", c.spice_slew}, {"model_slew_s", c.model_slew},
-                          {"delay_error", c.delay_error}, {"slew_error", c.slew_error}, {"ok", c.ok}});
+                          {"delay_error", c.delay_error}, {"delay_bound", c.delay_bound},
+                          {"slew_error", c.slew_error}, {"slew_bound", c.slew_bound}, {"judged", c.judged},
+                          {"ok", c.ok}});
     json confidence = json::array();
     for (const auto& p : arc.confidence)
         confidence.push_back({{"slew_s", p.slew}, {"load_F", p.load}, {"input", p.input_rising ? "rise" : "fall"},

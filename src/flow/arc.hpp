@@ -34,8 +34,14 @@ struct ArcSettings {
     int confidence_points = 4;     // per index
 };
 
-// (model - reference) / |reference|, or 0 where the difference is within floor.
-double relative_error(double model, double reference, double floor);
+// (model - reference) / |reference|. A figure that is not a number and a zero
+// reference throw.
+double relative_error(double model, double reference);
+
+// Largest size of relative error that passes against a reference figure: the
+// limit, or the floor over |reference| where that is larger. A difference
+// within the floor therefore passes, whatever the limit.
+double error_bound(double reference, double limit, double floor);
 
 // True when the output is within band x vdd of the rail it moves to.
 bool output_settled(double volts, bool output_rising, double vdd, double band);
@@ -49,7 +55,9 @@ struct CheckCase {
     bool input_rising = true;
     double spice_delay = 0.0, spice_slew = 0.0;
     double model_delay = 0.0, model_slew = 0.0;
-    double delay_error = 0.0, slew_error = 0.0;  // relative to the transistor figure
+    double delay_error = 0.0, slew_error = 0.0;  // (model - transistor) / |transistor|
+    double delay_bound = 0.0, slew_bound = 0.0;  // largest |error| that passes
+    bool judged = false;
     bool ok = false;
 };
 
@@ -72,6 +80,16 @@ struct ArcResult {
     std::vector<ConfidencePoint> confidence;
     double pin_rise_capacitance = 0.0, pin_fall_capacitance = 0.0;  // F, of the arc's input
 };
+
+// ==== verdict =================================================================
+// Errors, bounds and verdict of one check transient from its four figures.
+// A figure that is not a number or a zero transistor figure throws.
+void judge_check(CheckCase& check, const ArcSettings& settings);
+
+// Adds the misses of the judged check transients, the stage's sampling and
+// its charge ramps to those the arc holds, and sets arc.ok when none is held.
+// Check transients left unjudged, or none at all, are a miss of their own.
+void judge_arc(ArcResult& arc, const SampledStage& stage);
 
 ArcResult characterise_arc(const CellContext& context, const SampledStage& stage, const LibertyHeader& header,
                            const ArcSettings& settings, JobPool& pool, int& runs);

@@ -4,7 +4,6 @@
 #include "flow/routes.hpp"
 
 #include <cmath>
-#include <cstdio>
 #include <filesystem>
 #include <fstream>
 
@@ -12,6 +11,7 @@
 
 #include "common/error.hpp"
 #include "common/files.hpp"
+#include "common/number.hpp"
 #include "load/ladder.hpp"
 #include "load/route.hpp"
 #include "load/subcircuit.hpp"
@@ -48,11 +48,7 @@ double receiver_pin_capacitance(const Library& library, const Corner& corner, co
     }
 }
 
-std::string length_name(double length) {
-    char text[32];
-    std::snprintf(text, sizeof text, "%.0fum", length);
-    return text;
-}
+std::string length_name(double length) { return format_fixed(length, 0) + "um"; }
 
 }  // namespace
 

@@ -5,11 +5,11 @@
 
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
 #include <map>
 #include <sstream>
 
 #include "common/error.hpp"
+#include "common/number.hpp"
 #include "model/grid.hpp"
 #include "load/subcircuit.hpp"
 #include "spice/template.hpp"
@@ -29,12 +29,6 @@ const int    points_per_decade = 200;
 const double same_point        = 1e-6;   // relative, frequencies of two tables
 
 const double two_pi = 6.283185307179586;
-
-std::string fixed(double value, int digits) {
-    char text[32];
-    std::snprintf(text, sizeof text, "%.*f", digits, value);
-    return text;
-}
 
 const char* partition_name(Partition partition) {
     return partition == Partition::derived ? "derived" : "equal";
@@ -306,16 +300,17 @@ std::string ladder_report(const LadderAcResult& result, const std::string& route
         << "========\n\n"
         << "A route of total R and C is a ladder of 2N resistors of R/2N. The central share of the\n"
         << "two-section model is solved on every build from the first-order terms of Y11 and Y21, and this run\n"
-        << "gave " << fixed(result.central_share, 12) << ". The derived partition places C/6N at each end, 2C/3N at\n"
+        << "gave " << format_fixed(result.central_share, 12)
+        << ". The derived partition places C/6N at each end, 2C/3N at\n"
         << "each centre and C/3N at each joint. The equal partition (share 1/2) is kept for comparison only.\n\n"
         << "2 AC test\n"
         << "=========\n\n"
-        << "The run drove " << route << ", of R " << fixed(result.resistance, 2) << " ohm and C "
-        << fixed(result.capacitance * 1e15, 3) << " fF,\nin ngspice AC analysis from omega RC " << sweep_low
+        << "The run drove " << route << ", of R " << format_fixed(result.resistance, 2) << " ohm and C "
+        << format_fixed(result.capacitance * 1e15, 3) << " fF,\nin ngspice AC analysis from omega RC " << sweep_low
         << " to " << sweep_high << " at " << points_per_decade << " points a decade. Y11 and Y21 were taken\n"
         << "with the far end shorted and Y22 with the near end shorted. The reference is a line of "
         << line_sections << " equal\nsections in the same run, which differed from the closed form of the"
-        << " distributed line by at most\n" << fixed(100.0 * result.line_error, 5) << " % over the sweep.\n\n"
+        << " distributed line by at most\n" << format_fixed(100.0 * result.line_error, 5) << " % over the sweep.\n\n"
         << "The bandwidth is the omega RC at which Y11 or Y21 first leaves the line by more than "
         << 100.0 * error_limit << " %. The table\n"
         << "below gives it as specified (Segmented driver surrogate: architecture, section 5), as measured in\n"
@@ -327,10 +322,10 @@ std::string ladder_report(const LadderAcResult& result, const std::string& route
     for (const auto& band : specified_bandwidths()) {
         const LadderRow& equal = find_row(result, band.stages, Partition::equal);
         const LadderRow& derived = find_row(result, band.stages, Partition::derived);
-        out << "   * - " << band.stages << "\n     - " << fixed(equal.specified, 2) << "\n     - "
-            << fixed(equal.measured, 3) << "\n     - " << fixed(equal.calculated, 3) << "\n     - "
-            << fixed(derived.specified, 2) << "\n     - " << fixed(derived.measured, 3) << "\n     - "
-            << fixed(derived.calculated, 3) << "\n";
+        out << "   * - " << band.stages << "\n     - " << format_fixed(equal.specified, 2) << "\n     - "
+            << format_fixed(equal.measured, 3) << "\n     - " << format_fixed(equal.calculated, 3) << "\n     - "
+            << format_fixed(derived.specified, 2) << "\n     - " << format_fixed(derived.measured, 3) << "\n     - "
+            << format_fixed(derived.calculated, 3) << "\n";
     }
     out << "\nThe worst error over omega RC from " << band_start << " to " << band_share
         << " of the specified bandwidth is given below. The\nlimit is " << 100.0 * error_limit
@@ -339,8 +334,8 @@ std::string ladder_report(const LadderAcResult& result, const std::string& route
         << "   * - N\n     - Partition\n     - Band top, omega RC\n     - Y11 and Y21, %\n     - Y22, %\n";
     for (const auto& row : result.rows)
         out << "   * - " << row.stages << "\n     - " << partition_name(row.partition) << "\n     - "
-            << fixed(row.band_top, 3) << "\n     - " << fixed(100.0 * row.band_error, 3) << "\n     - "
-            << fixed(100.0 * row.band_error_y22, 3) << "\n";
+            << format_fixed(row.band_top, 3) << "\n     - " << format_fixed(100.0 * row.band_error, 3) << "\n     - "
+            << format_fixed(100.0 * row.band_error_y22, 3) << "\n";
 
     out << "\nWith the far end open, as a route ends at a receiver pin, the input admittance is\n"
         << "Y11 - Y21^2/Y22 and the far-end voltage over the near-end voltage is -Y21/Y22. The table below\n"
@@ -352,7 +347,8 @@ std::string ladder_report(const LadderAcResult& result, const std::string& route
         << "     - Open-end bandwidth, omega RC\n";
     for (const auto& row : result.rows)
         out << "   * - " << row.stages << "\n     - " << partition_name(row.partition) << "\n     - "
-            << fixed(100.0 * row.open_band_error, 3) << "\n     - " << fixed(row.open_bandwidth, 3) << "\n";
+            << format_fixed(100.0 * row.open_band_error, 3) << "\n     - " << format_fixed(row.open_bandwidth, 3)
+            << "\n";
     return out.str();
 }
 

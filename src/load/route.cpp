@@ -11,6 +11,7 @@
 #include <sstream>
 
 #include "common/error.hpp"
+#include "common/number.hpp"
 
 namespace sds {
 
@@ -178,12 +179,6 @@ bool parse_number(const std::string& text, double& value) {
     return std::isfinite(value);
 }
 
-std::string number_text(double value) {
-    std::ostringstream text;
-    text << value;
-    return text.str();
-}
-
 std::string words_of(const Statement& statement) {
     std::string text;
     for (const Token& token : statement) text += (text.empty() ? "" : " ") + token.text;
@@ -286,7 +281,7 @@ const RoutingLayer& find_routing_layer(const std::vector<RoutingLayer>& layers, 
 RouteLoad route_load(const std::vector<RoutingLayer>& layers, const Route& route) {
     const RoutingLayer& layer = find_routing_layer(layers, route.layer);
     if (!std::isfinite(route.length) || route.length <= 0.0)
-        throw Error("route on " + route.layer + ": length must be positive, not " + number_text(route.length) +
+        throw Error("route on " + route.layer + ": length must be positive, not " + format_number(route.length, 6) +
                     " um");
     if (!std::isfinite(route.pin_capacitance) || route.pin_capacitance < 0.0)
         throw Error("route on " + route.layer + ": receiver pin capacitance must not be negative");

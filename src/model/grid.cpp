@@ -4,9 +4,9 @@
 #include "model/grid.hpp"
 
 #include <cmath>
-#include <sstream>
 
 #include "common/error.hpp"
+#include "common/number.hpp"
 
 namespace sds {
 
@@ -104,13 +104,6 @@ double Axis::at(int i) const {
 }
 
 double Axis::step() const { return (max - min) / (count - 1); }
-
-std::string format_number(double value) {
-    std::ostringstream out;
-    out.precision(10);
-    out << value;
-    return out.str();
-}
 
 bool same_axes(const std::vector<Axis>& a, const std::vector<Axis>& b) {
     if (a.size() != b.size())

@@ -8,6 +8,8 @@
 
 #include <Eigen/Dense>
 
+#include "common/number.hpp"
+
 namespace sds {
 
 // ==== axis ====================================================================
@@ -60,8 +62,5 @@ constexpr int max_table_axes = 4;
 double scaled_node_slope(const double* samples, int count, long stride, int node);
 
 bool same_axes(const std::vector<Axis>& a, const std::vector<Axis>& b);
-
-// Ten significant digits, for messages.
-std::string format_number(double value);
 
 }  // namespace sds

@@ -7,35 +7,37 @@
 #include <string>
 
 #include "common/error.hpp"
+#include "common/number.hpp"
 
 namespace sds {
 
-namespace {
-
-void check_fraction(double value, const char* name) {
-    if (!(value > 0.0 && value < 1.0))
-        throw Error(std::string("threshold ") + name + " must lie strictly between 0 and 1, got " +
-                    format_number(value));
-}
-
-}  // namespace
-
 // ==== thresholds ==============================================================
-void check_thresholds(const Thresholds& thresholds) {
-    check_fraction(thresholds.input_rise, "input_rise");
-    check_fraction(thresholds.input_fall, "input_fall");
-    check_fraction(thresholds.output_rise, "output_rise");
-    check_fraction(thresholds.output_fall, "output_fall");
-    check_fraction(thresholds.slew_lower_rise, "slew_lower_rise");
-    check_fraction(thresholds.slew_upper_rise, "slew_upper_rise");
-    check_fraction(thresholds.slew_lower_fall, "slew_lower_fall");
-    check_fraction(thresholds.slew_upper_fall, "slew_upper_fall");
-    if (!(thresholds.slew_lower_rise < thresholds.slew_upper_rise))
-        throw Error("slew_lower_rise must be below slew_upper_rise");
-    if (!(thresholds.slew_lower_fall < thresholds.slew_upper_fall))
-        throw Error("slew_lower_fall must be below slew_upper_fall");
+void check_thresholds(const Thresholds& thresholds, const ThresholdNames& names) {
+    auto fraction = [&](double value, const std::string& name) {
+        if (!(value > 0.0 && value < 1.0))
+            throw Error(names.source + ": " + name + " is " + format_number(100 * value) +
+                        " % of vdd, it must lie strictly between 0 and 100 %");
+    };
+    fraction(thresholds.input_rise, names.input_rise);
+    fraction(thresholds.input_fall, names.input_fall);
+    fraction(thresholds.output_rise, names.output_rise);
+    fraction(thresholds.output_fall, names.output_fall);
+    fraction(thresholds.slew_lower_rise, names.slew_lower_rise);
+    fraction(thresholds.slew_upper_rise, names.slew_upper_rise);
+    fraction(thresholds.slew_lower_fall, names.slew_lower_fall);
+    fraction(thresholds.slew_upper_fall, names.slew_upper_fall);
+
+    auto ordered = [&](double lower, double upper, const std::string& lower_name, const std::string& upper_name) {
+        if (!(lower < upper))
+            throw Error(names.source + ": " + lower_name + " (" + format_number(100 * lower) +
+                        " %) must be below " + upper_name + " (" + format_number(100 * upper) + " %)");
+    };
+    ordered(thresholds.slew_lower_rise, thresholds.slew_upper_rise, names.slew_lower_rise, names.slew_upper_rise);
+    ordered(thresholds.slew_lower_fall, thresholds.slew_upper_fall, names.slew_lower_fall, names.slew_upper_fall);
+
     if (!(thresholds.derate > 0.0 && thresholds.derate <= 1.0))
-        throw Error("slew derate must lie in (0, 1], got " + format_number(thresholds.derate));
+        throw Error(names.source + ": " + names.derate + " is " + format_number(thresholds.derate) +
+                    ", it must lie in (0, 1]");
 }
 
 // ==== edge ====================================================================

@@ -3,14 +3,17 @@
 // ------------------------------------------------------------------------------
 #pragma once
 
+#include <string>
+
 #include "model/evaluator.hpp"
 #include "model/waveform.hpp"
 
 namespace sds {
 
 // ==== thresholds ==============================================================
-// Fractions of vdd. Every fraction must lie strictly between 0 and 1, each
-// lower slew threshold below its upper one, and derate in (0, 1].
+// Fractions of vdd. Every fraction must lie strictly between 0 and 1, because
+// a finite edge never crosses 0 or 100 %, each lower slew threshold must be
+// below its upper one, and derate must lie in (0, 1].
 struct Thresholds {
     double input_rise = 0.5;
     double input_fall = 0.5;
@@ -23,7 +26,22 @@ struct Thresholds {
     double derate = 1.0;
 };
 
-void check_thresholds(const Thresholds& thresholds);
+// What the messages of check_thresholds call the figures: their source and
+// one name for each member of Thresholds.
+struct ThresholdNames {
+    std::string source = "thresholds";
+    std::string input_rise = "input_rise";
+    std::string input_fall = "input_fall";
+    std::string output_rise = "output_rise";
+    std::string output_fall = "output_fall";
+    std::string slew_lower_rise = "slew_lower_rise";
+    std::string slew_upper_rise = "slew_upper_rise";
+    std::string slew_lower_fall = "slew_lower_fall";
+    std::string slew_upper_fall = "slew_upper_fall";
+    std::string derate = "derate";
+};
+
+void check_thresholds(const Thresholds& thresholds, const ThresholdNames& names = ThresholdNames{});
 
 // ==== edge ====================================================================
 struct EdgeTiming {

@@ -5,7 +5,6 @@
 
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
 #include <filesystem>
 #include <fstream>
 #include <sstream>
@@ -14,6 +13,8 @@
 
 #include "common/error.hpp"
 #include "common/kit.hpp"
+#include "common/number.hpp"
+#include "flow/arc.hpp"
 #include "views/nldm.hpp"
 
 namespace sds {
@@ -33,14 +34,6 @@ json read_json(const std::string& path) {
     }
 }
 
-std::string fixed(double value, int digits) {
-    char text[48];
-    std::snprintf(text, sizeof text, "%.*f", digits, value);
-    std::string result = text;
-    if (result[0] == '-' && result.find_first_not_of("-0.") == std::string::npos) result.erase(0, 1);
-    return result;
-}
-
 NldmTable table_of(const json& side) {
     NldmTable table;
     table.slew_index = side.at("slew_index_s").get<std::vector<double>>();
@@ -55,6 +48,31 @@ NldmTable table_of(const json& side) {
             table.slew(i, j) = slew.at(i).at(j).get<double>();
         }
     return table;
+}
+
+// Judged check transient whose error is the largest share of its bound.
+struct WorstCheck {
+    bool found = false;
+    double error = 0.0, bound = 0.0;
+};
+
+WorstCheck worst_check(const json& checks, const std::string& figure) {
+    WorstCheck worst;
+    double worst_share = 0.0;
+    for (const auto& check : checks) {
+        if (!check.at("judged").get<bool>()) continue;
+        double error = check.at(figure + "_error").get<double>();
+        double bound = check.at(figure + "_bound").get<double>();
+        if (!std::isfinite(error) || !std::isfinite(bound) || !(bound > 0.0))
+            throw Error("check transient with " + figure + " error " + format_number(error) + " and bound " +
+                        format_number(bound));
+        double share = std::abs(error) / bound;
+        if (!worst.found || share > worst_share) {
+            worst = {true, error, bound};
+            worst_share = share;
+        }
+    }
+    return worst;
 }
 
 // Table rows in columns, each row introduced by the caller.
@@ -112,22 +130,28 @@ std::string write_summary(const std::string& build_dir, const std::vector<std::s
                      std::to_string(stage.at("points_used").get<int>()) + " / " +
                          std::to_string(stage.at("points_failed").get<int>()),
                      std::to_string(stage.at("rounds").size()),
-                     fixed(100 * stage.at("dense_sweep").at("worst_error_of_switching").get<double>(), 2),
-                     fixed(100 * stage.at("dense_sweep").at("within_two_calibrated_sd").get<double>(), 1),
-                     fixed(100 * worst_charge, 2)});
+                     format_fixed(100 * stage.at("dense_sweep").at("worst_error_of_switching").get<double>(), 2),
+                     format_fixed(100 * stage.at("dense_sweep").at("within_two_calibrated_sd").get<double>(), 1),
+                     format_fixed(100 * worst_charge, 2)});
 
-                double worst_delay = 0.0, worst_slew = 0.0;
-                for (const auto& check : arc.at("check_transients")) {
-                    worst_delay = std::max(worst_delay, std::abs(check.at("delay_error").get<double>()));
-                    worst_slew = std::max(worst_slew, std::abs(check.at("slew_error").get<double>()));
+                const json& checks = arc.at("check_transients");
+                size_t judged = 0;
+                for (const auto& check : checks)
+                    if (check.at("judged").get<bool>()) ++judged;
+                std::string count = std::to_string(judged);
+                if (judged != checks.size()) count += " of " + std::to_string(checks.size());
+                std::vector<std::string> row = {full, count};
+                for (const char* figure : {"delay", "slew"}) {
+                    WorstCheck worst = worst_check(checks, figure);
+                    row.push_back(worst.found ? format_fixed(100 * worst.error, 2) : "none");
+                    row.push_back(worst.found ? format_fixed(100 * worst.bound, 2) : "none");
                 }
-                check_rows.push_back({full, std::to_string(arc.at("check_transients").size()),
-                                      fixed(100 * worst_delay, 2), fixed(100 * worst_slew, 2),
-                                      fixed(arc.at("max_capacitance_F").get<double>() * 1e15, 1),
-                                      std::to_string(arc.at("rise").at("slew_index_s").size()) + " x " +
-                                          std::to_string(arc.at("rise").at("load_index_F").size()) + ", " +
-                                          std::to_string(arc.at("fall").at("slew_index_s").size()) + " x " +
-                                          std::to_string(arc.at("fall").at("load_index_F").size())});
+                row.push_back(format_fixed(arc.at("max_capacitance_F").get<double>() * 1e15, 1));
+                row.push_back(std::to_string(arc.at("rise").at("slew_index_s").size()) + " x " +
+                              std::to_string(arc.at("rise").at("load_index_F").size()) + ", " +
+                              std::to_string(arc.at("fall").at("slew_index_s").size()) + " x " +
+                              std::to_string(arc.at("fall").at("load_index_F").size()));
+                check_rows.push_back(row);
 
                 double low = 1e300, high = 0.0;
                 for (const auto& point : arc.at("confidence")) {
@@ -135,7 +159,7 @@ std::string write_summary(const std::string& build_dir, const std::vector<std::s
                     high = std::max(high, point.at("delay_sd_s").get<double>());
                 }
                 confidence_rows.push_back({full, std::to_string(arc.at("confidence").size()),
-                                           fixed(low * 1e12, 3), fixed(high * 1e12, 3)});
+                                           format_fixed(low * 1e12, 3), format_fixed(high * 1e12, 3)});
             }
 
             // sign-off figures
@@ -148,7 +172,8 @@ std::string write_summary(const std::string& build_dir, const std::vector<std::s
             std::string median = "not in report";
             auto figure = signoff.at("figures").find("kit_median_error_" + corner + "_extracted_pct");
             if (figure != signoff.at("figures").end())
-                median = fixed(figure->is_number() ? figure->get<double>() : figure->at("value").get<double>(), 2);
+                median = format_fixed(
+                    figure->is_number() ? figure->get<double>() : figure->at("value").get<double>(), 2);
             double worst = 0.0;
             int items = 0;
             for (const auto& item : signoff.at("checks").at("arcs").at("items")) {
@@ -159,7 +184,7 @@ std::string write_summary(const std::string& build_dir, const std::vector<std::s
                                                 std::max(std::abs(spice.get<double>()), 1e-9));
                 ++items;
             }
-            signoff_rows.push_back({library.name, corner, median, std::to_string(items), fixed(worst, 2)});
+            signoff_rows.push_back({library.name, corner, median, std::to_string(items), format_fixed(worst, 2)});
         }
     }
 
@@ -171,11 +196,17 @@ std::string write_summary(const std::string& build_dir, const std::vector<std::s
         << list_table({"Cell", "Corner", "ngspice runs", "Points used / failed", "Rounds",
                        "Dense sweep worst (%)", "Within two sd (%)", "Charge ramps worst (%)"},
                       model_rows);
+    const ArcSettings arc_settings;
     out << "2 Arcs\n======\n\n"
         << "The check transients are transistor runs at points of slew and load that the fit never saw,\n"
-        << "compared with the evaluator; errors within 0.5 ps count as zero.\n\n"
-        << list_table({"Cell", "Check transients", "Delay worst (%)", "Slew worst (%)", "max_capacitance (fF)",
-                       "Rise, fall tables"},
+        << "compared with the evaluator. The error of a check is (model - transistor) / |transistor|, and the\n"
+        << "check passes when the size of its error is within its bound, the larger of "
+        << format_number(100 * arc_settings.residual_limit) << " % and\n"
+        << format_number(arc_settings.residual_floor * 1e12)
+        << " ps over the transistor figure. For delay and for slew, the table gives the check whose\n"
+        << "error is the largest share of its bound, with that bound.\n\n"
+        << list_table({"Cell", "Check transients", "Delay worst (%)", "Delay bound (%)", "Slew worst (%)",
+                       "Slew bound (%)", "max_capacitance (fF)", "Rise, fall tables"},
                       check_rows);
     out << "The reported confidence of a delay combines the spread of 8 posterior draws with the residual of\n"
         << "the nearest check transient, at 4 by 4 table points for each edge.\n\n"
@@ -193,8 +224,8 @@ std::string write_summary(const std::string& build_dir, const std::vector<std::s
             auto hd = models.find(cell + "/" + corner + "/hd");
             if (hdll == models.end() || hd == models.end()) continue;
             auto both = [&](const std::string& name, double a, double b, int digits) {
-                twin_rows.push_back({cell, name, fixed(a, digits), fixed(b, digits),
-                                     fixed(100 * (a - b) / std::abs(b), 1)});
+                twin_rows.push_back({cell, name, format_fixed(a, digits), format_fixed(b, digits),
+                                     format_fixed(100 * (a - b) / std::abs(b), 1)});
             };
             const json& a = hdll->second;
             const json& b = hd->second;
@@ -221,7 +252,7 @@ std::string write_summary(const std::string& build_dir, const std::vector<std::s
                         values[k][0] = interpolate(table, true, physical / derate, load);
                         values[k][1] = interpolate(table, false, physical / derate, load) * derate;
                     }
-                    std::string where = std::string(side) + " at 50 ps, " + fixed(load * 1e15, 0) + " fF";
+                    std::string where = std::string(side) + " at 50 ps, " + format_fixed(load * 1e15, 0) + " fF";
                     both("delay " + where + " (ps)", values[0][0] * 1e12, values[1][0] * 1e12, 2);
                     both("20-80% time " + where + " (ps)", values[0][1] * 1e12, values[1][1] * 1e12, 2);
                 }

@@ -12,6 +12,7 @@
 #include <string>
 
 #include "common/error.hpp"
+#include "common/number.hpp"
 
 namespace sds {
 
@@ -34,13 +35,6 @@ std::string quoted(const std::string& line) {
     const size_t limit = 160;
     if (line.size() <= limit) return "'" + line + "'";
     return "'" + line.substr(0, limit) + "...'";
-}
-
-std::string format_number(double value) {
-    std::ostringstream out;
-    out.precision(6);
-    out << value;
-    return out.str();
 }
 
 bool is_failure_line(const std::string& line) {
@@ -169,8 +163,8 @@ void check_table(const Table& rows, const std::string& name, double span) {
         double reach = rows.front().front();
         for (const auto& row : rows) reach = std::max(reach, row.front());
         if (reach < span * (1.0 - 1e-3))
-            throw Error("table " + name + " reaches " + format_number(reach) + ", short of the span " +
-                        format_number(span));
+            throw Error("table " + name + " reaches " + format_number(reach, 6) + ", short of the span " +
+                        format_number(span, 6));
     }
 }
 

@@ -16,6 +16,7 @@
 
 #include "common/error.hpp"
 #include "common/files.hpp"
+#include "common/number.hpp"
 #include "common/phase.hpp"
 #include "spice/cache.hpp"
 #include "spice/output.hpp"
@@ -174,8 +175,7 @@ std::vector<JobResult> JobPool::run(const std::vector<Job>& jobs) {
     std::map<std::string, size_t> first_of_kind;
     for (size_t index = 0; index < total; ++index) {
         std::ostringstream kind;
-        kind.precision(17);
-        kind << keys[index] << " " << jobs[index].span;
+        kind << keys[index] << " " << format_number(jobs[index].span, 17);
         for (const std::string& name : jobs[index].tables) kind << " " << name;
         auto earlier = first_of_kind.find(kind.str());
         if (earlier != first_of_kind.end()) {

@@ -5,12 +5,12 @@
 
 #include <cctype>
 #include <cmath>
-#include <cstdio>
 #include <cstdlib>
 #include <map>
 #include <set>
 
 #include "common/error.hpp"
+#include "common/number.hpp"
 
 namespace sds {
 
@@ -215,30 +215,22 @@ std::string capacitive_unit(const HeaderText& header) {
     for (char c : arguments.substr(comma + 1))
         if (std::isalpha(static_cast<unsigned char>(c))) unit += c;
     if (unit.empty()) throw Error("kit Liberty header: attribute capacitive_load_unit has no unit");
-    char buffer[64];
-    std::snprintf(buffer, sizeof buffer, "%g,%s", scale, unit.c_str());
-    return buffer;
+    return format_number(scale, 6) + "," + unit;
 }
 
-void check_thresholds(const LibertyHeader& header) {
-    auto percent = [](double value, const char* name) {
-        if (!(value >= 0.0 && value <= 100.0))
-            throw Error(std::string("kit Liberty header: ") + name + " is outside 0..100 %");
-    };
-    percent(header.input_threshold_pct_rise, "input_threshold_pct_rise");
-    percent(header.input_threshold_pct_fall, "input_threshold_pct_fall");
-    percent(header.output_threshold_pct_rise, "output_threshold_pct_rise");
-    percent(header.output_threshold_pct_fall, "output_threshold_pct_fall");
-    percent(header.slew_lower_threshold_pct_rise, "slew_lower_threshold_pct_rise");
-    percent(header.slew_lower_threshold_pct_fall, "slew_lower_threshold_pct_fall");
-    percent(header.slew_upper_threshold_pct_rise, "slew_upper_threshold_pct_rise");
-    percent(header.slew_upper_threshold_pct_fall, "slew_upper_threshold_pct_fall");
-    if (!(header.slew_upper_threshold_pct_rise > header.slew_lower_threshold_pct_rise))
-        throw Error("kit Liberty header: rising slew thresholds are not ordered lower < upper");
-    if (!(header.slew_upper_threshold_pct_fall > header.slew_lower_threshold_pct_fall))
-        throw Error("kit Liberty header: falling slew thresholds are not ordered lower < upper");
-    if (!(header.slew_derate_from_library > 0.0 && header.slew_derate_from_library <= 1.0))
-        throw Error("kit Liberty header: slew_derate_from_library must lie in (0, 1]");
+ThresholdNames liberty_threshold_names() {
+    ThresholdNames names;
+    names.source = "kit Liberty header";
+    names.input_rise = "input_threshold_pct_rise";
+    names.input_fall = "input_threshold_pct_fall";
+    names.output_rise = "output_threshold_pct_rise";
+    names.output_fall = "output_threshold_pct_fall";
+    names.slew_lower_rise = "slew_lower_threshold_pct_rise";
+    names.slew_upper_rise = "slew_upper_threshold_pct_rise";
+    names.slew_lower_fall = "slew_lower_threshold_pct_fall";
+    names.slew_upper_fall = "slew_upper_threshold_pct_fall";
+    names.derate = "slew_derate_from_library";
+    return names;
 }
 
 }  // namespace
@@ -278,10 +270,24 @@ LibertyHeader read_kit_header(const std::string& text) {
         throw Error("kit Liberty header: default_operating_conditions names '" +
                     header.operating_conditions_name + "', which has no operating_conditions group");
 
-    check_thresholds(header);
+    check_thresholds(thresholds_of(header), liberty_threshold_names());
     if (!(header.default_max_transition > 0.0))
         throw Error("kit Liberty header: default_max_transition must be positive");
     return header;
+}
+
+Thresholds thresholds_of(const LibertyHeader& header) {
+    Thresholds thresholds;
+    thresholds.input_rise = header.input_threshold_pct_rise / 100;
+    thresholds.input_fall = header.input_threshold_pct_fall / 100;
+    thresholds.output_rise = header.output_threshold_pct_rise / 100;
+    thresholds.output_fall = header.output_threshold_pct_fall / 100;
+    thresholds.slew_lower_rise = header.slew_lower_threshold_pct_rise / 100;
+    thresholds.slew_upper_rise = header.slew_upper_threshold_pct_rise / 100;
+    thresholds.slew_lower_fall = header.slew_lower_threshold_pct_fall / 100;
+    thresholds.slew_upper_fall = header.slew_upper_threshold_pct_fall / 100;
+    thresholds.derate = header.slew_derate_from_library;
+    return thresholds;
 }
 
 // ==== slew conversion =========================================================

@@ -5,6 +5,8 @@
 
 #include <string>
 
+#include "model/measure.hpp"
+
 namespace sds {
 
 // ==== header ==================================================================
@@ -35,6 +37,9 @@ struct LibertyHeader {
 // Reads the library-level attributes ahead of the first cell group. Nothing
 // below that point (tables, cells) is looked at.
 LibertyHeader read_kit_header(const std::string& text);
+
+// Delay and slew thresholds as fractions of vdd, with the slew derate.
+Thresholds thresholds_of(const LibertyHeader& header);
 
 // ==== slew conversion =========================================================
 // Table slews are the measured threshold-to-threshold time divided by

@@ -4,13 +4,13 @@
 #include "views/liberty.hpp"
 
 #include <cmath>
-#include <cstdio>
 #include <map>
 #include <set>
 #include <sstream>
 #include <utility>
 
 #include "common/error.hpp"
+#include "common/number.hpp"
 
 namespace sds {
 
@@ -20,16 +20,9 @@ namespace {
 const double seconds_per_unit = 1e-9;   // 1ns
 const double farads_per_unit = 1e-12;   // 1pf
 
-std::string number(double value) {
-    if (value == 0.0) return "0";
-    char buffer[40];
-    std::snprintf(buffer, sizeof buffer, "%.10g", value);
-    return buffer;
-}
-
 std::string number_list(const std::vector<double>& values, double scale) {
     std::string text;
-    for (size_t i = 0; i < values.size(); ++i) text += (i ? ", " : "") + number(values[i] / scale);
+    for (size_t i = 0; i < values.size(); ++i) text += (i ? ", " : "") + format_number(values[i] / scale);
     return text;
 }
 
@@ -174,7 +167,7 @@ void write_table(std::ostream& out, const char* group, const std::string& templa
         if (row) out << ", \\\n" << pad << "        ";
         out << '"';
         for (Eigen::Index column = 0; column < values.cols(); ++column)
-            out << (column ? ", " : "") << number(values(row, column) / seconds_per_unit);
+            out << (column ? ", " : "") << format_number(values(row, column) / seconds_per_unit);
         out << '"';
     }
     out << ");\n" << pad << "}\n";
@@ -203,12 +196,12 @@ void write_pg_pins(std::ostream& out) {
 
 void write_cell(std::ostream& out, const LibertyCell& cell, const Templates& templates) {
     out << "\n    cell (\"" << cell.name << "\") {\n"
-        << "        area : " << number(cell.area) << ";\n"
-        << "        cell_leakage_power : " << number(cell.cell_leakage_power) << ";\n";
+        << "        area : " << format_number(cell.area) << ";\n"
+        << "        cell_leakage_power : " << format_number(cell.cell_leakage_power) << ";\n";
     for (const auto& state : cell.leakage)
         out << "        leakage_power () {\n"
             << "            when : \"" << state.when << "\";\n"
-            << "            value : " << number(state.value_nw) << ";\n"
+            << "            value : " << format_number(state.value_nw) << ";\n"
             << "        }\n";
     write_pg_pins(out);
 
@@ -218,16 +211,16 @@ void write_cell(std::ostream& out, const LibertyCell& cell, const Templates& tem
             << "            related_power_pin : \"" << pin.related_power_pin << "\";\n"
             << "            related_ground_pin : \"" << pin.related_ground_pin << "\";\n";
         if (pin.direction == "input") {
-            out << "            capacitance : " << number(pin.capacitance / farads_per_unit) << ";\n"
-                << "            rise_capacitance : " << number(pin.rise_capacitance / farads_per_unit) << ";\n"
-                << "            fall_capacitance : " << number(pin.fall_capacitance / farads_per_unit) << ";\n"
-                << "            max_transition : " << number(pin.max_transition / seconds_per_unit) << ";\n"
+            out << "            capacitance : " << format_number(pin.capacitance / farads_per_unit) << ";\n"
+                << "            rise_capacitance : " << format_number(pin.rise_capacitance / farads_per_unit) << ";\n"
+                << "            fall_capacitance : " << format_number(pin.fall_capacitance / farads_per_unit) << ";\n"
+                << "            max_transition : " << format_number(pin.max_transition / seconds_per_unit) << ";\n"
                 << "        }\n";
             continue;
         }
         out << "            function : \"" << pin.function << "\";\n"
-            << "            max_capacitance : " << number(pin.max_capacitance / farads_per_unit) << ";\n"
-            << "            max_transition : " << number(pin.max_transition / seconds_per_unit) << ";\n";
+            << "            max_capacitance : " << format_number(pin.max_capacitance / farads_per_unit) << ";\n"
+            << "            max_transition : " << format_number(pin.max_transition / seconds_per_unit) << ";\n";
         for (const auto& arc : pin.arcs) {
             out << "            timing () {\n"
                 << "                related_pin : \"" << arc.related_pin << "\";\n"
@@ -298,27 +291,27 @@ std::string write_liberty(const std::string& library_name, const LibertyHeader& 
         << "    current_unit : \"1mA\";\n"
         << "    pulling_resistance_unit : \"1kohm\";\n"
         << "    capacitive_load_unit (1, pf);\n"
-        << "    nom_process : " << number(header.nom_process) << ";\n"
-        << "    nom_temperature : " << number(header.nom_temperature) << ";\n"
-        << "    nom_voltage : " << number(header.nom_voltage) << ";\n"
-        << "    input_threshold_pct_rise : " << number(header.input_threshold_pct_rise) << ";\n"
-        << "    input_threshold_pct_fall : " << number(header.input_threshold_pct_fall) << ";\n"
-        << "    output_threshold_pct_rise : " << number(header.output_threshold_pct_rise) << ";\n"
-        << "    output_threshold_pct_fall : " << number(header.output_threshold_pct_fall) << ";\n"
-        << "    slew_lower_threshold_pct_rise : " << number(header.slew_lower_threshold_pct_rise) << ";\n"
-        << "    slew_lower_threshold_pct_fall : " << number(header.slew_lower_threshold_pct_fall) << ";\n"
-        << "    slew_upper_threshold_pct_rise : " << number(header.slew_upper_threshold_pct_rise) << ";\n"
-        << "    slew_upper_threshold_pct_fall : " << number(header.slew_upper_threshold_pct_fall) << ";\n"
-        << "    slew_derate_from_library : " << number(header.slew_derate_from_library) << ";\n"
-        << "    default_max_transition : " << number(header.default_max_transition) << ";\n"
-        << "    voltage_map (VPWR, " << number(corner.vdd) << ");\n"
+        << "    nom_process : " << format_number(header.nom_process) << ";\n"
+        << "    nom_temperature : " << format_number(header.nom_temperature) << ";\n"
+        << "    nom_voltage : " << format_number(header.nom_voltage) << ";\n"
+        << "    input_threshold_pct_rise : " << format_number(header.input_threshold_pct_rise) << ";\n"
+        << "    input_threshold_pct_fall : " << format_number(header.input_threshold_pct_fall) << ";\n"
+        << "    output_threshold_pct_rise : " << format_number(header.output_threshold_pct_rise) << ";\n"
+        << "    output_threshold_pct_fall : " << format_number(header.output_threshold_pct_fall) << ";\n"
+        << "    slew_lower_threshold_pct_rise : " << format_number(header.slew_lower_threshold_pct_rise) << ";\n"
+        << "    slew_lower_threshold_pct_fall : " << format_number(header.slew_lower_threshold_pct_fall) << ";\n"
+        << "    slew_upper_threshold_pct_rise : " << format_number(header.slew_upper_threshold_pct_rise) << ";\n"
+        << "    slew_upper_threshold_pct_fall : " << format_number(header.slew_upper_threshold_pct_fall) << ";\n"
+        << "    slew_derate_from_library : " << format_number(header.slew_derate_from_library) << ";\n"
+        << "    default_max_transition : " << format_number(header.default_max_transition) << ";\n"
+        << "    voltage_map (VPWR, " << format_number(corner.vdd) << ");\n"
         << "    voltage_map (VGND, 0);\n"
         << "    voltage_map (VNB, 0);\n"
-        << "    voltage_map (VPB, " << number(corner.vdd) << ");\n"
+        << "    voltage_map (VPB, " << format_number(corner.vdd) << ");\n"
         << "    operating_conditions (\"" << corner.name << "\") {\n"
-        << "        process : " << number(header.nom_process) << ";\n"
-        << "        temperature : " << number(corner.temp) << ";\n"
-        << "        voltage : " << number(corner.vdd) << ";\n"
+        << "        process : " << format_number(header.nom_process) << ";\n"
+        << "        temperature : " << format_number(corner.temp) << ";\n"
+        << "        voltage : " << format_number(corner.vdd) << ";\n"
         << "        tree_type : balanced_tree;\n"
         << "    }\n"
         << "    default_operating_conditions : \"" << corner.name << "\";\n";

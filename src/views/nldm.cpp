@@ -5,22 +5,16 @@
 
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
 #include <limits>
 #include <map>
 #include <utility>
 
 #include "common/error.hpp"
+#include "common/number.hpp"
 
 namespace sds {
 
 namespace {
-
-std::string format(double value) {
-    char buffer[32];
-    std::snprintf(buffer, sizeof buffer, "%.4g", value);
-    return buffer;
-}
 
 // ==== index helpers ===========================================================
 std::vector<double> geometric(double low, double high, int count) {
@@ -51,8 +45,8 @@ std::pair<size_t, double> locate(const std::vector<double>& index, double x, con
     double high = index.back();
     double slack = 1e-12 * std::max(std::fabs(low), std::fabs(high));
     if (!std::isfinite(x) || x < low - slack || x > high + slack)
-        throw Error(std::string("NLDM interpolation: ") + name + " " + format(x) + " lies outside the table (" +
-                    format(low) + " to " + format(high) + ")");
+        throw Error(std::string("NLDM interpolation: ") + name + " " + format_number(x, 4) +
+                    " lies outside the table (" + format_number(low, 4) + " to " + format_number(high, 4) + ")");
     x = std::min(std::max(x, low), high);
     size_t i = std::upper_bound(index.begin(), index.end(), x) - index.begin();
     i = std::min(std::max<size_t>(i, 1), index.size() - 1) - 1;
@@ -83,8 +77,8 @@ public:
         }
         point = found->second;
         if (!point.ok && error_.empty())
-            error_ = "NLDM refinement: evaluation at slew " + format(slew) + " s, load " + format(load) +
-                     " F failed: " + (point.error.empty() ? "no message" : point.error);
+            error_ = "NLDM refinement: evaluation at slew " + format_number(slew, 4) + " s, load " +
+                     format_number(load, 4) + " F failed: " + (point.error.empty() ? "no message" : point.error);
         return point.ok;
     }
 
@@ -254,8 +248,8 @@ NldmTable build_nldm(const ArcEvaluator& evaluate, double slew_min, double slew_
                        " check points still miss tolerance with " + std::to_string(table.slew_index.size()) +
                        " slew and " + std::to_string(table.load_index.size()) + " load points (limit " +
                        std::to_string(max_points) + "); worst " + result.worst_quantity + " miss " +
-                       format(result.worst_miss) + " s at slew " + format(result.worst_slew) + " s, load " +
-                       format(result.worst_load) + " F";
+                       format_number(result.worst_miss, 4) + " s at slew " + format_number(result.worst_slew, 4) +
+                       " s, load " + format_number(result.worst_load, 4) + " F";
     } else {
         result.ok = true;
     }
@@ -283,10 +277,11 @@ double max_capacitance_for_slew(const ArcEvaluator& evaluate, double slew_at, do
             point.error = caught.what();
         }
         if (!point.ok)
-            throw Error("max capacitance: evaluation at load " + format(load) + " F failed: " +
+            throw Error("max capacitance: evaluation at load " + format_number(load, 4) + " F failed: " +
                         (point.error.empty() ? "no message" : point.error));
         if (!std::isfinite(point.slew))
-            throw Error("max capacitance: evaluation at load " + format(load) + " F gave a non-finite slew");
+            throw Error("max capacitance: evaluation at load " + format_number(load, 4) +
+                        " F gave a non-finite slew");
         return point.slew - target_slew;
     };
 
@@ -297,9 +292,10 @@ double max_capacitance_for_slew(const ArcEvaluator& evaluate, double slew_at, do
     if (low_excess == 0.0) return low;
     if (high_excess == 0.0) return high;
     if ((low_excess > 0.0) == (high_excess > 0.0))
-        throw Error("max capacitance: output slew does not cross " + format(target_slew) + " s between " +
-                    format(load_lo) + " and " + format(load_hi) + " F (slew " + format(low_excess + target_slew) +
-                    " to " + format(high_excess + target_slew) + " s)");
+        throw Error("max capacitance: output slew does not cross " + format_number(target_slew, 4) + " s between " +
+                    format_number(load_lo, 4) + " and " + format_number(load_hi, 4) + " F (slew " +
+                    format_number(low_excess + target_slew, 4) + " to " + format_number(high_excess + target_slew, 4) +
+                    " s)");
 
     // Each step halves the log range, so 80 steps cover any double range.
     const int step_limit = 80;

@@ -4,12 +4,12 @@
 #include "views/spef.hpp"
 
 #include <cmath>
-#include <cstdio>
 #include <regex>
 #include <set>
 #include <sstream>
 
 #include "common/error.hpp"
+#include "common/number.hpp"
 
 namespace sds {
 
@@ -17,12 +17,6 @@ namespace {
 
 const char* const driver_pin = "Y";
 const char* const receiver_pin = "A";
-
-std::string number(double value) {
-    char text[32];
-    std::snprintf(text, sizeof text, "%.9g", value);
-    return text;
-}
 
 void check_names(const RouteNetNames& names) {
     static const std::regex identifier(R"(^[A-Za-z_][A-Za-z0-9_]*$)");
@@ -73,7 +67,7 @@ std::string write_spef(const Ladder& ladder, const RouteNetNames& names) {
         << "*L_UNIT 1 HENRY\n\n";
 
     // net
-    out << "*D_NET " << names.net << " " << number(ladder.total_capacitance() * femtofarads) << "\n"
+    out << "*D_NET " << names.net << " " << format_number(ladder.total_capacitance() * femtofarads, 9) << "\n"
         << "*CONN\n"
         << "*I " << nodes.front() << " O\n"
         << "*I " << nodes.back() << " I\n";
@@ -82,11 +76,13 @@ std::string write_spef(const Ladder& ladder, const RouteNetNames& names) {
     int index = 0;
     for (size_t k = 0; k < ladder.capacitors.size(); ++k)
         if (ladder.capacitors[k] > 0.0)
-            out << ++index << " " << nodes[k] << " " << number(ladder.capacitors[k] * femtofarads) << "\n";
+            out << ++index << " " << nodes[k] << " " << format_number(ladder.capacitors[k] * femtofarads, 9)
+                << "\n";
 
     out << "*RES\n";
     for (size_t k = 0; k < ladder.resistors.size(); ++k)
-        out << k + 1 << " " << nodes[k] << " " << nodes[k + 1] << " " << number(ladder.resistors[k]) << "\n";
+        out << k + 1 << " " << nodes[k] << " " << nodes[k + 1] << " " << format_number(ladder.resistors[k], 9)
+            << "\n";
     out << "*END\n";
     return out.str();
 }

@@ -13,6 +13,7 @@
 #include <sstream>
 #include <vector>
 
+#include "common/number.hpp"
 #include "spice/process.hpp"
 #include "views/complaint.hpp"
 
@@ -110,17 +111,12 @@ SpefCheck check_spef_with_sta(const SpefCheckInputs& inputs, const std::string& 
     // capacitance as read
     double difference = std::abs(check.wire_capacitance - inputs.expected_capacitance);
     if (!(difference <= spef_capacitance_tolerance * inputs.expected_capacitance)) {
-        std::ostringstream reason;
-        reason.precision(9);
-        reason << "sta read " << check.wire_capacitance << " F on net " << inputs.net << " but "
-               << inputs.expected_capacitance << " F was written";
-        return failed(reason.str());
+        return failed("sta read " + format_number(check.wire_capacitance, 9) + " F on net " + inputs.net + " but " +
+                      format_number(inputs.expected_capacitance, 9) + " F was written");
     }
     check.ok = true;
-    std::ostringstream summary;
-    summary.precision(6);
-    summary << "sta read net " << inputs.net << " with " << check.wire_capacitance << " F of wire capacitance";
-    check.message = summary.str();
+    check.message = "sta read net " + inputs.net + " with " + format_number(check.wire_capacitance, 6) +
+                    " F of wire capacitance";
     return check;
 }
 

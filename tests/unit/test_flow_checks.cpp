@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------
-// test_flow_checks.cpp    residual and ramp-charge figures at their limits
+// test_flow_checks.cpp    residual, bound and ramp-charge figures at their limits
 // ------------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
@@ -18,24 +18,45 @@ const double not_a_number = std::numeric_limits<double>::quiet_NaN();
 }  // namespace
 
 // ==== relative error ==========================================================
-TEST(FlowChecks, RelativeErrorAroundFloor) {
-    const double floor = sds::ArcSettings{}.residual_floor;
+TEST(FlowChecks, RelativeErrorIsNeverZeroed) {
     const double reference = 100 * ps;
-    EXPECT_EQ(sds::relative_error(reference + 0.49 * ps, reference, floor), 0.0);
-    EXPECT_EQ(sds::relative_error(reference - 0.49 * ps, reference, floor), 0.0);
-    EXPECT_NEAR(sds::relative_error(reference + 0.51 * ps, reference, floor), 0.0051, 1e-12);
-    EXPECT_NEAR(sds::relative_error(reference - 0.51 * ps, reference, floor), -0.0051, 1e-12);
+    EXPECT_NEAR(sds::relative_error(reference + 0.49 * ps, reference), 0.0049, 1e-12);
+    EXPECT_NEAR(sds::relative_error(reference - 0.49 * ps, reference), -0.0049, 1e-12);
+    EXPECT_NEAR(sds::relative_error(reference + 0.51 * ps, reference), 0.0051, 1e-12);
+    EXPECT_EQ(sds::relative_error(reference, reference), 0.0);
 
     // a negative reference (a delay below zero) keeps the sign of the miss
-    EXPECT_NEAR(sds::relative_error(-reference + 0.51 * ps, -reference, floor), 0.0051, 1e-12);
-    EXPECT_NEAR(sds::relative_error(-reference - 0.51 * ps, -reference, floor), -0.0051, 1e-12);
+    EXPECT_NEAR(sds::relative_error(-reference + 0.51 * ps, -reference), 0.0051, 1e-12);
+    EXPECT_NEAR(sds::relative_error(-reference - 0.51 * ps, -reference), -0.0051, 1e-12);
 }
 
 TEST(FlowChecks, RelativeErrorRejectsZeroAndNan) {
-    const double floor = 0.5 * ps;
-    EXPECT_THROW(sds::relative_error(1 * ps, 0.0, floor), sds::Error);
-    EXPECT_THROW(sds::relative_error(not_a_number, 100 * ps, floor), sds::Error);
-    EXPECT_THROW(sds::relative_error(100 * ps, not_a_number, floor), sds::Error);
+    EXPECT_THROW(sds::relative_error(1 * ps, 0.0), sds::Error);
+    EXPECT_THROW(sds::relative_error(0.0, 0.0), sds::Error);
+    EXPECT_THROW(sds::relative_error(not_a_number, 100 * ps), sds::Error);
+    EXPECT_THROW(sds::relative_error(100 * ps, not_a_number), sds::Error);
+}
+
+// ==== error bound =============================================================
+// The floor of 0.5 ps equals the 2 % limit at a figure of 25 ps.
+TEST(FlowChecks, ErrorBoundAroundCrossover) {
+    const sds::ArcSettings settings;
+    const double limit = settings.residual_limit, floor = settings.residual_floor;
+    EXPECT_DOUBLE_EQ(sds::error_bound(100 * ps, limit, floor), 0.02);
+    EXPECT_DOUBLE_EQ(sds::error_bound(25.1 * ps, limit, floor), 0.02);
+    EXPECT_NEAR(sds::error_bound(24.9 * ps, limit, floor), 0.5 / 24.9, 1e-12);
+    EXPECT_NEAR(sds::error_bound(10 * ps, limit, floor), 0.05, 1e-12);
+    EXPECT_NEAR(sds::error_bound(-10 * ps, limit, floor), 0.05, 1e-12);
+}
+
+TEST(FlowChecks, ErrorBoundRejectsGarbledInput) {
+    const double limit = 0.02, floor = 0.5 * ps;
+    EXPECT_THROW(sds::error_bound(0.0, limit, floor), sds::Error);
+    EXPECT_THROW(sds::error_bound(not_a_number, limit, floor), sds::Error);
+    EXPECT_THROW(sds::error_bound(100 * ps, not_a_number, floor), sds::Error);
+    EXPECT_THROW(sds::error_bound(100 * ps, 0.0, floor), sds::Error);
+    EXPECT_THROW(sds::error_bound(100 * ps, limit, not_a_number), sds::Error);
+    EXPECT_THROW(sds::error_bound(100 * ps, limit, -floor), sds::Error);
 }
 
 // ==== ramp charge =============================================================

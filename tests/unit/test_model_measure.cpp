@@ -6,6 +6,7 @@
 #include <cmath>
 #include <string>
 
+#include "../cases/expect_error.hpp"
 #include "common/error.hpp"
 #include "model/measure.hpp"
 
@@ -91,28 +92,49 @@ TEST(ModelMeasure, ThresholdLimitsAreEnforced) {
     sds::Thresholds good;
     EXPECT_NO_THROW(sds::check_thresholds(good));
 
-    auto rejects = [](auto change) {
+    auto rejects = [](auto change, const std::string& name) {
         sds::Thresholds thresholds;
         change(thresholds);
-        EXPECT_THROW(sds::check_thresholds(thresholds), sds::Error);
+        expect_error([&] { sds::check_thresholds(thresholds); }, "thresholds: " + name);
     };
     auto accepts = [](auto change) {
         sds::Thresholds thresholds;
         change(thresholds);
         EXPECT_NO_THROW(sds::check_thresholds(thresholds));
     };
-    rejects([](sds::Thresholds& t) { t.input_rise = 0.0; });
+    rejects([](sds::Thresholds& t) { t.input_rise = 0.0; }, "input_rise");
     accepts([](sds::Thresholds& t) { t.input_rise = 1e-9; });
-    rejects([](sds::Thresholds& t) { t.output_fall = 1.0; });
+    rejects([](sds::Thresholds& t) { t.input_fall = -1e-9; }, "input_fall");
+    rejects([](sds::Thresholds& t) { t.output_fall = 1.0; }, "output_fall");
     accepts([](sds::Thresholds& t) { t.output_fall = 1.0 - 1e-9; });
-    rejects([](sds::Thresholds& t) { t.slew_lower_rise = t.slew_upper_rise; });
+    rejects([](sds::Thresholds& t) { t.output_rise = 1.0 + 1e-9; }, "output_rise");
+    rejects([](sds::Thresholds& t) { t.slew_upper_rise = 1.0; }, "slew_upper_rise");
+    rejects([](sds::Thresholds& t) { t.slew_lower_fall = 0.0; }, "slew_lower_fall");
+
+    // unordered slew thresholds
+    rejects([](sds::Thresholds& t) { t.slew_lower_rise = t.slew_upper_rise; }, "slew_lower_rise");
     accepts([](sds::Thresholds& t) { t.slew_lower_rise = t.slew_upper_rise - 1e-9; });
-    rejects([](sds::Thresholds& t) { t.slew_upper_fall = t.slew_lower_fall; });
-    rejects([](sds::Thresholds& t) { t.derate = 0.0; });
+    rejects([](sds::Thresholds& t) { t.slew_upper_fall = t.slew_lower_fall; }, "slew_lower_fall");
+    rejects([](sds::Thresholds& t) { t.slew_lower_fall = 0.9; },
+            "slew_lower_fall (90 %) must be below slew_upper_fall");
+
+    rejects([](sds::Thresholds& t) { t.derate = 0.0; }, "derate");
     accepts([](sds::Thresholds& t) { t.derate = 1e-9; });
-    rejects([](sds::Thresholds& t) { t.derate = 1.0 + 1e-9; });
+    rejects([](sds::Thresholds& t) { t.derate = 1.0 + 1e-9; }, "derate");
     accepts([](sds::Thresholds& t) { t.derate = 1.0; });
-    rejects([](sds::Thresholds& t) { t.input_fall = std::nan(""); });
+
+    // garbled
+    rejects([](sds::Thresholds& t) { t.input_fall = std::nan(""); }, "input_fall is nan");
+    rejects([](sds::Thresholds& t) { t.derate = std::nan(""); }, "derate is nan");
+}
+
+TEST(ModelMeasure, ThresholdMessagesUseTheGivenNames) {
+    sds::ThresholdNames names;
+    names.source = "nokit header";
+    names.slew_upper_fall = "upper_fall_pct";
+    sds::Thresholds thresholds;
+    thresholds.slew_upper_fall = 1.0;
+    expect_error([&] { sds::check_thresholds(thresholds, names); }, "nokit header: upper_fall_pct is 100 % of vdd");
 }
 
 TEST(ModelMeasure, GarbledRequestsThrow) {

@@ -3,8 +3,11 @@
 // ------------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <filesystem>
 #include <fstream>
+#include <utility>
+#include <vector>
 
 #include <nlohmann/json.hpp>
 
@@ -29,13 +32,30 @@ json made_up_model(double derate) {
                   {"dense_sweep", {{"worst_error_of_switching", 0.003}, {"within_two_calibrated_sd", 0.97}}},
                   {"charge_ramps", json::array({{{"error", 0.004}}, {{"error", 0.011}}})},
                   {"switching_current_A", 0.5e-3}, {"largest_capacitance_F", 4e-15}};
-    json arc = {{"check_transients", json::array({{{"delay_error", -0.01}, {"slew_error", 0.002}}})},
+    json check = {{"delay_error", -0.01}, {"delay_bound", 0.02}, {"slew_error", 0.002}, {"slew_bound", 0.02},
+                  {"judged", true}};
+    json arc = {{"check_transients", json::array({check})},
                 {"max_capacitance_F", 200e-15},
                 {"pin_capacitance_F", {{"rise", 5e-15}, {"fall", 4e-15}}},
                 {"rise", side}, {"fall", side},
                 {"confidence", json::array({{{"delay_s", 20e-12}, {"delay_sd_s", 0.1e-12}}})}};
     return {{"ngspice_runs", 17}, {"slew_derate_from_library", derate},
             {"stages", json::array({stage})}, {"arcs", json::array({arc})}};
+}
+
+// Check transient from its transistor and model figures, error and bound as
+// the flow writes them.
+json check_of(double spice_delay, double model_delay, double spice_slew, double model_slew) {
+    const double limit = 0.02, floor = 0.5e-12;
+    return {{"delay_error", (model_delay - spice_delay) / spice_delay},
+            {"delay_bound", std::max(limit, floor / spice_delay)},
+            {"slew_error", (model_slew - spice_slew) / spice_slew},
+            {"slew_bound", std::max(limit, floor / spice_slew)},
+            {"judged", true}};
+}
+
+std::string model_path(const std::string& build) {
+    return build + "/models/sky130_fd_sc_hdll/tt_025C_1v80/sky130_fd_sc_hdll__inv_2.json";
 }
 
 std::string make_build(const std::string& name) {
@@ -75,6 +95,67 @@ TEST(ReportSummary, WorstChargeRampIsTheLarger) {
     std::ofstream(path) << model.dump();
     text = sds::summary_report(build, {"hdll"}, {"tt_025C_1v80"}, {"inv_2"});
     EXPECT_NE(text.find("     - 1.10\n"), std::string::npos) << text;
+}
+
+// Check a has the larger delay error, 0.3 ps of 10 ps, and check b the larger
+// share of its bound, 0.45 ps of 20 ps. Both are within the floor of 0.5 ps.
+TEST(ReportSummary, WorstCheckIsTheLargestShareOfItsBound) {
+    std::string build = make_build("checks");
+    json a = check_of(10e-12, 10.3e-12, 100e-12, 98.1e-12);
+    json b = check_of(20e-12, 20.45e-12, 60e-12, 60.3e-12);
+    for (const json& checks : {json::array({a, b}), json::array({b, a})}) {
+        json model = made_up_model(0.75);
+        model["arcs"][0]["check_transients"] = checks;
+        std::ofstream(model_path(build)) << model.dump();
+        std::string text = sds::summary_report(build, {"hdll"}, {"tt_025C_1v80"}, {"inv_2"});
+
+        // count, delay worst and bound, slew worst and bound
+        EXPECT_NE(text.find("   * - sky130_fd_sc_hdll__inv_2\n     - 2\n     - 2.25\n     - 2.50\n     - -1.90\n"
+                            "     - 2.00\n"),
+                  std::string::npos)
+            << text;
+        EXPECT_NE(text.find("     - Delay worst (%)\n     - Delay bound (%)\n"), std::string::npos);
+        EXPECT_NE(text.find("the larger of 2 % and\n0.5 ps over the transistor figure"), std::string::npos) << text;
+    }
+}
+
+TEST(ReportSummary, UnjudgedChecksAreCountedApart) {
+    std::string build = make_build("unjudged");
+    json model = made_up_model(0.75);
+    json unjudged = check_of(100e-12, 150e-12, 100e-12, 150e-12);
+    unjudged["judged"] = false;
+    model["arcs"][0]["check_transients"].push_back(unjudged);
+    std::ofstream(model_path(build)) << model.dump();
+    std::string text = sds::summary_report(build, {"hdll"}, {"tt_025C_1v80"}, {"inv_2"});
+    EXPECT_NE(text.find("   * - sky130_fd_sc_hdll__inv_2\n     - 1 of 2\n     - -1.00\n     - 2.00\n     - 0.20\n"),
+              std::string::npos)
+        << text;
+
+    model["arcs"][0]["check_transients"] = json::array({unjudged});
+    std::ofstream(model_path(build)) << model.dump();
+    text = sds::summary_report(build, {"hdll"}, {"tt_025C_1v80"}, {"inv_2"});
+    EXPECT_NE(text.find("     - 0 of 1\n     - none\n     - none\n     - none\n     - none\n"), std::string::npos)
+        << text;
+}
+
+TEST(ReportSummary, GarbledCheckFails) {
+    std::string build = make_build("garbled_check");
+    const std::vector<std::pair<const char*, json>> garbled = {
+        {"delay_bound", 0.0}, {"slew_bound", -0.02}, {"delay_error", nullptr}, {"slew_bound", "2 %"}};
+    for (const auto& [field, value] : garbled) {
+        SCOPED_TRACE(field);
+        json model = made_up_model(0.75);
+        model["arcs"][0]["check_transients"][0][field] = value;
+        std::ofstream(model_path(build)) << model.dump();
+        EXPECT_THROW(sds::summary_report(build, {"hdll"}, {"tt_025C_1v80"}, {"inv_2"}), sds::Error);
+    }
+    for (const char* field : {"judged", "slew_bound", "delay_error"}) {
+        SCOPED_TRACE(field);
+        json model = made_up_model(0.75);
+        model["arcs"][0]["check_transients"][0].erase(field);
+        std::ofstream(model_path(build)) << model.dump();
+        EXPECT_THROW(sds::summary_report(build, {"hdll"}, {"tt_025C_1v80"}, {"inv_2"}), sds::Error);
+    }
 }
 
 TEST(ReportSummary, MissingOrGarbledModelFails) {

@@ -194,24 +194,62 @@ TEST(ViewsKitHeader, GarbledStructureThrows) {
                         "default_operating_conditions");
 }
 
+// A threshold at 0 or 100 % is never crossed by a finite edge, so both ends are refused.
 TEST(ViewsKitHeader, ThresholdLimits) {
-    // just inside and just past each limit
-    EXPECT_NO_THROW(sds::read_kit_header(replaced(minimal_header, "slew_upper_threshold_pct_rise :  80.00000000",
-                                                  "slew_upper_threshold_pct_rise : 100")));
-    EXPECT_THROW(sds::read_kit_header(replaced(minimal_header, "slew_upper_threshold_pct_rise :  80.00000000",
-                                               "slew_upper_threshold_pct_rise : 100.01")),
-                 sds::Error);
-    EXPECT_THROW(sds::read_kit_header(replaced(minimal_header, "slew_upper_threshold_pct_rise :  80.00000000",
-                                               "slew_upper_threshold_pct_rise : 20")),
-                 sds::Error);
-    EXPECT_NO_THROW(sds::read_kit_header(replaced(minimal_header, "slew_derate_from_library : 0.7500000000",
-                                                  "slew_derate_from_library : 1.0")));
-    EXPECT_THROW(sds::read_kit_header(replaced(minimal_header, "slew_derate_from_library : 0.7500000000",
-                                               "slew_derate_from_library : 1.01")),
-                 sds::Error);
-    EXPECT_THROW(sds::read_kit_header(replaced(minimal_header, "slew_derate_from_library : 0.7500000000",
-                                               "slew_derate_from_library : 0")),
-                 sds::Error);
+    auto with = [](const std::string& from, const std::string& to) { return replaced(minimal_header, from, to); };
+    const std::string upper_rise = "slew_upper_threshold_pct_rise :  80.00000000";
+    const std::string lower_fall = "slew_lower_threshold_pct_fall : 20.000000000";
+    const std::string input_rise = "input_threshold_pct_rise : 50.000000000";
+    const std::string derate = "slew_derate_from_library : 0.7500000000";
+
+    EXPECT_NO_THROW(sds::read_kit_header(with(upper_rise, "slew_upper_threshold_pct_rise : 99.99")));
+    expect_error_naming(with(upper_rise, "slew_upper_threshold_pct_rise : 100"), "slew_upper_threshold_pct_rise");
+    EXPECT_NO_THROW(sds::read_kit_header(with(lower_fall, "slew_lower_threshold_pct_fall : 0.01")));
+    expect_error_naming(with(lower_fall, "slew_lower_threshold_pct_fall : 0"), "slew_lower_threshold_pct_fall");
+    EXPECT_NO_THROW(sds::read_kit_header(with(input_rise, "input_threshold_pct_rise : 0.01")));
+    expect_error_naming(with(input_rise, "input_threshold_pct_rise : -0.01"), "input_threshold_pct_rise");
+    expect_error_naming(with(input_rise, "input_threshold_pct_rise : 100.01"), "input_threshold_pct_rise");
+
+    // unordered slew thresholds, both edges
+    expect_error_naming(with(upper_rise, "slew_upper_threshold_pct_rise : 20"), "slew_upper_threshold_pct_rise");
+    expect_error_naming(with(upper_rise, "slew_upper_threshold_pct_rise : 19.99"), "slew_lower_threshold_pct_rise");
+    EXPECT_NO_THROW(sds::read_kit_header(with(upper_rise, "slew_upper_threshold_pct_rise : 20.01")));
+    expect_error_naming(with(lower_fall, "slew_lower_threshold_pct_fall : 80"), "slew_upper_threshold_pct_fall");
+
+    EXPECT_NO_THROW(sds::read_kit_header(with(derate, "slew_derate_from_library : 1.0")));
+    expect_error_naming(with(derate, "slew_derate_from_library : 1.01"), "slew_derate_from_library");
+    expect_error_naming(with(derate, "slew_derate_from_library : 0"), "slew_derate_from_library");
+    EXPECT_NO_THROW(sds::read_kit_header(with(derate, "slew_derate_from_library : 0.01")));
+
+    // garbled
+    expect_error_naming(with(input_rise, "input_threshold_pct_rise : 50%"), "input_threshold_pct_rise");
+    expect_error_naming(with(lower_fall, "slew_lower_threshold_pct_fall : nan"), "slew_lower_threshold_pct_fall");
+}
+
+TEST(ViewsKitHeader, ThresholdMessageNamesTheKitHeader) {
+    expect_error_naming(replaced(minimal_header, "output_threshold_pct_fall : 50.000000000",
+                                 "output_threshold_pct_fall : 100"),
+                        "kit Liberty header: output_threshold_pct_fall is 100 % of vdd");
+    expect_error_naming(replaced(minimal_header, "slew_derate_from_library : 0.7500000000",
+                                 "slew_derate_from_library : 1.01"),
+                        "kit Liberty header: slew_derate_from_library is 1.01");
+}
+
+TEST(ViewsKitHeader, ThresholdsAsFractions) {
+    auto header = views_case::kit_header("hdll");
+    header.slew_lower_threshold_pct_fall = 10.0;
+    header.slew_upper_threshold_pct_fall = 90.0;
+    header.output_threshold_pct_rise = 45.0;
+    sds::Thresholds thresholds = sds::thresholds_of(header);
+    EXPECT_DOUBLE_EQ(thresholds.input_rise, 0.5);
+    EXPECT_DOUBLE_EQ(thresholds.input_fall, 0.5);
+    EXPECT_DOUBLE_EQ(thresholds.output_rise, 0.45);
+    EXPECT_DOUBLE_EQ(thresholds.output_fall, 0.5);
+    EXPECT_DOUBLE_EQ(thresholds.slew_lower_rise, 0.2);
+    EXPECT_DOUBLE_EQ(thresholds.slew_upper_rise, 0.8);
+    EXPECT_DOUBLE_EQ(thresholds.slew_lower_fall, 0.1);
+    EXPECT_DOUBLE_EQ(thresholds.slew_upper_fall, 0.9);
+    EXPECT_DOUBLE_EQ(thresholds.derate, 0.75);
 }
 
 // ==== slew conversion =========================================================
