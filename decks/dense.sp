@@ -3,11 +3,14 @@
 .temp {{temp}}
 .include {{netlist}}
 vvdd vdd 0 {{vdd}}
-{{copies}}
+va0 a0 0 dc 0
+vy0 y0 0 dc 0
+{{instance}}
+
 .option reltol=1e-6 abstol=1e-15
 .control
-dc {{sweep}}
-wrdata dense.txt {{vectors}}
+dc va0 {{input_start}} {{input_stop}} {{input_step}} vy0 {{output_start}} {{output_stop}} {{output_step}}
+wrdata dense.txt i(vy0)
 echo SDS_END
 .endc
 .end

@@ -3,11 +3,21 @@
 .temp {{temp}}
 .include {{netlist}}
 vvdd vdd 0 {{vdd}}
-{{copies}}
+{{#vectors}}
+{{#inputs}}
+vin{{vector}}_{{pin}} in{{vector}}_{{pin}} 0 {{level}}
+{{/inputs}}
+vpwr{{vector}} pwr{{vector}} 0 {{vdd}}
+{{instance}}
+{{/vectors}}
+
 .option reltol=1e-6 abstol=1e-15
 .control
 op
-{{prints}}
+{{#vectors}}
+print v(out{{vector}}) i(vpwr{{vector}})
+{{/vectors}}
+
 echo SDS_END
 .endc
 .end

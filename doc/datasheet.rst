@@ -45,6 +45,11 @@ The data flow is given in the table below.
      - Yosys, ``synth/small.v``
      - mapped netlist, proved equal to the source
 
+Every ngspice statement of a deck is written in its template in ``decks/`` (``probe.sp``, ``opac.sp``,
+``dense.sp``, ``charge.sp``, ``checks.sp``, ``pincap.sp`` and ``logic.sp``). The C++ code supplies only
+the numbers, the instance line of the extracted cell and the names of the vectors and tables it reads
+back, and each copy of the cell is written by a repeated ``{{#name}}`` block of the template.
+
 2 Model
 =======
 

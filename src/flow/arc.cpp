@@ -10,6 +10,7 @@
 #include "common/error.hpp"
 #include "common/parallel.hpp"
 #include "common/phase.hpp"
+#include "flow/decks.hpp"
 #include "model/evaluator.hpp"
 #include "model/measure.hpp"
 #include "spice/template.hpp"
@@ -63,36 +64,31 @@ Job check_job(const CellContext& context, const ArcResult& arc, const LibertyHea
     // the final value is read one step before the stop time, which ngspice
     // may not land on exactly
     const double settle_at = stop - shortest / 50;
-    std::string copies, measures;
+    auto values = deck_values(context);
+    values["step"] = format_number(shortest / 50);
+    values["stop"] = format_number(stop);
+    values["settle_at"] = format_number(settle_at);
+
+    // copies with their thresholds and edges
+    TemplateBlocks blocks;
     for (size_t k : deck.cases) {
         const CheckCase& check = arc.checks[k];
         bool output_rising = check.input_rising != arc.spec.negative;
         double ramp = full_ramp_time(check.slew, header, check.input_rising);
-        std::string tag = std::to_string(k);
-        copies += ramp_copy(context, arc.spec, tag, check.input_rising ? 0.0 : vdd, check_start, ramp, check.load);
-
-        const char* in_dir = check.input_rising ? "rise" : "fall";
-        const char* out_dir = output_rising ? "rise" : "fall";
-        double in_level = (check.input_rising ? t.input_rise : t.input_fall) * vdd;
-        double out_level = (output_rising ? t.output_rise : t.output_fall) * vdd;
-        double lower = (output_rising ? t.slew_lower_rise : t.slew_lower_fall) * vdd;
-        double upper = (output_rising ? t.slew_upper_rise : t.slew_upper_fall) * vdd;
-        measures += "meas tran tin" + tag + " when v(a" + tag + ")=" + format_number(in_level) + " " + in_dir + "=1\n";
-        measures += "meas tran tout" + tag + " when v(y" + tag + ")=" + format_number(out_level) + " " + out_dir + "=1\n";
-        measures += "meas tran tlow" + tag + " when v(y" + tag + ")=" + format_number(lower) + " " + out_dir + "=1\n";
-        measures += "meas tran thigh" + tag + " when v(y" + tag + ")=" + format_number(upper) + " " + out_dir + "=1\n";
-        measures += "meas tran yend" + tag + " find v(y" + tag + ") at=" + format_number(settle_at) + "\n";
+        TemplateScope copy = ramp_copy(context, arc.spec, std::to_string(k), check.input_rising ? 0.0 : vdd,
+                                       check_start, ramp, check.load);
+        copy.values["input_edge"] = check.input_rising ? "rise" : "fall";
+        copy.values["output_edge"] = output_rising ? "rise" : "fall";
+        copy.values["input_level"] = format_number((check.input_rising ? t.input_rise : t.input_fall) * vdd);
+        copy.values["output_level"] = format_number((output_rising ? t.output_rise : t.output_fall) * vdd);
+        copy.values["slew_lower"] = format_number((output_rising ? t.slew_lower_rise : t.slew_lower_fall) * vdd);
+        copy.values["slew_upper"] = format_number((output_rising ? t.slew_upper_rise : t.slew_upper_fall) * vdd);
+        blocks["copies"].push_back(copy);
     }
-    auto values = deck_values(context);
-    values["copies"] = copies;
-    values["measures"] = measures;
-    values["step"] = format_number(shortest / 50);
-    values["stop"] = format_number(stop);
-    values["max_step"] = format_number(shortest / 50);
     Job job;
     job.label = context.cell + "/" + context.corner.name + "/" + arc.spec.pin + "/checks-" +
                 (deck.input_rising ? "rise" : "fall") + (deck.extensions ? "-x" + std::to_string(deck.extensions) : "");
-    job.deck = render_template(load_deck_template("tran"), values);
+    job.deck = render_template(load_deck_template("checks"), values, blocks);
     return job;
 }
 
@@ -100,29 +96,20 @@ Job pin_capacitance_job(const CellContext& context, const LibertyHeader& header,
     const double vdd = context.corner.vdd;
     const double start = 20e-12, slew = 100e-12;
     const double load = std::sqrt(arc.max_capacitance * 0.5e-15);
-    std::string copies, measures;
+    TemplateBlocks blocks;
     double stop = 0.0;
     for (int edge = 0; edge < 2; ++edge) {
-        std::string tag = std::to_string(edge);
         bool rising = edge == 0;
         double ramp = full_ramp_time(slew, header, rising);
         stop = std::max(stop, start + ramp);
-        copies += ramp_copy(context, arc.spec, tag, rising ? 0.0 : vdd, start, ramp, load);
-    }
-    stop += 2e-9;
-    for (int edge = 0; edge < 2; ++edge) {
-        std::string tag = std::to_string(edge);
-        measures += "meas tran qin" + tag + " integ i(va" + tag + ") from=0 to=" + format_number(stop) + "\n";
+        blocks["copies"].push_back(
+            ramp_copy(context, arc.spec, std::to_string(edge), rising ? 0.0 : vdd, start, ramp, load));
     }
     auto values = deck_values(context);
-    values["copies"] = copies;
-    values["measures"] = measures;
-    values["step"] = format_number(1e-12);
-    values["stop"] = format_number(stop);
-    values["max_step"] = format_number(2e-12);
+    values["stop"] = format_number(stop + 2e-9);
     Job job;
     job.label = context.cell + "/" + context.corner.name + "/" + arc.spec.pin + "/pincap";
-    job.deck = render_template(load_deck_template("tran"), values);
+    job.deck = render_template(load_deck_template("pincap"), values, blocks);
     return job;
 }
 
@@ -471,6 +458,21 @@ nlohmann::json arc_json(const ArcResult& arc) {
                 {"pin_capacitance_F", {{"rise", arc.pin_rise_capacitance}, {"fall", arc.pin_fall_capacitance}}},
                 {"rise", table(arc.rise, arc.rise_report)}, {"fall", table(arc.fall, arc.fall_report)},
                 {"check_transients", checks}, {"confidence", confidence}};
+}
+
+// ==== deck jobs ===============================================================
+Job check_deck(const CellContext& context, const ArcResult& arc, const LibertyHeader& header, bool input_rising,
+               const std::vector<size_t>& cases, double window, int extensions) {
+    CheckDeck deck;
+    deck.input_rising = input_rising;
+    deck.cases = cases;
+    deck.window = window;
+    deck.extensions = extensions;
+    return check_job(context, arc, header, deck);
+}
+
+Job pin_capacitance_deck(const CellContext& context, const LibertyHeader& header, const ArcResult& arc) {
+    return pin_capacitance_job(context, header, arc);
 }
 
 }  // namespace sds

@@ -6,41 +6,46 @@
 #include <cmath>
 
 #include "common/error.hpp"
+#include "flow/decks.hpp"
 #include "spice/template.hpp"
 
 namespace sds {
+
+// One copy per input vector, each with its own supply source. Bit i of the
+// vector drives input i.
+Job logic_deck(const CellContext& context) {
+    const auto& inputs = context.structure.inputs;
+    const int count = 1 << inputs.size();
+    const double vdd = context.corner.vdd;
+    TemplateBlocks blocks;
+    for (int vector = 0; vector < count; ++vector) {
+        std::string tag = std::to_string(vector);
+        TemplateScope copy;
+        std::map<std::string, std::string> nets;
+        for (size_t i = 0; i < inputs.size(); ++i) {
+            nets[inputs[i]] = "in" + tag + "_" + inputs[i];
+            TemplateScope source;
+            source.values = {{"pin", inputs[i]}, {"level", format_number((vector >> i & 1) ? vdd : 0.0)}};
+            copy.blocks["inputs"].push_back(source);
+        }
+        nets[context.structure.outputs.front()] = "out" + tag;
+        nets[context.structure.power] = "pwr" + tag;
+        if (!context.structure.nwell.empty()) nets[context.structure.nwell] = "pwr" + tag;
+        copy.values = {{"vector", tag}, {"instance", instance_line(context, "cell" + tag, nets)}};
+        blocks["vectors"].push_back(copy);
+    }
+    Job job;
+    job.label = context.cell + "/" + context.corner.name + "/logic";
+    job.deck = render_template(load_deck_template("logic"), deck_values(context), blocks);
+    return job;
+}
 
 LogicResult run_logic(const CellContext& context, JobPool& pool) {
     LogicResult logic;
     logic.inputs = context.structure.inputs;
     const int count = 1 << logic.inputs.size();
     const double vdd = context.corner.vdd;
-    const std::string output = context.structure.outputs.front();
-
-    // one copy per input vector, each with its own supply source
-    std::string copies, prints;
-    for (int vector = 0; vector < count; ++vector) {
-        std::string tag = std::to_string(vector);
-        std::map<std::string, std::string> nets;
-        for (size_t i = 0; i < logic.inputs.size(); ++i) {
-            std::string net = "in" + tag + "_" + logic.inputs[i];
-            nets[logic.inputs[i]] = net;
-            copies += "v" + net + " " + net + " 0 " + format_number((vector >> i & 1) ? vdd : 0.0) + "\n";
-        }
-        nets[output] = "out" + tag;
-        nets[context.structure.power] = "pwr" + tag;
-        if (!context.structure.nwell.empty()) nets[context.structure.nwell] = "pwr" + tag;
-        copies += "vpwr" + tag + " pwr" + tag + " 0 " + format_number(vdd) + "\n";
-        copies += instance_line(context, "cell" + tag, nets) + "\n";
-        prints += "print v(out" + tag + ") i(vpwr" + tag + ")\n";
-    }
-
-    auto values = deck_values(context);
-    values["copies"] = copies;
-    values["prints"] = prints;
-    Job job;
-    job.label = context.cell + "/" + context.corner.name + "/logic";
-    job.deck = render_template(load_deck_template("logic"), values);
+    Job job = logic_deck(context);
     auto result = run_one(pool, job);
 
     for (int vector = 0; vector < count; ++vector) {

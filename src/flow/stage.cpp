@@ -10,6 +10,7 @@
 #include "common/error.hpp"
 #include "common/parallel.hpp"
 #include "common/phase.hpp"
+#include "flow/decks.hpp"
 #include "spice/template.hpp"
 #include "surrogate/design.hpp"
 
@@ -30,37 +31,27 @@ std::map<std::string, std::string> copy_nets(const CellContext& context, const A
     return nets;
 }
 
-std::string join_lines(const std::string& command, const std::vector<std::string>& words, size_t per_line) {
-    std::string text;
-    for (size_t i = 0; i < words.size(); i += per_line) {
-        text += command;
-        for (size_t j = i; j < std::min(words.size(), i + per_line); ++j) text += " " + words[j];
-        text += "\n";
-    }
-    return text;
+// ==== probe ===================================================================
+Job probe_job(const CellContext& context, const ArcSpec& arc, double ramp, double load) {
+    const double vdd = context.corner.vdd;
+    const double start = 20e-12;
+    auto values = deck_values(context);
+    values["step"] = format_number(ramp / 100);
+    values["stop"] = format_number(start + ramp + 1e-9);
+    TemplateBlocks blocks;
+    for (int edge = 0; edge < 2; ++edge)
+        blocks["copies"].push_back(
+            ramp_copy(context, arc, std::to_string(edge), edge == 0 ? 0.0 : vdd, start, ramp, load));
+    Job job;
+    job.label = context.cell + "/" + context.corner.name + "/" + arc.pin + "/probe";
+    job.deck = render_template(load_deck_template("probe"), values, blocks);
+    return job;
 }
 
-// ==== probe ===================================================================
 std::pair<double, double> run_probe(const CellContext& context, const ArcSpec& arc, double ramp, double load,
                                     JobPool& pool, int& runs) {
     const double vdd = context.corner.vdd;
-    const double start = 20e-12;
-    std::string copies, measures;
-    for (int edge = 0; edge < 2; ++edge) {
-        std::string tag = std::to_string(edge);
-        copies += ramp_copy(context, arc, tag, edge == 0 ? 0.0 : vdd, start, ramp, load);
-        measures += "meas tran high" + tag + " max v(y" + tag + ")\n";
-        measures += "meas tran low" + tag + " min v(y" + tag + ")\n";
-    }
-    auto values = deck_values(context);
-    values["copies"] = copies;
-    values["measures"] = measures;
-    values["step"] = format_number(ramp / 100);
-    values["stop"] = format_number(start + ramp + 1e-9);
-    values["max_step"] = format_number(ramp / 100);
-    Job job;
-    job.label = context.cell + "/" + context.corner.name + "/" + arc.pin + "/probe";
-    job.deck = render_template(load_deck_template("tran"), values);
+    Job job = probe_job(context, arc, ramp, load);
     ++runs;
     auto result = run_one(pool, job);
     double low = 0.0, high = vdd;
@@ -151,14 +142,14 @@ Job dense_job(const CellContext& context, const SampledStage& stage, const Sampl
     const Axis& in = stage.input_axis;
     const Axis& out = stage.output_axis;
     double in_step = (in.max - in.min) / (n - 1), out_step = (out.max - out.min) / (n - 1);
-    std::string copies = "va0 a0 0 dc 0\nvy0 y0 0 dc 0\n" +
-                         instance_line(context, "c0", copy_nets(context, stage.arc, "0")) + "\n";
     auto values = deck_values(context);
-    values["copies"] = copies;
-    values["sweep"] = "va0 " + format_number(in.min) + " " + format_number(in.min + (n - 0.5) * in_step) + " " +
-                      format_number(in_step) + " vy0 " + format_number(out.min) + " " +
-                      format_number(out.min + (n - 0.5) * out_step) + " " + format_number(out_step);
-    values["vectors"] = "i(vy0)";
+    values["instance"] = instance_line(context, "c0", copy_nets(context, stage.arc, "0"));
+    values["input_start"] = format_number(in.min);
+    values["input_stop"] = format_number(in.min + (n - 0.5) * in_step);
+    values["input_step"] = format_number(in_step);
+    values["output_start"] = format_number(out.min);
+    values["output_stop"] = format_number(out.min + (n - 0.5) * out_step);
+    values["output_step"] = format_number(out_step);
     Job job;
     job.label = context.cell + "/" + context.corner.name + "/" + stage.arc.pin + "/dense";
     job.deck = render_template(load_deck_template("dense"), values);
@@ -241,36 +232,36 @@ std::vector<RampPath> ramp_paths(const SampledStage& stage) {
 Job charge_job(const CellContext& context, const SampledStage& stage, const SamplingOptions& options) {
     const auto paths = ramp_paths(stage);
     const double start = 10e-12, ramp = options.charge_ramp, tail = options.charge_tail;
-    std::string copies, measures, sweeps;
+    auto values = deck_values(context);
+    values["start"] = format_number(start);
+    values["end"] = format_number(start + ramp);
+    values["integrate_to"] = format_number(start + ramp + tail);
+    values["step"] = format_number(ramp / 400);
+    values["stop"] = format_number(start + ramp + tail + 1e-12);
+
+    // the moving node picks the source lines and the swept source
+    TemplateBlocks blocks;
     std::vector<std::string> tables;
     for (size_t k = 0; k < paths.size(); ++k) {
         const auto& path = paths[k];
         std::string tag = std::to_string(k);
-        std::string moving = "pwl(0 " + format_number(path.from) + " " + format_number(start) + " " +
-                             format_number(path.from) + " " + format_number(start + ramp) + " " +
-                             format_number(path.to) + ")";
-        std::string held = "dc " + format_number(path.held);
-        copies += "va" + tag + " a" + tag + " 0 " + (path.output_moves ? held : moving) + "\n";
-        copies += "vy" + tag + " y" + tag + " 0 " + (path.output_moves ? moving : held) + "\n";
-        copies += instance_line(context, "c" + tag, copy_nets(context, stage.arc, tag)) + "\n";
-        measures += "meas tran q" + tag + " integ i(vy" + tag + ") from=" + format_number(start) +
-                    " to=" + format_number(start + ramp + tail) + "\n";
         double step = (path.to - path.from) / (sweep_points - 1);
-        std::string source = (path.output_moves ? "vy" : "va") + tag;
-        sweeps += "dc " + source + " " + format_number(path.from) + " " +
-                  format_number(path.to + 0.5 * step) + " " + format_number(step) + "\n";
-        sweeps += "wrdata path" + tag + ".txt i(vy" + tag + ")\n";
+        TemplateScope entry;
+        entry.values = {{"k", tag},
+                        {"held", format_number(path.held)},
+                        {"from", format_number(path.from)},
+                        {"to", format_number(path.to)},
+                        {"sweep_to", format_number(path.to + 0.5 * step)},
+                        {"sweep_step", format_number(step)},
+                        {"instance", instance_line(context, "c" + tag, copy_nets(context, stage.arc, tag))}};
+        entry.blocks["output_moves"] = path.output_moves ? std::vector<TemplateScope>(1) : std::vector<TemplateScope>();
+        entry.blocks["input_moves"] = path.output_moves ? std::vector<TemplateScope>() : std::vector<TemplateScope>(1);
+        blocks["paths"].push_back(entry);
         tables.push_back("path" + tag + ".txt");
     }
-    auto values = deck_values(context);
-    values["copies"] = copies;
-    values["measures"] = measures + sweeps;
-    values["step"] = format_number(ramp / 400);
-    values["stop"] = format_number(start + ramp + tail + 1e-12);
-    values["max_step"] = format_number(ramp / 400);
     Job job;
     job.label = context.cell + "/" + context.corner.name + "/" + stage.arc.pin + "/charge";
-    job.deck = render_template(load_deck_template("tran"), values);
+    job.deck = render_template(load_deck_template("charge"), values, blocks);
     job.tables = tables;
     return job;
 }
@@ -352,13 +343,17 @@ double frequency_spread(const double low[4], const double high[4]) {
     return spread / largest;
 }
 
-std::string ramp_copy(const CellContext& context, const ArcSpec& arc, const std::string& tag, double v0,
-                      double start, double ramp, double load) {
-    double v1 = context.corner.vdd - v0;
-    return "va" + tag + " a" + tag + " 0 pwl(0 " + format_number(v0) + " " + format_number(start) + " " +
-           format_number(v0) + " " + format_number(start + ramp) + " " + format_number(v1) + ")\n" + "cl" + tag +
-           " y" + tag + " 0 " + format_number(load) + "\n" + instance_line(context, "c" + tag, copy_nets(context, arc, tag)) +
-           "\n";
+TemplateScope ramp_copy(const CellContext& context, const ArcSpec& arc, const std::string& tag, double v0,
+                        double start, double ramp, double load) {
+    TemplateScope copy;
+    copy.values = {{"k", tag},
+                   {"v0", format_number(v0)},
+                   {"v1", format_number(context.corner.vdd - v0)},
+                   {"start", format_number(start)},
+                   {"end", format_number(start + ramp)},
+                   {"load", format_number(load)},
+                   {"instance", instance_line(context, "c" + tag, copy_nets(context, arc, tag))}};
+    return copy;
 }
 
 bool batch_meets_targets(const RoundRecord& record, const SamplingOptions& options) {
@@ -382,48 +377,31 @@ using Volts = std::vector<std::pair<double, double>>;
 Job opac_job(const CellContext& context, const ArcSpec& arc, const Volts& volts, const std::string& label,
              const SamplingOptions& options) {
     const int count = static_cast<int>(volts.size());
-    std::string copies;
-    std::vector<std::string> currents, all_vectors;
+    auto values = deck_values(context);
+    values["frequency_low"] = format_number(options.frequency_low);
+    values["frequency_high"] = format_number(options.frequency_high);
+
+    // Currents are printed eight to a line to keep the print lines short.
+    const int per_print = 8;
+    TemplateBlocks blocks;
+    auto& points = blocks["points"];
+    auto& print_groups = blocks["print_groups"];
     for (int k = 0; k < count; ++k) {
         std::string tag = std::to_string(k);
-        copies += "va" + tag + " a" + tag + " 0 dc " + format_number(volts[k].first) + " ac 0\n";
-        copies += "vy" + tag + " y" + tag + " 0 dc " + format_number(volts[k].second) + " ac 0\n";
-        copies += instance_line(context, "c" + tag, copy_nets(context, arc, tag)) + "\n";
-        currents.push_back("i(vy" + tag + ")");
-        all_vectors.push_back("i(vy" + tag + ")");
-        all_vectors.push_back("i(va" + tag + ")");
+        TemplateScope point;
+        point.values = {{"k", tag},
+                        {"vi", format_number(volts[k].first)},
+                        {"vo", format_number(volts[k].second)},
+                        {"instance", instance_line(context, "c" + tag, copy_nets(context, arc, tag))}};
+        points.push_back(point);
+        if (k % per_print == 0) print_groups.emplace_back();
+        print_groups.back().blocks["members"].push_back({{{"k", tag}}, {}});
     }
 
-    // two excitations at two frequencies
-    std::string ac_runs;
-    std::vector<std::string> tables;
-    for (const char* node : {"a", "y"}) {
-        std::vector<std::string> on, off;
-        for (int k = 0; k < count; ++k) {
-            on.push_back("v" + std::string(node) + std::to_string(k) + " acmag=1");
-            off.push_back("v" + std::string(node) + std::to_string(k) + " acmag=0");
-        }
-        for (const auto& line : on) ac_runs += "alter " + line + "\n";
-        for (const auto& [band, frequency] : {std::make_pair("low", options.frequency_low),
-                                              std::make_pair("high", options.frequency_high)}) {
-            std::string table = std::string("ac_") + node + "_" + band + ".txt";
-            ac_runs += "ac lin 1 " + format_number(frequency) + " " + format_number(frequency) + "\n";
-            ac_runs += "wrdata " + table;
-            for (const auto& vector : all_vectors) ac_runs += " " + vector;
-            ac_runs += "\n";
-            tables.push_back(table);
-        }
-        for (const auto& line : off) ac_runs += "alter " + line + "\n";
-    }
-
-    auto values = deck_values(context);
-    values["copies"] = copies;
-    values["op_prints"] = join_lines("print", currents, 8);
-    values["ac_runs"] = ac_runs;
     Job job;
     job.label = label;
-    job.deck = render_template(load_deck_template("opac"), values);
-    job.tables = tables;
+    job.deck = render_template(load_deck_template("opac"), values, blocks);
+    job.tables = {"ac_a_low.txt", "ac_a_high.txt", "ac_y_low.txt", "ac_y_high.txt"};
     return job;
 }
 
@@ -813,6 +791,24 @@ nlohmann::json stage_json(const SampledStage& stage) {
                    {"c_oi_F", values(stage.c_oi)}, {"c_oi_sd_F", values(stage.c_oi_sd)},
                    {"c_ii_F", values(stage.c_ii)}, {"c_io_F", values(stage.c_io)}}},
         {"points", points}};
+}
+
+// ==== deck jobs ===============================================================
+Job probe_deck(const CellContext& context, const ArcSpec& arc, double ramp, double load) {
+    return probe_job(context, arc, ramp, load);
+}
+
+Job opac_deck(const CellContext& context, const ArcSpec& arc, const Volts& volts, const std::string& label,
+              const SamplingOptions& options) {
+    return opac_job(context, arc, volts, label, options);
+}
+
+Job dense_deck(const CellContext& context, const SampledStage& stage, const SamplingOptions& options) {
+    return dense_job(context, stage, options);
+}
+
+Job charge_deck(const CellContext& context, const SampledStage& stage, const SamplingOptions& options) {
+    return charge_job(context, stage, options);
 }
 
 }  // namespace sds

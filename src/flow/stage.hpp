@@ -10,6 +10,7 @@
 
 #include "flow/logic.hpp"
 #include "model/driver.hpp"
+#include "spice/template.hpp"
 #include "surrogate/calibrate.hpp"
 #include "surrogate/gp.hpp"
 #include "surrogate/split.hpp"
@@ -114,11 +115,12 @@ Axis rail_axis(double need_low, double need_high, double vdd, int count);
 // largest high-frequency entry. Entries: C_oi, C_ii, C_oo, C_io.
 double frequency_spread(const double low[4], const double high[4]);
 
-// Lines of one transient copy: the arc's pin ramps from v0 to its other rail
-// over `ramp` starting at `start`, side inputs at their levels, load on the
-// output. Nets are aTAG and yTAG.
-std::string ramp_copy(const CellContext& context, const ArcSpec& arc, const std::string& tag, double v0,
-                      double start, double ramp, double load);
+// Values of one transient copy (k, v0, v1, start, end, load and instance):
+// the arc's pin ramps from v0 to its other rail over `ramp` starting at
+// `start`, side inputs at their levels, load on the output. Nets are aTAG and
+// yTAG.
+TemplateScope ramp_copy(const CellContext& context, const ArcSpec& arc, const std::string& tag, double v0,
+                        double start, double ramp, double load);
 
 // A batch with tested points whose worst current and capacitance errors are
 // both below their targets ends the sampling.

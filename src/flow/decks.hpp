@@ -1,0 +1,41 @@
+// ------------------------------------------------------------------------------
+// decks.hpp    ngspice jobs of every deck kind
+// ------------------------------------------------------------------------------
+#pragma once
+
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "flow/arc.hpp"
+#include "flow/context.hpp"
+#include "flow/logic.hpp"
+#include "flow/stage.hpp"
+#include "spice/pool.hpp"
+#include "views/kit_header.hpp"
+
+namespace sds {
+
+// ==== deck jobs ===============================================================
+// Each job is rendered from its template in decks/ exactly as the flow
+// submits it, so the text can be read without running ngspice.
+Job probe_deck(const CellContext& context, const ArcSpec& arc, double ramp, double load);
+
+Job opac_deck(const CellContext& context, const ArcSpec& arc,
+              const std::vector<std::pair<double, double>>& volts, const std::string& label,
+              const SamplingOptions& options);
+
+Job dense_deck(const CellContext& context, const SampledStage& stage, const SamplingOptions& options);
+
+Job charge_deck(const CellContext& context, const SampledStage& stage, const SamplingOptions& options);
+
+// Check transients of one input edge: the listed cases of arc.checks, with
+// `window` s from the ramp start to the stop time.
+Job check_deck(const CellContext& context, const ArcResult& arc, const LibertyHeader& header, bool input_rising,
+               const std::vector<size_t>& cases, double window, int extensions);
+
+Job pin_capacitance_deck(const CellContext& context, const LibertyHeader& header, const ArcResult& arc);
+
+Job logic_deck(const CellContext& context);
+
+}  // namespace sds
