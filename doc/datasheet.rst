@@ -350,8 +350,20 @@ checks are listed below with the test that holds each one.
      - output slew 1.5 ns within 3%
      - ``FlowModel.InverterAgainstTransistorRuns``
    * - Pin capacitance against the input charge along the evaluator's path
-     - 5%
-     - ``FlowModel.InverterAgainstTransistorRuns``
+     - 5%, else a row of ``signoff/pending`` must name the cell with its measured error
+     - ``FlowModel.InverterAgainstTransistorRuns``, ``ListedMiss`` tests
+   * - Check transients against the evaluator, 8 points on each edge
+     - 2% or 0.5 ps of the transistor figure, whichever is larger, else the arc is left out
+     - ``FlowVerdict`` tests
+   * - Dense sweep against the grid table
+     - 0.5% of the switching current, else the cell is left out
+     - ``FlowStage.Dense*``
+   * - Capacitance target of each entry
+     - 2% of its largest magnitude between the rails
+     - ``FlowStage.Scale*``
+   * - Command-line refusals
+     - exit status 2 and the refusal's message
+     - ``Cli`` tests
    * - Leakage against a transient of static inputs
      - 2%
      - ``FlowModel.InverterAgainstTransistorRuns``

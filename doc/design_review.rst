@@ -508,3 +508,159 @@ reader.
        wrong function or a failed run. The histograms and the calibration are not built and stand
        in ``signoff/pending``.
      - ``sds:report:histograms``, ``sds:confidence:calibration``.
+
+7 Checks that could not fail
+============================
+
+These cases were found by reading the code and its tests after the second release. Each was mended
+at its cause, and the test that covers it failed on the earlier tool or with the mend taken out of a
+copy (runs of 2026-12-20). The table gives each case, its severity, the fix and its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Cover
+   * - C1
+     - The command-line refusal tests passed when the message was printed, whatever the exit
+       status.
+     - medium
+     - Every refusal runs through ``tests/cases/cli/expect_exit.sh``, which needs exit status 2 and
+       the message.
+     - ``Cli`` tests; ``Cli.ExpectExitFails*`` run the script on stand-ins that exit 0, exit 3 or
+       print another message, and each must fail.
+   * - C2
+     - A pin-capacitance miss called ``GTEST_SKIP``, which ctest counts as passed.
+     - high
+     - A miss fails unless a row ``sds:pin-capacitance:CELL`` of ``signoff/pending`` holds its
+       measured error. The following sections no longer depend on it.
+     - ``FlowModel.InverterAgainstTransistorRuns`` (failed with the bound set to 0.1% and no row);
+       ``ListedMiss`` tests.
+   * - C3
+     - The 2% check-transient gate had no case near its limit; ``ok = true`` failed no test.
+     - high
+     - ``judge_check`` and ``judge_arc`` give each transient's verdict and the arc's misses.
+     - ``FlowVerdict`` tests, on both sides of the limit and the floor, in both signs, for delay and
+       slew; five of them fail with ``ok = true``.
+   * - C4
+     - The dense sweep of 61 by 61 points was only logged.
+     - high
+     - It must meet 0.5% of the switching current, else the stage lists the miss and the cell is
+       left out. A short, long or garbled table fails the stage.
+     - ``FlowStage.Dense*`` (the limit case fails with the gate taken out).
+   * - C5
+     - The capacitance target was 2% of the largest entry anywhere on the grid, past the rails too,
+       about 4% of C_oo and 14% of C_oi of hdll inv_2 at (0, 0).
+     - high
+     - Each entry's target is 2% of its own largest magnitude over the nodes between the rails
+       (C_oo 3.57 fF, C_oi 2.04 fF for hdll inv_2).
+     - ``FlowStage.Scale*`` (fail with the rail filter taken out).
+   * - C6
+     - ``doc/results.rst`` printed check-transient errors below 0.5 ps as zero.
+     - medium
+     - The measured error is kept and printed beside the bound that applies, the larger of 2% and
+       0.5 ps over the transistor figure. The worst check is the largest error over its bound.
+     - ``FlowChecks.RelativeErrorIsNeverZeroed``, ``ReportSummary.WorstCheckIsTheLargestShareOfItsBound``.
+   * - C7
+     - The written Liberty was read in OpenSTA and Yosys by the project's own check, which repeats a
+       check of ``signoff run``, and the mapping proof had no failing case.
+     - medium
+     - The read checks and ``sta/read_liberty.tcl`` are removed. The proof runs from
+       ``synth/prove_mapped.tcl`` on a given netlist, which the mapping uses too.
+     - ``ViewsMappingProof.FailsOnMovedInput`` (one inverter reads another input) and the missing
+       or garbled netlist cases.
+   * - C8
+     - ``sample_stage`` held every step in 177 lines, the decks' ngspice statements were built in
+       C++, and thresholds and numbers were checked and written in several ways.
+     - low
+     - ``sample_stage`` calls named steps. Every ngspice statement is in ``decks/``, with repeated
+       blocks in the templates. One ``check_thresholds`` and one ``format_number`` remain. The deck
+       texts of both libraries stayed byte-identical.
+     - ``FlowDecks`` and ``SpiceTemplate`` tests; ``ViewsKitHeader.ThresholdLimits``; ``CommonNumber``
+       tests.
+   * - C9
+     - With C5 mended, the batch, picked on the largest standard deviation over tolerance of any
+       fit, went where C_oi was uncertain. The current then passed its batch test on points that
+       said little about it, and the dense sweep read 1.02% (hd) and 1.07% (hdll).
+     - high
+     - The batch of 48 is shared equally among the current, C_oo and C_oi, each taking the nodes
+       where its own deviation is largest. hd then stopped after 12 rounds with the dense sweep at
+       0.36%, and hdll after 13 at 0.34%. The Liberty samples changed with the sampling.
+     - ``SurrogateDesign.SharedBatch*``; main job and ``signoff run``.
+
+The shared batch of C9 departs from the plan, which weights the deviation by the local
+transconductance (never built). One reviewer, given only the request and the plan, judged it. The
+findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Cover
+   * - R1
+     - Three-axis stages (nand2_4, o21ai_2, a21oi_1) have more fitted entries, so each share of a
+       batch shrinks and the stack node gets no points of its own.
+     - high
+     - Not yet. The shares must be set over every fitted quantity when those cells are built.
+     - ``signoff/pending`` rows of those cells.
+   * - R2
+     - At ss and ff the wider output axis may need more rounds than 16 with a third of each batch
+       for the current.
+     - high
+     - Not yet. Only tt is built; the corners stand in ``signoff/pending``.
+     - ``sds:corner:*``.
+   * - R3
+     - No unseen grid check holds the capacitances; the charge ramps average local errors.
+     - medium
+     - No change. The six charge ramps remain the second measurement of every entry.
+     - ``read_charge_ramps``; none for a local error.
+   * - R4
+     - The 16 nodes of one share can cluster around one peak of the deviation, leaving a second
+       region untested in that round.
+     - medium
+     - No change. The one-grid-step spacing spreads them, and the dense sweep catches a current
+       missed this way.
+     - ``FlowStage.Dense*``; none for the capacitances.
+   * - R5
+     - A piece of a split capacitance fit can get no test point in the last batch.
+     - medium
+     - No change yet. The stop rule does not count points per piece.
+     - None.
+   * - R6
+     - Both cells return on sign-off's arcs and kit median alone; unseen edges, forced points and
+       timed paths are not built.
+     - high
+     - No change. Those gates stand in ``signoff/pending``.
+     - ``sds:playback:*``, ``sds:paths:timed``.
+   * - R7
+     - The calibration factor now comes from points a third of which were chosen on each quantity's
+       own deviation.
+     - medium
+     - No change. Within two sd on the dense sweep reads 99.2% (hd) and 98.6% (hdll); calibration on
+       unseen points is pending.
+     - ``sds:confidence:calibration``.
+   * - R8
+     - The plan's budget counts 12 rounds; hdll took 13 of the 16 allowed.
+     - low
+     - No change. 16 rounds is the limit, given once in datasheet section 3.
+     - Main job log.
+   * - R9
+     - Equal deviations at mirrored nodes make the pick depend on rounding.
+     - low
+     - No change. Ties go to the lower index, and the fits give the same figures on every thread
+       count.
+     - ``SurrogateDesign`` tests; Liberty equal on ``-j 1`` and ``-j 2``.
+   * - R10
+     - No test failed under the old combined score.
+     - low
+     - ``SurrogateDesign.SharedBatchIsNotTakenByTheLargestScore`` gives a score far above the others
+       only its share, in both orders.
+     - That test.

@@ -352,9 +352,9 @@ void judge_arc(ArcResult& arc, const SampledStage& stage) {
         }
         if (!check.ok)
             arc.misses.push_back(check_place(check) + ": delay error " + format_fixed(100 * check.delay_error, 2) +
-                                 " % (bound " + format_fixed(100 * check.delay_bound, 2) + " %), slew error " +
-                                 format_fixed(100 * check.slew_error, 2) + " % (bound " +
-                                 format_fixed(100 * check.slew_bound, 2) + " %)");
+                                 "% (bound " + format_fixed(100 * check.delay_bound, 2) + "%), slew error " +
+                                 format_fixed(100 * check.slew_error, 2) + "% (bound " +
+                                 format_fixed(100 * check.slew_bound, 2) + "%)");
     }
 
     for (const auto& miss : stage_misses(stage)) arc.misses.push_back(miss);

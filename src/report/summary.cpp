@@ -201,7 +201,7 @@ std::string write_summary(const std::string& build_dir, const std::vector<std::s
         << "The check transients are transistor runs at points of slew and load that the fit never saw,\n"
         << "compared with the evaluator. The error of a check is (model - transistor) / |transistor|, and the\n"
         << "check passes when the size of its error is within its bound, the larger of "
-        << format_number(100 * arc_settings.residual_limit) << " % and\n"
+        << format_number(100 * arc_settings.residual_limit) << "% and\n"
         << format_number(arc_settings.residual_floor * 1e12)
         << " ps over the transistor figure. For delay and for slew, the table gives the check whose\n"
         << "error is the largest share of its bound, with that bound.\n\n"
@@ -231,7 +231,7 @@ std::string write_summary(const std::string& build_dir, const std::vector<std::s
             const json& b = hd->second;
             both("switching current (mA)", a["stages"][0]["switching_current_A"].get<double>() * 1e3,
                  b["stages"][0]["switching_current_A"].get<double>() * 1e3, 4);
-            both("largest capacitance entry (fF)", a["stages"][0]["largest_capacitance_F"].get<double>() * 1e15,
+            both("largest capacitance entry between the rails (fF)", a["stages"][0]["largest_capacitance_F"].get<double>() * 1e15,
                  b["stages"][0]["largest_capacitance_F"].get<double>() * 1e15, 3);
             both("pin rise capacitance (fF)", a["arcs"][0]["pin_capacitance_F"]["rise"].get<double>() * 1e15,
                  b["arcs"][0]["pin_capacitance_F"]["rise"].get<double>() * 1e15, 3);

@@ -154,8 +154,8 @@ TEST(FlowVerdict, ArcListsTheCheckPastItsLimit) {
     ASSERT_EQ(arc.misses.size(), 1u);
     const std::string& miss = arc.misses[0];
     EXPECT_EQ(miss,
-              "check transient at slew 200 ps, load 5 fF, input fall: delay error 0.50 % (bound 2.00 %), "
-              "slew error -2.01 % (bound 2.00 %)");
+              "check transient at slew 200 ps, load 5 fF, input fall: delay error 0.50% (bound 2.00%), "
+              "slew error -2.01% (bound 2.00%)");
 
     // the same checks, all inside
     arc = sds::ArcResult{};

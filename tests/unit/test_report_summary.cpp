@@ -115,7 +115,7 @@ TEST(ReportSummary, WorstCheckIsTheLargestShareOfItsBound) {
                   std::string::npos)
             << text;
         EXPECT_NE(text.find("     - Delay worst (%)\n     - Delay bound (%)\n"), std::string::npos);
-        EXPECT_NE(text.find("the larger of 2 % and\n0.5 ps over the transistor figure"), std::string::npos) << text;
+        EXPECT_NE(text.find("the larger of 2% and\n0.5 ps over the transistor figure"), std::string::npos) << text;
     }
 }
 
