@@ -180,11 +180,11 @@ times, until every output has settled within 1% of vdd of its final rail. A mode
 speed is therefore measured against a complete transistor run, not against one cut short by the
 model's own delay.
 
-The times below were measured on 2026-12-20 on two cores of this machine (``taskset -c 6,7``), each
-run three times on a build folder holding only the extracted netlists; the medians are given. The
-run is ``sds characterise`` with the options shown, and a warm run is the same command again on the
-filled cache. The phase times are those that the run prints, summed over fits, grids, tables, checks and
-confidence.
+The times below were measured on 2026-12-20 on two cores of this machine (``taskset -c 6,7``), with the
+per-entry capacitance targets and the shared batch of section 3, each run three times on a build
+folder holding only the extracted netlists; the medians are given. The run is ``sds characterise``
+with the options shown, and a warm run is the same command again on the filled cache. The phase times
+are those that the run prints, summed over fits, grids, tables, checks and confidence.
 
 .. list-table::
    :header-rows: 1
@@ -194,33 +194,34 @@ confidence.
      - Fits, grids, tables and confidence
      - Wait on ngspice
    * - both libraries, ``-j 1``, cold
-     - 44.6 s
-     - 10.1 s hdll, 13.7 s hd
-     - 28.5 s hdll, 30.5 s hd
+     - 45.4 s
+     - 13.4 s hdll, 12.9 s hd
+     - 31.9 s hdll, 27.8 s hd
    * - both libraries, ``-j 2``, cold
-     - 32.7 s
-     - 11.7 s hdll, 14.4 s hd
-     - 15.4 s hdll, 17.5 s hd
+     - 36.1 s
+     - 14.7 s hdll, 14.7 s hd
+     - 20.7 s hdll, 17.9 s hd
    * - both libraries, warm
-     - 14.8 s
-     - 13.0 s hdll, 14.4 s hd
-     - 0.1 s
+     - 18.5 s
+     - 17.6 s hdll, 17.1 s hd
+     - 0.1 s hdll, 0.2 s hd
    * - ``--lib hd -j 2``, cold
-     - 19.9 s
-     - 10.1 s
+     - 19.1 s
      - 9.4 s
+     - 9.2 s
    * - ``--lib hdll -j 2``, cold
-     - 17.0 s
-     - 7.4 s
-     - 9.1 s
+     - 17.8 s
+     - 8.4 s
+     - 8.9 s
 
-``-j 2`` runs both libraries 1.36 times as fast as ``-j 1`` (44.6 s against 32.7 s). For one library
+``-j 2`` runs both libraries 1.26 times as fast as ``-j 1`` (45.4 s against 36.1 s). For one library
 alone the fits and the evaluator of hdll inv_2 take less time than its ngspice runs on two workers
-(7.4 s against 9.1 s), and those of hd inv_2 do not yet (10.1 s against 9.4 s). The fits are the
+(8.4 s against 8.9 s), and those of hd inv_2 do not yet (9.4 s against 9.2 s). The fits are the
 larger part. The independent fits of a round (the current and three pieces of each of the two output
 capacitances) run on threads of their own, each fit refines its two best starts at once, and both
-edges of the tables are evaluated at once. Every result is the same as on one thread. Peak memory of
-the run of both libraries was 0.35 GB.
+edges of the tables are evaluated at once. Every result is the same as on one thread, and the Liberty
+of all fifteen runs equals the committed samples. Peak memory of the runs of both libraries was at
+most 0.45 GB.
 
 6 Route loads
 =============
