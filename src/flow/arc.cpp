@@ -146,10 +146,11 @@ void read_checks(const Job& job, const JobResult& result, const CheckDeck& deck,
 
 // Check transients of both input edges and the pin charge, all decks at once.
 // The check loads span load_min to check_load_max.
-void run_transistor_decks(const CellContext& context, const SampledStage& stage, const DriverStage& driver,
+void run_transistor_decks(const CellContext& context, const StageChain& chain, const DriverStage& driver,
                           const LibertyHeader& header, ArcResult& arc, const ArcSettings& settings,
                           double check_load_max, JobPool& pool, int& runs) {
     const double vdd = context.corner.vdd;
+    const double switching_current = output_switching_current(chain);
     Eigen::MatrixXd design = space_filling(2, settings.checks, settings.seed);
 
     // model figures
@@ -172,7 +173,7 @@ void run_transistor_decks(const CellContext& context, const SampledStage& stage,
             decks[edge].cases.push_back(arc.checks.size());
             decks[edge].window = std::max(decks[edge].window, full_ramp_time(slew, header, check.input_rising) +
                                                                   settle_charge_times * load * vdd /
-                                                                      stage.switching_current);
+                                                                      switching_current);
             arc.checks.push_back(check);
         }
     }
@@ -180,7 +181,7 @@ void run_transistor_decks(const CellContext& context, const SampledStage& stage,
     for (const auto& deck : decks)
         if (!std::isfinite(deck.window) || !(deck.window > 0))
             throw Error("check transients: no usable first window from a switching current of " +
-                        format_number(stage.switching_current) + " A");
+                        format_number(switching_current) + " A");
 
     // first runs, then longer runs of any deck whose outputs have not settled
     Job pin_job = pin_capacitance_job(context, header, arc);
@@ -233,10 +234,11 @@ void run_transistor_decks(const CellContext& context, const SampledStage& stage,
 }
 
 // ==== confidence ==============================================================
-void run_confidence(const SampledStage& stage, const LibertyHeader& header, ArcResult& arc,
+void run_confidence(const StageChain& chain, const LibertyHeader& header, ArcResult& arc,
                     const ArcSettings& settings) {
     ScopedPhase timer("confidence");
-    auto drivers = posterior_drivers(stage, settings.posterior_samples, settings.seed);
+    const SampledStage& stage = chain.stages.back();
+    auto drivers = chain_posterior(chain, settings.posterior_samples, settings.seed);
     const int n = settings.confidence_points;
     for (int edge = 0; edge < 2; ++edge) {
         bool input_rising = edge == 0;
@@ -320,8 +322,12 @@ EvalResult run_edge(const DriverStage& driver, const LibertyHeader& header, doub
     const Thresholds t = thresholds_of(header);
     Network network(1);
     network.add_capacitor(0, ground_node, load);
-    Eigen::VectorXd guess(1);
+    // The inner net of a chain starts opposite the input, because a first
+    // stage inverts.
+    const int inner_nodes = state_count(driver) - 1;
+    Eigen::VectorXd guess(1 + inner_nodes);
     guess(0) = output_rising ? 0.0 : vdd;
+    for (int k = 0; k < inner_nodes; ++k) guess(1 + k) = input.first_value() > 0.5 * vdd ? 0.0 : vdd;
     Eigen::VectorXd initial = dc_solve(driver, network, input.first_value(), guess);
     StopRule stop;
     stop.node = 0;
@@ -353,15 +359,27 @@ ArcPoint evaluate_edge(const DriverStage& driver, const LibertyHeader& header, d
     return point;
 }
 
-std::vector<std::pair<double, double>> edge_path(const DriverStage& driver, const LibertyHeader& header, double vdd,
-                                                 bool input_rising, bool output_rising, double table_slew,
-                                                 double load) {
+std::vector<std::vector<double>> edge_states(const DriverStage& driver, const LibertyHeader& header, double vdd,
+                                             bool input_rising, bool output_rising, double table_slew, double load) {
     Waveform input = edge_input(header, vdd, input_rising, table_slew);
     auto result = run_edge(driver, header, vdd, input, output_rising, load);
     if (!result.ok) throw Error("edge path at slew " + format_number(table_slew * 1e12) + " ps, load " +
                                 format_number(load * 1e15) + " fF: " + result.error);
+    std::vector<std::vector<double>> states;
+    for (size_t k = 0; k < result.time.size(); ++k) {
+        std::vector<double> row = {input.at(result.time[k])};
+        for (Eigen::Index c = 0; c < result.volts.cols(); ++c) row.push_back(result.volts(k, c));
+        states.push_back(row);
+    }
+    return states;
+}
+
+std::vector<std::pair<double, double>> edge_path(const DriverStage& driver, const LibertyHeader& header, double vdd,
+                                                 bool input_rising, bool output_rising, double table_slew,
+                                                 double load) {
     std::vector<std::pair<double, double>> path;
-    for (size_t k = 0; k < result.time.size(); ++k) path.emplace_back(input.at(result.time[k]), result.volts(k, 0));
+    for (const auto& row : edge_states(driver, header, vdd, input_rising, output_rising, table_slew, load))
+        path.emplace_back(row[0], row[1]);
     return path;
 }
 
@@ -389,6 +407,12 @@ void judge_check(CheckCase& check, const ArcSettings& settings) {
 }
 
 void judge_arc(ArcResult& arc, const SampledStage& stage) {
+    std::vector<std::string> misses = stage_misses(stage);
+    if (stage.charges.empty()) misses.push_back("charge ramps: none measured");
+    judge_arc(arc, misses);
+}
+
+void judge_arc(ArcResult& arc, const std::vector<std::string>& stage_misses) {
     size_t unjudged = 0;
     for (const auto& check : arc.checks) {
         if (!check.judged) {
@@ -402,8 +426,7 @@ void judge_arc(ArcResult& arc, const SampledStage& stage) {
                                  format_fixed(100 * check.slew_bound, 2) + "%)");
     }
 
-    for (const auto& miss : stage_misses(stage)) arc.misses.push_back(miss);
-    if (stage.charges.empty()) arc.misses.push_back("charge ramps: none measured");
+    for (const auto& miss : stage_misses) arc.misses.push_back(miss);
 
     // Checks stop unjudged only behind a failure that is already listed, so
     // the count is added only where nothing else explains it.
@@ -417,11 +440,11 @@ void judge_arc(ArcResult& arc, const SampledStage& stage) {
 // ==== arc =====================================================================
 namespace {
 
-void build_arc(const CellContext& context, const SampledStage& stage, const LibertyHeader& header,
+void build_arc(const CellContext& context, const StageChain& chain, const LibertyHeader& header,
                const ArcSettings& settings, double check_load_max, JobPool& pool, int& runs, ArcResult& arc) {
     const double vdd = context.corner.vdd;
     const std::string label = context.cell + "/" + context.corner.name + "/" + arc.spec.pin;
-    DriverStage driver = driver_from(stage);
+    DriverStage driver = chain_driver(chain);
 
     auto evaluator = [&](bool input_rising) {
         bool output_rising = input_rising != arc.spec.negative;
@@ -464,23 +487,24 @@ void build_arc(const CellContext& context, const SampledStage& stage, const Libe
         }
     }
 
-    run_transistor_decks(context, stage, driver, header, arc, settings,
+    run_transistor_decks(context, chain, driver, header, arc, settings,
                          check_load_max > 0 ? check_load_max : arc.max_capacitance, pool, runs);
-    run_confidence(stage, header, arc, settings);
+    run_confidence(chain, header, arc, settings);
 }
 
 // A failure anywhere in the arc leaves the arc out with its reason, so the
 // other arcs and cells of the library are still written.
-ArcResult judged_arc(const CellContext& context, const SampledStage& stage, const LibertyHeader& header,
-                     const ArcSettings& settings, double check_load_max, JobPool& pool, int& runs) {
+ArcResult judged_arc(const CellContext& context, const ArcSpec& spec, const StageChain& chain,
+                     const LibertyHeader& header, const ArcSettings& settings, double check_load_max, JobPool& pool,
+                     int& runs) {
     ArcResult arc;
-    arc.spec = stage.arc;
+    arc.spec = spec;
     try {
-        build_arc(context, stage, header, settings, check_load_max, pool, runs, arc);
+        build_arc(context, chain, header, settings, check_load_max, pool, runs, arc);
     } catch (const std::exception& problem) {
         arc.misses.push_back(problem.what());
     }
-    judge_arc(arc, stage);
+    judge_arc(arc, chain_misses(chain));
     arc.worst_shares.push_back(worst_check_share(arc));
     return arc;
 }
@@ -514,7 +538,7 @@ double worst_check_share(const ArcResult& arc) {
 
 ArcResult characterise_arc(const CellContext& context, const SampledStage& stage, const LibertyHeader& header,
                            const ArcSettings& settings, JobPool& pool, int& runs) {
-    ArcResult arc = judged_arc(context, stage, header, settings, 0.0, pool, runs);
+    ArcResult arc = judged_arc(context, stage.arc, single_chain(context, stage), header, settings, 0.0, pool, runs);
     print_verdict(context, arc);
     return arc;
 }
@@ -531,8 +555,9 @@ std::vector<RefineTarget> missed_checks(const ArcResult& arc, const DriverStage&
         target.input_rising = check.input_rising;
         target.share = std::max(std::abs(check.delay_error) / check.delay_bound,
                                 std::abs(check.slew_error) / check.slew_bound);
-        target.path = edge_path(driver, header, vdd, check.input_rising, check.input_rising != arc.spec.negative,
-                                check.slew, check.load);
+        target.states = edge_states(driver, header, vdd, check.input_rising,
+                                    check.input_rising != arc.spec.negative, check.slew, check.load);
+        for (const auto& row : target.states) target.path.emplace_back(row[0], row[1]);
         targets.push_back(target);
     }
     return targets;
@@ -554,6 +579,16 @@ int refine_until_passed(int limit, const std::function<bool()>& passes, const st
 ArcResult characterise_refined_arc(const CellContext& context, SampledStage& stage, const LibertyHeader& header,
                                    const ArcSettings& settings, const SamplingOptions& sampling, JobPool& pool,
                                    int& runs) {
+    const ArcSpec spec = stage.arc;
+    StageChain chain = single_chain(context, std::move(stage));
+    ArcResult arc = characterise_refined_arc(context, spec, chain, header, settings, sampling, pool, runs);
+    stage = std::move(chain.stages[0]);
+    return arc;
+}
+
+ArcResult characterise_refined_arc(const CellContext& context, const ArcSpec& spec, StageChain& chain,
+                                   const LibertyHeader& header, const ArcSettings& settings,
+                                   const SamplingOptions& sampling, JobPool& pool, int& runs) {
     ArcResult arc;
     std::vector<double> shares;
     double check_load_max = 0.0;
@@ -561,17 +596,17 @@ ArcResult characterise_refined_arc(const CellContext& context, SampledStage& sta
     // The checks stay at the loads of the first build, so the refined model
     // is judged where it missed rather than where its new tables move them.
     auto passes = [&] {
-        arc = judged_arc(context, stage, header, settings, check_load_max, pool, runs);
+        arc = judged_arc(context, spec, chain, header, settings, check_load_max, pool, runs);
         if (check_load_max == 0.0) check_load_max = arc.max_capacitance;
         shares.push_back(arc.worst_shares.back());
         return !any_check_missed(arc);
     };
     auto refine = [&](int round) {
-        auto targets = missed_checks(arc, driver_from(stage), header, stage.vdd);
+        auto targets = missed_checks(arc, chain_driver(chain), header, context.corner.vdd);
         std::cerr << "[sds] " << arc_label(context, arc) << ": check transients worst "
                   << format_number(100 * shares.back(), 3) << "% of their bound, " << targets.size()
                   << " past it; refinement round " << round << " of " << settings.refinement_rounds << "\n";
-        refine_stage(stage, context, targets, sampling, pool);
+        refine_chain(chain, targets, sampling, pool);
     };
     try {
         arc.refinement_rounds = refine_until_passed(settings.refinement_rounds, passes, refine);
@@ -579,7 +614,7 @@ ArcResult characterise_refined_arc(const CellContext& context, SampledStage& sta
         arc.misses.push_back(std::string("refinement: ") + problem.what());
         arc.ok = false;
         arc.refinement_rounds = 0;
-        for (const auto& record : stage.rounds)
+        for (const auto& record : chain.stages.back().rounds)
             if (record.refinement) ++arc.refinement_rounds;
     }
     arc.worst_shares = shares;

@@ -10,6 +10,7 @@
 
 #include <nlohmann/json.hpp>
 
+#include "flow/chain.hpp"
 #include "flow/stage.hpp"
 #include "views/kit_header.hpp"
 #include "views/nldm.hpp"
@@ -51,6 +52,12 @@ bool output_settled(double volts, bool output_rising, double vdd, double band);
 // One edge of an arc through the evaluator: delay and table slew.
 ArcPoint evaluate_edge(const DriverStage& driver, const LibertyHeader& header, double vdd, bool input_rising,
                        bool output_rising, double table_slew, double load);
+
+// Every state of the same edge at every evaluator step up to its stop
+// crossing: the input, then the output, then any inner node. Throws when the
+// edge fails to evaluate.
+std::vector<std::vector<double>> edge_states(const DriverStage& driver, const LibertyHeader& header, double vdd,
+                                             bool input_rising, bool output_rising, double table_slew, double load);
 
 // (input, output) volts that the same edge visits, at every evaluator step
 // up to its stop crossing. Throws when the edge fails to evaluate.
@@ -101,6 +108,9 @@ void judge_check(CheckCase& check, const ArcSettings& settings);
 // Check transients left unjudged, or none at all, are a miss of their own.
 void judge_arc(ArcResult& arc, const SampledStage& stage);
 
+// The same with the misses of the arc's stages given.
+void judge_arc(ArcResult& arc, const std::vector<std::string>& stage_misses);
+
 // Largest share of its bound of any judged check transient, 0 when none is judged.
 double worst_check_share(const ArcResult& arc);
 
@@ -129,6 +139,13 @@ int refine_until_passed(int limit, const std::function<bool()>& passes, const st
 ArcResult characterise_refined_arc(const CellContext& context, SampledStage& stage, const LibertyHeader& header,
                                    const ArcSettings& settings, const SamplingOptions& sampling, JobPool& pool,
                                    int& runs);
+
+// The same for the stages of an arc, alone or a chain of two, with the
+// evaluator solving the whole chain. Every stage is refined along its own
+// part of the missed edges.
+ArcResult characterise_refined_arc(const CellContext& context, const ArcSpec& spec, StageChain& chain,
+                                   const LibertyHeader& header, const ArcSettings& settings,
+                                   const SamplingOptions& sampling, JobPool& pool, int& runs);
 
 nlohmann::json arc_json(const ArcResult& arc);
 

@@ -14,6 +14,16 @@
 
 namespace sds {
 
+// One stage of a chain of two, sampled on its own: its input and output
+// nets, and the nets held at a rail (1 for vdd, 0 for ground). An empty
+// input means the whole cell.
+struct StageView {
+    std::string name;    // first or last
+    std::string input;
+    std::string output;
+    std::map<std::string, int> held;
+};
+
 struct CellContext {
     Library library;
     Corner corner;
@@ -22,6 +32,7 @@ struct CellContext {
     Netlist netlist;
     CellPhysical physical;
     CellStructure structure;
+    StageView view;
 };
 
 // Reads build_dir/extracted/CELL.spice and the kit LEF; throws when missing.

@@ -141,10 +141,11 @@ CellWork characterise_cell(const Library& library, const Corner& corner, const L
                                                      header.slew_upper_threshold_pct_rise}},
                             {"stages", nlohmann::json::array()},
                             {"arcs", nlohmann::json::array()}};
-    if (context.structure.stages.size() != 1 || !context.structure.stages.front().stack_nodes.empty() ||
-        specs.size() != 1)
-        throw Error(context.cell + ": only single-stage cells without stack nodes and with one arc are "
-                    "characterised in this release");
+    bool stacked = false;
+    for (const auto& stage : context.structure.stages) stacked = stacked || !stage.stack_nodes.empty();
+    if (context.structure.stages.size() > 2 || stacked || specs.size() != 1)
+        throw Error(context.cell + ": only cells of one stage or a chain of two, without stack nodes and with one "
+                    "arc, are characterised in this release");
 
     LibertyCell& liberty = work.liberty;
     liberty.name = context.cell;
@@ -162,12 +163,19 @@ CellWork characterise_cell(const Library& library, const Corner& corner, const L
     std::map<std::string, LibertyPin> inputs;
     for (const auto& spec : specs) {
         double fastest = full_ramp_time(options.arcs.slew_min, header, true);
-        SampledStage stage = sample_stage(context, spec, fastest, options.arcs.load_min, options.sampling, pool);
+        StageChain chain = sample_chain(context, spec, fastest, options.arcs.load_min, options.sampling, pool);
 
-        // one arc per stage, checked above, so the arc may refine its stage
-        ArcResult arc = characterise_refined_arc(context, stage, header, options.arcs, options.sampling, pool, runs);
-        runs += stage.runs;
-        model["stages"].push_back(stage_json(stage));
+        // one arc per cell, checked above, so the arc may refine its stages
+        ArcResult arc =
+            characterise_refined_arc(context, spec, chain, header, options.arcs, options.sampling, pool, runs);
+        runs += chain_runs(chain);
+        for (const auto& stage : chain_json(chain)) model["stages"].push_back(stage);
+        if (is_chain(chain))
+            model["chain"] = {{"inner_net", context.structure.inner_net},
+                              {"output_held_V", chain.output_held},
+                              {"input_held_V", chain.input_held},
+                              {"inner_charge", "Q1(A, inner) + Q2(inner, X) - Q2(inner, X held)"},
+                              {"self_term_spread_of_largest", chain.self_term_spread}};
         model["arcs"].push_back(arc_json(arc));
         for (const auto& miss : arc.misses) work.outcome.misses.push_back(spec.pin + ": " + miss);
 

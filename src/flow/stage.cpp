@@ -27,6 +27,12 @@ std::map<std::string, std::string> copy_nets(const CellContext& context, const A
                                              const std::string& tag) {
     std::map<std::string, std::string> nets;
     for (const auto& [pin, level] : arc.side) nets[pin] = level ? "vdd" : "0";
+    if (!context.view.input.empty()) {
+        for (const auto& [net, level] : context.view.held) nets[net] = level ? "vdd" : "0";
+        nets[context.view.input] = "a" + tag;
+        nets[context.view.output] = "y" + tag;
+        return nets;
+    }
     nets[arc.pin] = "a" + tag;
     nets[context.structure.outputs.front()] = "y" + tag;
     const auto& ports = context.netlist.ports;
@@ -347,17 +353,22 @@ void read_charge_ramps(const Job& job, const JobResult& result, SampledStage& st
         check.path = path.name;
         check.measured = direct - total->second;
 
-        // model: integral of the capacitance along the same path
-        const GridTable& table = path.output_moves ? stage.c_oo : stage.c_oi;
-        const int steps = 400;
-        double sum = 0.0;
-        for (int s = 0; s <= steps; ++s) {
-            double v = path.from + (path.to - path.from) * s / steps;
-            double point[2] = {path.output_moves ? path.held : v, path.output_moves ? v : path.held};
-            double weight = (s == 0 || s == steps) ? 1.0 : (s % 2 ? 4.0 : 2.0);
-            sum += weight * table.value(point);
+        // model: the charge table along an output path, which the evaluator
+        // uses, else the integral of the input capacitance along the path
+        if (path.output_moves) {
+            double to[2] = {path.held, path.to}, from[2] = {path.held, path.from};
+            check.model = stage.charge.value(to) - stage.charge.value(from);
+        } else {
+            const int steps = 400;
+            double sum = 0.0;
+            for (int s = 0; s <= steps; ++s) {
+                double v = path.from + (path.to - path.from) * s / steps;
+                double point[2] = {v, path.held};
+                double weight = (s == 0 || s == steps) ? 1.0 : (s % 2 ? 4.0 : 2.0);
+                sum += weight * stage.c_oi.value(point);
+            }
+            check.model = sum * (path.to - path.from) / steps / 3.0;
         }
-        check.model = sum * (path.to - path.from) / steps / 3.0;
         check.error = charge_error(check.model, check.measured);
         check.ok = check.error <= options.charge_limit;
         stage.charges_ok = stage.charges_ok && check.ok;
@@ -366,6 +377,48 @@ void read_charge_ramps(const Job& job, const JobResult& result, SampledStage& st
 }
 
 }  // namespace
+
+// ==== charge from the fits ====================================================
+GridTable charge_from_fits(const SampledStage& stage, const SplitFit& along, const SplitFit& across,
+                           const std::string& name) {
+    const int inputs = stage.input_axis.count, outputs = stage.output_axis.count;
+    if (inputs < 2 || outputs < 2) throw Error(stage.cell + ": charge on a grid of fewer than two nodes per axis");
+    const double gauss_offset[4] = {-0.8611363115940526, -0.3399810435848563, 0.3399810435848563,
+                                    0.8611363115940526};
+    const double gauss_weight[4] = {0.3478548451374538, 0.6521451548625461, 0.6521451548625461,
+                                    0.3478548451374538};
+    const double input_step = 1.0 / (inputs - 1), output_step = 1.0 / (outputs - 1);
+
+    // four points inside every interval: along the input axis at the lowest
+    // output node, then along the output axis at every input node
+    Eigen::MatrixXd bottom(4 * (inputs - 1), 2), columns(static_cast<long>(4) * inputs * (outputs - 1), 2);
+    for (int k = 0; k + 1 < inputs; ++k)
+        for (int g = 0; g < 4; ++g) bottom.row(4 * k + g) << (k + 0.5 + 0.5 * gauss_offset[g]) * input_step, 0.0;
+    long row = 0;
+    for (int i = 0; i < inputs; ++i)
+        for (int k = 0; k + 1 < outputs; ++k)
+            for (int g = 0; g < 4; ++g)
+                columns.row(row++) << i * input_step, (k + 0.5 + 0.5 * gauss_offset[g]) * output_step;
+    Eigen::VectorXd across_mean, along_mean;
+    across.predict(bottom, across_mean);
+    along.predict(columns, along_mean);
+
+    const double input_volts = stage.input_axis.step(), output_volts = stage.output_axis.step();
+    Eigen::VectorXd values(static_cast<long>(inputs) * outputs);
+    double start = 0.0;
+    row = 0;
+    for (int i = 0; i < inputs; ++i) {
+        if (i > 0)
+            for (int g = 0; g < 4; ++g) start += 0.5 * input_volts * gauss_weight[g] * across_mean(4 * (i - 1) + g);
+        double charge = start;
+        values(static_cast<long>(i) * outputs) = charge;
+        for (int k = 0; k + 1 < outputs; ++k) {
+            for (int g = 0; g < 4; ++g) charge += 0.5 * output_volts * gauss_weight[g] * along_mean(row++);
+            values(static_cast<long>(i) * outputs + k + 1) = charge;
+        }
+    }
+    return grid_table(stage, values, name);
+}
 
 // ==== checks ==================================================================
 Axis rail_axis(double need_low, double need_high, double vdd, int count) {
@@ -726,19 +779,25 @@ Volts to_volts(const SampledStage& stage, const Eigen::MatrixXd& unit) {
 }
 
 // ==== axes from the probe =====================================================
+void set_axes(SampledStage& stage, const Axis& input, const Axis& output) {
+    const double vdd = stage.vdd;
+    stage.input_axis = input;
+    stage.output_axis = output;
+    double lower_rail = stage.normalise(0.0, 0.0)(1), upper_rail = stage.normalise(0.0, vdd)(1);
+    stage.c_oo_gp = SplitFit(1, lower_rail, upper_rail);
+    stage.c_oi_gp = SplitFit(1, lower_rail, upper_rail);
+    stage.c_ii_gp = SplitFit(1, lower_rail, upper_rail);
+    stage.c_io_gp = SplitFit(1, lower_rail, upper_rail);
+}
+
 void place_axes(SampledStage& stage, const CellContext& context, double fastest_ramp, double smallest_load,
                 const SamplingOptions& options, JobPool& pool) {
     const double vdd = stage.vdd;
     auto [low, high] = run_probe(context, stage.arc, fastest_ramp, smallest_load, pool, stage.runs).output;
     stage.probe_low = low;
     stage.probe_high = high;
-    stage.input_axis = rail_axis(options.input_low * vdd, options.input_high * vdd, vdd, options.grid_nodes);
-    stage.output_axis = probed_axis(low, high, vdd, options.probe_margin, options.grid_nodes);
-    double lower_rail = stage.normalise(0.0, 0.0)(1), upper_rail = stage.normalise(0.0, vdd)(1);
-    stage.c_oo_gp = SplitFit(1, lower_rail, upper_rail);
-    stage.c_oi_gp = SplitFit(1, lower_rail, upper_rail);
-    stage.c_ii_gp = SplitFit(1, lower_rail, upper_rail);
-    stage.c_io_gp = SplitFit(1, lower_rail, upper_rail);
+    set_axes(stage, rail_axis(options.input_low * vdd, options.input_high * vdd, vdd, options.grid_nodes),
+             probed_axis(low, high, vdd, options.probe_margin, options.grid_nodes));
     std::cerr << "[sds] " << stage_label(stage) << ": output axis " << format_number(stage.output_axis.min)
               << " to " << format_number(stage.output_axis.max) << " V from the probe\n";
 }
@@ -928,7 +987,8 @@ void fill_grids(SampledStage& stage, const SamplingOptions& options) {
     stage.c_oi_sd = grid_table(stage, c_oi_sd * stage.c_oi_calibration, "c_oi_sd");
 }
 
-// The input row is fitted once, at the end, for the pin-charge cross-check.
+// The input row is fitted once, at the end, for the pin-charge cross-check
+// and the inner net of a chain.
 void fill_input_row(SampledStage& stage, const SamplingOptions& options) {
     fit_input_row(stage);
     Eigen::MatrixXd grid = grid_inputs(options.grid_nodes);
@@ -938,6 +998,8 @@ void fill_input_row(SampledStage& stage, const SamplingOptions& options) {
     stage.c_ii = grid_table(stage, mean, "c_ii");
     stage.c_io_gp.predict(grid, mean);
     stage.c_io = grid_table(stage, mean, "c_io");
+    run_together({[&] { stage.charge = charge_from_fits(stage, stage.c_oo_gp, stage.c_oi_gp, "q_out"); },
+                  [&] { stage.input_charge = charge_from_fits(stage, stage.c_io_gp, stage.c_ii_gp, "q_in"); }});
 }
 
 // ==== unseen checks ===========================================================
@@ -974,6 +1036,27 @@ SampledStage sample_stage(const CellContext& context, const ArcSpec& arc, double
     stage.vdd = context.corner.vdd;
 
     place_axes(stage, context, fastest_ramp, smallest_load, options, pool);
+    fit_first_design(stage, context, options, pool);
+    run_rounds(stage, context, options, pool);
+    finish_stage(stage, context, options, pool);
+    return stage;
+}
+
+SampledStage sample_stage_on(const CellContext& context, const ArcSpec& arc, const Axis& input_axis,
+                             const Axis& output_axis, const SamplingOptions& options, JobPool& pool) {
+    if (input_axis.count != options.grid_nodes || output_axis.count != options.grid_nodes)
+        throw Error(context.cell + ": stage axes of " + std::to_string(input_axis.count) + " and " +
+                    std::to_string(output_axis.count) + " nodes, the grid has " +
+                    std::to_string(options.grid_nodes));
+    SampledStage stage;
+    stage.cell = context.cell;
+    stage.corner = context.corner.name;
+    stage.arc = arc;
+    stage.vdd = context.corner.vdd;
+    set_axes(stage, input_axis, output_axis);
+    std::cerr << "[sds] " << stage_label(stage) << ": input axis " << format_number(input_axis.min) << " to "
+              << format_number(input_axis.max) << " V, output axis " << format_number(output_axis.min) << " to "
+              << format_number(output_axis.max) << " V\n";
     fit_first_design(stage, context, options, pool);
     run_rounds(stage, context, options, pool);
     finish_stage(stage, context, options, pool);
@@ -1055,7 +1138,7 @@ DriverStage driver_from(const SampledStage& stage) {
     DriverStage driver;
     driver.axis_names = {"v_" + stage.arc.pin, "v_out"};
     driver.current = {stage.current};
-    driver.charge = {integrate_charge(stage.c_oo, stage.c_oi)};
+    driver.charge = {stage.charge};
     check_stage(driver);
     return driver;
 }

@@ -58,6 +58,7 @@ struct RefineTarget {
     bool input_rising = true;
     double share = 0.0;              // worst error over its bound
     std::vector<std::pair<double, double>> path;  // (input, output) V the evaluator's edge visits
+    std::vector<std::vector<double>> states;      // (input, output, inner) V, of a chain's edge
 };
 
 struct RoundRecord {
@@ -122,6 +123,7 @@ struct SampledStage {
     SplitFit c_oo_gp, c_oi_gp, c_ii_gp, c_io_gp;  // split at the output rails
     GridTable current, c_oo, c_oi;           // means on the grid
     GridTable c_ii, c_io;                    // input row, for the pin's charge
+    GridTable charge, input_charge;          // C, of the output and of the input, from the fits
     GridTable current_sd, c_oo_sd, c_oi_sd;  // calibrated
     DenseCheck dense;
     std::vector<ChargeRamp> charges;
@@ -132,6 +134,14 @@ struct SampledStage {
 };
 
 // ==== pieces ==================================================================
+// Charge on the stage's grid from two capacitance fits: `across` (dQ/dvi)
+// along the input axis at the lowest output node, then `along` (dQ/dvo) along
+// the output axis. Every grid interval is integrated by four-point
+// Gauss-Legendre on the fits' means, so an interval takes the piece of a
+// split fit that lies inside it and a step at a rail node stays at the node.
+GridTable charge_from_fits(const SampledStage& stage, const SplitFit& along, const SplitFit& across,
+                           const std::string& name);
+
 // Uniform axis of `count` nodes that holds 0 and vdd as nodes and covers
 // [need_low, need_high]; the step is vdd over a whole number. Throws when no
 // such axis exists.
@@ -242,6 +252,11 @@ void refine_stage(SampledStage& stage, const CellContext& context, const std::ve
 // A stage that misses its targets comes back with converged = false and the reason.
 SampledStage sample_stage(const CellContext& context, const ArcSpec& arc, double fastest_ramp,
                           double smallest_load, const SamplingOptions& options, JobPool& pool);
+
+// The same on given axes, without a probe of its own: one stage of a chain
+// of two, whose context names the stage's nets (CellContext::view).
+SampledStage sample_stage_on(const CellContext& context, const ArcSpec& arc, const Axis& input_axis,
+                             const Axis& output_axis, const SamplingOptions& options, JobPool& pool);
 
 // The evaluator's stage: current and charge tables of the output.
 DriverStage driver_from(const SampledStage& stage);
