@@ -315,15 +315,17 @@ alone the fits and the evaluator of hdll inv_2 take less time than its ngspice r
 larger part. The independent fits of a round (the current and three pieces of each of the two output
 capacitances) run on threads of their own, each fit refines its two best starts at once, and both
 edges of the tables are evaluated at once. Every result is the same as on one thread, and the Liberty
-of all fifteen runs equals the committed samples. Peak memory of the runs of both libraries was at
+of all fifteen runs was equal to the samples committed at the time, which came from the same build.
+These runs were made with the baseline x86-64 build. Peak memory of the runs of both libraries was at
 most 0.45 GB.
 
 The closing line of ``sds characterise`` gives the processor time, user and system, of the ``sds``
 process over all its threads and of its child processes (ngspice, and Yosys for the mapping). A run
 served from the cache starts no ngspice. The figures below are the medians of three cold runs of
 ``sds characterise -j 2`` for both libraries on two cores (``taskset -c 6,7``), made on 2026-12-20
-with the two builds taken in turn while other jobs used the rest of the machine. The earlier build is
-the fit code before the gradient change (Design review, section 6), with the closing line added.
+with the two builds taken in turn while other jobs used the rest of the machine. Both builds hold the
+same sources. The baseline build is compiled for the plain x86-64 instruction set, the other for
+x86-64-v3 (AVX2 and FMA).
 
 .. list-table::
    :header-rows: 1
@@ -331,22 +333,29 @@ the fit code before the gradient change (Design review, section 6), with the clo
    * - Build
      - ``sds``
      - Child processes
-     - Ratio (median of the runs)
-     - Fit phase (wall), hdll and hd
-   * - earlier gradient
-     - 64.9 s
-     - 50.1 s
-     - 1.30
-     - 22.2 s, 22.5 s
-   * - gradient from the inverse factor
-     - 47.6 s
-     - 50.4 s
-     - 1.01
-     - 15.9 s, 14.6 s
+     - Ratio (per run)
+   * - x86-64
+     - 72.7 s
+     - 78.7 s
+     - 0.82 to 0.93
+   * - x86-64-v3
+     - 34.9 s
+     - 82.0 s
+     - 0.43 to 0.44
 
-The tool's own processor time is still about that of its ngspice runs, against a goal of one half.
-Processor seconds on a shared machine vary by up to a quarter from run to run, so both builds were
-run in turn.
+With the same cache, so that no ngspice runs, the x86-64-v3 build takes 0.45 of the processor time
+of the baseline build (median of three pairs, 29.2 s against 78.5 s). Most of the time is spent in
+Eigen's matrix kernels, which move four products per instruction with AVX2 and FMA against two. The
+build takes x86-64-v3 when the build host runs it and the baseline otherwise (CMake option
+``SDS_ISA``), and a v3 build started on a host without AVX2 and FMA stops with a message.
+``-march=native`` is not used, because gcc 12 miscompiles under it on some hosts.
+
+The two builds round differently, and a rounding change of the likelihood fits moves the sampling
+path. On this run the hdll tables of the two builds differ by at most 0.019 ps, and the hd tables by
+at most 0.48 ps (cell_rise of 430.4 against 430.8 ps, 0.11%). A change of the same kind in the
+sources alone, the inversion of the Cholesky factor by halves, moved the hd tables by 0.47 ps. A table
+difference below about half a picosecond between such builds is therefore not a change of the method.
+The committed Liberty samples are made by the x86-64-v3 build.
 
 6 Route loads
 =============

@@ -24,6 +24,17 @@
 #include "views/mapping.hpp"
 
 int main(int argc, char** argv) {
+#if defined(__AVX2__) && defined(__FMA__)
+    // A build for x86-64-v3 copied to an older host would stop on an illegal
+    // instruction somewhere in the fits.
+    __builtin_cpu_init();
+    if (!__builtin_cpu_supports("avx2") || !__builtin_cpu_supports("fma")) {
+        std::cerr << "sds: this build needs AVX2 and FMA, which this host lacks; "
+                     "configure with -DSDS_ISA=baseline\n";
+        return 2;
+    }
+#endif
+
     // before any thread starts, so that every thread inherits the blocked signals
     sds::start_signal_thread();
 

@@ -419,9 +419,12 @@ TEST(ViewsNldm, LoadDoublingsJustInsideAndJustPastTheLimit) {
     expect_error([&] { sds::weaker_edge_max_capacitance(weak, strong, 100 * ps, 1.5 * ns, 1 * ff, 100 * ff, 0); },
                  "output slew stays below");
 
-    // a top exactly at the crossing is the answer
+    // A top exactly at the crossing is the answer. The limit is the slew the
+    // edge itself gives there, because a contracted multiply-add rounds
+    // 10 ps + 8e3 x 186.25 fF differently from two operations.
     const double crossing = 186.25 * ff;
-    double at = sds::weaker_edge_max_capacitance(weak, strong, 100 * ps, 10 * ps + 8e3 * crossing, 1 * ff, crossing, 0);
+    const double limit = weak(100 * ps, crossing).slew;
+    double at = sds::weaker_edge_max_capacitance(weak, strong, 100 * ps, limit, 1 * ff, crossing, 0);
     EXPECT_DOUBLE_EQ(at, crossing);
 
     // the stronger edge need not reach the limit at all
