@@ -43,13 +43,13 @@ int main(int argc, char** argv) {
 
     std::vector<std::string> libraries = {"sky130_fd_sc_hdll", "sky130_fd_sc_hd"};
     std::vector<std::string> corners = {"tt_025C_1v80"};
-    std::vector<std::string> cells = {"inv_2"};
+    std::vector<std::string> cells = {"inv_2", "buf_8", "clkbuf_4"};
     sds::RunOptions options;
 
     auto* characterise = app.add_subcommand("characterise", "characterise cells and write Liberty and model files");
     characterise->add_option("--lib", libraries, "libraries (hdll, hd or full names)");
     characterise->add_option("--corner", corners, "kit corners");
-    characterise->add_option("--cell", cells, "cells, by base name (inv_2)");
+    characterise->add_option("--cell", cells, "cells, by base name (inv_2 buf_8 clkbuf_4)");
     characterise->add_option("-j,--jobs", options.workers, "ngspice runs at once, over all libraries and corners")
         ->check(CLI::Range(1, 64));
     characterise->add_option("--build", options.build_dir, "build folder");
@@ -200,7 +200,9 @@ int main(int argc, char** argv) {
             auto outcome = sds::characterise_library(task.library, task.corner, cells, options, pool);
             double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
             for (const auto& cell : outcome.cells) {
-                out << (cell.written ? "written  " : "left out ") << cell.cell << " " << task.corner.name << "\n";
+                out << (cell.written ? "written  " : "left out ") << cell.cell << " " << task.corner.name << ": "
+                    << cell.decks << " ngspice decks, " << cell.points << " points, "
+                    << static_cast<int>(cell.seconds + 0.5) << " s\n";
                 for (const auto& miss : cell.misses) out << "    " << miss << "\n";
                 if (!cell.written) ++failures;
             }

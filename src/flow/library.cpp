@@ -3,6 +3,7 @@
 // ------------------------------------------------------------------------------
 #include "flow/library.hpp"
 
+#include <chrono>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -169,6 +170,8 @@ CellWork characterise_cell(const Library& library, const Corner& corner, const L
         ArcResult arc =
             characterise_refined_arc(context, spec, chain, header, options.arcs, options.sampling, pool, runs);
         runs += chain_runs(chain);
+        for (const auto& stage : chain.stages)
+            for (const auto& point : stage.points) work.outcome.points += point.ok ? 1 : 0;
         for (const auto& stage : chain_json(chain)) model["stages"].push_back(stage);
         if (is_chain(chain))
             model["chain"] = {{"inner_net", context.structure.inner_net},
@@ -242,6 +245,7 @@ LibraryOutcome assemble_library(const Library& library, const Corner& corner, co
     std::vector<LibertyCell> written;
     for (const auto& base : cells) {
         CellWork work;
+        const auto begin = std::chrono::steady_clock::now();
         try {
             work = runner(base);
         } catch (const std::exception& problem) {
@@ -252,6 +256,8 @@ LibraryOutcome assemble_library(const Library& library, const Corner& corner, co
                       << "\n";
         }
         work.outcome.written = work.outcome.misses.empty();
+        work.outcome.decks = work.decks;
+        work.outcome.seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
         if (work.outcome.written) written.push_back(work.liberty);
         outcome.decks += work.decks;
         outcome.cells.push_back(work.outcome);

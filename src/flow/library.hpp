@@ -26,6 +26,9 @@ struct CellOutcome {
     std::string cell;
     bool written = false;
     std::vector<std::string> misses;
+    int decks = 0;         // ngspice decks, cache hits included
+    int points = 0;        // operating points fitted, over every stage
+    double seconds = 0.0;  // wall time of the cell
 };
 
 struct LibraryOutcome {

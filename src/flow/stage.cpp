@@ -228,6 +228,7 @@ DenseCheck read_dense(const Job& job, const JobResult& result, const SampledStag
         throw Error(job.label + ": " + problem.what());
     }
     DenseCheck check = dense_worst(points, stage.current, stage.switching_current, options.current_target);
+    check.nodes = options.dense_nodes;
     check.least_distance = stage.dense.least_distance;
     check.clearance = stage.dense.clearance;
     check.clear = stage.dense.clear;
@@ -601,6 +602,7 @@ DenseCheck dense_worst(const std::vector<DensePoint>& points, const GridTable& t
         double at[2] = {point.vi, point.vo};
         double error = std::abs(table.value(at) - point.measured);
         if (!std::isfinite(error)) throw Error("dense sweep: error that is not a number");
+        if (error / switching_current > limit) check.beyond.push_back({{point.vi, point.vo}, error / switching_current});
         if (error > worst) {
             worst = error;
             check.worst_at_vi = point.vi;
@@ -1027,6 +1029,10 @@ void finish_stage(SampledStage& stage, const CellContext& context, const Samplin
 
 }  // namespace
 
+namespace {
+void refine_dense(SampledStage& stage, const CellContext& context, const SamplingOptions& options, JobPool& pool);
+}  // namespace
+
 SampledStage sample_stage(const CellContext& context, const ArcSpec& arc, double fastest_ramp,
                           double smallest_load, const SamplingOptions& options, JobPool& pool) {
     SampledStage stage;
@@ -1039,6 +1045,7 @@ SampledStage sample_stage(const CellContext& context, const ArcSpec& arc, double
     fit_first_design(stage, context, options, pool);
     run_rounds(stage, context, options, pool);
     finish_stage(stage, context, options, pool);
+    refine_dense(stage, context, options, pool);
     return stage;
 }
 
@@ -1060,6 +1067,7 @@ SampledStage sample_stage_on(const CellContext& context, const ArcSpec& arc, con
     fit_first_design(stage, context, options, pool);
     run_rounds(stage, context, options, pool);
     finish_stage(stage, context, options, pool);
+    refine_dense(stage, context, options, pool);
     return stage;
 }
 
@@ -1112,6 +1120,47 @@ std::vector<std::pair<double, double>> refinement_points(const SampledStage& sta
     return to_volts(stage, unit);
 }
 
+std::vector<std::pair<double, double>> dense_refinement_points(const SampledStage& stage,
+                                                               const SamplingOptions& options) {
+    std::vector<RefineTarget> targets;
+    const double half_input = 0.5 * stage.input_axis.step(), half_output = 0.5 * stage.output_axis.step();
+    for (const auto& [at, error] : stage.dense.beyond) {
+        RefineTarget target;
+        target.share = error;
+        const auto [vi, vo] = at;
+        target.path = {{vi - half_input, vo - half_output}, {vi + half_input, vo - half_output},
+                       {vi + half_input, vo + half_output}, {vi - half_input, vo + half_output}};
+        targets.push_back(target);
+    }
+    if (targets.empty()) return {};
+    return refinement_points(stage, targets, options);
+}
+
+namespace {
+
+// While the dense sweep misses, a round around its worst points, and then a
+// new sweep two nodes coarser, so that no node of the earlier sweep is
+// tested again.
+void refine_dense(SampledStage& stage, const CellContext& context, const SamplingOptions& options, JobPool& pool) {
+    SamplingOptions sweep = options;
+    for (int extra = 1; extra <= options.dense_refinements && stage.dense.clear && !stage.dense.ok; ++extra) {
+        auto volts = dense_refinement_points(stage, sweep);
+        if (volts.empty()) return;
+        const int round = stage.rounds.empty() ? 1 : stage.rounds.back().round + 1;
+        std::cerr << "[sds] " << stage_label(stage) << ": dense sweep worst "
+                  << format_number(100 * stage.dense.worst_error) << "% of switching, "
+                  << stage.dense.beyond.size() << " points past the limit\n";
+        join_batch(stage, context, volts, round,
+                   "dense refinement round " + std::to_string(extra) + " (round " + std::to_string(round) + ")",
+                   options, pool);
+        stage.rounds.back().dense_refinement = true;
+        sweep.dense_nodes -= 2;
+        finish_stage(stage, context, sweep, pool);
+    }
+}
+
+}  // namespace
+
 void refine_stage(SampledStage& stage, const CellContext& context, const std::vector<RefineTarget>& targets,
                   const SamplingOptions& options, JobPool& pool) {
     auto volts = refinement_points(stage, targets, options);
@@ -1129,8 +1178,15 @@ void refine_stage(SampledStage& stage, const CellContext& context, const std::ve
     RoundRecord& record = stage.rounds.back();
     record.refinement = true;
     record.around = targets;
-    for (auto& target : record.around) target.path.clear();
-    finish_stage(stage, context, options, pool);
+    for (auto& target : record.around) {
+        target.path.clear();
+        target.states.clear();
+    }
+
+    // the sweep stays at the nodes of the stage's last one
+    SamplingOptions sweep = options;
+    if (stage.dense.nodes > 0) sweep.dense_nodes = stage.dense.nodes;
+    finish_stage(stage, context, sweep, pool);
 }
 
 // ==== evaluator stage =========================================================
@@ -1209,7 +1265,8 @@ nlohmann::json stage_json(const SampledStage& stage) {
                               {"input", target.input_rising ? "rise" : "fall"},
                               {"worst_share_of_bound", target.share}});
         if (r.refinement) ++refinement_rounds;
-        rounds.push_back({{"round", r.round}, {"refinement", r.refinement}, {"around_check_transients", around},
+        rounds.push_back({{"round", r.round}, {"refinement", r.refinement}, {"dense_refinement", r.dense_refinement},
+                          {"around_check_transients", around},
                           {"points", r.points}, {"failed", r.failed},
                           {"worst_current_of_switching", r.worst_current},
                           {"worst_capacitance_of_entry_largest", r.worst_capacitance},
@@ -1241,6 +1298,8 @@ nlohmann::json stage_json(const SampledStage& stage) {
         {"rounds", rounds},
         {"refinement_rounds", refinement_rounds},
         {"dense_sweep", {{"points", stage.dense.points},
+                         {"nodes_per_axis", stage.dense.nodes},
+                         {"points_past_limit", stage.dense.beyond.size()},
                          {"worst_error_of_switching", stage.dense.worst_error},
                          {"limit_of_switching", stage.dense.limit},
                          {"ok", stage.dense.ok},

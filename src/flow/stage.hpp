@@ -35,6 +35,7 @@ struct SamplingOptions {
     double input_high = 1.2;          // of vdd
     double probe_margin = 0.1;        // of vdd beyond the probe's extremes
     int dense_nodes = 61;             // per axis, odd
+    int dense_refinements = 2;        // further rounds where the dense sweep misses
     double dense_clearance = 1e-9;    // V, least distance of a sweep node from a fitted point or grid node
     double charge_limit = 0.02;       // of the ramp's measured charge
     double charge_ramp = 20e-12;      // s
@@ -64,6 +65,7 @@ struct RefineTarget {
 struct RoundRecord {
     int round = 0;
     bool refinement = false;
+    bool dense_refinement = false;     // around dense sweep points past the limit
     std::vector<RefineTarget> around;  // of a refinement round, paths left out
     int points = 0;
     int failed = 0;
@@ -87,6 +89,8 @@ struct DensePoint {
     double measured = 0.0;         // A, cell into output
 };
 
+using VoltPair = std::pair<double, double>;  // (input, output) in V
+
 struct DenseCheck {
     int points = 0;
     double worst_error = 0.0;      // of the switching current, grid table against the sweep
@@ -98,9 +102,10 @@ struct DenseCheck {
     double least_distance = 0.0;   // V, sweep node to the nearest fitted point or grid node
     double clearance = 0.0;        // V, the least distance must be larger
     bool clear = false;
+    int nodes = 0;                 // per axis
+    std::vector<std::pair<VoltPair, double>> beyond;  // points past the limit, error of switching
 };
 
-using VoltPair = std::pair<double, double>;  // (input, output) in V
 
 // ==== stage ===================================================================
 struct SampledStage {
@@ -215,6 +220,13 @@ std::vector<DensePoint> dense_points(const std::vector<std::vector<double>>& row
 // current, and whether it is within the limit.
 DenseCheck dense_worst(const std::vector<DensePoint>& points, const GridTable& table, double switching_current,
                        double limit);
+
+// Operating points of a round around the dense sweep points past the limit:
+// the grid nodes at the corners of each point's grid cell, worst point
+// first, one grid step from the stage's points and from each other, at most
+// options.batch. A check with no point past its limit gives none.
+std::vector<std::pair<double, double>> dense_refinement_points(const SampledStage& stage,
+                                                               const SamplingOptions& options);
 
 // Reasons the stage's model is not written: sampling short of its targets,
 // a sweep node too near a fitted point or grid node, the dense sweep or a

@@ -166,20 +166,23 @@ std::string write_summary(const std::string& build_dir, const std::vector<std::s
                 json model = read_json(build_dir + "/models/" + library.name + "/" + corner + "/" + full + ".json");
                 models[cell + "/" + corner + "/" + library.short_name] = model;
                 leakage_rows(model, full, read_kit_leakage(kit_text, full), leakage_table);
-                const json& stage = model.at("stages").at(0);
                 const json& arc = model.at("arcs").at(0);
-                double worst_charge = 0.0;
-                for (const auto& ramp : stage.at("charge_ramps"))
-                    worst_charge = std::max(worst_charge, ramp.at("error").get<double>());
-                model_rows.push_back(
-                    {full, corner, std::to_string(model.at("ngspice_runs").get<int>()),
-                     std::to_string(stage.at("points_used").get<int>()) + " / " +
-                         std::to_string(stage.at("points_failed").get<int>()),
-                     std::to_string(stage.at("rounds").size()),
-                     format_fixed(100 * stage.at("dense_sweep").at("worst_error_of_switching").get<double>(), 2),
-                     format_fixed(100 * stage.at("dense_sweep").at("within_two_calibrated_sd").get<double>(), 1),
-                     format_fixed(1e3 * stage.at("dense_sweep").at("least_distance_V").get<double>(), 2),
-                     format_fixed(100 * worst_charge, 2)});
+                for (const json& stage : model.at("stages")) {
+                    double worst_charge = 0.0;
+                    for (const auto& ramp : stage.at("charge_ramps"))
+                        worst_charge = std::max(worst_charge, ramp.at("error").get<double>());
+                    std::string name = full;
+                    if (stage.contains("stage")) name += ", " + stage.at("stage").at("name").get<std::string>() + " stage";
+                    model_rows.push_back(
+                        {name, corner, std::to_string(stage.at("ngspice_runs").get<int>()),
+                         std::to_string(stage.at("points_used").get<int>()) + " / " +
+                             std::to_string(stage.at("points_failed").get<int>()),
+                         std::to_string(stage.at("rounds").size()),
+                         format_fixed(100 * stage.at("dense_sweep").at("worst_error_of_switching").get<double>(), 2),
+                         format_fixed(100 * stage.at("dense_sweep").at("within_two_calibrated_sd").get<double>(), 1),
+                         format_fixed(1e3 * stage.at("dense_sweep").at("least_distance_V").get<double>(), 2),
+                         format_fixed(100 * worst_charge, 2)});
+                }
 
                 const json& checks = arc.at("check_transients");
                 size_t judged = 0;
@@ -238,7 +241,8 @@ std::string write_summary(const std::string& build_dir, const std::vector<std::s
 
     out << "1 Models\n========\n\n"
         << "Each cell's stage is sampled in rounds until the current and capacitances meet their targets in\n"
-        << "one batch. The dense sweep is placed as the datasheet gives in section 3, and its error is\n"
+        << "one batch. A chain of two (buf_8, clkbuf_4) has a row for each stage, sampled on its own with the\n"
+        << "inner net forced, and its ngspice runs include the probe of the whole cell. The dense sweep is placed as the datasheet gives in section 3, and its error is\n"
         << "given in percent of the switching current, with the least distance of its nodes from a fitted\n"
         << "point or grid node. The charge ramps measure the capacitances a second time.\n\n"
         << list_table({"Cell", "Corner", "ngspice runs", "Points used / failed", "Rounds",
@@ -279,10 +283,13 @@ std::string write_summary(const std::string& build_dir, const std::vector<std::s
             };
             const json& a = hdll->second;
             const json& b = hd->second;
-            both("switching current (mA)", a["stages"][0]["switching_current_A"].get<double>() * 1e3,
-                 b["stages"][0]["switching_current_A"].get<double>() * 1e3, 4);
-            both("largest capacitance entry between the rails (fF)", a["stages"][0]["largest_capacitance_F"].get<double>() * 1e15,
-                 b["stages"][0]["largest_capacitance_F"].get<double>() * 1e15, 3);
+            // the stage that drives the output
+            const json& out_a = a["stages"].back();
+            const json& out_b = b["stages"].back();
+            both("switching current (mA)", out_a["switching_current_A"].get<double>() * 1e3,
+                 out_b["switching_current_A"].get<double>() * 1e3, 4);
+            both("largest capacitance entry between the rails (fF)", out_a["largest_capacitance_F"].get<double>() * 1e15,
+                 out_b["largest_capacitance_F"].get<double>() * 1e15, 3);
             both("pin rise capacitance (fF)", a["arcs"][0]["pin_capacitance_F"]["rise"].get<double>() * 1e15,
                  b["arcs"][0]["pin_capacitance_F"]["rise"].get<double>() * 1e15, 3);
             both("pin fall capacitance (fF)", a["arcs"][0]["pin_capacitance_F"]["fall"].get<double>() * 1e15,
@@ -310,7 +317,8 @@ std::string write_summary(const std::string& build_dir, const std::vector<std::s
         }
     }
     out << "4 Twins\n=======\n\n"
-        << "Each hdll cell is compared with its hd twin below. Times are physical, so the input is a ramp\n"
+        << "Each hdll cell is compared with its hd twin below. The switching current and the largest\n"
+        << "capacitance entry are those of the stage that drives the output. Times are physical, so the input is a ramp\n"
         << "of 50 ps from 20 to 80% and output slews are 20 to 80% times, whatever each library's derate.\n"
         << "The difference is hdll against hd. The far-end delay of a ladder is not given, because the\n"
         << "evaluator is not yet run on the route ladders.\n\n"

@@ -362,3 +362,51 @@ TEST(FlowRefine, CoarseInverterStopsAfterTwoRounds) {
     EXPECT_TRUE(listed);
     expect_refinement_records(run.stage, run.arc, 2);
 }
+
+// ==== dense sweep refinement ==================================================
+namespace {
+
+sds::DensePoint dense_at(double vi, double vo, double measured) { return sds::DensePoint{vi, vo, measured}; }
+
+}  // namespace
+
+TEST(FlowRefine, DenseCornersOfTheWorstPointFirstInBothOrders) {
+    auto stage = empty_stage();
+    const std::pair<sds::VoltPair, double> worse = {{0.25, 0.45}, 0.009}, milder = {{0.75, 0.65}, 0.006};
+    Volts expected = {{0.2, 0.4}, {0.3, 0.4}, {0.3, 0.5}, {0.2, 0.5}};
+    for (const auto& beyond : {std::vector<std::pair<sds::VoltPair, double>>{worse, milder},
+                               std::vector<std::pair<sds::VoltPair, double>>{milder, worse}}) {
+        stage.dense.beyond = beyond;
+        expect_volts(sds::dense_refinement_points(stage, small_grid(4)), expected);
+        auto all = sds::dense_refinement_points(stage, small_grid(48));
+        ASSERT_EQ(all.size(), 8u);
+        EXPECT_NEAR(all[4].first, 0.7, 1e-9);
+        EXPECT_NEAR(all[4].second, 0.6, 1e-9);
+    }
+
+    // none past the limit gives no round
+    stage.dense.beyond.clear();
+    EXPECT_TRUE(sds::dense_refinement_points(stage, small_grid(48)).empty());
+
+    // a point that is not a number throws
+    stage.dense.beyond = {{{not_a_number, 0.5}, 0.009}};
+    expect_error([&] { sds::dense_refinement_points(stage, small_grid(48)); }, "not a number");
+}
+
+TEST(FlowRefine, DenseLimitJustPastAndJustInside) {
+    // a flat table of 1 mA, switching current 1 mA, limit 0.5%
+    sds::Axis axis{0.0, 1.0, 5};
+    sds::GridTable table({axis, axis}, Eigen::VectorXd::Constant(25, 1e-3));
+    std::vector<sds::DensePoint> points = {dense_at(0.1, 0.3, 1e-3 * (1 + 0.00501)),
+                                           dense_at(0.7, 0.3, 1e-3 * (1 - 0.00499)), dense_at(0.5, 0.5, 1e-3)};
+    auto check = sds::dense_worst(points, table, 1e-3, 0.005);
+    EXPECT_FALSE(check.ok);
+    ASSERT_EQ(check.beyond.size(), 1u);
+    EXPECT_NEAR(check.beyond[0].first.first, 0.1, 1e-12);
+    EXPECT_NEAR(check.beyond[0].second, 0.00501, 1e-9);
+
+    points.erase(points.begin());
+    check = sds::dense_worst(points, table, 1e-3, 0.005);
+    EXPECT_TRUE(check.ok);
+    EXPECT_TRUE(check.beyond.empty());
+}
