@@ -1,0 +1,26 @@
+* sds inner-net charge ramps: {{cell}} at {{corner}}
+{{models}}
+.temp {{temp}}
+.include {{netlist}}
+vvdd vdd 0 {{vdd}}
+{{#cases}}
+va{{k}} a{{k}} 0 dc {{input}}
+vy{{k}} y{{k}} 0 dc {{output}}
+vn{{k}} n{{k}} 0 pwl(0 {{from}} {{start}} {{from}} {{end}} {{to}})
+{{instance}}
+{{/cases}}
+
+.option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17
+.control
+tran {{step}} {{stop}} 0 {{step}}
+{{#cases}}
+meas tran q{{k}} integ i(vn{{k}}) from={{start}} to={{integrate_to}}
+{{/cases}}
+{{#cases}}
+dc vn{{k}} {{from}} {{sweep_to}} {{sweep_step}}
+wrdata inner{{k}}.txt i(vn{{k}})
+{{/cases}}
+
+echo SDS_END
+.endc
+.end
