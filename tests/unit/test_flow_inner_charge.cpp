@@ -361,8 +361,8 @@ TEST(InnerCharge, TransistorRunOfTheBuffer) {
     std::cout << context.cell << " " << context.structure.inner_net << " " << sds::describe(cases[0]) << ": "
               << charges[0] << " C, source total " << result.values.at("q0") << " C\n";
 
-    // a rising inner net takes charge from its source
-    EXPECT_GT(charges[0], 0.0);
-    EXPECT_GT(charges[0], 0.5 * 10e-15 * context.corner.vdd);
-    EXPECT_LT(charges[0], 2.0 * 25e-15 * context.corner.vdd);
+    // A rising inner net takes charge from its source. The net's capacitance
+    // is of the order of 10 to 25 fF.
+    EXPECT_GT(charges[0], 10e-15 * context.corner.vdd);
+    EXPECT_LT(charges[0], 25e-15 * context.corner.vdd);
 }
