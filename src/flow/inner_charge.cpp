@@ -31,7 +31,7 @@ double sweep_step(const InnerChargeCase& path) { return (path.to - path.from) / 
 void check_case(const InnerChargeCase& path) {
     for (double volts : {path.input, path.output, path.from, path.to})
         if (!std::isfinite(volts)) throw Error("inner-net charge case with a voltage that is not a number");
-    if (path.from == path.to) throw Error("inner-net charge case " + describe(path) + " does not move the net");
+    if (path.from == path.to) throw Error("inner-net charge case " + inner_case_name(path) + " does not move the net");
 }
 
 // ==== result ==================================================================
@@ -74,7 +74,7 @@ std::vector<InnerChargeCase> inner_charge_cases(double vdd) {
     return cases;
 }
 
-std::string describe(const InnerChargeCase& path) {
+std::string inner_case_name(const InnerChargeCase& path) {
     return "inner " + format_number(path.from) + " to " + format_number(path.to) + " V, A at " +
            format_number(path.input) + " V, X at " + format_number(path.output) + " V";
 }
@@ -165,7 +165,7 @@ double model_inner_charge(const DriverStage& chain, const InnerChargeCase& path)
         const double at_from[3] = {path.input, path.output, path.from};
         return inner.value(at_to) - inner.value(at_from);
     } catch (const Error& problem) {
-        throw Error("inner-net charge model, " + describe(path) + ": " + problem.what());
+        throw Error("inner-net charge model, " + inner_case_name(path) + ": " + problem.what());
     }
 }
 
@@ -179,7 +179,7 @@ InnerChargeCheck judge_inner_charge(const InnerChargeCase& path, double measured
     try {
         check.error = charge_error(model, measured);
     } catch (const Error& problem) {
-        throw Error("inner-net charge, " + describe(path) + ": " + problem.what());
+        throw Error("inner-net charge, " + inner_case_name(path) + ": " + problem.what());
     }
     check.ok = check.error <= limit;
     return check;
@@ -188,7 +188,7 @@ InnerChargeCheck judge_inner_charge(const InnerChargeCase& path, double measured
 nlohmann::json inner_charge_json(const std::vector<InnerChargeCheck>& checks) {
     nlohmann::json list = nlohmann::json::array();
     for (const auto& check : checks)
-        list.push_back({{"path", describe(check.path)},
+        list.push_back({{"path", inner_case_name(check.path)},
                         {"input_V", check.path.input},
                         {"output_V", check.path.output},
                         {"inner_from_V", check.path.from},

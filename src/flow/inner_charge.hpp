@@ -33,7 +33,7 @@ constexpr int inner_charge_sweep_points = 181;
 // last stage and X at 0 for the first, so these cases test the composition.
 std::vector<InnerChargeCase> inner_charge_cases(double vdd);
 
-std::string describe(const InnerChargeCase& path);
+std::string inner_case_name(const InnerChargeCase& path);
 
 // ==== transistor run ==========================================================
 // One deck with a copy of the cell per case. The inner net is forced by a

@@ -100,7 +100,8 @@ sds::GridTable chain_table(double (*function)(double, double, double)) {
     long flat = 0;
     for (int i = 0; i < axes[0].count; ++i)
         for (int j = 0; j < axes[1].count; ++j)
-            for (int l = 0; l < axes[2].count; ++l) values(flat++) = function(axes[0].at(i), axes[1].at(j), axes[2].at(l));
+            for (int l = 0; l < axes[2].count; ++l)
+                values(flat++) = function(axes[0].at(i), axes[1].at(j), axes[2].at(l));
     return sds::GridTable(axes, values, {"v_A", "v_X", "v_inner"});
 }
 
@@ -121,7 +122,7 @@ TEST(InnerCharge, CasesSwingBothWaysAwayFromTheSampledHolds) {
     ASSERT_EQ(cases.size(), 6u);
     std::set<std::pair<double, double>> held;
     for (size_t k = 0; k < cases.size(); ++k) {
-        SCOPED_TRACE(sds::describe(cases[k]));
+        SCOPED_TRACE(sds::inner_case_name(cases[k]));
         const bool rising = k % 2 == 0;
         EXPECT_DOUBLE_EQ(cases[k].from, rising ? 0.0 : vdd);
         EXPECT_DOUBLE_EQ(cases[k].to, rising ? vdd : 0.0);
@@ -129,13 +130,13 @@ TEST(InnerCharge, CasesSwingBothWaysAwayFromTheSampledHolds) {
         held.insert({cases[k].input, cases[k].output});
     }
     EXPECT_EQ(held, (std::set<std::pair<double, double>>{{vdd, vdd}, {0.0, vdd}, {vdd, 0.0}}));
-    EXPECT_EQ(sds::describe(cases[3]), "inner 1.8 to 0 V, A at 0 V, X at 1.8 V");
+    EXPECT_EQ(sds::inner_case_name(cases[3]), "inner 1.8 to 0 V, A at 0 V, X at 1.8 V");
     expect_error([] { sds::inner_charge_cases(0.0); }, "positive vdd");
     expect_error([] { sds::inner_charge_cases(std::numeric_limits<double>::quiet_NaN()); }, "positive vdd");
 }
 
 // ==== deck ====================================================================
-TEST(InnerCharge, DeckForcesTheInnerNetWithAandXHeld) {
+TEST(InnerCharge, DeckForcesTheInnerNetAtHeldPinAndOutput) {
     flow_case::Scratch scratch("inner_charge_deck");
     auto context = sds::with_inner_port(buffer(scratch.path()));
     auto job = sds::inner_charge_job(context, pin_a(), sds::inner_charge_cases(vdd), ramp, tail);
@@ -225,7 +226,8 @@ TEST(InnerCharge, ReaderRefusesMissingAndGarbledTables) {
     broken["row off its voltage"] = good;
     broken["row off its voltage"].tables["inner0.txt"][100][0] += 1e-3;
     broken["rows reversed"] = good;
-    std::reverse(broken["rows reversed"].tables["inner1.txt"].begin(), broken["rows reversed"].tables["inner1.txt"].end());
+    auto& reversed = broken["rows reversed"].tables["inner1.txt"];
+    std::reverse(reversed.begin(), reversed.end());
     for (const auto& [name, result] : broken) {
         SCOPED_TRACE(name);
         EXPECT_THROW(job.result_check(result), sds::Error);
@@ -276,7 +278,7 @@ TEST(InnerCharge, ModelRefusesOtherStagesAndPointsOffTheGrid) {
     single.current = {plane};
     single.charge = {plane};
     expect_error([&] { sds::model_inner_charge(single, path); }, "three axes");
-    expect_error([&] { sds::model_inner_charge(single, path); }, sds::describe(path));
+    expect_error([&] { sds::model_inner_charge(single, path); }, sds::inner_case_name(path));
 
     // a chain short of its inner-net tables
     auto short_chain = synthetic_chain();
@@ -288,8 +290,8 @@ TEST(InnerCharge, ModelRefusesOtherStagesAndPointsOffTheGrid) {
     const std::vector<sds::InnerChargeCase> off = {
         {2.17, 0.75, 0.1, 1.95}, {1.0, -0.31, 0.1, 1.95}, {1.0, 0.75, 0.1, 2.01}, {1.0, 0.75, -0.21, 1.95}};
     for (const auto& each : off) {
-        SCOPED_TRACE(sds::describe(each));
-        expect_error([&] { sds::model_inner_charge(chain, each); }, sds::describe(each));
+        SCOPED_TRACE(sds::inner_case_name(each));
+        expect_error([&] { sds::model_inner_charge(chain, each); }, sds::inner_case_name(each));
         expect_error([&] { sds::model_inner_charge(chain, each); }, "off the grid");
     }
 }
@@ -320,7 +322,7 @@ TEST(InnerCharge, JudgeRefusesZeroAndNotANumber) {
     const double nan = std::numeric_limits<double>::quiet_NaN();
     const double infinite = std::numeric_limits<double>::infinity();
     expect_error([&] { sds::judge_inner_charge(path, 0.0, 36e-15); }, "no charge");
-    expect_error([&] { sds::judge_inner_charge(path, -0.0, 36e-15); }, sds::describe(path));
+    expect_error([&] { sds::judge_inner_charge(path, -0.0, 36e-15); }, sds::inner_case_name(path));
     expect_error([&] { sds::judge_inner_charge(path, nan, 36e-15); }, "not a number");
     expect_error([&] { sds::judge_inner_charge(path, infinite, 36e-15); }, "not a number");
     expect_error([&] { sds::judge_inner_charge(path, 36e-15, nan); }, "not a number");
@@ -358,7 +360,7 @@ TEST(InnerCharge, TransistorRunOfTheBuffer) {
     auto result = pool.run({job}).front();
     auto charges = sds::read_inner_charges(job, result, cases, ramp, tail);
     ASSERT_EQ(charges.size(), 1u);
-    std::cout << context.cell << " " << context.structure.inner_net << " " << sds::describe(cases[0]) << ": "
+    std::cout << context.cell << " " << context.structure.inner_net << " " << sds::inner_case_name(cases[0]) << ": "
               << charges[0] << " C, source total " << result.values.at("q0") << " C\n";
 
     // A rising inner net takes charge from its source. The net's capacitance
