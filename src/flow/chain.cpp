@@ -79,6 +79,8 @@ StageChain sample_chain(const CellContext& context, const ArcSpec& arc, double f
 
     StageChain chain;
     const CellContext inner_port = with_inner_port(context);
+    chain.inner_port = inner_port;
+    chain.arc = arc;
     int probe_runs = 0;
     chain.probe = probe_chain(context, arc, fastest_ramp, smallest_load, options, pool, probe_runs);
     const double vdd = context.corner.vdd;
@@ -120,7 +122,26 @@ StageChain sample_chain(const CellContext& context, const ArcSpec& arc, double f
         }
         chain.self_term_spread = largest > 0 ? spread / largest : 0.0;
     }
+    check_inner_charge(chain, options, pool);
     return chain;
+}
+
+void check_inner_charge(StageChain& chain, const SamplingOptions& options, JobPool& pool) {
+    if (!is_chain(chain)) throw Error("inner-net charge: the arc has no chain of two");
+    const auto cases = inner_charge_cases(chain.inner_port.corner.vdd);
+    Job job = inner_charge_job(chain.inner_port, chain.arc, cases, options.charge_ramp, options.charge_tail);
+    ++chain.inner_runs;
+    auto results = pool.run({job});
+    auto measured = read_inner_charges(job, results.front(), cases, options.charge_ramp, options.charge_tail);
+    const DriverStage driver = chain_driver(chain);
+    chain.inner_checks.clear();
+    double worst = 0.0;
+    for (size_t k = 0; k < cases.size(); ++k) {
+        chain.inner_checks.push_back(judge_inner_charge(cases[k], measured[k], model_inner_charge(driver, cases[k])));
+        worst = std::max(worst, chain.inner_checks.back().error);
+    }
+    std::cerr << "[sds] " << job.label << ": worst " << format_number(100 * worst) << "% of the measured charge over "
+              << cases.size() << " full swings of the inner net\n";
 }
 
 // ==== composition =============================================================
@@ -204,6 +225,14 @@ std::vector<std::string> chain_misses(const StageChain& chain) {
         if (chain.stages[s].charges.empty())
             misses.push_back((name.empty() ? "" : name + ": ") + "charge ramps: none measured");
     }
+    if (is_chain(chain)) {
+        if (chain.inner_checks.empty()) misses.push_back("inner-net charge: not measured");
+        for (const auto& check : chain.inner_checks)
+            if (!check.ok)
+                misses.push_back("inner-net charge " + inner_case_name(check.path) + ": error " +
+                                 format_number(100 * check.error) + "% of the measured charge, limit " +
+                                 format_number(100 * inner_charge_limit) + "%");
+    }
     return misses;
 }
 
@@ -231,10 +260,11 @@ void refine_chain(StageChain& chain, const std::vector<RefineTarget>& targets, c
         refine_stage(chain.stages[s], chain.contexts[s], own, options, pool);
     }
     chain.input_charge = chain.stages[1].input_charge;
+    check_inner_charge(chain, options, pool);
 }
 
 int chain_runs(const StageChain& chain) {
-    int runs = 0;
+    int runs = chain.inner_runs;
     for (const auto& stage : chain.stages) runs += stage.runs;
     return runs;
 }

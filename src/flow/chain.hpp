@@ -9,6 +9,7 @@
 #include <nlohmann/json.hpp>
 
 #include "flow/context.hpp"
+#include "flow/inner_charge.hpp"
 #include "flow/logic.hpp"
 #include "flow/stage.hpp"
 #include "model/driver.hpp"
@@ -28,6 +29,10 @@ struct StageChain {
     double input_held = 0.0;       // V, the arc's pin while the last stage is sampled
     GridTable input_charge;        // Q2(inner, X) of the last stage's input row
     double self_term_spread = 0.0; // largest |dQs/dV| difference of the two sweeps, of the larger
+    CellContext inner_port;        // the whole cell with its inner net as a port
+    ArcSpec arc;
+    std::vector<InnerChargeCheck> inner_checks;
+    int inner_runs = 0;
 };
 
 bool is_chain(const StageChain& chain);
@@ -66,6 +71,10 @@ DriverStage compose_chain(const DriverStage& first, const DriverStage& last, con
 
 DriverStage chain_driver(const StageChain& chain);
 std::vector<DriverStage> chain_posterior(const StageChain& chain, int count, unsigned seed);
+
+// Full swings of the inner net in a transistor run against the composed
+// stage's inner-net charge (inner_charge_cases), into chain.inner_checks.
+void check_inner_charge(StageChain& chain, const SamplingOptions& options, JobPool& pool);
 
 // Switching current of the stage that drives the output.
 double output_switching_current(const StageChain& chain);

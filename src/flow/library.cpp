@@ -178,7 +178,9 @@ CellWork characterise_cell(const Library& library, const Corner& corner, const L
                               {"output_held_V", chain.output_held},
                               {"input_held_V", chain.input_held},
                               {"inner_charge", "Q1(A, inner) + Q2(inner, X) - Q2(inner, X held)"},
-                              {"self_term_spread_of_largest", chain.self_term_spread}};
+                              {"self_term_spread_of_largest", chain.self_term_spread},
+                              {"inner_charge_checks", inner_charge_json(chain.inner_checks)},
+                              {"inner_charge_limit", inner_charge_limit}};
         model["arcs"].push_back(arc_json(arc));
         for (const auto& miss : arc.misses) work.outcome.misses.push_back(spec.pin + ": " + miss);
 

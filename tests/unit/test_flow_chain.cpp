@@ -15,6 +15,7 @@
 #include "../cases/flow/flow_case.hpp"
 #include "common/files.hpp"
 #include "common/kit.hpp"
+#include "flow/arc.hpp"
 #include "flow/chain.hpp"
 #include "flow/decks.hpp"
 #include "model/driver.hpp"
@@ -58,13 +59,16 @@ double at(const sds::GridTable& table, double a, double x, double n) {
 
 const std::string buffer_cell = "sky130_fd_sc_hdll__buf_8";
 
-sds::CellContext buffer_with_port(const std::string& folder) {
+// The fixture copied into FOLDER/extracted, so that the inner-port copy is
+// written in the scratch folder.
+sds::CellContext buffer_copy(const std::string& folder) {
     fs::create_directories(folder + "/extracted");
     fs::copy_file(flow_case::fixtures() + "/extracted/" + buffer_cell + ".spice",
                   folder + "/extracted/" + buffer_cell + ".spice", fs::copy_options::overwrite_existing);
-    auto context = sds::load_cell(sds::find_library("hdll"), flow_case::typical(), "buf_8", folder);
-    return sds::with_inner_port(context);
+    return sds::load_cell(sds::find_library("hdll"), flow_case::typical(), "buf_8", folder);
 }
+
+sds::CellContext buffer_with_port(const std::string& folder) { return sds::with_inner_port(buffer_copy(folder)); }
 
 }  // namespace
 
@@ -165,4 +169,46 @@ TEST(FlowChain, StageViewsForceTheirOwnNets) {
     // the whole cell without the port has no view
     auto plain = sds::load_cell(sds::find_library("hdll"), flow_case::typical(), "buf_8", scratch.path());
     expect_error([&] { sds::stage_view(plain, arc, true); }, "needs the inner net as a port");
+}
+
+// ==== the sampled buffer ======================================================
+// The whole chain of hdll buf_8 is sampled here, served from the main job's
+// cache where it has run.
+TEST(FlowChain, InnerChargeOfTheSampledBufferAgainstTransistorRuns) {
+    flow_case::Scratch scratch("flow_chain_buffer");
+    auto context = buffer_copy(scratch.path());
+    sds::JobPool pool(scratch.work(), flow_case::shared_cache());
+    sds::ArcSpec arc;
+    arc.pin = "A";
+    arc.negative = false;
+    sds::SamplingOptions options;
+    const sds::ArcSettings settings;
+    const double fastest = sds::full_ramp_time(settings.slew_min, flow_case::kit_header("hdll"), true);
+    auto chain = sds::sample_chain(context, arc, fastest, 0.5e-15, options, pool);
+    ASSERT_TRUE(sds::is_chain(chain));
+    ASSERT_EQ(chain.inner_checks.size(), 6u);
+    for (const auto& check : chain.inner_checks)
+        EXPECT_LE(check.error, 0.02) << sds::inner_case_name(check.path) << ": " << check.model << " C against "
+                                     << check.measured << " C";
+
+    // With the self term counted twice the same swings miss by far more than
+    // the limit, so the check can tell the two apart on its values.
+    auto driver = sds::chain_driver(chain);
+    const auto& inner = driver.charge[1];
+    const auto& axes = inner.axes();
+    const sds::Axis& output = axes[1];
+    const int held = static_cast<int>(std::lround((chain.output_held - output.min) / output.step()));
+    Eigen::VectorXd twice = inner.values();
+    long k = 0;
+    for (int a = 0; a < axes[0].count; ++a)
+        for (int x = 0; x < output.count; ++x)
+            for (int n = 0; n < axes[2].count; ++n)
+                twice(k++) += chain.input_charge.values()(static_cast<long>(n) * output.count + held);
+    sds::DriverStage doubled = driver;
+    doubled.charge[1] = sds::GridTable(axes, twice);
+    for (const auto& check : chain.inner_checks) {
+        auto wrong = sds::judge_inner_charge(check.path, check.measured, sds::model_inner_charge(doubled, check.path));
+        EXPECT_FALSE(wrong.ok) << sds::inner_case_name(check.path);
+        EXPECT_GT(wrong.error, 0.1) << sds::inner_case_name(check.path);
+    }
 }

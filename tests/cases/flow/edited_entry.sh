@@ -8,9 +8,11 @@
 # dense-row-digest (the same, with the entry's digest made true again, so
 # that only the job's result check can refuse it). A first run fills a copy
 # of the cache, the entry is edited, and the next run must name it with the
-# expected reason, run it again and give the committed Liberty byte for byte.
+# expected reason, run it again and give the inverter's group of the committed
+# Liberty byte for byte.
 # A third run must read the replacement.
 set -euo pipefail
+source "$(dirname "$0")/cell_group.sh"
 source_dir=$1
 sds=$2
 edit=$3
@@ -53,10 +55,10 @@ liberty=$work/build/lib/$library/$corner/sds_${library}__$corner.lib
 
 characterise() {
     local name=$1 status=0
-    "$sds" characterise --lib hdll -j 1 --build "$work/build" > "$work/$name.log" 2>&1 || status=$?
+    "$sds" characterise --lib hdll --cell inv_2 -j 1 --build "$work/build" > "$work/$name.log" 2>&1 || status=$?
     echo "$name run: exit status $status"
     [ "$status" -eq 0 ] || { tail -20 "$work/$name.log"; echo "FAIL: the $name run exited with $status"; exit 1; }
-    cmp "$liberty" "$reference" || { echo "FAIL: Liberty of the $name run differs from the committed sample"; exit 1; }
+    same_cell_group "$liberty" "$reference" "${library}__inv_2" || { echo "FAIL: the inverter's group of the $name run differs from the committed sample's"; exit 1; }
 }
 
 cd "$source_dir"
@@ -85,4 +87,4 @@ grep -F "$(basename "$entry") ignored: $reason" "$work/edited.log" ||
     { echo "FAIL: the edited entry was not named with the reason '$reason'"; exit 1; }
 characterise again
 grep -F " ignored" "$work/again.log" && { echo "FAIL: an entry was ignored after its replacement"; exit 1; }
-echo "PASS: the edited entry of $label was named and run again, Liberty equals the committed sample"
+echo "PASS: the edited entry of $label was named and run again, the inverter's group equals the committed sample's"

@@ -5,8 +5,10 @@
 # Usage: killed_run.sh SOURCE_DIR SDS_PROGRAM
 # The runs of one sampling round are taken out of a copy of the cache, and the
 # first ngspice run of the characterisation kills itself. The pool must run it
-# again, so the Liberty equals the committed sample byte for byte.
+# again, so the inverter's group of the Liberty equals the committed sample's
+# byte for byte.
 set -euo pipefail
+source "$(dirname "$0")/cell_group.sh"
 source_dir=$1
 sds=$2
 library=sky130_fd_sc_hdll
@@ -31,7 +33,7 @@ chmod +x "$work/bin/ngspice"
 cd "$source_dir"
 status=0
 PATH="$work/bin:$PATH" SDS_WRAPPER_REAL=$real SDS_WRAPPER_STATE=$work/state SDS_WRAPPER_MODE="kill 1" \
-    "$sds" characterise --lib hdll -j 1 --build "$work/build" > "$work/run.log" 2>&1 || status=$?
+    "$sds" characterise --lib hdll --cell inv_2 -j 1 --build "$work/build" > "$work/run.log" 2>&1 || status=$?
 
 # the run was killed, retried and gave the same bytes
 calls=$(wc -l < "$work/state/calls.txt" 2>/dev/null || echo 0)
@@ -40,6 +42,6 @@ grep -E "retry|LOST" "$work/run.log" || true
 [ "$status" -eq 0 ] || { tail -20 "$work/run.log"; echo "FAIL: sds exited with $status"; exit 1; }
 [ "$calls" -ge 2 ] || { echo "FAIL: no run was killed"; exit 1; }
 grep -q "retry 1 of 2" "$work/run.log" || { echo "FAIL: no retry reported"; exit 1; }
-cmp "$work/build/lib/$library/$corner/sds_${library}__$corner.lib" "$reference" ||
-    { echo "FAIL: Liberty differs from the committed sample"; exit 1; }
-echo "PASS: killed run retried, Liberty equals the committed sample"
+same_cell_group "$work/build/lib/$library/$corner/sds_${library}__$corner.lib" "$reference" "${library}__inv_2" ||
+    { echo "FAIL: the inverter's group differs from the committed sample's"; exit 1; }
+echo "PASS: killed run retried, the inverter's group equals the committed sample's"

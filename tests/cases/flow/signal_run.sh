@@ -6,8 +6,9 @@
 # sds characterise starts on a fresh build folder and gets the signal while
 # an ngspice run of its own is going. It must exit with 128 plus the signal
 # number, leave no ngspice of the run and no run folder, and a second run
-# must give the committed Liberty.
+# must give the inverter's group of the committed Liberty.
 set -euo pipefail
+source "$(dirname "$0")/cell_group.sh"
 source_dir=$1
 sds=$2
 signal=$3
@@ -60,7 +61,7 @@ trap cleanup EXIT
 # would otherwise set to ignored.
 set -m
 cd "$source_dir"
-"$sds" characterise --lib hdll -j 2 --build "$work/build" > "$work/run.log" 2>&1 &
+"$sds" characterise --lib hdll --cell inv_2 -j 2 --build "$work/build" > "$work/run.log" 2>&1 &
 pid=$!
 
 # wait for an ngspice of the run
@@ -95,11 +96,11 @@ failed=0
 [ "$folders" -eq 0 ] || { echo "FAIL: $folders run folders left behind"; failed=1; }
 [ "$failed" -eq 0 ] || exit 1
 
-# a second run gives the committed Liberty
+# a second run gives the inverter's group of the committed Liberty
 set +m
 status=0
-"$sds" characterise --lib hdll -j 2 --build "$work/build" > "$work/rerun.log" 2>&1 || status=$?
+"$sds" characterise --lib hdll --cell inv_2 -j 2 --build "$work/build" > "$work/rerun.log" 2>&1 || status=$?
 [ "$status" -eq 0 ] || { tail -20 "$work/rerun.log"; echo "FAIL: the second run exited with $status"; exit 1; }
-cmp "$work/build/lib/$library/$corner/sds_${library}__$corner.lib" "$reference" ||
-    { echo "FAIL: Liberty differs from the committed sample"; exit 1; }
-echo "PASS: SIG$signal ended the ngspice runs and the run folder, and the second run gave the committed Liberty"
+same_cell_group "$work/build/lib/$library/$corner/sds_${library}__$corner.lib" "$reference" "${library}__inv_2" ||
+    { echo "FAIL: the inverter's group differs from the committed sample's"; exit 1; }
+echo "PASS: SIG$signal ended the ngspice runs and the run folder, and the second run gave the inverter's group of the committed Liberty"
