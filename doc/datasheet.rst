@@ -71,7 +71,7 @@ axis varying fastest in every stored grid.
      - AC at 1 MHz and 1 GHz with one node excited
    * - ``Q``
      - output charge, integral of ``C_oi`` then ``C_oo`` from the first grid node
-     - evaluator's charge table
+     - evaluator's charge table, integrated from the fits
 
 Both axes hold the supply rails as grid nodes, with a step of vdd over a whole number. The input axis
 covers -0.2 to 1.2 vdd. The output axis covers the extremes of a transistor probe at the fastest slew
@@ -84,7 +84,37 @@ name (``ab`` in hdll, ``a_27_47`` in hd), and the last stage is driven by that n
 output. Any other structure is refused. A copy of the netlist with the inner net added as the last
 subcircuit port lets a deck force or watch that net. The probe of the whole cell then measures the inner
 net on both edges as well, and the inner axis covers its extremes with 0.1 vdd to spare by the rule of
-the output axis. Two-stage cells are not yet sampled or written to Liberty.
+the output axis.
+
+Each stage of a chain is sampled on its own, as a one-stage cell is, with the inner net forced by a
+source. The first stage runs from the input to the inner net with the output held at ground, and the
+last from the inner net to the output with the input held at ground. The last stage's input axis is
+the inner axis. The evaluator solves one stage of three axes (input, output, inner net), in which the
+output's current and charge come from the last stage and the inner net's current from the first. The
+inner net's charge is written as
+
+``Q(A, X, n) = Q1(A, n) + Q2(n, X) - Q2(n, 0)``
+
+where ``Q1`` is the first stage's charge of its output and ``Q2`` the last stage's charge of its
+input, integrated from ``C_ii`` and ``C_io``. Both sweeps hold the self term of the inner net at the
+held values, ``Q2(n, 0)``, which is taken once. The sum is exact because no device joins the input to
+the output. The first stage's ``C_oo`` at the held input measures the same self term a second time.
+The two differ by 2.3 to 4.9% of the larger over the inner axis in the four chain cells (the cold
+run of section 5).
+
+The inner net's charge is checked against a transistor run of the whole cell with the inner net
+forced by a 20 ps ramp across the supply, both ways, with (input, output) held at (vdd, vdd),
+(0, vdd) and (vdd, 0), so that the held values differ from those of the sampling. The check passes
+within 2% of the measured charge, and a chain that misses is left out.
+
+BSIM4 makes ``C_oo`` step where the output crosses a rail, because drain and source of the conducting
+device swap there (3.36 to 2.57 fF at vdd in hd inv_2 at tt). The capacitance fits are therefore split
+at both output rails, a grid node on a rail takes the inner value, and no operating point is placed on a
+rail. The charge tables are integrated from the fits, not from the capacitance tables. Every grid
+interval is integrated by four-point Gauss-Legendre on the fits' means, so an interval next to a rail
+takes the value of its own side. Integrated from the capacitance table, the interval just above vdd
+took the rail node's inner value and the last stage of hdll buf_8 missed its charge ramp from vdd to
+the axis top by 2.66%.
 
 BSIM4 makes ``C_oo`` step where the output crosses a rail, because drain and source of the conducting
 device swap there (3.36 to 2.57 fF at vdd in hd inv_2 at tt). The capacitance fits are therefore split
@@ -117,12 +147,16 @@ The limits are given in the table below.
    * - Refinement rounds, after a check transient misses
      - 2 beyond the sampling rounds, of at most 48 points each
    * - Dense sweep of 61 by 61 points, grid table against ngspice
-     - 0.5% of the switching current, else the cell is left out
+     - 0.5% of the switching current, else a refinement round and a new sweep
+   * - Dense refinement rounds, after the dense sweep misses
+     - 2, each followed by a sweep two nodes coarser; a miss after them leaves the cell out
    * - Dense sweep point to the nearest fitted point or grid node
      - more than 1e-9 V, else the cell is left out
    * - Capacitances at 1 MHz and 1 GHz
      - 1% of the point's largest entry, else the point fails
    * - Charge ramps, one per path, against the fitted capacitances
+     - 2% of the measured charge
+   * - Inner-net charge of a chain, six full swings
      - 2% of the measured charge
    * - Check transients, 8 points of slew and load on both edges
      - 2% of the transistor delay and slew, at every size of figure
@@ -140,7 +174,15 @@ the model file.
 The charge ramps take 20 ps, are integrated for 30 ps past their end, and lose the DC charge taken
 from a DC sweep of the same path in the same deck. Six paths are run: the output across the supply
 with the input at each rail, the input across the supply with the output held at 0.1 or 0.9 vdd, and
-the output from each rail to the end of its axis.
+the output from each rail to the end of its axis. An output path is compared with the difference of
+the charge table that the evaluator uses, and an input path with the integral of ``C_oi``.
+
+A dense sweep that misses its limit while its clearance holds is followed by a refinement round. Its
+points are the grid nodes at the corners of the grid cell of every sweep point past the limit, worst
+point first, with the spacing of a sampling round. The grids are made again and a new sweep of two
+nodes fewer per axis is run, whose points lie elsewhere, so no earlier sweep point is judged again.
+The first stage of hd clkbuf_4 missed its first sweep with 0.645% at (0.574, -0.198) V, took 13
+points and passed its sweep of 59 by 59 points with 0.452%.
 
 A check transient that misses its bound is refined before any table is written. The evaluator plays
 each missed edge again, and the grid nodes nearest its path of input and output voltage form the

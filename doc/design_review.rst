@@ -62,7 +62,8 @@ covers it. Where the part is not built yet, the row names its entry in ``signoff
      - A symmetric Miller capacitance gave falling slews of buf_8 up to 36% slow.
      - high
      - Full non-reciprocal matrix from AC at each operating point.
-     - Charge ramps of every stage; inv_2 capacitance test. Two-stage cells are pending.
+     - Charge ramps of every stage; inv_2 capacitance test; check transients of buf_8 and clkbuf_4
+       (section 10).
    * - R13
      - B source with ``ddt`` aborts ngspice-45; a table2D charge loses its capacitance.
      - high
@@ -78,12 +79,15 @@ covers it. Where the part is not built yet, the row names its entry in ``signoff
      - The inner net's self-capacitance of buf_8 was counted twice in the stage chain.
      - high
      - Q1 + Q2 - Qs for the inner net.
-     - Not built: two-stage cells are pending (``buf_8``, ``clkbuf_4`` rows).
+     - ``FlowChain.InnerChargeIsBothStagesLessTheSelfTerm``, ``SelfTermCountedTwiceMissesTheSwing``,
+       and ``InnerChargeOfTheSampledBufferAgainstTransistorRuns``, where the same swings with the
+       self term counted twice miss by more than 10%.
    * - R7
      - The last stage's gate-drain charge was counted twice for a two-stage cell.
      - medium
      - Inner-net charge from the stage chain, checked against a transistor run within 2%.
-     - Not built: two-stage cells are pending.
+     - ``FlowChain.InnerChargeOfTheSampledBufferAgainstTransistorRuns`` (six full swings of hdll
+       buf_8 within 2%); the same check in every chain's characterisation (``InnerCharge.*``).
    * - R8
      - At ss a 10 ps edge into 0.5 fF drives the output to 1.35 and -0.36 Vdd, off the planned axis.
      - medium
@@ -955,3 +959,63 @@ The reader found the rest sound: the leakage settled between 1e-15 and 1e-17 S f
 vector at tt, ss_n40C_1v44 and ff_100C_1v95, no dense sweep node can meet a grid node, the bandwidth
 ratios recompute to 4.61, 2.85, 1.75 and 1.34 and fall to 1.00 under the lumped fault, and no failing
 case was found for the cache digests or for the Yosys screen width.
+
+10 Chains of two stages
+=======================
+
+buf_8 and clkbuf_4 are built as chains of two stages (datasheet, sections 2 and 3). The cases met
+while building them are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Cover
+   * - C-1
+     - The charge ramp of the last stage of hdll buf_8 from vdd to the top of its output axis missed
+       by 2.66%. The charge table was integrated from the capacitance table, whose rail node holds
+       the value inside the rails, so the interval above vdd took part of the step below it.
+     - medium
+     - The charge tables are integrated from the split fits interval by interval (four-point
+       Gauss-Legendre), and an output ramp is compared with the charge table that the evaluator
+       uses. The ramp now passes, and the check transients of inv_2 fell from 31.8% and 33.3% of
+       their bound to 22.9% and 17.8%.
+     - Charge ramps of every stage (``FlowModel.InverterAgainstTransistorRuns`` and the
+       characterisation of each cell).
+   * - C-2
+     - The first stage of hd clkbuf_4 met the stop rule on its last batch and then missed its dense
+       sweep with 0.645% at (0.574, -0.198) V, so the cell was left out.
+     - medium
+     - A dense sweep that misses is followed by a round at the grid cells of its points past the
+       limit and a new sweep of two nodes fewer, at most twice. The stage took 13 points and passed
+       with 0.452% on 59 by 59 points.
+     - ``FlowRefine.DenseCornersOfTheWorstPointFirstInBothOrders``,
+       ``FlowRefine.DenseLimitJustPastAndJustInside``; the model file records every dense
+       refinement round and the sweep's node count.
+   * - C-3
+     - The flow scripts compare a whole library with its committed sample. With buf_8 and clkbuf_4
+       in the default cells each script would characterise three cells on one core.
+     - low
+     - The scripts characterise inv_2 alone and compare its cell group byte for byte. The other
+       groups are compared by signoff's rebuilt check of the main job.
+     - ``Flow.KilledRunGivesTheCommittedLiberty`` and the other flow scripts.
+   * - C-4
+     - A refinement of a chain must move both stages, but a check transient's path holds only the
+       input and output.
+     - medium
+     - The evaluator's whole state path (input, output, inner net) is kept with each missed check,
+       and each stage is refined along its own pair of nodes. No chain needed a refinement round on
+       the runs of this release, so a chain's refinement has not yet run with ngspice.
+     - ``FlowChain.EachStageIsRefinedAlongItsOwnNodes``; ``FlowRefine.*`` for the rounds.
+   * - C-5
+     - After C-1 the coarse inverter of the refinement test, sampled for five rounds, passed its check
+       transients at once, so the case of one refinement round no longer arises on that stage.
+     - low
+     - The test samples four rounds, misses twice and passes after the second refinement round
+       (shares 9.49, 1.27 and 0.96 of the bound). The coarse tests run without dense refinement, which
+       would otherwise add rounds of its own.
+     - ``FlowRefine.CoarseInverterPassesAfterTwoRounds``, ``CoarseInverterStopsAfterTwoRounds``.

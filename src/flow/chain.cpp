@@ -237,6 +237,20 @@ std::vector<std::string> chain_misses(const StageChain& chain) {
 }
 
 // ==== refinement ==============================================================
+std::vector<RefineTarget> stage_targets(const std::vector<RefineTarget>& targets, bool first) {
+    std::vector<RefineTarget> own = targets;
+    for (auto& target : own) {
+        if (target.states.empty()) throw Error("chain refinement: a check transient without its states");
+        target.path.clear();
+        for (const auto& row : target.states) {
+            if (row.size() != 3)
+                throw Error("chain refinement: a state row of " + std::to_string(row.size()) + " voltages, expected 3");
+            target.path.emplace_back(first ? row[0] : row[2], first ? row[2] : row[1]);
+        }
+    }
+    return own;
+}
+
 void refine_chain(StageChain& chain, const std::vector<RefineTarget>& targets, const SamplingOptions& options,
                   JobPool& pool) {
     if (!is_chain(chain)) {
@@ -244,21 +258,9 @@ void refine_chain(StageChain& chain, const std::vector<RefineTarget>& targets, c
         return;
     }
 
-    // states are (input, output, inner); the first stage sees (input, inner),
-    // the last (inner, output)
-    for (size_t s = 0; s < 2; ++s) {
-        std::vector<RefineTarget> own = targets;
-        for (auto& target : own) {
-            if (target.states.empty()) throw Error("chain refinement: a check transient without its states");
-            target.path.clear();
-            for (const auto& row : target.states) {
-                if (row.size() != 3) throw Error("chain refinement: a state row of " + std::to_string(row.size()) +
-                                                 " voltages, expected 3");
-                target.path.emplace_back(s == 0 ? row[0] : row[2], s == 0 ? row[2] : row[1]);
-            }
-        }
-        refine_stage(chain.stages[s], chain.contexts[s], own, options, pool);
-    }
+    for (bool first : {true, false})
+        refine_stage(chain.stages[first ? 0 : 1], chain.contexts[first ? 0 : 1], stage_targets(targets, first),
+                     options, pool);
     chain.input_charge = chain.stages[1].input_charge;
     check_inner_charge(chain, options, pool);
 }

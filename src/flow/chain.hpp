@@ -82,6 +82,12 @@ double output_switching_current(const StageChain& chain);
 // Reasons the arc's model is not written, each named by its stage.
 std::vector<std::string> chain_misses(const StageChain& chain);
 
+// Targets of one stage of a chain: each check transient's path is taken
+// from its states (input, output, inner), as (input, inner) for the first
+// stage and (inner, output) for the last. A target without states or a
+// row of other than three voltages throws.
+std::vector<RefineTarget> stage_targets(const std::vector<RefineTarget>& targets, bool first);
+
 // Every stage is refined around the check transients, each along its own
 // nodes of the paths that the evaluator's edges take.
 void refine_chain(StageChain& chain, const std::vector<RefineTarget>& targets, const SamplingOptions& options,

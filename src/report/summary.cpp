@@ -172,9 +172,13 @@ std::string write_summary(const std::string& build_dir, const std::vector<std::s
                     for (const auto& ramp : stage.at("charge_ramps"))
                         worst_charge = std::max(worst_charge, ramp.at("error").get<double>());
                     std::string name = full;
-                    if (stage.contains("stage")) name += ", " + stage.at("stage").at("name").get<std::string>() + " stage";
+                    std::string runs = std::to_string(model.at("ngspice_runs").get<int>());
+                    if (stage.contains("stage")) {
+                        name += ", " + stage.at("stage").at("name").get<std::string>() + " stage";
+                        runs = std::to_string(stage.at("ngspice_runs").get<int>()) + " of " + runs;
+                    }
                     model_rows.push_back(
-                        {name, corner, std::to_string(stage.at("ngspice_runs").get<int>()),
+                        {name, corner, runs,
                          std::to_string(stage.at("points_used").get<int>()) + " / " +
                              std::to_string(stage.at("points_failed").get<int>()),
                          std::to_string(stage.at("rounds").size()),
@@ -242,9 +246,11 @@ std::string write_summary(const std::string& build_dir, const std::vector<std::s
     out << "1 Models\n========\n\n"
         << "Each cell's stage is sampled in rounds until the current and capacitances meet their targets in\n"
         << "one batch. A chain of two (buf_8, clkbuf_4) has a row for each stage, sampled on its own with the\n"
-        << "inner net forced, and its ngspice runs include the probe of the whole cell. The dense sweep is placed as the datasheet gives in section 3, and its error is\n"
-        << "given in percent of the switching current, with the least distance of its nodes from a fitted\n"
-        << "point or grid node. The charge ramps measure the capacitances a second time.\n\n"
+        << "inner net forced. Its ngspice runs are given as those of the stage of those of the whole cell, and\n"
+        << "the first stage's include the probe of the whole cell. The dense sweep is placed as the datasheet\n"
+        << "gives in section 3, and its error is given in percent of the switching current, with the least\n"
+        << "distance of its nodes from a fitted point or grid node. The charge ramps measure the capacitances\n"
+        << "a second time.\n\n"
         << list_table({"Cell", "Corner", "ngspice runs", "Points used / failed", "Rounds",
                        "Dense sweep worst (%)", "Within two sd (%)", "Dense sweep clearance (mV)",
                        "Charge ramps worst (%)"},

@@ -171,6 +171,27 @@ TEST(FlowChain, StageViewsForceTheirOwnNets) {
     expect_error([&] { sds::stage_view(plain, arc, true); }, "needs the inner net as a port");
 }
 
+// ==== refinement of a chain ==================================================
+TEST(FlowChain, EachStageIsRefinedAlongItsOwnNodes) {
+    sds::RefineTarget target;
+    target.share = 1.5;
+    target.path = {{0.0, 0.0}};
+    target.states = {{0.1, 0.2, 1.7}, {0.9, 0.6, 0.8}};
+    auto first = sds::stage_targets({target}, true);
+    auto last = sds::stage_targets({target}, false);
+    ASSERT_EQ(first.size(), 1u);
+    EXPECT_EQ(first[0].path, (std::vector<std::pair<double, double>>{{0.1, 1.7}, {0.9, 0.8}}));
+    EXPECT_EQ(last[0].path, (std::vector<std::pair<double, double>>{{1.7, 0.2}, {0.8, 0.6}}));
+    EXPECT_EQ(last[0].share, 1.5);
+
+    auto bare = target;
+    bare.states.clear();
+    expect_error([&] { sds::stage_targets({target, bare}, true); }, "without its states");
+    auto short_row = target;
+    short_row.states[1] = {0.9, 0.6};
+    expect_error([&] { sds::stage_targets({short_row}, false); }, "a state row of 2 voltages");
+}
+
 // ==== the sampled buffer ======================================================
 // The whole chain of hdll buf_8 is sampled here, served from the main job's
 // cache where it has run.

@@ -283,6 +283,7 @@ CoarseRun coarse_inverter(const std::string& name, int rounds) {
     if (arcs.size() != 1) throw sds::Error("inv_2 has " + std::to_string(arcs.size()) + " arcs");
     sds::SamplingOptions options;
     options.max_rounds = rounds;
+    options.dense_refinements = 0;
     sds::ArcSettings settings;
     CoarseRun run;
     run.stage = sds::sample_stage(context, arcs[0], sds::full_ramp_time(settings.slew_min, header, true),
@@ -327,20 +328,24 @@ void expect_refinement_records(const sds::SampledStage& stage, const sds::ArcRes
 
 }  // namespace
 
-TEST(FlowRefine, CoarseInverterPassesAfterOneRound) {
-    auto run = coarse_inverter("refine_once", 5);
+// With four sampling rounds the first build misses, the first refinement
+// round still misses and the second passes. (Five rounds passed at once
+// after the charge tables were integrated from the fits.)
+TEST(FlowRefine, CoarseInverterPassesAfterTwoRounds) {
+    auto run = coarse_inverter("refine_pass", 4);
     const auto& shares = run.arc.worst_shares;
     std::cout << "worst check share of its bound by build:";
     for (double share : shares) std::cout << " " << share;
     std::cout << "\n";
 
-    ASSERT_EQ(shares.size(), 2u);
+    ASSERT_EQ(shares.size(), 3u);
     EXPECT_GT(shares[0], 1.0);
-    EXPECT_LE(shares[1], 1.0);
-    EXPECT_EQ(run.arc.refinement_rounds, 1);
+    EXPECT_GT(shares[1], 1.0);
+    EXPECT_LE(shares[2], 1.0);
+    EXPECT_EQ(run.arc.refinement_rounds, 2);
     EXPECT_FALSE(any_check_missed(run.arc));
-    EXPECT_EQ(sds::arc_json(run.arc).at("refinement_rounds").get<int>(), 1);
-    expect_refinement_records(run.stage, run.arc, 1);
+    EXPECT_EQ(sds::arc_json(run.arc).at("refinement_rounds").get<int>(), 2);
+    expect_refinement_records(run.stage, run.arc, 2);
 }
 
 TEST(FlowRefine, CoarseInverterStopsAfterTwoRounds) {

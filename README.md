@@ -8,8 +8,9 @@ played back by the tool's own evaluator into lumped loads, and NLDM Liberty is d
 OpenSTA and Yosys. Long routes are RC ladders partitioned by the two-section model of the resistor
 paper, with route R and C from the kit's technology LEF, written as ngspice subcircuits and SPEF.
 
-This release characterises inv_2 of both libraries at tt_025C_1v80 and builds the route ladders with
-their AC test. Everything else that the request names stands in `signoff/pending`, a row each, with
+This release characterises inv_2, buf_8 and clkbuf_4 of both libraries at tt_025C_1v80, the two
+buffers as chains of two stages with the inner net as a state, and builds the route ladders with their
+AC test. Everything else that the request names stands in `signoff/pending`, a row each, with
 its reason.
 
 ## 1 Commands
@@ -33,7 +34,8 @@ The main job writes these files.
 | `build/cache/` | reduced ngspice results, keyed by the SHA-256 of the normalised deck, each entry with the SHA-256 of its values and tables |
 | `build/runs/run-XXXXXX/failed-N-LABEL/` | deck, log and tables of a failed ngspice run, kept for inspection (a run folder without failures is removed) |
 
-`sds characterise --lib hdll --corner tt_025C_1v80 --cell inv_2 -j 2` narrows the run. `-j` sets the
+`sds characterise --lib hdll --corner tt_025C_1v80 --cell inv_2 -j 2` narrows the run, whose default
+cells are inv_2, buf_8 and clkbuf_4. `-j` sets the
 number of ngspice runs at once over all libraries and corners of the run (two by default, one thread
 each), and `-p` the number of libraries and corners characterised at once (two by default). An ngspice
 run killed by a signal or ending without its end marker is started again, up to three attempts in all.
@@ -59,6 +61,9 @@ status of `sds characterise` is given below.
 runs the AC test of the ladders against a line of 1000 sections and prints its figures. `signoff run`
 calls it as the bench `ladder`, and `sds ladders --report doc/ladders.rst` writes the short report.
 
+A line for each cell gives its ngspice decks, the operating points fitted over all its stages and its
+wall time.
+
 The Gaussian-process fits of a stage run on threads of their own besides the ngspice runs, one per fit
 and at most seven for each library and corner. The last lines of a run give, for each library and
 corner, the wall time of its phases (fits, grids, tables, checks, confidence, mapping and the wait on
@@ -75,7 +80,8 @@ signed off. While `signoff/pending` holds rows, the verdict is at best `SIGNOFF 
 ## 3 Dependencies
 
 Eigen, toml++, nlohmann-json, CLI11, OpenSSL (SHA-256) and GoogleTest come from Debian packages, which
-`scripts/setup.sh` installs. Device models are those of sky130A libs.tech/combined, and the netlists
+`scripts/setup.sh` installs. The build is for x86-64-v3 (AVX2 and FMA) where the build host runs it,
+else for the baseline x86-64 (CMake option `SDS_ISA`). Device models are those of sky130A libs.tech/combined, and the netlists
 are the kit layouts extracted with capacitance by `signoff extract`.
 
 The method, its measured figures and its limits are given in `doc/datasheet.rst`, and the design
