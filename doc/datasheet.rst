@@ -399,6 +399,49 @@ sources alone, the inversion of the Cholesky factor by halves, moved the hd tabl
 difference below about half a picosecond between such builds is therefore not a change of the method.
 The committed Liberty samples are made by the x86-64-v3 build.
 
+The cost of every cell of the default run is given below, from one cold run of ``sds characterise
+-j 2`` for both libraries on two cores (``taskset -c 6,7``), made on 2026-12-20 with the x86-64-v3
+build. The two libraries share the two ngspice workers, so a cell's wall time includes its waits. The
+whole run took 6 min 57 s, with 272 ngspice runs, 132 s of processor time in ``sds`` and 656 s in its
+child processes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - ngspice decks
+     - Points fitted
+     - Wall time
+   * - hdll inv_2
+     - 35
+     - 649
+     - 62 s
+   * - hdll buf_8
+     - 50
+     - 914
+     - 223 s
+   * - hdll clkbuf_4
+     - 54
+     - 1010
+     - 122 s
+   * - hd inv_2
+     - 31
+     - 553
+     - 46 s
+   * - hd buf_8
+     - 46
+     - 818
+     - 185 s
+   * - hd clkbuf_4
+     - 57
+     - 1023
+     - 148 s
+
+A chain of two costs about one and a half times an inverter in decks, and more in wall time, because
+the stages of its library run one after the other. At about 7 minutes for the whole run, CI
+characterises every built cell from an empty cache and takes no cell from the committed samples. The
+closing lines of ``sds characterise`` give these figures for each cell in every CI run.
+
 6 Route loads
 =============
 
