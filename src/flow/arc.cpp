@@ -238,8 +238,23 @@ void run_confidence(const StageChain& chain, const LibertyHeader& header, ArcRes
                     const ArcSettings& settings) {
     ScopedPhase timer("confidence");
     const SampledStage& stage = chain.stages.back();
-    auto drivers = chain_posterior(chain, settings.posterior_samples, settings.seed);
     const int n = settings.confidence_points;
+    auto slew_at = [&](int i) { return settings.slew_min * std::pow(settings.slew_max / settings.slew_min, double(i) / (n - 1)); };
+    auto load_at = [&](int j) {
+        return settings.load_min * std::pow(arc.max_capacitance / settings.load_min, double(j) / (n - 1));
+    };
+
+    // the draws are taken on the grid nodes that the fitted model's edges visit
+    const DriverStage fitted = chain_driver(chain);
+    std::vector<std::vector<double>> visited;
+    for (int edge = 0; edge < 2; ++edge)
+        for (int i = 0; i < n; ++i)
+            for (int j = 0; j < n; ++j) {
+                auto states = edge_states(fitted, header, stage.vdd, edge == 0, (edge == 0) != arc.spec.negative,
+                                          slew_at(i), load_at(j));
+                visited.insert(visited.end(), states.begin(), states.end());
+            }
+    auto drivers = chain_posterior(chain, settings.posterior_samples, settings.seed, visited);
     for (int edge = 0; edge < 2; ++edge) {
         bool input_rising = edge == 0;
         bool output_rising = input_rising != arc.spec.negative;
@@ -247,8 +262,8 @@ void run_confidence(const StageChain& chain, const LibertyHeader& header, ArcRes
             for (int j = 0; j < n; ++j) {
                 ConfidencePoint point;
                 point.input_rising = input_rising;
-                point.slew = settings.slew_min * std::pow(settings.slew_max / settings.slew_min, double(i) / (n - 1));
-                point.load = settings.load_min * std::pow(arc.max_capacitance / settings.load_min, double(j) / (n - 1));
+                point.slew = slew_at(i);
+                point.load = load_at(j);
                 std::vector<double> delays, slews;
                 for (const auto& driver : drivers) {
                     auto value = evaluate_edge(driver, header, stage.vdd, input_rising, output_rising, point.slew,

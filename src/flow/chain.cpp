@@ -201,11 +201,28 @@ DriverStage chain_driver(const StageChain& chain) {
                          chain.output_held);
 }
 
-std::vector<DriverStage> chain_posterior(const StageChain& chain, int count, unsigned seed) {
-    if (chain.stages.size() == 1) return posterior_drivers(chain.stages[0], count, seed);
-    if (!is_chain(chain)) throw Error("chain: no stage");
-    auto first = posterior_drivers(chain.stages[0], count, seed);
-    auto last = posterior_drivers(chain.stages[1], count, seed + 16);
+std::vector<DriverStage> chain_posterior(const StageChain& chain, int count, unsigned seed,
+                                         const std::vector<std::vector<double>>& states) {
+    if (chain.stages.empty() || chain.stages.size() > 2) throw Error("chain: no stage");
+
+    // each stage's own pair of nodes: (input, output) alone, (input, inner)
+    // and (inner, output) in a chain
+    std::vector<std::vector<long>> nodes(chain.stages.size());
+    if (!states.empty()) {
+        for (size_t s = 0; s < chain.stages.size(); ++s) {
+            std::vector<VoltPair> path;
+            for (const auto& row : states) {
+                if (row.size() != chain.stages.size() + 1)
+                    throw Error("chain posterior: a state row of " + std::to_string(row.size()) + " voltages");
+                if (!is_chain(chain)) path.emplace_back(row[0], row[1]);
+                else path.emplace_back(s == 0 ? row[0] : row[2], s == 0 ? row[2] : row[1]);
+            }
+            nodes[s] = visited_nodes(chain.stages[s], path, posterior_reach);
+        }
+    }
+    if (chain.stages.size() == 1) return posterior_drivers(chain.stages[0], count, seed, nodes[0]);
+    auto first = posterior_drivers(chain.stages[0], count, seed, nodes[0]);
+    auto last = posterior_drivers(chain.stages[1], count, seed + 16, nodes[1]);
     std::vector<DriverStage> drivers;
     for (int s = 0; s < count; ++s)
         drivers.push_back(compose_chain(first[s], last[s], chain.input_charge, chain.output_held));

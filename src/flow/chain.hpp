@@ -70,7 +70,13 @@ DriverStage compose_chain(const DriverStage& first, const DriverStage& last, con
                           double output_held);
 
 DriverStage chain_driver(const StageChain& chain);
-std::vector<DriverStage> chain_posterior(const StageChain& chain, int count, unsigned seed);
+// Posterior draws of the arc's stages. With `states` given (rows of input,
+// output and any inner node that the edges of the fitted model visit), each
+// stage is drawn only at the grid nodes within reach of its own part of
+// them (visited_nodes), else on its whole grid.
+constexpr int posterior_reach = 3;
+std::vector<DriverStage> chain_posterior(const StageChain& chain, int count, unsigned seed,
+                                         const std::vector<std::vector<double>>& states = {});
 
 // Full swings of the inner net in a transistor run against the composed
 // stage's inner-net charge (inner_charge_cases), into chain.inner_checks.

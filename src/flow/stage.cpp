@@ -1199,33 +1199,92 @@ DriverStage driver_from(const SampledStage& stage) {
     return driver;
 }
 
-std::vector<DriverStage> posterior_drivers(const SampledStage& stage, int count, unsigned seed) {
-    Eigen::MatrixXd grid = grid_inputs(stage.input_axis.count);
+std::vector<long> visited_nodes(const SampledStage& stage, const std::vector<VoltPair>& path, int reach) {
+    const Axis& in = stage.input_axis;
+    const Axis& out = stage.output_axis;
+    if (reach < 1) throw Error(stage_label(stage) + ": visited nodes need a reach of at least one node");
+    std::vector<char> taken(static_cast<size_t>(in.count) * out.count, 0);
+    std::vector<long> nodes;
+    auto cell_of = [](const Axis& axis, double position) {
+        return std::min(axis.count - 2, static_cast<int>(std::floor(position)));
+    };
+    auto visit = [&](double ui, double uo) {
+        const int i = cell_of(in, ui), j = cell_of(out, uo);
+        for (int a = std::max(0, i - reach + 1); a <= std::min(in.count - 1, i + reach); ++a)
+            for (int b = std::max(0, j - reach + 1); b <= std::min(out.count - 1, j + reach); ++b) {
+                const long flat = static_cast<long>(a) * out.count + b;
+                if (!taken[flat]) nodes.push_back(flat);
+                taken[flat] = 1;
+            }
+    };
+    double previous_i = 0.0, previous_o = 0.0;
+    for (size_t k = 0; k < path.size(); ++k) {
+        const auto [vi, vo] = path[k];
+        if (!std::isfinite(vi) || !std::isfinite(vo)) throw Error(stage_label(stage) + ": a path point that is not a number");
+        const double ui = (vi - in.min) / in.step(), uo = (vo - out.min) / out.step();
+        const double slack = 1e-12 * (in.count + out.count);
+        if (ui < -slack || ui > in.count - 1 + slack || uo < -slack || uo > out.count - 1 + slack)
+            throw Error(stage_label(stage) + ": path point (" + format_number(vi) + ", " + format_number(vo) +
+                        ") V is off the grid");
+        const double clamped_i = std::clamp(ui, 0.0, in.count - 1.0), clamped_o = std::clamp(uo, 0.0, out.count - 1.0);
+        if (k == 0) {
+            previous_i = clamped_i;
+            previous_o = clamped_o;
+        }
+        const double reach_along = std::max(std::abs(clamped_i - previous_i), std::abs(clamped_o - previous_o));
+        const int pieces = std::max(1, static_cast<int>(std::ceil(reach_along / 0.5)));
+        for (int p = 1; p <= pieces; ++p)
+            visit(previous_i + (clamped_i - previous_i) * p / pieces, previous_o + (clamped_o - previous_o) * p / pieces);
+        previous_i = clamped_i;
+        previous_o = clamped_o;
+    }
+    return nodes;
+}
+
+std::vector<DriverStage> posterior_drivers(const SampledStage& stage, int count, unsigned seed,
+                                           const std::vector<long>& nodes) {
+    if (stage.input_axis.count != stage.output_axis.count)
+        throw Error(stage_label(stage) + ": posterior draws on axes of " + std::to_string(stage.input_axis.count) +
+                    " and " + std::to_string(stage.output_axis.count) + " nodes");
+    const Eigen::MatrixXd grid = grid_inputs(stage.input_axis.count);
+    std::vector<long> rows = nodes;
+    if (rows.empty())
+        for (long r = 0; r < grid.rows(); ++r) rows.push_back(r);
+    Eigen::MatrixXd at(rows.size(), 2);
+    for (size_t r = 0; r < rows.size(); ++r) {
+        if (rows[r] < 0 || rows[r] >= grid.rows()) throw Error(stage_label(stage) + ": a drawn node off the grid");
+        at.row(r) = grid.row(rows[r]);
+    }
+
     Eigen::MatrixXd current, c_oo, c_oi;
     Eigen::VectorXd mean_current, mean_oo, mean_oi;
     run_together({[&] {
-                      current = stage.current_gp.sample(grid, count, seed);
-                      stage.current_gp.predict(grid, mean_current);
+                      current = stage.current_gp.sample(at, count, seed);
+                      stage.current_gp.predict(at, mean_current);
                   },
                   [&] {
-                      c_oo = stage.c_oo_gp.sample(grid, count, seed + 1);
-                      stage.c_oo_gp.predict(grid, mean_oo);
+                      c_oo = stage.c_oo_gp.sample(at, count, seed + 1);
+                      stage.c_oo_gp.predict(at, mean_oo);
                   },
                   [&] {
-                      c_oi = stage.c_oi_gp.sample(grid, count, seed + 2);
-                      stage.c_oi_gp.predict(grid, mean_oi);
+                      c_oi = stage.c_oi_gp.sample(at, count, seed + 2);
+                      stage.c_oi_gp.predict(at, mean_oi);
                   }});
 
-    // draws scaled about the mean by the calibration factors
+    // deviations scaled by the calibration factors, on the fitted stage
     std::vector<DriverStage> drivers;
     for (int s = 0; s < count; ++s) {
+        Eigen::VectorXd i = Eigen::VectorXd::Zero(grid.rows()), oo = i, oi = i;
+        for (size_t r = 0; r < rows.size(); ++r) {
+            i(rows[r]) = stage.current_calibration * (current(r, s) - mean_current(r));
+            oo(rows[r]) = stage.c_oo_calibration * (c_oo(r, s) - mean_oo(r));
+            oi(rows[r]) = stage.c_oi_calibration * (c_oi(r, s) - mean_oi(r));
+        }
+        GridTable charge_shift = integrate_charge(grid_table(stage, oo, "c_oo"), grid_table(stage, oi, "c_oi"));
         DriverStage driver;
         driver.axis_names = {"v_" + stage.arc.pin, "v_out"};
-        Eigen::VectorXd i = mean_current + stage.current_calibration * (current.col(s) - mean_current);
-        Eigen::VectorXd oo = mean_oo + stage.c_oo_calibration * (c_oo.col(s) - mean_oo);
-        Eigen::VectorXd oi = mean_oi + stage.c_oi_calibration * (c_oi.col(s) - mean_oi);
-        driver.current = {grid_table(stage, i, "current")};
-        driver.charge = {integrate_charge(grid_table(stage, oo, "c_oo"), grid_table(stage, oi, "c_oi"))};
+        driver.current = {grid_table(stage, stage.current.values() + i, "current")};
+        driver.charge = {grid_table(stage, stage.charge.values() + charge_shift.values(), "charge")};
         drivers.push_back(driver);
     }
     return drivers;

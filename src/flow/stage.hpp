@@ -273,8 +273,19 @@ SampledStage sample_stage_on(const CellContext& context, const ArcSpec& arc, con
 // The evaluator's stage: current and charge tables of the output.
 DriverStage driver_from(const SampledStage& stage);
 
-// The same from posterior draws of the current and capacitance fits.
-std::vector<DriverStage> posterior_drivers(const SampledStage& stage, int count, unsigned seed);
+// Flat indices (input node times the output count plus the output node) of
+// the grid nodes within `reach` nodes of the cell of every point of a path,
+// in order and once each. Between two points of the path the line is
+// followed in steps of at most half a grid step. A point off the grid or not
+// a number throws.
+std::vector<long> visited_nodes(const SampledStage& stage, const std::vector<VoltPair>& path, int reach);
+
+// The same from posterior draws of the current and capacitance fits, each
+// draw the fitted stage plus the drawn deviation from the fits' mean. With
+// `nodes` given, the deviation is drawn jointly at those grid nodes only and
+// is zero elsewhere, so no factor of the whole grid's covariance is needed.
+std::vector<DriverStage> posterior_drivers(const SampledStage& stage, int count, unsigned seed,
+                                           const std::vector<long>& nodes = {});
 
 nlohmann::json stage_json(const SampledStage& stage);
 
