@@ -195,7 +195,11 @@ errors. The model file counts the refinement rounds among the stage's rounds and
 transients that each was placed around.
 
 The reported confidence of a delay or slew is the spread over 8 posterior draws of the fits at 4 by 4
-table points, combined with the residual of the nearest check transient.
+table points, combined with the residual of the nearest check transient. The fitted model is first
+played at the same points, and the draws are taken jointly only at the grid nodes within three nodes
+of every grid cell that its edges visit. Each draw is the fitted stage plus the drawn deviation from
+the fits' mean, so the draws do not move where no edge goes and no factor of the whole grid's
+covariance is formed.
 
 4 Evaluator and tables
 ======================

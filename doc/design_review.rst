@@ -250,7 +250,8 @@ on the kit's schematic netlists.
      - medium
      - Two ramps added, from each rail to the end of the output axis with the opposite device on. On
        inv_2 they read 1.1 to 1.8%, the largest of the six paths, because the grid's cubic interpolation
-       spreads the step over the first interval past the rail.
+       spreads the step over the first interval past the rail. The charge tables are now integrated
+       from the fits interval by interval (section 10, C-1).
      - Charge ramps of every stage, within 2%.
    * - N6
      - The plan's CI budget grows to about 102 core-minutes for all cells with 16 rounds, 24-point
@@ -268,8 +269,11 @@ on the kit's schematic netlists.
    * - N8
      - Joint posterior draws over a three-axis grid need a 68921 by 68921 Cholesky factor.
      - low
-     - Not built yet. Three-axis stages must draw samples pathwise or on the visited stencils only.
-     - ``nand2_4`` pending row.
+     - The draws are taken jointly only at the grid nodes within three nodes of every cell that the
+       fitted model's edges at the confidence points visit, as deviations from the fits' mean added
+       to the fitted tables. Built for the two-axis stages of this release, where it took the
+       confidence phase from 6.6 s to 4.5 s per library; three-axis stages are not built yet.
+     - ``FlowDraws.*``; ``nand2_4`` pending row for three axes.
 
 5 Route ladders
 ===============
