@@ -17,15 +17,6 @@ namespace sds {
 namespace {
 
 // ==== deck pieces =============================================================
-std::map<std::string, std::string> case_nets(const CellContext& context, const ArcSpec& arc, const std::string& tag) {
-    std::map<std::string, std::string> nets;
-    for (const auto& [pin, level] : arc.side) nets[pin] = level ? "vdd" : "0";
-    nets[arc.pin] = "a" + tag;
-    nets[context.structure.outputs.front()] = "y" + tag;
-    nets[context.structure.inner_net] = "n" + tag;
-    return nets;
-}
-
 double sweep_step(const InnerChargeCase& path) { return (path.to - path.from) / (inner_charge_sweep_points - 1); }
 
 void check_case(const InnerChargeCase& path) {
@@ -92,13 +83,7 @@ Job inner_charge_job(const CellContext& inner_port_context, const ArcSpec& arc,
         throw Error(context.cell + ": inner-net charge deck needs a positive ramp and a tail of zero or more");
     for (const auto& path : cases) check_case(path);
 
-    const double start = 10e-12;
-    auto values = deck_values(context);
-    values["start"] = format_number(start);
-    values["end"] = format_number(start + ramp);
-    values["integrate_to"] = format_number(start + ramp + tail);
-    values["step"] = format_number(ramp / 400);
-    values["stop"] = format_number(start + ramp + tail + 1e-12);
+    auto values = ramp_deck_values(context, ramp, tail);
 
     TemplateBlocks blocks;
     std::vector<std::string> tables;
@@ -114,7 +99,7 @@ Job inner_charge_job(const CellContext& inner_port_context, const ArcSpec& arc,
                         {"to", format_number(path.to)},
                         {"sweep_to", format_number(path.to + 0.5 * step)},
                         {"sweep_step", format_number(step)},
-                        {"instance", instance_line(context, "c" + tag, case_nets(context, arc, tag))}};
+                        {"instance", instance_line(context, "c" + tag, copy_nets(context, arc, tag))}};
         blocks["cases"].push_back(entry);
         tables.push_back("inner" + tag + ".txt");
     }

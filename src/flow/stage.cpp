@@ -17,10 +17,6 @@
 
 namespace sds {
 
-namespace {
-
-constexpr double two_pi = 6.283185307179586;
-
 // ==== deck pieces =============================================================
 // Side inputs sit at their rails; the arc's pin and the output are forced.
 std::map<std::string, std::string> copy_nets(const CellContext& context, const ArcSpec& arc,
@@ -40,6 +36,21 @@ std::map<std::string, std::string> copy_nets(const CellContext& context, const A
     if (!inner.empty() && std::find(ports.begin(), ports.end(), inner) != ports.end()) nets[inner] = "n" + tag;
     return nets;
 }
+
+std::map<std::string, std::string> ramp_deck_values(const CellContext& context, double ramp, double tail) {
+    const double start = 10e-12;
+    auto values = deck_values(context);
+    values["start"] = format_number(start);
+    values["end"] = format_number(start + ramp);
+    values["integrate_to"] = format_number(start + ramp + tail);
+    values["step"] = format_number(ramp / 400);
+    values["stop"] = format_number(start + ramp + tail + 1e-12);
+    return values;
+}
+
+namespace {
+
+constexpr double two_pi = 6.283185307179586;
 
 // ==== probe ===================================================================
 // Output extremes, and those of the inner net when the cell has the port.
@@ -289,13 +300,7 @@ void check_charge_result(const JobResult& result, size_t paths) {
 
 Job charge_job(const CellContext& context, const SampledStage& stage, const SamplingOptions& options) {
     const auto paths = ramp_paths(stage);
-    const double start = 10e-12, ramp = options.charge_ramp, tail = options.charge_tail;
-    auto values = deck_values(context);
-    values["start"] = format_number(start);
-    values["end"] = format_number(start + ramp);
-    values["integrate_to"] = format_number(start + ramp + tail);
-    values["step"] = format_number(ramp / 400);
-    values["stop"] = format_number(start + ramp + tail + 1e-12);
+    auto values = ramp_deck_values(context, options.charge_ramp, options.charge_tail);
 
     // the moving node picks the source lines and the swept source
     TemplateBlocks blocks;

@@ -139,6 +139,16 @@ struct SampledStage {
 };
 
 // ==== pieces ==================================================================
+// Nets of one copy of the cell in a deck: side inputs at their rails, the
+// arc's pin on aTAG and the output on yTAG (or the nets of the context's
+// stage view), and the inner net on nTAG where it is a port.
+std::map<std::string, std::string> copy_nets(const CellContext& context, const ArcSpec& arc, const std::string& tag);
+
+// Placeholders of a charge ramp deck: deck_values with start, end,
+// integrate_to, step and stop for a ramp of `ramp` s from 10 ps and `tail`
+// s of integration after it.
+std::map<std::string, std::string> ramp_deck_values(const CellContext& context, double ramp, double tail);
+
 // Charge on the stage's grid from two capacitance fits: `across` (dQ/dvi)
 // along the input axis at the lowest output node, then `along` (dQ/dvo) along
 // the output axis. Every grid interval is integrated by four-point
