@@ -153,6 +153,7 @@ std::string write_summary(const std::string& build_dir, const std::vector<std::s
 
     // ==== models ==============================================================
     std::vector<std::vector<std::string>> model_rows, check_rows, confidence_rows, signoff_rows, leakage_table;
+    std::vector<std::vector<std::string>> chain_rows;
     std::map<std::string, json> models;  // key cell base name + corner + library short name
     for (const auto& library_name : libraries) {
         Library library = find_library(library_name);
@@ -167,6 +168,17 @@ std::string write_summary(const std::string& build_dir, const std::vector<std::s
                 models[cell + "/" + corner + "/" + library.short_name] = model;
                 leakage_rows(model, full, read_kit_leakage(kit_text, full), leakage_table);
                 const json& arc = model.at("arcs").at(0);
+                if (model.contains("chain")) {
+                    const json& chain = model.at("chain");
+                    double worst = -1.0;
+                    for (const auto& check : chain.at("inner_charge_checks"))
+                        worst = std::max(worst, check.at("error").get<double>());
+                    if (worst < 0) throw Error(full + ": a chain without inner-net charge checks");
+                    chain_rows.push_back({full, chain.at("inner_net").get<std::string>(),
+                                          std::to_string(chain.at("inner_charge_checks").size()),
+                                          format_fixed(100 * worst, 3),
+                                          format_fixed(100 * chain.at("self_term_spread_of_largest").get<double>(), 1)});
+                }
                 for (const json& stage : model.at("stages")) {
                     double worst_charge = 0.0;
                     for (const auto& ramp : stage.at("charge_ramps"))
@@ -255,6 +267,13 @@ std::string write_summary(const std::string& build_dir, const std::vector<std::s
                        "Dense sweep worst (%)", "Within two sd (%)", "Dense sweep clearance (mV)",
                        "Charge ramps worst (%)"},
                       model_rows);
+    if (!chain_rows.empty())
+        out << "The inner net of a chain is checked against a transistor run of the whole cell: full swings of\n"
+            << "the forced inner net, both ways, at held input and output values other than those of the\n"
+            << "sampling. The spread of the self term is the largest difference of the inner net's capacitance\n"
+            << "as the two stages' sweeps see it at the held values, over the larger.\n\n"
+            << list_table({"Cell", "Inner net", "Swings", "Inner-net charge worst (%)", "Self term spread (%)"},
+                          chain_rows);
     const ArcSettings arc_settings;
     out << "2 Arcs\n======\n\n"
         << "The check transients are transistor runs at points of slew and load that the fit never saw,\n"

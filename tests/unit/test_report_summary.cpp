@@ -108,6 +108,26 @@ TEST(ReportSummary, WorstChargeRampIsTheLarger) {
     EXPECT_NE(text.find("     - 1.10\n"), std::string::npos) << text;
 }
 
+// A chain's row gives the larger of two inner-net charge errors, in both
+// orders; a chain without its checks fails.
+TEST(ReportSummary, ChainGivesItsWorstInnerChargeInBothOrders) {
+    std::string build = make_build("chain");
+    for (const auto& errors : {std::make_pair(0.0002, 0.0011), std::make_pair(0.0011, 0.0002)}) {
+        json model = made_up_model(0.75);
+        model["chain"] = {{"inner_net", "ab"},
+                          {"self_term_spread_of_largest", 0.023},
+                          {"inner_charge_checks", json::array({{{"error", errors.first}}, {{"error", errors.second}}})}};
+        std::ofstream(model_path(build)) << model.dump();
+        std::string text = sds::summary_report(build, {"hdll"}, {"tt_025C_1v80"}, {"inv_2"});
+        EXPECT_NE(text.find("     - ab\n     - 2\n     - 0.110\n     - 2.3\n"), std::string::npos) << text;
+    }
+    json model = made_up_model(0.75);
+    model["chain"] = {{"inner_net", "ab"}, {"self_term_spread_of_largest", 0.023},
+                      {"inner_charge_checks", json::array()}};
+    std::ofstream(model_path(build)) << model.dump();
+    EXPECT_THROW(sds::summary_report(build, {"hdll"}, {"tt_025C_1v80"}, {"inv_2"}), sds::Error);
+}
+
 TEST(ReportSummary, DenseClearanceInMillivolts) {
     std::string build = make_build("clearance");
     std::string text = sds::summary_report(build, {"hdll"}, {"tt_025C_1v80"}, {"inv_2"});
