@@ -369,6 +369,13 @@ TEST(SurrogateSurfaces, PointOnAPlaneTakesThePositiveSide) {
     EXPECT_EQ(split.piece(on - 2e-9 * normal), 1);
     EXPECT_EQ(split.piece(on + 2e-9 * normal), 0);
     EXPECT_THROW(split.piece(Eigen::RowVector3d(0.4, std::nan(""), 0.5)), sds::Error);
+
+    // the slack is a distance, whatever the length of the weights
+    auto long_plane = diagonal_plane();
+    long_plane[0].weights *= 1000.0;
+    sds::SurfaceSplitFit scaled(long_plane, 3);
+    EXPECT_EQ(scaled.piece(on - 0.5e-9 * normal), 0);
+    EXPECT_EQ(scaled.piece(on - 2e-9 * normal), 1);
     EXPECT_THROW(split.piece(Eigen::RowVector2d(0.4, 0.5)), sds::Error);
 
     // the fitted value on the plane is that of the positive piece
