@@ -3,6 +3,8 @@
 // ------------------------------------------------------------------------------
 #include "flow/context.hpp"
 
+#include <algorithm>
+#include <cctype>
 #include <cstdio>
 #include <filesystem>
 
@@ -45,6 +47,36 @@ CellContext with_inner_port(const CellContext& context) {
     ports.push_back(inner);
     if (copy.netlist.ports != ports || copy.netlist.transistors.size() != context.netlist.transistors.size())
         throw Error(copy.netlist_path + " does not read back as " + context.cell + " with the port " + inner);
+    return copy;
+}
+
+CellContext with_ports(const CellContext& context, const std::vector<std::string>& nets) {
+    if (nets.empty()) throw Error(context.cell + ": no net to add as a port");
+    std::string text = read_text_file(context.netlist_path);
+    std::string suffix;
+    for (const auto& net : nets) {
+        bool plain = !net.empty() && std::all_of(net.begin(), net.end(), [](unsigned char c) {
+            return std::isalnum(c) || c == '_';
+        });
+        if (!plain) throw Error(context.cell + ": the net '" + net + "' cannot name the netlist copy");
+        text = add_subckt_port(text, context.cell, net);
+        suffix += "-" + net;
+    }
+
+    // An unchanged copy is left alone to keep its time stamp for the deck
+    // digests.
+    namespace fs = std::filesystem;
+    CellContext copy = context;
+    copy.netlist_path =
+        (fs::path(context.netlist_path).parent_path() / (context.cell + ".ports" + suffix + ".spice")).string();
+    if (!fs::is_regular_file(copy.netlist_path) || read_text_file(copy.netlist_path) != text)
+        write_file_atomic(copy.netlist_path, text);
+
+    copy.netlist = read_netlist(read_text_file(copy.netlist_path), context.cell);
+    auto ports = context.netlist.ports;
+    ports.insert(ports.end(), nets.begin(), nets.end());
+    if (copy.netlist.ports != ports || copy.netlist.transistors.size() != context.netlist.transistors.size())
+        throw Error(copy.netlist_path + " does not read back as " + context.cell + " with the added ports");
     return copy;
 }
 

@@ -45,6 +45,13 @@ CellContext load_cell(const Library& library, const Corner& corner, const std::s
 // kept as analysed. A cell of one stage throws.
 CellContext with_inner_port(const CellContext& context);
 
+// The cell with the given inner nets as its last subcircuit ports, in
+// order, read from a copy written beside the netlist as
+// CELL.ports-NET-NET.spice. The structure is kept as analysed. An empty
+// list, a net that is a port already or that no element uses, and a net
+// whose name holds anything but letters, digits and underscores throw.
+CellContext with_ports(const CellContext& context, const std::vector<std::string>& nets);
+
 // Placeholders common to every deck: cell, corner, models, temp, netlist, vdd.
 std::map<std::string, std::string> deck_values(const CellContext& context);
 

@@ -1,0 +1,96 @@
+// ------------------------------------------------------------------------------
+// stack.hpp    stage nodes with every stack node forced
+// ------------------------------------------------------------------------------
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include <Eigen/Dense>
+
+#include "flow/context.hpp"
+#include "flow/logic.hpp"
+#include "flow/stage.hpp"
+#include "model/grid.hpp"
+#include "spice/pool.hpp"
+
+namespace sds {
+
+// ==== nodes of a stage ========================================================
+// Nets of the stage read by the arc's pin, in axis order: the pin, the
+// output, then the stage's stack nodes. A chain of two, and a pin that the
+// stage does not read, throw.
+std::vector<std::string> stage_nets(const CellContext& context, const ArcSpec& arc);
+
+// ==== probe ===================================================================
+struct NetExtremes {
+    std::string net;
+    double low = 0.0, high = 0.0;  // V over both edges, the rails included
+    Axis axis;
+};
+
+struct StageProbe {
+    std::vector<NetExtremes> nets;  // the output first, then the stack nodes
+};
+
+// Transient of both edges of the arc's pin over `ramp` into `load` on the
+// output, side inputs at their levels. Every net of `watched` must be a port
+// of the context (with_ports), and watched net m of edge k is measured as
+// wM_highK and wM_lowK.
+Job stage_probe_job(const CellContext& context, const ArcSpec& arc, const std::vector<std::string>& watched,
+                    double ramp, double load);
+
+// Extremes of every watched net and its axis, probed_axis with the options'
+// margin and grid nodes. A missing measurement or one that is not a number
+// throws.
+StageProbe read_stage_probe(const std::map<std::string, double>& values, const std::vector<std::string>& watched,
+                            double vdd, const SamplingOptions& options);
+
+// Probe of the arc's stage at the fastest ramp and the smallest load,
+// watching the output and every stack node through with_ports.
+StageProbe probe_stage(const CellContext& context, const ArcSpec& arc, double fastest_ramp, double smallest_load,
+                       const SamplingOptions& options, JobPool& pool, int& runs);
+
+// ==== operating points ========================================================
+// One operating point of a stage of D nodes with every node forced.
+struct NodePoint {
+    std::vector<double> volts;     // V, in node order
+    bool ok = false;
+    std::string error;
+    std::vector<double> currents;  // A, cell into each state node (node 1 on)
+    Eigen::MatrixXd capacitance;   // F, D by D, C(j, k) = dQj/dVk at the high frequency
+    double frequency_spread = 0.0; // low against high, of the largest entry
+};
+
+// Largest difference of any entry at the two frequencies, over the largest
+// high-frequency entry. Matrices of other shapes, a value that is not a
+// number and a high matrix of zeros throw.
+double matrix_spread(const Eigen::MatrixXd& low, const Eigen::MatrixXd& high);
+
+// Operating points with every node forced. Each row of `volts` is one copy
+// with nets[k] at volts[k]. The deck prints the DC current of every state
+// node and excites each node alone at both frequencies. The context must
+// carry the stack nets as ports (with_ports). Fewer than two nets, a net
+// that is no port or is a side pin, a row of the wrong length and a value
+// that is not a number throw.
+Job node_points_job(const CellContext& context, const ArcSpec& arc, const std::vector<std::string>& nets,
+                    const std::vector<std::vector<double>>& volts, const std::string& label,
+                    const SamplingOptions& options);
+
+// Points of one node_points_job run. A failed run gives every point
+// ok = false with its reason, and so does a point whose frequency spread is
+// past options.frequency_limit. A lost run, a missing or garbled table and a
+// missing current throw.
+std::vector<NodePoint> read_node_points(const Job& job, const JobResult& result,
+                                        const std::vector<std::vector<double>>& volts, size_t nodes,
+                                        const SamplingOptions& options);
+
+// The points in decks of at most options.points_per_deck copies, submitted
+// together.
+std::vector<NodePoint> measure_node_points(const CellContext& context, const ArcSpec& arc,
+                                           const std::vector<std::string>& nets,
+                                           const std::vector<std::vector<double>>& volts, const std::string& label,
+                                           const SamplingOptions& options, JobPool& pool, int& runs);
+
+}  // namespace sds
