@@ -344,6 +344,17 @@ TEST(FlowStack, NodeDeckRejectsWrongCountsAndNets) {
                  "held at a rail");
     expect_error([&] { sds::node_points_job(ported, arc, nets, {{0.9, not_a_number, 0.1}}, "x", options); },
                  "not a number");
+
+    // the pool is never reached
+    flow_case::Scratch pool_scratch("flow_stack_node_pool");
+    sds::JobPool pool(pool_scratch.work(), flow_case::shared_cache());
+    sds::SamplingOptions no_copies;
+    no_copies.points_per_deck = 0;
+    int runs = 0;
+    expect_error([&] { sds::measure_node_points(ported, arc, nets, {{0.9, 0.3, 0.1}}, "x", no_copies, pool, runs); },
+                 "at least one point per deck");
+    expect_error([&] { sds::measure_node_points(ported, arc, nets, {}, "x", options, pool, runs); }, "without a point");
+    EXPECT_EQ(runs, 0);
 }
 
 // ==== operating point tables ==================================================
@@ -590,17 +601,25 @@ TEST(FlowStack, TwoNodesMatchTheOpacDeck) {
 TEST(FlowStack, AddedOutputCapacitorRaisesCyy) {
     flow_case::Scratch scratch("flow_stack_added");
     sds::JobPool pool(scratch.work(), flow_case::shared_cache());
-    const sds::SamplingOptions options;
     const std::vector<std::string> nets = {"A", "Y", "snda"};
     const std::vector<std::vector<double>> volts = {{0.0, 0.0, 0.0}, {0.9, 0.6, 0.2}, {0.0, 1.5, 1.3}};
-    int runs = 0;
     auto base_context = sds::with_ports(nand_copy(scratch.path() + "/base", "hdll"), {"snda"});
     auto added_context =
         sds::with_ports(nand_copy(scratch.path() + "/added", "hdll", {"Cadded Y VGND 1e-15"}), {"snda"});
+
+    // two decks for each netlist, read back in point order
+    sds::SamplingOptions options;
+    options.points_per_deck = 2;
+    int runs = 0;
     auto base = sds::measure_node_points(base_context, nand_arc("A"), nets, volts, "base", options, pool, runs);
     auto added = sds::measure_node_points(added_context, nand_arc("A"), nets, volts, "added", options, pool, runs);
+    EXPECT_EQ(runs, 4);
+    ASSERT_EQ(base.size(), volts.size());
+    ASSERT_EQ(added.size(), volts.size());
     for (size_t k = 0; k < volts.size(); ++k) {
         SCOPED_TRACE(k);
+        EXPECT_EQ(base[k].volts, volts[k]);
+        EXPECT_EQ(added[k].volts, volts[k]);
         ASSERT_TRUE(base[k].ok) << base[k].error;
         ASSERT_TRUE(added[k].ok) << added[k].error;
         const Eigen::MatrixXd change = added[k].capacitance - base[k].capacitance;
