@@ -72,9 +72,11 @@ covers it. Where the part is not built yet, the row names its entry in ``signoff
    * - R14
      - An unforced stack node makes the 1 MHz capacitance 40 to 66% above the 1 GHz value.
      - high
-     - Every operating point is analysed at 1 MHz and 1 GHz and fails above 1% difference.
-     - Unit test with a hidden RC node on inv_2; stack nodes themselves are pending
-       (``nand2_4``, ``o21ai_2``, ``a21oi_1`` rows).
+     - Every operating point is analysed at 1 MHz and 1 GHz and fails above 1% difference. The deck
+       that forces every node of a stage is built: on arc B of hdll nand2_4 four points near the
+       output differ by 38.7 to 47.7% with the stack node free and by at most 1.8e-4% with it forced.
+     - Unit test with a hidden RC node on inv_2; ``FlowStack.ForcedStackNodePassesTheFrequencyCheck``;
+       the three-axis stages are pending (``nand2_4``, ``o21ai_2``, ``a21oi_1`` rows).
    * - R15
      - The inner net's self-capacitance of buf_8 was counted twice in the stage chain.
      - high
@@ -222,16 +224,24 @@ on the kit's schematic netlists.
      - A stack-node axis from rail to rail is too narrow: a 10 ps edge drives the nand2_4 stack node of
        hdll at tt to -0.298 V, and of hdll at ff to 2.016 V against 1.95 V.
      - high
-     - Not built yet. The probe must run on every state node, on both edges and every side state, and
-       set each axis from its own extremes with 0.1 vdd to spare.
-     - ``nand2_4``, ``o21ai_2`` and ``a21oi_1`` pending rows.
+     - The probe of a stage runs on every stack node through a copy of the netlist with the stack nets
+       as ports, on both edges of each arc, and sets each axis from its own extremes with 0.1 vdd to
+       spare. On hdll nand2_4 at tt with a 12.5 ps ramp into 0.5 fF the stack node reached -0.140 V
+       on arc A and -0.257 V on arc B, not the -0.298 V above; ff was not run. The three-axis stage
+       that uses these axes is not built yet.
+     - ``FlowStack.ProbeOfTheStackNodeOnBothArcs``, ``ProbeAxisJustInsideAndJustPastTheRails``;
+       ``nand2_4``, ``o21ai_2`` and ``a21oi_1`` pending rows.
    * - N2
      - In nand2_4 the capacitances also step where the stack node crosses the output and 0 V (about
        0.9 fF, nine times the capacitance target).
      - high
-     - Not built yet. Split surfaces are to be taken from the netlist, wherever a channel's drain-source
-       voltage changes sign.
-     - ``nand2_4``, ``o21ai_2`` and ``a21oi_1`` pending rows.
+     - The split planes are taken from the stage's devices, one where each channel's drain-source
+       voltage changes sign: the two output rails for inv_2, and Y = VPWR, stack = VGND and
+       Y = stack for both arcs of nand2_4. A Gaussian process is fitted to each piece between them,
+       and on the rail planes alone it equals the split fit of the two-axis stages bit for bit. The
+       three-axis stage that uses them is not built yet.
+     - ``SurrogateSurfaces.NandTwoHasSupplyOutputAndStackPlanes``, ``RailPlanesMatchSplitFit``,
+       ``DiagonalStepIsKept``; ``nand2_4``, ``o21ai_2`` and ``a21oi_1`` pending rows.
    * - N3
      - o21ai_2 and a21oi_1 need four axes; 41 nodes each give 2.8 million nodes a table.
      - high

@@ -15,7 +15,6 @@ namespace sds {
 
 namespace {
 
-constexpr double two_pi = 6.283185307179586;
 
 // ==== deck pieces =============================================================
 bool is_port(const CellContext& context, const std::string& net) {
@@ -289,8 +288,9 @@ std::vector<NodePoint> read_node_points(const Job& job, const JobResult& result,
             const auto& low_row = result.tables.at(table_name(excited, false)).front();
             const auto& high_row = result.tables.at(table_name(excited, true)).front();
             for (size_t j = 0; j < nodes; ++j) {
-                low(j, excited) = -low_row[imaginary(k, j)] / (two_pi * options.frequency_low);
-                point.capacitance(j, excited) = -high_row[imaginary(k, j)] / (two_pi * options.frequency_high);
+                low(j, excited) = capacitance_from_current(low_row[imaginary(k, j)], options.frequency_low);
+                point.capacitance(j, excited) =
+                    capacitance_from_current(high_row[imaginary(k, j)], options.frequency_high);
             }
         }
         try {
@@ -299,9 +299,7 @@ std::vector<NodePoint> read_node_points(const Job& job, const JobResult& result,
             throw Error(job.label + ": point " + std::to_string(k) + ": " + problem.what());
         }
         if (point.frequency_spread > options.frequency_limit) {
-            point.error = "capacitances at " + format_number(options.frequency_low) + " and " +
-                          format_number(options.frequency_high) + " Hz differ by " +
-                          format_number(100 * point.frequency_spread) + "% (a node is hidden)";
+            point.error = hidden_node_error(options, point.frequency_spread);
             continue;
         }
         point.ok = true;

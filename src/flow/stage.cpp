@@ -481,6 +481,16 @@ ChainProbe probe_chain(const CellContext& context, const ArcSpec& arc, double fa
     return probe;
 }
 
+double capacitance_from_current(double imaginary, double frequency) {
+    if (!std::isfinite(imaginary) || !(frequency > 0)) throw Error("capacitance from a current that is not a number");
+    return -imaginary / (two_pi * frequency);
+}
+
+std::string hidden_node_error(const SamplingOptions& options, double spread) {
+    return "capacitances at " + format_number(options.frequency_low) + " and " + format_number(options.frequency_high) +
+           " Hz differ by " + format_number(100 * spread) + "% (a node is hidden)";
+}
+
 double frequency_spread(const double low[4], const double high[4]) {
     double largest = 0.0, spread = 0.0;
     for (int e = 0; e < 4; ++e) {
@@ -709,7 +719,7 @@ std::vector<OperatingPoint> read_opac(const Job& job, const JobResult& result, c
             throw Error(job.label + ": " + problem.what());
         }
         size_t column = static_cast<size_t>(3 * (2 * k + vector) + 2);
-        return -result.tables.at(table)[0][column] / (two_pi * frequency);
+        return capacitance_from_current(result.tables.at(table)[0][column], frequency);
     };
     for (int k = 0; k < count; ++k) {
         auto& point = points[k];
@@ -730,9 +740,7 @@ std::vector<OperatingPoint> read_opac(const Job& job, const JobResult& result, c
         double high[4] = {point.c_oi, point.c_ii, point.c_oo, point.c_io};
         point.frequency_spread = frequency_spread(low, high);
         if (point.frequency_spread > options.frequency_limit) {
-            point.error = "capacitances at " + format_number(options.frequency_low) + " and " +
-                          format_number(options.frequency_high) + " Hz differ by " +
-                          format_number(100 * point.frequency_spread) + "% (a node is hidden)";
+            point.error = hidden_node_error(options, point.frequency_spread);
             continue;
         }
         point.ok = true;

@@ -183,6 +183,14 @@ struct ChainProbe {
 ChainProbe probe_chain(const CellContext& context, const ArcSpec& arc, double fastest_ramp, double smallest_load,
                        const SamplingOptions& options, JobPool& pool, int& runs);
 
+// Capacitance C_jk from the imaginary part of the current into the +
+// terminal of node j's source with node k excited: -Im(I_jk) / omega. The
+// sign is fixed here for every deck that reads a matrix.
+double capacitance_from_current(double imaginary, double frequency);
+
+// Reason a point fails when its two frequencies disagree past the limit.
+std::string hidden_node_error(const SamplingOptions& options, double spread);
+
 // Largest difference of the four entries at the two frequencies, over the
 // largest high-frequency entry. Entries: C_oi, C_ii, C_oo, C_io.
 double frequency_spread(const double low[4], const double high[4]);
