@@ -15,7 +15,6 @@ namespace sds {
 
 namespace {
 
-
 // ==== deck pieces =============================================================
 bool is_port(const CellContext& context, const std::string& net) {
     const auto& ports = context.netlist.ports;
