@@ -93,4 +93,69 @@ GridTable integrate_charge(const GridTable& c_self, const GridTable& c_input) {
     return GridTable(c_self.axes(), charge, c_self.names());
 }
 
+// ==== charge from fitted capacitances ========================================
+GridTable integrate_fitted_gradient(const std::vector<Axis>& axes, const std::vector<FittedMean>& gradient,
+                                    std::vector<std::string> names) {
+    const int dims = static_cast<int>(axes.size());
+    if (dims < 1 || dims > max_table_axes) throw Error("fitted charge: bad number of axes");
+    if (static_cast<int>(gradient.size()) != dims)
+        throw Error("fitted charge: " + std::to_string(gradient.size()) + " capacitances for " +
+                    std::to_string(dims) + " axes");
+    for (const auto& axis : axes)
+        if (axis.count < 2 || !(axis.max > axis.min)) throw Error("fitted charge: an axis of fewer than two nodes");
+    const double offset[4] = {-0.8611363115940526, -0.3399810435848563, 0.3399810435848563, 0.8611363115940526};
+    const double weight[4] = {0.3478548451374538, 0.6521451548625461, 0.6521451548625461, 0.3478548451374538};
+
+    // row-major with the last axis fastest
+    long total = 1;
+    std::vector<long> stride(dims, 1);
+    for (int d = dims - 1; d >= 0; --d) {
+        stride[d] = total;
+        total *= axes[d].count;
+    }
+    auto index_of = [&](long flat, int d) { return static_cast<int>((flat / stride[d]) % axes[d].count); };
+
+    // The leg of a node is its last axis off the first node; its interval
+    // ends at the node, and the node one step back on that axis comes first.
+    std::vector<std::vector<long>> legs(dims);
+    std::vector<int> leg_of(total, -1);
+    for (long flat = 1; flat < total; ++flat) {
+        int leg = dims - 1;
+        while (index_of(flat, leg) == 0) --leg;
+        leg_of[flat] = leg;
+        legs[leg].push_back(flat);
+    }
+
+    // four points inside every interval of every leg, each leg's fit at once
+    std::vector<Eigen::VectorXd> means(dims);
+    for (int d = 0; d < dims; ++d) {
+        if (legs[d].empty()) continue;
+        Eigen::MatrixXd points(4 * static_cast<long>(legs[d].size()), dims);
+        for (size_t n = 0; n < legs[d].size(); ++n) {
+            const long flat = legs[d][n];
+            for (int g = 0; g < 4; ++g)
+                for (int k = 0; k < dims; ++k) {
+                    const double unit = 1.0 / (axes[k].count - 1);
+                    const int node = index_of(flat, k);
+                    points(4 * static_cast<long>(n) + g, k) =
+                        k == d ? (node - 0.5 + 0.5 * offset[g]) * unit : node * unit;
+                }
+        }
+        gradient[d](points, means[d]);
+        if (means[d].size() != points.rows() || !means[d].allFinite())
+            throw Error("fitted charge: the capacitance against axis " + std::to_string(d) + " is not a number");
+    }
+
+    Eigen::VectorXd values = Eigen::VectorXd::Zero(total);
+    std::vector<size_t> place(dims, 0);
+    for (long flat = 1; flat < total; ++flat) {
+        const int d = leg_of[flat];
+        const size_t n = place[d]++;
+        double charge = values(flat - stride[d]);
+        for (int g = 0; g < 4; ++g) charge += 0.5 * axes[d].step() * weight[g] * means[d](4 * static_cast<long>(n) + g);
+        values(flat) = charge;
+    }
+    return GridTable(axes, values, std::move(names));
+}
+
 }  // namespace sds

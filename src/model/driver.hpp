@@ -3,8 +3,11 @@
 // ------------------------------------------------------------------------------
 #pragma once
 
+#include <functional>
 #include <string>
 #include <vector>
+
+#include <Eigen/Dense>
 
 #include "model/grid.hpp"
 
@@ -42,5 +45,20 @@ const std::vector<Axis>& stage_axes(const DriverStage& stage);
 // axis. Each leg integrates the cubic interpolant of the capacitance exactly.
 // If C_oi and C_oo are not the gradient of one charge, Q depends on this path.
 GridTable integrate_charge(const GridTable& c_self, const GridTable& c_input);
+
+// Mean of a fitted capacitance at points in unit coordinates (each axis
+// mapped to [0, 1] over its range), one row a point.
+using FittedMean = std::function<void(const Eigen::MatrixXd& points, Eigen::VectorXd& mean)>;
+
+// Charge of one node on a grid of any number of axes from the fitted
+// capacitances against every axis (gradient[k] is dQ/dV_k). The path runs
+// along axis 0 with every later axis at its first node, then along axis 1,
+// and so on, so Q is zero at the first node. Every grid interval of a leg is
+// integrated by four-point Gauss-Legendre on the fits' means, so a fit
+// split on a plane through grid nodes keeps its step at the node. Fewer
+// than two nodes on an axis, a gradient count other than the axis count or
+// a mean that is not a number throws.
+GridTable integrate_fitted_gradient(const std::vector<Axis>& axes, const std::vector<FittedMean>& gradient,
+                                    std::vector<std::string> names = {});
 
 }  // namespace sds
