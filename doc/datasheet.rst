@@ -644,7 +644,10 @@ The figures of the latest run are in ``doc/results.rst``, which ``sds report`` w
 8 Limits of this release
 ========================
 
-Only one-stage cells without stack nodes are characterised, at tt_025C_1v80. The route ladders are
-built and tested, but the evaluator is not yet run on them. Two-stage cells, stack nodes, the other
-corners, playback, CCS noise, SDF and timed paths are listed in ``signoff/pending`` with their
-reasons.
+Cells of one stage or a chain of two, without stack nodes and with one arc, are characterised, at
+tt_025C_1v80. The route ladders are built and tested, but the evaluator is not yet run on them.
+Stack nodes, the other corners, playback, CCS noise, SDF and timed paths are listed in
+``signoff/pending`` with their reasons. Of the stack nodes, the probe and axes, the deck that forces
+every node, the split planes from the channels, the charge of any number of axes from fitted
+capacitances and the draws on visited grid nodes are built, and the sampled stage of three axes is
+not.
