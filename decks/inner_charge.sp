@@ -4,9 +4,21 @@
 .include {{netlist}}
 vvdd vdd 0 {{vdd}}
 {{#cases}}
+{{#inner_moves}}
 va{{k}} a{{k}} 0 dc {{input}}
 vy{{k}} y{{k}} 0 dc {{output}}
 vn{{k}} n{{k}} 0 pwl(0 {{from}} {{start}} {{from}} {{end}} {{to}})
+{{/inner_moves}}
+{{#input_moves}}
+va{{k}} a{{k}} 0 pwl(0 {{from}} {{start}} {{from}} {{end}} {{to}})
+vy{{k}} y{{k}} 0 dc {{output}}
+vn{{k}} n{{k}} 0 dc {{inner}}
+{{/input_moves}}
+{{#output_moves}}
+va{{k}} a{{k}} 0 dc {{input}}
+vy{{k}} y{{k}} 0 pwl(0 {{from}} {{start}} {{from}} {{end}} {{to}})
+vn{{k}} n{{k}} 0 dc {{inner}}
+{{/output_moves}}
 {{instance}}
 {{/cases}}
 
@@ -17,7 +29,15 @@ tran {{step}} {{stop}} 0 {{step}}
 meas tran q{{k}} integ i(vn{{k}}) from={{start}} to={{integrate_to}}
 {{/cases}}
 {{#cases}}
+{{#inner_moves}}
 dc vn{{k}} {{from}} {{sweep_to}} {{sweep_step}}
+{{/inner_moves}}
+{{#input_moves}}
+dc va{{k}} {{from}} {{sweep_to}} {{sweep_step}}
+{{/input_moves}}
+{{#output_moves}}
+dc vy{{k}} {{from}} {{sweep_to}} {{sweep_step}}
+{{/output_moves}}
 wrdata inner{{k}}.txt i(vn{{k}})
 {{/cases}}
 

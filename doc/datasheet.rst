@@ -104,8 +104,11 @@ run of section 5).
 
 The inner net's charge is checked against a transistor run of the whole cell with the inner net
 forced by a 20 ps ramp across the supply, both ways, with (input, output) held at (vdd, vdd),
-(0, vdd) and (vdd, 0), so that the held values differ from those of the sampling. The check passes
-within 2% of the measured charge, and a chain that misses is left out.
+(0, vdd) and (vdd, 0), so that the held values differ from those of the sampling. Because such a
+swing does not see a part that depends on the input and the output alone, the input and then the
+output also swing both ways with the inner net held at 0.2, 0.5 and 0.8 vdd and the other node at
+vdd, and the inner net's source charge is compared. Each of the 18 cases passes within 2% of its own
+measured charge, and a chain that misses is left out.
 
 BSIM4 makes ``C_oo`` step where the output crosses a rail, because drain and source of the conducting
 device swap there (3.36 to 2.57 fF at vdd in hd inv_2 at tt). The capacitance fits are therefore split
@@ -154,10 +157,10 @@ The limits are given in the table below.
      - more than 1e-9 V, else the cell is left out
    * - Capacitances at 1 MHz and 1 GHz
      - 1% of the point's largest entry, else the point fails
-   * - Charge ramps, one per path, against the fitted capacitances
+   * - Charge ramps, one per path, against the charge table
      - 2% of the measured charge
-   * - Inner-net charge of a chain, six full swings
-     - 2% of the measured charge
+   * - Inner-net charge of a chain, 18 swings of the inner net, the input and the output
+     - 2% of each swing's measured charge
    * - Check transients, 8 points of slew and load on both edges
      - 2% of the transistor delay and slew, at every size of figure
 
@@ -174,8 +177,8 @@ the model file.
 The charge ramps take 20 ps, are integrated for 30 ps past their end, and lose the DC charge taken
 from a DC sweep of the same path in the same deck. Six paths are run: the output across the supply
 with the input at each rail, the input across the supply with the output held at 0.1 or 0.9 vdd, and
-the output from each rail to the end of its axis. An output path is compared with the difference of
-the charge table that the evaluator uses, and an input path with the integral of ``C_oi``.
+the output from each rail to the end of its axis. Every path is compared with the difference of the
+charge table that the evaluator uses.
 
 A dense sweep that misses its limit while its clearance holds is followed by a refinement round. Its
 points are the grid nodes at the corners of the grid cell of every sweep point past the limit, worst

@@ -995,9 +995,9 @@ while building them are listed below.
        the value inside the rails, so the interval above vdd took part of the step below it.
      - medium
      - The charge tables are integrated from the split fits interval by interval (four-point
-       Gauss-Legendre), and an output ramp is compared with the charge table that the evaluator
-       uses. The ramp now passes, and the check transients of inv_2 fell from 31.8% and 33.3% of
-       their bound to 22.9% and 17.8%.
+       Gauss-Legendre), and a ramp is compared with the charge table that the evaluator uses
+       (every ramp since W4). The ramp now passes, and the check transients of inv_2 fell from
+       31.8% and 33.3% of their bound to 22.9% and 17.8%.
      - Charge ramps of every stage (``FlowModel.InverterAgainstTransistorRuns`` and the
        characterisation of each cell).
    * - C-2
@@ -1033,3 +1033,90 @@ while building them are listed below.
        (shares 9.49, 1.27 and 0.96 of the bound). The coarse tests run without dense refinement, which
        would otherwise add rounds of its own.
      - ``FlowRefine.CoarseInverterPassesAfterTwoRounds``, ``CoarseInverterStopsAfterTwoRounds``.
+
+11 Review of the chains
+=======================
+
+The design changes of this release (the chain of two stages and its inner-net charge, the charge
+tables integrated from the fits, the dense sweep refinement, the draws on visited nodes and the
+x86-64-v3 build) were given, with the requirements and the plan only, to one reader who had no part
+in them. The reader extracted hd cells with Magic, ran short ngspice cases on them and did not read
+the code. The cases shown and what was done with them are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Cover
+   * - W1
+     - The six full swings of the inner net difference its charge along the inner net only, so an
+       error that depends only on the input and the output cancels. In hd buf_8 an inner-net charge
+       with no dependence on A or X missed the three held states by 1.74, 0.99 and 0.78%, within
+       the 2% limit, while an X swing moves 5.05 to 6.32 fC onto the inner net.
+     - high
+     - Twelve more cases: A and then X swing both ways with the inner net held at 0.2, 0.5 and
+       0.8 vdd and the other node at vdd, each judged against its own measured charge. The four
+       chains pass all 18 cases with 0.37 to 0.76% at worst, and an inner-net charge that ignores A
+       or X fails every new case.
+     - ``InnerCharge.CasesSwingBothWaysAwayFromTheSampledHolds``,
+       ``FlowChain.InnerChargeOfTheSampledBufferAgainstTransistorRuns``.
+   * - W2
+     - The capacitance fits step on surfaces other than the output rails: the first stage's
+       p-channel device reverses at n = vdd, where the inner net's capacitance drops by 6.4% in hd
+       buf_8, inside the last stage's input axis, which is not split. A smooth fit misses by about
+       half the step, as the self-term spread of 2.3 to 4.9% shows. In nand2_4 C_YY steps by 15%
+       where Y crosses the stack node.
+     - medium
+     - Not mended for the two-axis stages in this release. The step does not depend on X, so it
+       cancels in the chain's inner-net charge, and the 18 swings pass. The split planes from the
+       channels give n = vdd for the last stage's view and Y = stack for nand2_4 (N2); they are to be
+       used by the stages of three axes, and the self-term spread has no limit yet.
+     - ``SurrogateSurfaces.NandTwoHasSupplyOutputAndStackPlanes``; the self-term spread in the
+       results and the model file.
+   * - W3
+     - Draws on the visited nodes of a three-axis grid: the edges of hd nand2_4 arc A at 4 by 4
+       points visit 12,459 nodes within three of their cells, a covariance of 1.24 GB and about 49 s
+       of Cholesky factor per entry.
+     - medium
+     - Open for the three-axis stages, which must draw pathwise (prior draws conditioned on the
+       training points) or on a coarser grid. The two-axis draws visit 1,492 and 1,504 of 1,681
+       nodes in the chains.
+     - N8; ``nand2_4`` pending rows.
+   * - W4
+     - Input charge ramps were judged against the integral of C_oi, not against the charge table
+       that the evaluator uses, so row errors of +2% and -2% in C_oo could shift the table's
+       Miller charge by 5.7% and pass.
+     - medium
+     - Every ramp is judged against the difference of the charge table. All ramps of the six cells
+       pass, the input ramps with 0.72% at worst.
+     - Charge ramps of every stage; ``FlowModel.InverterAgainstTransistorRuns``.
+   * - W5
+     - A dense sweep of 21 points per axis taken again with 19 shares one interval in 21 with the
+       first, so a three-axis stage could pass without its failed cells being looked at again.
+     - medium
+     - Recorded for the three-axis stages: the failed points themselves are to be measured again.
+       On two axes the sweeps of 59 and 57 points cover all 40 intervals.
+     - ``nand2_4`` pending rows.
+   * - W6
+     - The x86-64-v3 and baseline builds can take different sampling paths, so a cell near a limit
+       could pass on one host and fail on another; no such case was shown.
+     - medium
+     - The model file records the instruction set of the build. CI and the committed samples use the
+       x86-64-v3 build. A host without AVX2 and FMA builds the baseline and may differ by the path
+       spread given in datasheet section 5.
+     - ``instruction_set`` in every model file.
+   * - W7
+     - The stack node of hd nand2_4 leaves a rail-to-rail axis (-0.120 V on a 10 ps falling A edge).
+     - high
+     - The stack axes come from the probe with 0.1 vdd to spare (N1); the stage of three axes is not
+       built yet.
+     - ``FlowStack.ProbeOfTheStackNodeOnBothArcs``.
+
+The reader found the composition exact in the transistor netlist (the inner net's capacitance at
+(vdd, vdd) equals C(vdd, 0) + C(0, vdd) - C(0, 0) within 6e-6), the clkbuf_4 miss a real fit error
+near the refined points, and the lost direct coupling of A and X small (0.014 fF in clkbuf_4).
+

@@ -141,7 +141,7 @@ void check_inner_charge(StageChain& chain, const SamplingOptions& options, JobPo
         worst = std::max(worst, chain.inner_checks.back().error);
     }
     std::cerr << "[sds] " << job.label << ": worst " << format_number(100 * worst) << "% of the measured charge over "
-              << cases.size() << " full swings of the inner net\n";
+              << cases.size() << " swings of the inner net, the input and the output\n";
 }
 
 // ==== composition =============================================================

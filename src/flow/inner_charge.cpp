@@ -20,9 +20,9 @@ namespace {
 double sweep_step(const InnerChargeCase& path) { return (path.to - path.from) / (inner_charge_sweep_points - 1); }
 
 void check_case(const InnerChargeCase& path) {
-    for (double volts : {path.input, path.output, path.from, path.to})
+    for (double volts : {path.input, path.output, path.from, path.to, path.inner})
         if (!std::isfinite(volts)) throw Error("inner-net charge case with a voltage that is not a number");
-    if (path.from == path.to) throw Error("inner-net charge case " + inner_case_name(path) + " does not move the net");
+    if (path.from == path.to) throw Error("inner-net charge case " + inner_case_name(path) + " does not move its node");
 }
 
 // ==== result ==================================================================
@@ -62,12 +62,33 @@ std::vector<InnerChargeCase> inner_charge_cases(double vdd) {
         cases.push_back({input, output, 0.0, vdd});
         cases.push_back({input, output, vdd, 0.0});
     }
+    for (MovingNode moving : {MovingNode::input, MovingNode::output})
+        for (double share : {0.2, 0.5, 0.8})
+            for (bool rising : {true, false}) {
+                InnerChargeCase path;
+                path.moving = moving;
+                path.input = path.output = vdd;
+                path.inner = share * vdd;
+                path.from = rising ? 0.0 : vdd;
+                path.to = rising ? vdd : 0.0;
+                cases.push_back(path);
+            }
     return cases;
 }
 
 std::string inner_case_name(const InnerChargeCase& path) {
-    return "inner " + format_number(path.from) + " to " + format_number(path.to) + " V, A at " +
-           format_number(path.input) + " V, X at " + format_number(path.output) + " V";
+    const std::string swing = format_number(path.from) + " to " + format_number(path.to) + " V";
+    switch (path.moving) {
+    case MovingNode::input:
+        return "A " + swing + ", X at " + format_number(path.output) + " V, inner at " + format_number(path.inner) +
+               " V";
+    case MovingNode::output:
+        return "X " + swing + ", A at " + format_number(path.input) + " V, inner at " + format_number(path.inner) +
+               " V";
+    case MovingNode::inner:
+        break;
+    }
+    return "inner " + swing + ", A at " + format_number(path.input) + " V, X at " + format_number(path.output) + " V";
 }
 
 // ==== transistor run ==========================================================
@@ -95,11 +116,15 @@ Job inner_charge_job(const CellContext& inner_port_context, const ArcSpec& arc,
         entry.values = {{"k", tag},
                         {"input", format_number(path.input)},
                         {"output", format_number(path.output)},
+                        {"inner", format_number(path.inner)},
                         {"from", format_number(path.from)},
                         {"to", format_number(path.to)},
                         {"sweep_to", format_number(path.to + 0.5 * step)},
                         {"sweep_step", format_number(step)},
                         {"instance", instance_line(context, "c" + tag, copy_nets(context, arc, tag))}};
+        entry.blocks["input_moves"].resize(path.moving == MovingNode::input ? 1 : 0);
+        entry.blocks["output_moves"].resize(path.moving == MovingNode::output ? 1 : 0);
+        entry.blocks["inner_moves"].resize(path.moving == MovingNode::inner ? 1 : 0);
         blocks["cases"].push_back(entry);
         tables.push_back("inner" + tag + ".txt");
     }
@@ -146,8 +171,10 @@ double model_inner_charge(const DriverStage& chain, const InnerChargeCase& path)
             throw Error("the chain needs three axes (A, X, inner) and two state nodes, the stage has " +
                         std::to_string(axes) + " axes");
         const GridTable& inner = chain.charge[1];
-        const double at_to[3] = {path.input, path.output, path.to};
-        const double at_from[3] = {path.input, path.output, path.from};
+        double at_to[3] = {path.input, path.output, path.inner}, at_from[3] = {path.input, path.output, path.inner};
+        const int axis = path.moving == MovingNode::input ? 0 : path.moving == MovingNode::output ? 1 : 2;
+        at_to[axis] = path.to;
+        at_from[axis] = path.from;
         return inner.value(at_to) - inner.value(at_from);
     } catch (const Error& problem) {
         throw Error("inner-net charge model, " + inner_case_name(path) + ": " + problem.what());
@@ -176,8 +203,12 @@ nlohmann::json inner_charge_json(const std::vector<InnerChargeCheck>& checks) {
         list.push_back({{"path", inner_case_name(check.path)},
                         {"input_V", check.path.input},
                         {"output_V", check.path.output},
-                        {"inner_from_V", check.path.from},
-                        {"inner_to_V", check.path.to},
+                        {"moving", check.path.moving == MovingNode::input    ? "A"
+                                   : check.path.moving == MovingNode::output ? "X"
+                                                                             : "inner"},
+                        {"from_V", check.path.from},
+                        {"to_V", check.path.to},
+                        {"inner_held_V", check.path.inner},
                         {"measured_C", check.measured},
                         {"model_C", check.model},
                         {"error", check.error},

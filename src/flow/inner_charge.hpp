@@ -16,13 +16,17 @@
 namespace sds {
 
 // ==== cases ===================================================================
-// The arc's pin and the output are held while the inner net is forced from
-// `from` to `to`.
+// One node moves from `from` to `to` while the other two are held. The
+// charge is always that of the inner net's source.
+enum class MovingNode { input, output, inner };
+
 struct InnerChargeCase {
     double input = 0.0;   // V, pin A held
     double output = 0.0;  // V, output X held
-    double from = 0.0;    // V, inner net
-    double to = 0.0;      // V, inner net
+    double from = 0.0;    // V, of the moving node
+    double to = 0.0;      // V, of the moving node
+    MovingNode moving = MovingNode::inner;
+    double inner = 0.0;   // V, inner net held while another node moves
 };
 
 constexpr double inner_charge_limit = 0.02;  // of the measured charge
@@ -31,6 +35,9 @@ constexpr int inner_charge_sweep_points = 181;
 // Full swings of the inner net both ways at (A, X) held at (vdd, vdd),
 // (0, vdd) and (vdd, 0). The chain's stages are sampled with A at 0 for the
 // last stage and X at 0 for the first, so these cases test the composition.
+// Then swings of A both ways with X at vdd, and of X both ways with A at
+// vdd, each with the inner net held at 0.2, 0.5 and 0.8 vdd, which test the
+// inner net's charge against the input and the output on their own.
 std::vector<InnerChargeCase> inner_charge_cases(double vdd);
 
 std::string inner_case_name(const InnerChargeCase& path);

@@ -136,6 +136,7 @@ CellWork characterise_cell(const Library& library, const Corner& corner, const L
     nlohmann::json model = {{"cell", context.cell}, {"library", library.name}, {"corner", corner.name},
                             {"vdd_V", corner.vdd}, {"temp_C", corner.temp},
                             {"netlist", fs::path(context.netlist_path).filename().string()},
+                            {"instruction_set", SDS_INSTRUCTION_SET},
                             {"function", liberty_function(logic)},
                             {"slew_derate_from_library", header.slew_derate_from_library},
                             {"slew_thresholds_pct", {header.slew_lower_threshold_pct_rise,

@@ -359,22 +359,10 @@ void read_charge_ramps(const Job& job, const JobResult& result, SampledStage& st
         check.path = path.name;
         check.measured = direct - total->second;
 
-        // model: the charge table along an output path, which the evaluator
-        // uses, else the integral of the input capacitance along the path
-        if (path.output_moves) {
-            double to[2] = {path.held, path.to}, from[2] = {path.held, path.from};
-            check.model = stage.charge.value(to) - stage.charge.value(from);
-        } else {
-            const int steps = 400;
-            double sum = 0.0;
-            for (int s = 0; s <= steps; ++s) {
-                double v = path.from + (path.to - path.from) * s / steps;
-                double point[2] = {v, path.held};
-                double weight = (s == 0 || s == steps) ? 1.0 : (s % 2 ? 4.0 : 2.0);
-                sum += weight * stage.c_oi.value(point);
-            }
-            check.model = sum * (path.to - path.from) / steps / 3.0;
-        }
+        // model: the difference of the charge table that the evaluator uses
+        double to[2] = {path.output_moves ? path.held : path.to, path.output_moves ? path.to : path.held};
+        double from[2] = {path.output_moves ? path.held : path.from, path.output_moves ? path.from : path.held};
+        check.model = stage.charge.value(to) - stage.charge.value(from);
         check.error = charge_error(check.model, check.measured);
         check.ok = check.error <= options.charge_limit;
         stage.charges_ok = stage.charges_ok && check.ok;

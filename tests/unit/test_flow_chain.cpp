@@ -207,7 +207,7 @@ TEST(FlowChain, InnerChargeOfTheSampledBufferAgainstTransistorRuns) {
     const double fastest = sds::full_ramp_time(settings.slew_min, flow_case::kit_header("hdll"), true);
     auto chain = sds::sample_chain(context, arc, fastest, 0.5e-15, options, pool);
     ASSERT_TRUE(sds::is_chain(chain));
-    ASSERT_EQ(chain.inner_checks.size(), 6u);
+    ASSERT_EQ(chain.inner_checks.size(), 18u);
     for (const auto& check : chain.inner_checks)
         EXPECT_LE(check.error, 0.02) << sds::inner_case_name(check.path) << ": " << check.model << " C against "
                                      << check.measured << " C";
@@ -228,8 +228,25 @@ TEST(FlowChain, InnerChargeOfTheSampledBufferAgainstTransistorRuns) {
     sds::DriverStage doubled = driver;
     doubled.charge[1] = sds::GridTable(axes, twice);
     for (const auto& check : chain.inner_checks) {
+        if (check.path.moving != sds::MovingNode::inner) continue;
         auto wrong = sds::judge_inner_charge(check.path, check.measured, sds::model_inner_charge(doubled, check.path));
         EXPECT_FALSE(wrong.ok) << sds::inner_case_name(check.path);
         EXPECT_GT(wrong.error, 0.1) << sds::inner_case_name(check.path);
+    }
+
+    // An inner-net charge that ignores A or X moves nothing on their swings,
+    // which the full swings of the inner net alone could not tell.
+    sds::DriverStage flat = driver;
+    Eigen::VectorXd only_inner = inner.values();
+    k = 0;
+    for (int a = 0; a < axes[0].count; ++a)
+        for (int x = 0; x < output.count; ++x)
+            for (int n = 0; n < axes[2].count; ++n, ++k)
+                only_inner(k) = inner.values()((static_cast<long>(0) * output.count + held) * axes[2].count + n);
+    flat.charge[1] = sds::GridTable(axes, only_inner);
+    for (const auto& check : chain.inner_checks) {
+        if (check.path.moving == sds::MovingNode::inner) continue;
+        auto wrong = sds::judge_inner_charge(check.path, check.measured, sds::model_inner_charge(flat, check.path));
+        EXPECT_FALSE(wrong.ok) << sds::inner_case_name(check.path);
     }
 }

@@ -119,9 +119,9 @@ sds::DriverStage synthetic_chain() {
 // ==== cases ===================================================================
 TEST(InnerCharge, CasesSwingBothWaysAwayFromTheSampledHolds) {
     auto cases = sds::inner_charge_cases(vdd);
-    ASSERT_EQ(cases.size(), 6u);
+    ASSERT_EQ(cases.size(), 18u);
     std::set<std::pair<double, double>> held;
-    for (size_t k = 0; k < cases.size(); ++k) {
+    for (size_t k = 0; k < 6; ++k) {
         SCOPED_TRACE(sds::inner_case_name(cases[k]));
         const bool rising = k % 2 == 0;
         EXPECT_DOUBLE_EQ(cases[k].from, rising ? 0.0 : vdd);
@@ -130,6 +130,18 @@ TEST(InnerCharge, CasesSwingBothWaysAwayFromTheSampledHolds) {
         held.insert({cases[k].input, cases[k].output});
     }
     EXPECT_EQ(held, (std::set<std::pair<double, double>>{{vdd, vdd}, {0.0, vdd}, {vdd, 0.0}}));
+
+    // A, then X, both ways at three held inner voltages, the other held at vdd
+    std::set<std::pair<int, double>> moved;
+    for (size_t k = 6; k < cases.size(); ++k) {
+        SCOPED_TRACE(sds::inner_case_name(cases[k]));
+        EXPECT_NE(cases[k].moving, sds::MovingNode::inner);
+        EXPECT_DOUBLE_EQ(cases[k].moving == sds::MovingNode::input ? cases[k].output : cases[k].input, vdd);
+        EXPECT_DOUBLE_EQ(std::abs(cases[k].to - cases[k].from), vdd);
+        moved.insert({static_cast<int>(cases[k].moving), cases[k].inner / vdd});
+    }
+    EXPECT_EQ(moved.size(), 6u);
+    EXPECT_EQ(sds::inner_case_name(cases[7]), "A 1.8 to 0 V, X at 1.8 V, inner at 0.36 V");
     EXPECT_EQ(sds::inner_case_name(cases[3]), "inner 1.8 to 0 V, A at 0 V, X at 1.8 V");
     expect_error([] { sds::inner_charge_cases(0.0); }, "positive vdd");
     expect_error([] { sds::inner_charge_cases(std::numeric_limits<double>::quiet_NaN()); }, "positive vdd");
@@ -154,8 +166,16 @@ TEST(InnerCharge, DeckForcesTheInnerNetAtHeldPinAndOutput) {
           "dc vn0 0 1.805 0.01", "dc vn1 1.8 -0.005 -0.01", "wrdata inner0.txt i(vn0)", "wrdata inner5.txt i(vn5)"})
         EXPECT_EQ(count_of(job.deck, line), 1) << line;
     EXPECT_NE(job.deck.find(".include " + context.netlist_path + "\n"), std::string::npos);
-    EXPECT_EQ(job.tables, (std::vector<std::string>{"inner0.txt", "inner1.txt", "inner2.txt", "inner3.txt",
-                                                    "inner4.txt", "inner5.txt"}));
+    std::vector<std::string> tables;
+    for (int k = 0; k < 18; ++k) tables.push_back("inner" + std::to_string(k) + ".txt");
+    EXPECT_EQ(job.tables, tables);
+
+    // A moves in case 6 and X in case 12, each with the inner net held
+    for (const std::string line : {"va6 a6 0 pwl(0 0 1e-11 0 3e-11 1.8)", "vy6 y6 0 dc 1.8", "vn6 n6 0 dc 0.36",
+                                   "dc va6 0 1.805 0.01", "wrdata inner6.txt i(vn6)", "va12 a12 0 dc 1.8",
+                                   "vy12 y12 0 pwl(0 0 1e-11 0 3e-11 1.8)", "vn12 n12 0 dc 0.36",
+                                   "dc vy12 0 1.805 0.01", "meas tran q12 integ i(vn12) from=1e-11 to=6e-11"})
+        EXPECT_EQ(count_of(job.deck, line), 1) << line;
 
     // each sweep writes its own table before the next sweep
     EXPECT_LT(job.deck.find("dc vn2 "), job.deck.find("wrdata inner2.txt"));
@@ -173,7 +193,7 @@ TEST(InnerCharge, DeckRefusesBadInputs) {
     expect_error([&] { sds::inner_charge_job(context, pin_a(), cases, 0.0, tail); }, "positive ramp");
     expect_error([&] { sds::inner_charge_job(context, pin_a(), cases, ramp, -1e-12); }, "positive ramp");
     expect_error([&] { sds::inner_charge_job(context, pin_a(), {{vdd, vdd, 0.9, 0.9}}, ramp, tail); },
-                 "does not move the net");
+                 "does not move its node");
     const double nan = std::numeric_limits<double>::quiet_NaN();
     expect_error([&] { sds::inner_charge_job(context, pin_a(), {{vdd, nan, 0.0, vdd}}, ramp, tail); },
                  "not a number");
@@ -343,8 +363,8 @@ TEST(InnerCharge, JsonListsEveryCase) {
     EXPECT_TRUE(list[0]["ok"].get<bool>());
     EXPECT_DOUBLE_EQ(list[1]["input_V"].get<double>(), vdd);
     EXPECT_DOUBLE_EQ(list[1]["output_V"].get<double>(), 0.0);
-    EXPECT_DOUBLE_EQ(list[1]["inner_from_V"].get<double>(), vdd);
-    EXPECT_DOUBLE_EQ(list[1]["inner_to_V"].get<double>(), 0.0);
+    EXPECT_DOUBLE_EQ(list[1]["from_V"].get<double>(), vdd);
+    EXPECT_DOUBLE_EQ(list[1]["to_V"].get<double>(), 0.0);
     EXPECT_NEAR(list[1]["error"].get<double>(), 1.0 / 30, 1e-12);
     EXPECT_FALSE(list[1]["ok"].get<bool>());
     EXPECT_TRUE(sds::inner_charge_json({}).is_array());
