@@ -332,4 +332,69 @@ std::vector<NodePoint> measure_node_points(const CellContext& context, const Arc
     return points;
 }
 
+// ==== dense sweep =============================================================
+Job stacked_dense_job(const CellContext& context, const ArcSpec& arc, const std::vector<std::string>& nets,
+                      const std::vector<double>& stack_volts, const Axis& input, const Axis& output, int nodes,
+                      const std::string& label) {
+    if (nets.size() < 3 || stack_volts.size() != nets.size() - 2)
+        throw Error(context.cell + ": a stacked dense sweep needs one voltage per stack node");
+    for (double value : stack_volts)
+        if (!std::isfinite(value)) throw Error(context.cell + ": a stack voltage that is not a number");
+    const std::vector<double> in_nodes = dense_axis(input, nodes), out_nodes = dense_axis(output, nodes);
+    const double in_step = (input.max - input.min) / nodes, out_step = (output.max - output.min) / nodes;
+
+    std::map<std::string, std::string> given = {{nets[0], "a0"}, {nets[1], "y0"}};
+    TemplateBlocks blocks;
+    for (size_t s = 0; s < stack_volts.size(); ++s) {
+        given[nets[2 + s]] = node_net(0, 2 + s);
+        blocks["stack"].push_back(
+            {{{"source", node_source(0, 2 + s)}, {"net", node_net(0, 2 + s)}, {"volts", format_number(stack_volts[s])}},
+             {}});
+    }
+    auto values = deck_values(context);
+    values["instance"] = instance_line(context, "c0", instance_nets(context, arc, given));
+    values["input_start"] = format_number(in_nodes.front());
+    values["input_stop"] = format_number(in_nodes.back() + 0.5 * in_step);
+    values["input_step"] = format_number(in_step);
+    values["output_start"] = format_number(out_nodes.front());
+    values["output_stop"] = format_number(out_nodes.back() + 0.5 * out_step);
+    values["output_step"] = format_number(out_step);
+
+    Job job;
+    job.label = label;
+    job.deck = render_template(load_deck_template("dense_nodes"), values, blocks);
+    job.tables = {"dense.txt"};
+    const size_t stack_count = stack_volts.size();
+    job.result_check = [input, nodes, stack_count](const JobResult& result) {
+        stacked_dense_currents(result.tables.at("dense.txt"), input, nodes, stack_count);
+    };
+    return job;
+}
+
+std::vector<std::vector<double>> stacked_dense_currents(const std::vector<std::vector<double>>& rows,
+                                                        const Axis& input, int nodes, size_t stack_count) {
+    const std::vector<double> in_nodes = dense_axis(input, nodes);
+    const size_t expected = static_cast<size_t>(nodes) * nodes;
+    if (rows.size() != expected)
+        throw Error(std::to_string(rows.size()) + " rows, expected " + std::to_string(expected));
+
+    // wrdata writes the swept input ahead of every vector
+    std::vector<std::vector<double>> currents;
+    for (size_t r = 0; r < expected; ++r) {
+        const auto& row = rows[r];
+        if (row.size() != 2 * (1 + stack_count)) throw Error("row " + std::to_string(r) + " is garbled");
+        for (double value : row)
+            if (!std::isfinite(value)) throw Error("row " + std::to_string(r) + " is garbled");
+        const double vi = in_nodes[r % nodes];
+        std::vector<double> entry;
+        for (size_t c = 0; c < row.size(); c += 2) {
+            if (std::abs(row[c] - vi) > 1e-6 * std::max(1.0, std::abs(vi)))
+                throw Error("row " + std::to_string(r) + " is not at the expected input voltage");
+            entry.push_back(row[c + 1]);
+        }
+        currents.push_back(entry);
+    }
+    return currents;
+}
+
 }  // namespace sds

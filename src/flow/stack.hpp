@@ -93,4 +93,18 @@ std::vector<NodePoint> measure_node_points(const CellContext& context, const Arc
                                            const std::vector<std::vector<double>>& volts, const std::string& label,
                                            const SamplingOptions& options, JobPool& pool, int& runs);
 
+// ==== dense sweep =============================================================
+// DC sweep of the input (inner) and the output (outer) over the dense nodes
+// of their axes, each stack net nets[2 + s] forced to stack_volts[s]. The
+// table dense.txt holds the output current and every stack node's current.
+Job stacked_dense_job(const CellContext& context, const ArcSpec& arc, const std::vector<std::string>& nets,
+                      const std::vector<double>& stack_volts, const Axis& input, const Axis& output, int nodes,
+                      const std::string& label);
+
+// Currents of one stacked_dense_job table in its row order, input innermost:
+// the output current, then each stack node's. A table of the wrong length, a
+// garbled row and a row off its input voltage throw.
+std::vector<std::vector<double>> stacked_dense_currents(const std::vector<std::vector<double>>& rows,
+                                                        const Axis& input, int nodes, size_t stack_count);
+
 }  // namespace sds

@@ -7,11 +7,14 @@
 #include <cmath>
 #include <iostream>
 #include <limits>
+#include <numeric>
+#include <random>
 
 #include "common/error.hpp"
 #include "common/parallel.hpp"
 #include "common/phase.hpp"
 #include "flow/decks.hpp"
+#include "flow/stack.hpp"
 #include "spice/template.hpp"
 #include "surrogate/design.hpp"
 
@@ -107,11 +110,17 @@ ProbeExtremes run_probe(const CellContext& context, const ArcSpec& arc, double r
 }
 
 // ==== fits ====================================================================
+std::vector<double> point_volts(const OperatingPoint& point) {
+    std::vector<double> volts = {point.vi, point.vo};
+    volts.insert(volts.end(), point.stack.begin(), point.stack.end());
+    return volts;
+}
+
 Eigen::MatrixXd training_inputs(const SampledStage& stage) {
-    std::vector<Eigen::RowVector2d> rows;
+    std::vector<Eigen::RowVectorXd> rows;
     for (const auto& point : stage.points)
-        if (point.ok) rows.push_back(stage.normalise(point.vi, point.vo));
-    Eigen::MatrixXd inputs(rows.size(), 2);
+        if (point.ok) rows.push_back(stage.normalise(point_volts(point)));
+    Eigen::MatrixXd inputs(rows.size(), stage.dims());
     for (size_t i = 0; i < rows.size(); ++i) inputs.row(i) = rows[i];
     return inputs;
 }
@@ -123,10 +132,58 @@ Eigen::VectorXd training_values(const SampledStage& stage, double OperatingPoint
     return Eigen::Map<Eigen::VectorXd>(values.data(), values.size());
 }
 
+// Quantity q of a stacked stage at one point: a state current, else C(j, k).
+double stacked_value(const OperatingPoint& point, int q, int dims) {
+    const int states = dims - 1;
+    if (q == 0) return point.current;
+    if (q < states) return point.stack_currents.at(q - 1);
+    const int entry = q - states;
+    return point.matrix(1 + entry / dims, entry % dims);
+}
+
+Eigen::VectorXd stacked_values(const SampledStage& stage, int q) {
+    std::vector<double> values;
+    for (const auto& point : stage.points)
+        if (point.ok) values.push_back(stacked_value(point, q, stage.dims()));
+    return Eigen::Map<Eigen::VectorXd>(values.data(), values.size());
+}
+
+// Fits of a stacked stage run three at a time, so a shared machine keeps its
+// other cores.
+void run_in_groups(const std::vector<ParallelJob>& jobs) {
+    const size_t group = 3;
+    for (size_t first = 0; first < jobs.size(); first += group)
+        run_together(std::vector<ParallelJob>(jobs.begin() + first,
+                                              jobs.begin() + std::min(jobs.size(), first + group)));
+}
+
+void fit_stacked(SampledStage& stage) {
+    ScopedPhase timer("fits");
+    const Eigen::MatrixXd inputs = training_inputs(stage);
+    const int states = stage.dims() - 1;
+    std::vector<Eigen::VectorXd> values;
+    for (int q = 0; q < stacked_quantities(stage.dims()); ++q) values.push_back(stacked_values(stage, q));
+    std::vector<ParallelJob> jobs = {[&] { stage.current_gp.fit(inputs, values[0]); }};
+    for (int s = 1; s < states; ++s) jobs.push_back([&, s] { stage.stack_current_gp[s - 1].fit(inputs, values[s]); });
+    for (size_t e = 0; e < stage.state_gp.size(); ++e)
+        for (auto& job : stage.state_gp[e].fit_jobs(inputs, values[states + e])) jobs.push_back(std::move(job));
+    run_in_groups(jobs);
+}
+
+// Mean and sd of quantity q of a stacked stage.
+void predict_stacked(const SampledStage& stage, int q, const Eigen::MatrixXd& at, Eigen::VectorXd& mean,
+                     Eigen::VectorXd* sd) {
+    const int states = stage.dims() - 1;
+    if (q == 0) stage.current_gp.predict(at, mean, sd);
+    else if (q < states) stage.stack_current_gp[q - 1].predict(at, mean, sd);
+    else stage.state_gp[q - states].predict(at, mean, sd);
+}
+
 // Each fit runs on a thread of its own, seven with three pieces per split.
 // The fits share no state, which keeps every result independent of the
 // thread count and of the order in which the threads finish.
 void fit_all(SampledStage& stage) {
+    if (stage.dims() > 2) return fit_stacked(stage);
     ScopedPhase timer("fits");
     Eigen::MatrixXd inputs = training_inputs(stage);
     Eigen::VectorXd current = training_values(stage, &OperatingPoint::current);
@@ -147,18 +204,75 @@ void fit_input_row(SampledStage& stage) {
     run_together(jobs);
 }
 
-Eigen::MatrixXd grid_inputs(int nodes) { return uniform_grid(2, nodes); }
+Eigen::MatrixXd grid_inputs(int nodes, int dims = 2) { return uniform_grid(dims, nodes); }
 
 Eigen::MatrixXd grid_volts(const SampledStage& stage, const Eigen::MatrixXd& unit) {
-    Eigen::MatrixXd volts(unit.rows(), 2);
-    for (int r = 0; r < unit.rows(); ++r) {
-        volts(r, 0) = stage.input_axis.min + unit(r, 0) * (stage.input_axis.max - stage.input_axis.min);
-        volts(r, 1) = stage.output_axis.min + unit(r, 1) * (stage.output_axis.max - stage.output_axis.min);
-    }
+    const auto axes = stage.axes();
+    Eigen::MatrixXd volts(unit.rows(), unit.cols());
+    for (int r = 0; r < unit.rows(); ++r)
+        for (int a = 0; a < unit.cols(); ++a) volts(r, a) = axes[a].min + unit(r, a) * (axes[a].max - axes[a].min);
     return volts;
 }
 
+// Largest magnitude over the grid nodes with the input on or between the
+// rails and every state node strictly between them.
+double largest_inside_rails(const Eigen::MatrixXd& volts, const Eigen::VectorXd& values, double vdd) {
+    double largest = 0.0;
+    bool any = false;
+    for (int r = 0; r < volts.rows(); ++r) {
+        bool inside = volts(r, 0) >= -1e-9 * vdd && volts(r, 0) <= vdd * (1 + 1e-9);
+        for (int a = 1; a < volts.cols(); ++a)
+            inside = inside && volts(r, a) > 1e-6 * vdd && volts(r, a) < vdd * (1 - 1e-6);
+        if (!inside) continue;
+        if (!std::isfinite(values(r))) throw Error("capacitance that is not a number");
+        largest = std::max(largest, std::abs(values(r)));
+        any = true;
+    }
+    if (!any) throw Error("capacitance scale: no grid node lies between the rails");
+    return largest;
+}
+
+// Switching current over the nodes with the input at a rail and the state
+// nodes between the rails, and every state entry against its own largest.
+void update_stacked_scales(SampledStage& stage, const SamplingOptions& options) {
+    ScopedPhase timer("grids");
+    const Eigen::MatrixXd grid = grid_inputs(options.grid_nodes, stage.dims());
+    const Eigen::MatrixXd volts = grid_volts(stage, grid);
+    std::vector<long> at_rail;
+    for (long r = 0; r < volts.rows(); ++r) {
+        const double vi = volts(r, 0);
+        bool rail = std::abs(vi) <= 1e-9 * stage.vdd || std::abs(vi - stage.vdd) <= 1e-9 * stage.vdd;
+        for (int a = 1; a < volts.cols(); ++a)
+            rail = rail && volts(r, a) >= -1e-9 * stage.vdd && volts(r, a) <= stage.vdd * (1 + 1e-9);
+        if (rail) at_rail.push_back(r);
+    }
+    if (at_rail.empty()) throw Error(stage.cell + ": no grid node has the input at a rail");
+    Eigen::MatrixXd rails(at_rail.size(), grid.cols());
+    for (size_t i = 0; i < at_rail.size(); ++i) rails.row(i) = grid.row(at_rail[i]);
+    Eigen::VectorXd mean;
+    stage.current_gp.predict(rails, mean);
+    stage.switching_current = mean.cwiseAbs().maxCoeff();
+
+    stage.state_scale.assign(stage.state_gp.size(), 0.0);
+    std::vector<ParallelJob> jobs;
+    for (size_t e = 0; e < stage.state_gp.size(); ++e)
+        jobs.push_back([&, e] {
+            Eigen::VectorXd values;
+            stage.state_gp[e].predict(grid, values);
+            stage.state_scale[e] = largest_inside_rails(volts, values, stage.vdd);
+        });
+    run_in_groups(jobs);
+    stage.c_oo_scale = stage.state_scale[1];
+    stage.c_oi_scale = stage.state_scale[0];
+    stage.largest_capacitance = *std::max_element(stage.state_scale.begin(), stage.state_scale.end());
+    if (!(stage.switching_current > 0) || !(stage.largest_capacitance > 0))
+        throw Error(stage.cell + ": the fit gives no switching current or capacitance");
+    for (double scale : stage.state_scale)
+        if (!(scale > 0)) throw Error(stage.cell + ": a capacitance entry is zero between the rails");
+}
+
 void update_scales(SampledStage& stage, const SamplingOptions& options) {
+    if (stage.dims() > 2) return update_stacked_scales(stage, options);
     ScopedPhase timer("grids");
 
     // switching current: input at a rail, output between the rails
@@ -186,8 +300,14 @@ void update_scales(SampledStage& stage, const SamplingOptions& options) {
         throw Error(stage.cell + ": the fit gives no switching current or capacitance");
 }
 
+std::vector<std::string> axis_names(const SampledStage& stage) {
+    std::vector<std::string> names = {"v_" + stage.arc.pin, "v_out"};
+    for (size_t s = 2; s < stage.nets.size(); ++s) names.push_back("v_" + stage.nets[s]);
+    return names;
+}
+
 GridTable grid_table(const SampledStage& stage, const Eigen::VectorXd& values, const std::string& name) {
-    return GridTable({stage.input_axis, stage.output_axis}, values, {"v_" + stage.arc.pin, "v_out"});
+    return GridTable(stage.axes(), values, axis_names(stage));
 }
 
 // ==== dense sweep =============================================================
@@ -641,6 +761,8 @@ std::vector<std::string> stage_misses(const SampledStage& stage) {
                          "% of switching at (" + format_number(stage.dense.worst_at_vi) + ", " +
                          format_number(stage.dense.worst_at_vo) + ") V, limit " +
                          format_number(100 * stage.dense.limit) + "%");
+    if (stage.dims() > 2 && stage.charges.empty())
+        misses.push_back("charge ramps: none is built for a stage with stack nodes");
     for (const auto& ramp : stage.charges)
         if (!ramp.ok)
             misses.push_back("charge ramp " + ramp.path + ": error " + format_number(100 * ramp.error) +
@@ -652,6 +774,7 @@ std::vector<std::string> stage_misses(const SampledStage& stage) {
 namespace {
 
 using Volts = std::vector<std::pair<double, double>>;
+using Rows = std::vector<std::vector<double>>;
 
 // One row of (f, re, im) for both vectors of every copy.
 void check_opac_shape(const JobResult& result, const std::string& table, int count) {
@@ -782,6 +905,42 @@ Eigen::RowVector2d SampledStage::normalise(double vi, double vo) const {
                               (vo - output_axis.min) / (output_axis.max - output_axis.min));
 }
 
+Eigen::RowVectorXd SampledStage::normalise(const std::vector<double>& volts) const {
+    const auto all = axes();
+    if (volts.size() != all.size())
+        throw Error(cell + ": a point of " + std::to_string(volts.size()) + " voltages on " +
+                    std::to_string(all.size()) + " axes");
+    Eigen::RowVectorXd unit(all.size());
+    for (size_t a = 0; a < all.size(); ++a) unit(a) = (volts[a] - all[a].min) / (all[a].max - all[a].min);
+    return unit;
+}
+
+std::vector<Axis> SampledStage::axes() const {
+    std::vector<Axis> all = {input_axis, output_axis};
+    all.insert(all.end(), stack_axes.begin(), stack_axes.end());
+    return all;
+}
+
+int stacked_quantities(int dims) { return (dims - 1) + (dims - 1) * dims; }
+
+std::vector<int> candidate_subset(int total, int count, unsigned seed) {
+    if (total < 0 || count < 1) throw Error("candidate subset: bad counts");
+    std::vector<int> order(total);
+    std::iota(order.begin(), order.end(), 0);
+    if (count >= total) return order;
+
+    // partial Fisher-Yates on the raw engine output, so a seed gives the same
+    // subset with any standard library
+    std::mt19937_64 engine(seed);
+    for (int i = 0; i < count; ++i) {
+        const int pick = i + static_cast<int>(engine() % static_cast<std::uint64_t>(total - i));
+        std::swap(order[i], order[pick]);
+    }
+    order.resize(count);
+    std::sort(order.begin(), order.end());
+    return order;
+}
+
 namespace {
 
 std::string stage_label(const SampledStage& stage) { return stage.cell + "/" + stage.corner + "/" + stage.arc.pin; }
@@ -791,6 +950,58 @@ Volts to_volts(const SampledStage& stage, const Eigen::MatrixXd& unit) {
     Volts pairs;
     for (int r = 0; r < volts.rows(); ++r) pairs.emplace_back(volts(r, 0), volts(r, 1));
     return pairs;
+}
+
+Rows to_rows(const SampledStage& stage, const Eigen::MatrixXd& unit) {
+    Eigen::MatrixXd volts = grid_volts(stage, unit);
+    Rows rows;
+    for (int r = 0; r < volts.rows(); ++r) {
+        std::vector<double> row(volts.cols());
+        for (int a = 0; a < volts.cols(); ++a) row[a] = volts(r, a);
+        rows.push_back(row);
+    }
+    return rows;
+}
+
+Rows pairs_to_rows(const Volts& pairs) {
+    Rows rows;
+    for (const auto& [vi, vo] : pairs) rows.push_back({vi, vo});
+    return rows;
+}
+
+// Points of a stage with stack nodes come from the deck that forces every
+// node. The context carries the stack nets as ports.
+std::vector<OperatingPoint> measure_stage_points(SampledStage& stage, const CellContext& context, const Rows& rows,
+                                                 int round, const SamplingOptions& options, JobPool& pool) {
+    if (stage.dims() == 2) {
+        Volts pairs;
+        for (const auto& row : rows) pairs.emplace_back(row.at(0), row.at(1));
+        return measure_points(context, stage.arc, pairs, round, options, pool, stage.runs);
+    }
+    const std::string label = stage_label(stage) + "/nodes" + std::to_string(round);
+    const auto measured = measure_node_points(context, stage.arc, stage.nets, rows, label, options, pool, stage.runs);
+    std::vector<OperatingPoint> points;
+    for (const auto& node : measured) {
+        OperatingPoint point;
+        point.vi = node.volts.at(0);
+        point.vo = node.volts.at(1);
+        point.stack.assign(node.volts.begin() + 2, node.volts.end());
+        point.round = round;
+        point.ok = node.ok;
+        point.error = node.error;
+        point.frequency_spread = node.frequency_spread;
+        if (node.ok) {
+            point.current = node.currents.at(0);
+            point.stack_currents.assign(node.currents.begin() + 1, node.currents.end());
+            point.matrix = node.capacitance;
+            point.c_ii = node.capacitance(0, 0);
+            point.c_io = node.capacitance(0, 1);
+            point.c_oi = node.capacitance(1, 0);
+            point.c_oo = node.capacitance(1, 1);
+        }
+        points.push_back(point);
+    }
+    return points;
 }
 
 // ==== axes from the probe =====================================================
@@ -817,11 +1028,90 @@ void place_axes(SampledStage& stage, const CellContext& context, double fastest_
               << " to " << format_number(stage.output_axis.max) << " V from the probe\n";
 }
 
+// Every axis but the input's from the probe of the stage's nodes, and the
+// capacitance fits split on the planes where a channel's drain and source
+// meet. The context carries the stack nets as ports.
+void place_stacked_axes(SampledStage& stage, const CellContext& context, const CellContext& plain,
+                        double fastest_ramp, double smallest_load, const SamplingOptions& options, JobPool& pool) {
+    const double vdd = stage.vdd;
+    const StageProbe probe = probe_stage(plain, stage.arc, fastest_ramp, smallest_load, options, pool, stage.runs);
+    stage.input_axis = rail_axis(options.input_low * vdd, options.input_high * vdd, vdd, options.grid_nodes);
+    stage.output_axis = probe.nets.at(0).axis;
+    stage.probe_low = probe.nets[0].low;
+    stage.probe_high = probe.nets[0].high;
+    stage.stack_axes.clear();
+    stage.stack_probe.clear();
+    for (size_t s = 1; s < probe.nets.size(); ++s) {
+        stage.stack_axes.push_back(probe.nets[s].axis);
+        stage.stack_probe.emplace_back(probe.nets[s].low, probe.nets[s].high);
+    }
+
+    const auto box = stage.axes();
+    const int dims = stage.dims();
+    const auto planes =
+        normalised_planes(channel_surfaces(context.netlist, context.structure, 0, stage.nets, box, vdd, stage.arc.side),
+                          box);
+    stage.state_gp.assign(static_cast<size_t>(dims - 1) * dims, SurfaceSplitFit(planes, dims));
+    stage.input_gp.assign(dims, SurfaceSplitFit(planes, dims));
+    stage.stack_current_gp.assign(dims - 2, GaussianProcess());
+
+    std::cerr << "[sds] " << stage_label(stage) << ": output axis " << format_number(stage.output_axis.min) << " to "
+              << format_number(stage.output_axis.max) << " V";
+    for (size_t s = 0; s < stage.stack_axes.size(); ++s)
+        std::cerr << ", " << stage.nets[2 + s] << " " << format_number(stage.stack_axes[s].min) << " to "
+                  << format_number(stage.stack_axes[s].max) << " V";
+    std::cerr << " from the probe; " << planes.size() << " split planes\n";
+}
+
+Eigen::MatrixXd round_candidates(const SampledStage& stage, const SamplingOptions& options);
+
 // ==== first design ============================================================
+// A Chebyshev design leaves small pieces of a split fit with too few points
+// to fit, so each piece short of initial_per_axis working points gets free
+// grid nodes inside it, each the farthest from every point so far.
+void seed_pieces(SampledStage& stage, const CellContext& context, const SamplingOptions& options, JobPool& pool) {
+    const SurfaceSplitFit& split = stage.state_gp.front();
+    const Eigen::MatrixXd nodes = round_candidates(stage, options);
+    std::vector<Eigen::RowVectorXd> taken;
+    std::vector<int> held(split.pieces(), 0);
+    for (const auto& point : stage.points) {
+        const Eigen::RowVectorXd unit = stage.normalise(point_volts(point));
+        taken.push_back(unit);
+        const int piece = split.piece(unit);
+        if (point.ok && piece >= 0) ++held[piece];
+    }
+    std::vector<int> piece_of(nodes.rows());
+    for (long r = 0; r < nodes.rows(); ++r) piece_of[r] = split.piece(nodes.row(r));
+
+    Eigen::MatrixXd chosen(0, stage.dims());
+    for (int piece = 0; piece < split.pieces(); ++piece) {
+        for (int need = options.initial_per_axis - held[piece]; need > 0; --need) {
+            long best = -1;
+            double farthest = -1.0;
+            for (long r = 0; r < nodes.rows(); ++r) {
+                if (piece_of[r] != piece) continue;
+                double nearest = std::numeric_limits<double>::infinity();
+                for (const auto& point : taken) nearest = std::min(nearest, (nodes.row(r) - point).cwiseAbs().maxCoeff());
+                if (nearest > farthest) farthest = nearest, best = r;
+            }
+            if (best < 0 || !(farthest > 0)) break;
+            taken.push_back(nodes.row(best));
+            chosen.conservativeResize(chosen.rows() + 1, Eigen::NoChange);
+            chosen.row(chosen.rows() - 1) = nodes.row(best);
+        }
+    }
+    if (chosen.rows() == 0) return;
+    std::cerr << "[sds] " << stage_label(stage) << ": " << chosen.rows() << " points seed the pieces of "
+              << split.pieces() << " that the first design leaves short\n";
+    auto extra = measure_stage_points(stage, context, to_rows(stage, chosen), 0, options, pool);
+    stage.points.insert(stage.points.end(), extra.begin(), extra.end());
+}
+
 void fit_first_design(SampledStage& stage, const CellContext& context, const SamplingOptions& options,
                       JobPool& pool) {
-    stage.points = measure_points(context, stage.arc, to_volts(stage, chebyshev_design(2, options.initial_per_axis)),
-                                  0, options, pool, stage.runs);
+    stage.points = measure_stage_points(stage, context, to_rows(stage, chebyshev_design(stage.dims(), options.initial_per_axis)),
+                                        0, options, pool);
+    if (stage.dims() > 2) seed_pieces(stage, context, options, pool);
     if (training_inputs(stage).rows() < 10)
         throw Error(stage_label(stage) + ": too few operating points of the first design");
     fit_all(stage);
@@ -835,7 +1125,24 @@ bool on_output_rail(const SampledStage& stage, double vo) {
     return std::abs(vo) <= 1e-6 * stage.vdd || std::abs(vo - stage.vdd) <= 1e-6 * stage.vdd;
 }
 
+// On a split plane a capacitance belongs to either piece by accident of
+// rounding, so no node there is a candidate.
+bool on_split_plane(const SampledStage& stage, const Eigen::RowVectorXd& unit) {
+    for (const auto& plane : stage.state_gp.front().planes())
+        if (std::abs(plane.weights.dot(unit.transpose()) + plane.offset) <= 1e-9) return true;
+    return false;
+}
+
 Eigen::MatrixXd round_candidates(const SampledStage& stage, const SamplingOptions& options) {
+    if (stage.dims() > 2) {
+        const Eigen::MatrixXd nodes = grid_inputs(options.grid_nodes, stage.dims());
+        std::vector<long> free;
+        for (long r = 0; r < nodes.rows(); ++r)
+            if (!on_split_plane(stage, nodes.row(r))) free.push_back(r);
+        Eigen::MatrixXd candidates(free.size(), nodes.cols());
+        for (size_t i = 0; i < free.size(); ++i) candidates.row(i) = nodes.row(free[i]);
+        return candidates;
+    }
     const Eigen::MatrixXd nodes = grid_inputs(options.grid_nodes);
     const Eigen::MatrixXd volts = grid_volts(stage, nodes);
     std::vector<int> off_rail;
@@ -847,9 +1154,8 @@ Eigen::MatrixXd round_candidates(const SampledStage& stage, const SamplingOption
 }
 
 Eigen::MatrixXd existing_points(const SampledStage& stage) {
-    Eigen::MatrixXd existing(stage.points.size(), 2);
-    for (size_t i = 0; i < stage.points.size(); ++i)
-        existing.row(i) = stage.normalise(stage.points[i].vi, stage.points[i].vo);
+    Eigen::MatrixXd existing(stage.points.size(), stage.dims());
+    for (size_t i = 0; i < stage.points.size(); ++i) existing.row(i) = stage.normalise(point_volts(stage.points[i]));
     return existing;
 }
 
@@ -862,6 +1168,21 @@ double point_spacing(const SamplingOptions& options) { return 1.0 / (options.gri
 // the score, so another entry could pass its test on points that say little.
 std::vector<int> choose_batch(const SampledStage& stage, const Eigen::MatrixXd& candidates,
                               const SamplingOptions& options) {
+    if (stage.dims() > 2) {
+        const int quantities = stacked_quantities(stage.dims());
+        std::vector<Eigen::VectorXd> sd(quantities);
+        {
+            ScopedPhase timer("grids");
+            std::vector<ParallelJob> jobs;
+            for (int q = 0; q < quantities; ++q)
+                jobs.push_back([&, q] {
+                    Eigen::VectorXd unused;
+                    predict_stacked(stage, q, candidates, unused, &sd[q]);
+                });
+            run_in_groups(jobs);
+        }
+        return select_shared_batch(candidates, sd, existing_points(stage), options.batch, point_spacing(options));
+    }
     Eigen::VectorXd mean, sd[3];
     {
         ScopedPhase timer("grids");
@@ -879,6 +1200,40 @@ std::vector<int> choose_batch(const SampledStage& stage, const Eigen::MatrixXd& 
                                point_spacing(options));
 }
 
+// Currents against the switching current, each capacitance entry against
+// its own largest value between the rails.
+RoundRecord test_stacked_batch(const SampledStage& stage, const std::vector<OperatingPoint>& batch,
+                               const std::vector<int>& good, RoundRecord record) {
+    ScopedPhase timer("grids");
+    const int dims = stage.dims(), states = dims - 1;
+    Eigen::MatrixXd at(good.size(), dims);
+    for (size_t i = 0; i < good.size(); ++i) at.row(i) = stage.normalise(point_volts(batch[good[i]]));
+    record.worst_current = record.worst_capacitance = -1.0;
+    for (int q = 0; q < stacked_quantities(dims); ++q) {
+        Eigen::VectorXd measured(good.size()), mean, sd;
+        for (size_t i = 0; i < good.size(); ++i) measured(i) = stacked_value(batch[good[i]], q, dims);
+        predict_stacked(stage, q, at, mean, &sd);
+        record.scores.push_back(score_batch(measured, mean, sd.cwiseMax(1e-30)));
+        Eigen::Index worst = 0;
+        const double error = (mean - measured).cwiseAbs().maxCoeff(&worst);
+        const auto& point = batch[good[worst]];
+        if (q < states && error / stage.switching_current > record.worst_current) {
+            record.worst_current = error / stage.switching_current;
+            record.worst_current_vi = point.vi;
+            record.worst_current_vo = point.vo;
+        }
+        if (q >= states && error / stage.state_scale[q - states] > record.worst_capacitance) {
+            record.worst_capacitance = error / stage.state_scale[q - states];
+            record.worst_capacitance_vi = point.vi;
+            record.worst_capacitance_vo = point.vo;
+        }
+    }
+    record.current_score = record.scores[0];
+    record.c_oi_score = record.scores[states];
+    record.c_oo_score = record.scores[states + 1];
+    return record;
+}
+
 // Every batch is a test set of the fit it has not joined yet.
 RoundRecord test_batch(const SampledStage& stage, const std::vector<OperatingPoint>& batch, int round) {
     RoundRecord record;
@@ -890,6 +1245,7 @@ RoundRecord test_batch(const SampledStage& stage, const std::vector<OperatingPoi
     }
     record.points = static_cast<int>(good.size());
     if (good.empty()) return record;
+    if (stage.dims() > 2) return test_stacked_batch(stage, batch, good, record);
 
     ScopedPhase timer("grids");
     Eigen::MatrixXd at(good.size(), 2);
@@ -931,9 +1287,9 @@ RoundRecord test_batch(const SampledStage& stage, const std::vector<OperatingPoi
 
 // Measures the points, tests them against the fit they have not joined yet,
 // joins them and fits again. The record is kept with the stage.
-const RoundRecord& join_batch(SampledStage& stage, const CellContext& context, const Volts& volts, int round,
+const RoundRecord& join_batch(SampledStage& stage, const CellContext& context, const Rows& volts, int round,
                               const std::string& name, const SamplingOptions& options, JobPool& pool) {
-    auto batch = measure_points(context, stage.arc, volts, round, options, pool, stage.runs);
+    auto batch = measure_stage_points(stage, context, volts, round, options, pool);
     RoundRecord record = test_batch(stage, batch, round);
     stage.points.insert(stage.points.end(), batch.begin(), batch.end());
     stage.rounds.push_back(record);
@@ -950,18 +1306,30 @@ const RoundRecord& join_batch(SampledStage& stage, const CellContext& context, c
     return stage.rounds.back();
 }
 
+// On more than two axes the sd cannot be predicted at every grid node each
+// round, so each round scores a fixed-seed subset of the free nodes.
+Eigen::MatrixXd round_subset(const Eigen::MatrixXd& candidates, const SamplingOptions& options, int round) {
+    const auto rows = candidate_subset(static_cast<int>(candidates.rows()), options.candidate_subset,
+                                       options.candidate_seed + static_cast<unsigned>(round));
+    Eigen::MatrixXd subset(rows.size(), candidates.cols());
+    for (size_t i = 0; i < rows.size(); ++i) subset.row(i) = candidates.row(rows[i]);
+    return subset;
+}
+
 void run_rounds(SampledStage& stage, const CellContext& context, const SamplingOptions& options, JobPool& pool) {
-    const Eigen::MatrixXd candidates = round_candidates(stage, options);
+    const Eigen::MatrixXd all = round_candidates(stage, options);
     for (int round = 1; round <= options.max_rounds && !stage.converged; ++round) {
+        const Eigen::MatrixXd subset = stage.dims() > 2 ? round_subset(all, options, round) : Eigen::MatrixXd();
+        const Eigen::MatrixXd& candidates = stage.dims() > 2 ? subset : all;
         auto chosen = choose_batch(stage, candidates, options);
         if (chosen.empty()) {
             stage.failure = "no candidate point is left in round " + std::to_string(round);
             return;
         }
-        Eigen::MatrixXd unit(chosen.size(), 2);
+        Eigen::MatrixXd unit(chosen.size(), candidates.cols());
         for (size_t i = 0; i < chosen.size(); ++i) unit.row(i) = candidates.row(chosen[i]);
         const RoundRecord& record =
-            join_batch(stage, context, to_volts(stage, unit), round, "round " + std::to_string(round), options, pool);
+            join_batch(stage, context, to_rows(stage, unit), round, "round " + std::to_string(round), options, pool);
         stage.converged = batch_meets_targets(record, options);
     }
     if (!stage.converged) {
@@ -974,8 +1342,37 @@ void run_rounds(SampledStage& stage, const CellContext& context, const SamplingO
 }
 
 // ==== grids ===================================================================
+// Means only on the grid of a stacked stage, whose sd over every node would
+// cost a solve per node and fit.
+void fill_stacked_grids(SampledStage& stage, const SamplingOptions& options) {
+    const int dims = stage.dims(), states = dims - 1, quantities = stacked_quantities(dims);
+    std::vector<std::vector<BatchScore>> scores(quantities);
+    for (const auto& record : stage.rounds)
+        if (record.points > 0)
+            for (int q = 0; q < quantities; ++q) scores[q].push_back(record.scores.at(q));
+    stage.calibration.assign(quantities, 1.0);
+    if (!scores[0].empty())
+        for (int q = 0; q < quantities; ++q) stage.calibration[q] = calibration_factor(scores[q]);
+    stage.current_calibration = stage.calibration[0];
+    stage.c_oi_calibration = stage.calibration[states];
+    stage.c_oo_calibration = stage.calibration[states + 1];
+
+    const Eigen::MatrixXd grid = grid_inputs(options.grid_nodes, dims);
+    ScopedPhase timer("grids");
+    std::vector<Eigen::VectorXd> means(states + 2);
+    std::vector<ParallelJob> jobs;
+    for (int q = 0; q < states + 2; ++q) jobs.push_back([&, q] { predict_stacked(stage, q, grid, means[q], nullptr); });
+    run_in_groups(jobs);
+    stage.current = grid_table(stage, means[0], "current");
+    stage.stack_current.clear();
+    for (int s = 1; s < states; ++s) stage.stack_current.push_back(grid_table(stage, means[s], "stack_current"));
+    stage.c_oi = grid_table(stage, means[states], "c_oi");
+    stage.c_oo = grid_table(stage, means[states + 1], "c_oo");
+}
+
 // The spread is calibrated on the scores of every batch with a tested point.
 void fill_grids(SampledStage& stage, const SamplingOptions& options) {
+    if (stage.dims() > 2) return fill_stacked_grids(stage, options);
     std::vector<BatchScore> current, c_oo, c_oi;
     for (const auto& record : stage.rounds) {
         if (record.points == 0) continue;
@@ -1004,7 +1401,53 @@ void fill_grids(SampledStage& stage, const SamplingOptions& options) {
 
 // The input row is fitted once, at the end, for the pin-charge cross-check
 // and the inner net of a chain.
+// Charge of every node from its row of fitted capacitances.
+void fill_stacked_input_row(SampledStage& stage, const SamplingOptions& options) {
+    const int dims = stage.dims();
+    {
+        ScopedPhase timer("fits");
+        const Eigen::MatrixXd inputs = training_inputs(stage);
+        std::vector<ParallelJob> jobs;
+        for (int k = 0; k < dims; ++k) {
+            std::vector<double> values;
+            for (const auto& point : stage.points)
+                if (point.ok) values.push_back(point.matrix(0, k));
+            for (auto& job : stage.input_gp[k].fit_jobs(inputs, Eigen::Map<Eigen::VectorXd>(values.data(), values.size())))
+                jobs.push_back(std::move(job));
+        }
+        run_in_groups(jobs);
+    }
+
+    const Eigen::MatrixXd grid = grid_inputs(options.grid_nodes, dims);
+    ScopedPhase timer("grids");
+    Eigen::VectorXd mean;
+    stage.input_gp[0].predict(grid, mean);
+    stage.c_ii = grid_table(stage, mean, "c_ii");
+    stage.input_gp[1].predict(grid, mean);
+    stage.c_io = grid_table(stage, mean, "c_io");
+
+    auto row_charge = [&](const std::vector<const SurfaceSplitFit*>& row, const std::string& name) {
+        std::vector<FittedMean> gradient;
+        for (const auto* fit : row)
+            gradient.push_back([fit](const Eigen::MatrixXd& points, Eigen::VectorXd& values) { fit->predict(points, values); });
+        auto names = axis_names(stage);
+        return GridTable(stage.axes(), integrate_fitted_gradient(stage.axes(), gradient, names).values(), names);
+    };
+    std::vector<std::vector<const SurfaceSplitFit*>> rows(dims);
+    for (int k = 0; k < dims; ++k) rows[0].push_back(&stage.input_gp[k]);
+    for (int j = 1; j < dims; ++j)
+        for (int k = 0; k < dims; ++k) rows[j].push_back(&stage.state_gp[(j - 1) * dims + k]);
+    std::vector<GridTable> charges(dims);
+    std::vector<ParallelJob> jobs;
+    for (int j = 0; j < dims; ++j) jobs.push_back([&, j] { charges[j] = row_charge(rows[j], "q" + std::to_string(j)); });
+    run_in_groups(jobs);
+    stage.input_charge = charges[0];
+    stage.charge = charges[1];
+    stage.stack_charge.assign(charges.begin() + 2, charges.end());
+}
+
 void fill_input_row(SampledStage& stage, const SamplingOptions& options) {
+    if (stage.dims() > 2) return fill_stacked_input_row(stage, options);
     fit_input_row(stage);
     Eigen::MatrixXd grid = grid_inputs(options.grid_nodes);
     ScopedPhase timer("grids");
@@ -1018,8 +1461,111 @@ void fill_input_row(SampledStage& stage, const SamplingOptions& options) {
 }
 
 // ==== unseen checks ===========================================================
+// Dense sweep of a stacked stage: one deck per node of the stack axis, each
+// current against its own grid table. The distance to the grid is taken per
+// axis, because the grid is a tensor product.
+void run_stacked_checks(SampledStage& stage, const CellContext& context, const SamplingOptions& options,
+                        JobPool& pool) {
+    if (stage.dims() != 3) throw Error(stage_label(stage) + ": dense sweeps of more than one stack node");
+    const int nodes = options.dense_nodes_stacked;
+    const auto axes = stage.axes();
+    std::vector<std::vector<double>> dense(axes.size());
+    for (size_t a = 0; a < axes.size(); ++a) dense[a] = dense_axis(axes[a], nodes);
+
+    // clearance
+    double least = std::numeric_limits<double>::infinity();
+    for (size_t a = 0; a < axes.size(); ++a)
+        for (double v : dense[a]) {
+            const double k = std::round((v - axes[a].min) / axes[a].step());
+            least = std::min(least, std::abs(v - (axes[a].min + k * axes[a].step())));
+        }
+    for (const auto& point : stage.points) {
+        if (!point.ok) continue;
+        const auto volts = point_volts(point);
+        double apart = 0.0;
+        for (size_t a = 0; a < axes.size(); ++a) {
+            double nearest = std::numeric_limits<double>::infinity();
+            for (double v : dense[a]) nearest = std::min(nearest, std::abs(v - volts[a]));
+            apart = std::max(apart, nearest);
+        }
+        least = std::min(least, apart);
+    }
+    stage.dense = DenseCheck();
+    stage.dense.least_distance = least;
+    stage.dense.clearance = options.dense_clearance;
+    stage.dense.clear = least > options.dense_clearance;
+
+    std::vector<Job> jobs;
+    for (int s = 0; s < nodes; ++s)
+        jobs.push_back(stacked_dense_job(context, stage.arc, stage.nets, {dense[2][s]}, axes[0], axes[1], nodes,
+                                         stage_label(stage) + "/dense" + std::to_string(s)));
+    stage.runs += static_cast<int>(jobs.size());
+    auto results = pool.run(jobs);
+
+    ScopedPhase timer("grids");
+    std::vector<std::vector<double>> where;
+    std::vector<double> measured;
+    double worst = -1.0;
+    for (int s = 0; s < nodes; ++s) {
+        require_ok(jobs[s], results[s]);
+        std::vector<std::vector<double>> currents;
+        try {
+            currents = stacked_dense_currents(results[s].tables.at("dense.txt"), axes[0], nodes, 1);
+        } catch (const Error& problem) {
+            throw Error(jobs[s].label + ": " + problem.what());
+        }
+        for (size_t r = 0; r < currents.size(); ++r) {
+            double at[3] = {dense[0][r % nodes], dense[1][r / nodes], dense[2][s]};
+            const double error = std::max(std::abs(stage.current.value(at) - currents[r][0]),
+                                          std::abs(stage.stack_current[0].value(at) - currents[r][1]));
+            if (!std::isfinite(error)) throw Error(stage_label(stage) + ": dense sweep error that is not a number");
+            if (error / stage.switching_current > options.current_target)
+                stage.dense.beyond.push_back({{at[0], at[1]}, error / stage.switching_current});
+            if (error > worst) {
+                worst = error;
+                stage.dense.worst_at_vi = at[0];
+                stage.dense.worst_at_vo = at[1];
+            }
+            where.push_back({at[0], at[1], at[2]});
+            measured.push_back(currents[r][0]);
+        }
+    }
+    stage.dense.points = static_cast<int>(measured.size());
+    stage.dense.nodes = nodes;
+    stage.dense.limit = options.current_target;
+    stage.dense.worst_error = worst / stage.switching_current;
+    stage.dense.ok = stage.dense.worst_error <= options.current_target;
+
+    // output current against the calibrated sd
+    Eigen::MatrixXd inputs(where.size(), 3);
+    for (size_t r = 0; r < where.size(); ++r) inputs.row(r) = stage.normalise(where[r]);
+    Eigen::VectorXd mean, sd;
+    stage.current_gp.predict(inputs, mean, &sd);
+    sd *= stage.current_calibration;
+    double sum_ratio = 0.0;
+    int within = 0;
+    for (size_t r = 0; r < where.size(); ++r) {
+        const double ratio = std::abs(stage.current.value(where[r].data()) - measured[r]) / std::max(sd(r), 1e-30);
+        sum_ratio += ratio * ratio;
+        if (ratio <= 2.0) ++within;
+    }
+    stage.dense.within_two_sd = static_cast<double>(within) / where.size();
+    stage.dense.rms_ratio = std::sqrt(sum_ratio / where.size());
+
+    // no charge ramp of a stacked stage yet, which stage_misses lists
+    stage.charges.clear();
+    stage.charges_ok = false;
+    std::cerr << "[sds] " << stage_label(stage) << ": dense sweep of " << nodes << " nodes per axis worst "
+              << format_number(100 * stage.dense.worst_error) << "% of switching ("
+              << (stage.dense.ok ? "pass" : "FAIL") << ") at (" << format_number(stage.dense.worst_at_vi) << ", "
+              << format_number(stage.dense.worst_at_vo) << ") V, " << format_number(100 * stage.dense.within_two_sd)
+              << "% within two sd, nearest fitted or grid point " << format_number(1e3 * stage.dense.least_distance)
+              << " mV (" << (stage.dense.clear ? "pass" : "FAIL") << ")\n";
+}
+
 void run_unseen_checks(SampledStage& stage, const CellContext& context, const SamplingOptions& options,
                        JobPool& pool) {
+    if (stage.dims() > 2) return run_stacked_checks(stage, context, options, pool);
     check_clearance(stage, options);
     std::vector<Job> checks = {dense_job(context, stage, options), charge_job(context, stage, options)};
     stage.runs += static_cast<int>(checks.size());
@@ -1054,6 +1600,16 @@ SampledStage sample_stage(const CellContext& context, const ArcSpec& arc, double
     stage.arc = arc;
     stage.vdd = context.corner.vdd;
 
+    const auto& stages = context.structure.stages;
+    if (stages.size() == 1 && !stages.front().stack_nodes.empty()) {
+        stage.nets = stage_nets(context, arc);
+        const CellContext ported = with_ports(context, {stage.nets.begin() + 2, stage.nets.end()});
+        place_stacked_axes(stage, ported, context, fastest_ramp, smallest_load, options, pool);
+        fit_first_design(stage, ported, options, pool);
+        run_rounds(stage, ported, options, pool);
+        finish_stage(stage, ported, options, pool);
+        return stage;
+    }
     place_axes(stage, context, fastest_ramp, smallest_load, options, pool);
     fit_first_design(stage, context, options, pool);
     run_rounds(stage, context, options, pool);
@@ -1163,7 +1719,7 @@ void refine_dense(SampledStage& stage, const CellContext& context, const Samplin
         std::cerr << "[sds] " << stage_label(stage) << ": dense sweep worst "
                   << format_number(100 * stage.dense.worst_error) << "% of switching, "
                   << stage.dense.beyond.size() << " points past the limit\n";
-        join_batch(stage, context, volts, round,
+        join_batch(stage, context, pairs_to_rows(volts), round,
                    "dense refinement round " + std::to_string(extra) + " (round " + std::to_string(round) + ")",
                    options, pool);
         stage.rounds.back().dense_refinement = true;
@@ -1183,7 +1739,7 @@ void refine_stage(SampledStage& stage, const CellContext& context, const std::ve
     for (const auto& record : stage.rounds)
         if (record.refinement) ++number;
     const int round = stage.rounds.empty() ? 1 : stage.rounds.back().round + 1;
-    join_batch(stage, context, volts, round,
+    join_batch(stage, context, pairs_to_rows(volts), round,
                "refinement round " + std::to_string(number) + " (round " + std::to_string(round) + ") around " +
                    std::to_string(targets.size()) + " check transients",
                options, pool);
@@ -1205,9 +1761,11 @@ void refine_stage(SampledStage& stage, const CellContext& context, const std::ve
 // ==== evaluator stage =========================================================
 DriverStage driver_from(const SampledStage& stage) {
     DriverStage driver;
-    driver.axis_names = {"v_" + stage.arc.pin, "v_out"};
+    driver.axis_names = axis_names(stage);
     driver.current = {stage.current};
     driver.charge = {stage.charge};
+    driver.current.insert(driver.current.end(), stage.stack_current.begin(), stage.stack_current.end());
+    driver.charge.insert(driver.charge.end(), stage.stack_charge.begin(), stage.stack_charge.end());
     check_stage(driver);
     return driver;
 }
@@ -1256,6 +1814,7 @@ std::vector<long> visited_nodes(const SampledStage& stage, const std::vector<Vol
 
 std::vector<DriverStage> posterior_drivers(const SampledStage& stage, int count, unsigned seed,
                                            const std::vector<long>& nodes) {
+    if (stage.dims() > 2) throw Error(stage_label(stage) + ": posterior draws of a stage with stack nodes are not built");
     if (stage.input_axis.count != stage.output_axis.count)
         throw Error(stage_label(stage) + ": posterior draws on axes of " + std::to_string(stage.input_axis.count) +
                     " and " + std::to_string(stage.output_axis.count) + " nodes");
@@ -1351,7 +1910,7 @@ nlohmann::json stage_json(const SampledStage& stage) {
     for (const auto& c : stage.charges)
         charges.push_back({{"path", c.path}, {"measured_C", c.measured}, {"model_C", c.model},
                            {"error", c.error}, {"ok", c.ok}});
-    return json{
+    json model = json{
         {"arc", {{"pin", stage.arc.pin}, {"when", stage.arc.when}, {"negative_unate", stage.arc.negative}}},
         {"axes", {{"input", axis(stage.input_axis)}, {"output", axis(stage.output_axis)}}},
         {"axis_order", "input first, output second; the last axis varies fastest"},
@@ -1389,6 +1948,20 @@ nlohmann::json stage_json(const SampledStage& stage) {
                    {"c_oi_F", values(stage.c_oi)}, {"c_oi_sd_F", values(stage.c_oi_sd)},
                    {"c_ii_F", values(stage.c_ii)}, {"c_io_F", values(stage.c_io)}}},
         {"points", points}};
+    if (stage.dims() == 2) return model;
+
+    // stack nodes
+    json stack = json::array();
+    for (size_t s = 0; s < stage.stack_axes.size(); ++s)
+        stack.push_back({{"net", stage.nets.at(2 + s)}, {"axis", axis(stage.stack_axes[s])},
+                         {"probe", {{"lowest_V", stage.stack_probe[s].first}, {"highest_V", stage.stack_probe[s].second}}},
+                         {"current_A", values(stage.stack_current.at(s))},
+                         {"charge_C", values(stage.stack_charge.at(s))}});
+    model["axis_order"] = "input, output, then the stack nodes; the last axis varies fastest";
+    model["stack_nodes"] = stack;
+    model["calibration"]["every_quantity"] = stage.calibration;
+    model["largest_between_rails_F"]["state_entries"] = stage.state_scale;
+    return model;
 }
 
 // ==== deck jobs ===============================================================

@@ -16,6 +16,7 @@
 #include "surrogate/calibrate.hpp"
 #include "surrogate/gp.hpp"
 #include "surrogate/split.hpp"
+#include "surrogate/surfaces.hpp"
 
 namespace sds {
 
@@ -35,6 +36,9 @@ struct SamplingOptions {
     double input_high = 1.2;          // of vdd
     double probe_margin = 0.1;        // of vdd beyond the probe's extremes
     int dense_nodes = 61;             // per axis, odd
+    int dense_nodes_stacked = 21;     // per axis of a stage with stack nodes, odd
+    int candidate_subset = 4096;      // grid nodes scored per round on more than two axes
+    unsigned candidate_seed = 17;     // of the subsets, plus the round
     int dense_refinements = 2;        // further rounds where the dense sweep misses
     double dense_clearance = 1e-9;    // V, least distance of a sweep node from a fitted point or grid node
     double charge_limit = 0.02;       // of the ramp's measured charge
@@ -51,6 +55,9 @@ struct OperatingPoint {
     double current = 0.0;                            // A, cell into output
     double c_oo = 0.0, c_oi = 0.0, c_io = 0.0, c_ii = 0.0;  // F at the high frequency
     double frequency_spread = 0.0;                   // low against high, of the largest entry
+    std::vector<double> stack;                       // V, stack nodes in axis order
+    std::vector<double> stack_currents;              // A, cell into each stack node
+    Eigen::MatrixXd matrix;                          // F, every node against every node, of a stacked stage
 };
 
 // Check transient past its bound that a refinement round samples around.
@@ -74,6 +81,7 @@ struct RoundRecord {
     double worst_capacitance_vi = 0.0, worst_capacitance_vo = 0.0;
     double worst_current_vi = 0.0, worst_current_vo = 0.0;
     BatchScore current_score, c_oo_score, c_oi_score;
+    std::vector<BatchScore> scores;  // every fitted quantity of a stacked stage, in fit order
 };
 
 struct ChargeRamp {
@@ -134,9 +142,33 @@ struct SampledStage {
     std::vector<ChargeRamp> charges;
     bool charges_ok = false;
 
+    // stack nodes, as further axes after the output
+    std::vector<std::string> nets;                      // every stage net in axis order
+    std::vector<Axis> stack_axes;
+    std::vector<std::pair<double, double>> stack_probe; // V, lowest and highest of each stack node
+    std::vector<SurfaceSplitFit> state_gp;              // C(j, k), state node j from 1, every node k
+    std::vector<SurfaceSplitFit> input_gp;              // C(0, k)
+    std::vector<GaussianProcess> stack_current_gp;
+    std::vector<double> state_scale;                    // F, each state entry's largest between the rails
+    std::vector<double> calibration;                    // every fitted quantity, in fit order
+    std::vector<GridTable> stack_current, stack_charge;
+
     // Normalised coordinates of a voltage pair.
     Eigen::RowVector2d normalise(double vi, double vo) const;
+    // Normalised coordinates of a point on every axis.
+    Eigen::RowVectorXd normalise(const std::vector<double>& volts) const;
+    int dims() const { return 2 + static_cast<int>(stack_axes.size()); }
+    std::vector<Axis> axes() const;
 };
+
+// Fitted quantities of a stage with stack nodes: the current into every state
+// node, then C(j, k) for every state node j and every node k, row by row.
+int stacked_quantities(int dims);
+
+// Indices of `count` of `total` candidates drawn without repeat from a fixed
+// seed, in ascending order; all of them when count reaches total. A negative
+// total or a count below one throws.
+std::vector<int> candidate_subset(int total, int count, unsigned seed);
 
 // ==== pieces ==================================================================
 // Nets of one copy of the cell in a deck: side inputs at their rails, the
