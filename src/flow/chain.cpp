@@ -208,6 +208,10 @@ std::vector<DriverStage> chain_posterior(const StageChain& chain, int count, uns
     // each stage's own pair of nodes: (input, output) alone, (input, inner)
     // and (inner, output) in a chain
     std::vector<std::vector<long>> nodes(chain.stages.size());
+    if (chain.stages.size() == 1 && chain.stages[0].dims() > 2) {
+        if (!states.empty()) nodes[0] = visited_stacked_nodes(chain.stages[0], states, posterior_reach);
+        return posterior_drivers(chain.stages[0], count, seed, nodes[0]);
+    }
     if (!states.empty()) {
         for (size_t s = 0; s < chain.stages.size(); ++s) {
             std::vector<VoltPair> path;

@@ -1732,6 +1732,8 @@ void refine_dense(SampledStage& stage, const CellContext& context, const Samplin
 
 void refine_stage(SampledStage& stage, const CellContext& context, const std::vector<RefineTarget>& targets,
                   const SamplingOptions& options, JobPool& pool) {
+    if (stage.dims() > 2)
+        throw Error(stage_label(stage) + ": refinement rounds of a stage with stack nodes are not built");
     auto volts = refinement_points(stage, targets, options);
     if (volts.empty())
         throw Error(stage_label(stage) + ": no grid node along the missed check transients is free to refine");
@@ -1812,9 +1814,132 @@ std::vector<long> visited_nodes(const SampledStage& stage, const std::vector<Vol
     return nodes;
 }
 
+std::vector<long> visited_stacked_nodes(const SampledStage& stage, const std::vector<std::vector<double>>& states,
+                                        int reach) {
+    const auto axes = stage.axes();
+    const int dims = stage.dims();
+    if (reach < 1) throw Error(stage_label(stage) + ": visited nodes need a reach of at least one node");
+    long total = 1;
+    for (const auto& axis : axes) total *= axis.count;
+    std::vector<char> taken(total, 0);
+    std::vector<long> nodes;
+
+    // every node of the block of (2 reach)^D nodes around the cell of a point
+    auto visit = [&](const std::vector<double>& position) {
+        std::vector<int> low(dims), high(dims), at(dims);
+        for (int a = 0; a < dims; ++a) {
+            const int cell = std::min(axes[a].count - 2, static_cast<int>(std::floor(position[a])));
+            low[a] = std::max(0, cell - reach + 1);
+            high[a] = std::min(axes[a].count - 1, cell + reach);
+            at[a] = low[a];
+        }
+        while (true) {
+            long flat = 0;
+            for (int a = 0; a < dims; ++a) flat = flat * axes[a].count + at[a];
+            if (!taken[flat]) nodes.push_back(flat);
+            taken[flat] = 1;
+            int a = dims - 1;
+            while (a >= 0 && at[a] == high[a]) at[a] = low[a], --a;
+            if (a < 0) break;
+            ++at[a];
+        }
+    };
+    std::vector<double> previous(dims);
+    for (size_t k = 0; k < states.size(); ++k) {
+        if (static_cast<int>(states[k].size()) != dims)
+            throw Error(stage_label(stage) + ": a state row of " + std::to_string(states[k].size()) + " voltages");
+        std::vector<double> position(dims);
+        const double slack = 1e-12 * dims * axes[0].count;
+        for (int a = 0; a < dims; ++a) {
+            const double v = states[k][a];
+            if (!std::isfinite(v)) throw Error(stage_label(stage) + ": a path point that is not a number");
+            const double u = (v - axes[a].min) / axes[a].step();
+            if (u < -slack || u > axes[a].count - 1 + slack)
+                throw Error(stage_label(stage) + ": path point " + format_number(v) + " V of axis " +
+                            std::to_string(a) + " is off the grid");
+            position[a] = std::clamp(u, 0.0, axes[a].count - 1.0);
+        }
+        if (k == 0) previous = position;
+        double along = 0.0;
+        for (int a = 0; a < dims; ++a) along = std::max(along, std::abs(position[a] - previous[a]));
+        const int pieces = std::max(1, static_cast<int>(std::ceil(along / 0.5)));
+        for (int p = 1; p <= pieces; ++p) {
+            std::vector<double> step(dims);
+            for (int a = 0; a < dims; ++a) step[a] = previous[a] + (position[a] - previous[a]) * p / pieces;
+            visit(step);
+        }
+        previous = position;
+    }
+    return nodes;
+}
+
+namespace {
+
+// Draws of a stacked stage: every state current and every state row of the
+// matrix drawn jointly at the nodes, the charges integrated from the drawn
+// deviations of their rows.
+std::vector<DriverStage> stacked_posterior(const SampledStage& stage, int count, unsigned seed,
+                                           const std::vector<long>& nodes) {
+    if (nodes.empty()) throw Error(stage_label(stage) + ": posterior draws of a stacked stage need the visited nodes");
+    const int dims = stage.dims(), states = dims - 1, quantities = stacked_quantities(dims);
+    const Eigen::MatrixXd grid = grid_inputs(stage.input_axis.count, dims);
+    Eigen::MatrixXd at(nodes.size(), dims);
+    for (size_t r = 0; r < nodes.size(); ++r) {
+        if (nodes[r] < 0 || nodes[r] >= grid.rows()) throw Error(stage_label(stage) + ": a drawn node off the grid");
+        at.row(r) = grid.row(nodes[r]);
+    }
+    std::vector<Eigen::MatrixXd> draws(quantities);
+    std::vector<Eigen::VectorXd> means(quantities);
+    std::vector<ParallelJob> jobs;
+    for (int q = 0; q < quantities; ++q)
+        jobs.push_back([&, q] {
+            const unsigned own = seed + static_cast<unsigned>(q);
+            if (q == 0) draws[q] = stage.current_gp.sample(at, count, own);
+            else if (q < states) draws[q] = stage.stack_current_gp[q - 1].sample(at, count, own);
+            else draws[q] = stage.state_gp[q - states].sample(at, count, own);
+            predict_stacked(stage, q, at, means[q], nullptr);
+        });
+    run_in_groups(jobs);
+
+    const auto axes = stage.axes();
+    std::vector<DriverStage> drivers;
+    for (int s = 0; s < count; ++s) {
+        std::vector<GridTable> shift(quantities);
+        for (int q = 0; q < quantities; ++q) {
+            Eigen::VectorXd deviation = Eigen::VectorXd::Zero(grid.rows());
+            for (size_t r = 0; r < nodes.size(); ++r)
+                deviation(nodes[r]) = stage.calibration.at(q) * (draws[q](r, s) - means[q](r));
+            shift[q] = grid_table(stage, deviation, "deviation");
+        }
+        DriverStage driver = driver_from(stage);
+        for (int j = 1; j < dims; ++j) {
+            std::vector<FittedMean> gradient;
+            for (int k = 0; k < dims; ++k) {
+                const GridTable* table = &shift[states + (j - 1) * dims + k];
+                gradient.push_back([table, axes](const Eigen::MatrixXd& points, Eigen::VectorXd& values) {
+                    values.resize(points.rows());
+                    std::vector<double> volts(points.cols());
+                    for (int r = 0; r < points.rows(); ++r) {
+                        for (int a = 0; a < points.cols(); ++a)
+                            volts[a] = axes[a].min + points(r, a) * (axes[a].max - axes[a].min);
+                        values(r) = table->value(volts.data());
+                    }
+                });
+            }
+            const GridTable charge = integrate_fitted_gradient(axes, gradient, axis_names(stage));
+            driver.charge[j - 1] = grid_table(stage, driver.charge[j - 1].values() + charge.values(), "charge");
+            driver.current[j - 1] = grid_table(stage, driver.current[j - 1].values() + shift[j - 1].values(), "current");
+        }
+        drivers.push_back(driver);
+    }
+    return drivers;
+}
+
+}  // namespace
+
 std::vector<DriverStage> posterior_drivers(const SampledStage& stage, int count, unsigned seed,
                                            const std::vector<long>& nodes) {
-    if (stage.dims() > 2) throw Error(stage_label(stage) + ": posterior draws of a stage with stack nodes are not built");
+    if (stage.dims() > 2) return stacked_posterior(stage, count, seed, nodes);
     if (stage.input_axis.count != stage.output_axis.count)
         throw Error(stage_label(stage) + ": posterior draws on axes of " + std::to_string(stage.input_axis.count) +
                     " and " + std::to_string(stage.output_axis.count) + " nodes");

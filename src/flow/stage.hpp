@@ -330,6 +330,11 @@ DriverStage driver_from(const SampledStage& stage);
 // a number throws.
 std::vector<long> visited_nodes(const SampledStage& stage, const std::vector<VoltPair>& path, int reach);
 
+// The same on every axis of a stage with stack nodes, from rows of every
+// node's voltage in axis order; the flat index has the last axis fastest.
+std::vector<long> visited_stacked_nodes(const SampledStage& stage, const std::vector<std::vector<double>>& states,
+                                        int reach);
+
 // The same from posterior draws of the current and capacitance fits, each
 // draw the fitted stage plus the drawn deviation from the fits' mean. With
 // `nodes` given, the deviation is drawn jointly at those grid nodes only and

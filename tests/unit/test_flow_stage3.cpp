@@ -147,6 +147,15 @@ TEST(FlowStage3, SampledStageOfNandArcA) {
               << " points, worst " << 100 * stage.dense.worst_error << "% of switching "
               << stage.switching_current << " A, " << 100 * stage.dense.within_two_sd << "% within two sd\n";
     for (const auto& miss : sds::stage_misses(stage)) std::cout << "  miss: " << miss << "\n";
+
+    // each quantity of the last batch against its own scale
+    const auto& last = stage.rounds.back();
+    ASSERT_EQ(last.scores.size(), 8u);
+    for (size_t q = 0; q < last.scores.size(); ++q) {
+        const double scale = q < 2 ? stage.switching_current : stage.state_scale.at(q - 2);
+        std::cout << "  quantity " << q << ": worst " << 100 * last.scores[q].worst_abs_error / scale
+                  << "% of its scale, calibration " << stage.calibration.at(q) << "\n";
+    }
     EXPECT_TRUE(stage.converged) << stage.failure;
     EXPECT_EQ(stage.dense.nodes, 21);
     EXPECT_EQ(stage.dense.points, 21 * 21 * 21);
@@ -159,4 +168,34 @@ TEST(FlowStage3, SampledStageOfNandArcA) {
     auto driver = sds::driver_from(stage);
     EXPECT_EQ(sds::state_count(driver), 2);
     EXPECT_EQ(driver.axis_names, std::vector<std::string>({"v_A", "v_out", "v_snda"}));
+}
+
+// Check transients of the same arc through the evaluator's stage of three
+// axes, each against its transistor run.
+TEST(FlowStage3, CheckTransientsOfNandArcA) {
+    flow_case::Scratch scratch("flow_stage3_checks");
+    sds::JobPool pool(scratch.work(), flow_case::shared_cache(), 3);
+    auto context = nand_context(scratch.path(), "hdll");
+    const sds::SamplingOptions options;
+    const sds::ArcSettings settings;
+    const auto header = flow_case::kit_header("hdll");
+    const double fastest = sds::full_ramp_time(settings.slew_min, header, true);
+    sds::SampledStage stage = sds::sample_stage(context, nand_arc("A"), fastest, settings.load_min, options, pool);
+    int runs = 0;
+    sds::ArcResult arc = sds::characterise_arc(context, stage, header, settings, pool, runs);
+
+    ASSERT_EQ(arc.checks.size(), 2u * settings.checks);
+    double worst = 0.0;
+    for (const auto& check : arc.checks) {
+        std::cout << std::setprecision(4) << "  check " << (check.input_rising ? "rise" : "fall") << " slew "
+                  << 1e12 * check.slew << " ps, load " << 1e15 * check.load << " fF: delay " << 1e12 * check.spice_delay
+                  << " ps, error " << 100 * check.delay_error << "%, slew " << 1e12 * check.spice_slew << " ps, error "
+                  << 100 * check.slew_error << "%\n";
+        EXPECT_TRUE(check.judged);
+        if (check.judged) worst = std::max({worst, std::abs(check.delay_error), std::abs(check.slew_error)});
+    }
+    std::cout << "  worst check error " << 100 * worst << "%, max_capacitance " << 1e15 * arc.max_capacitance
+              << " fF\n";
+    for (const auto& miss : arc.misses) std::cout << "  miss: " << miss << "\n";
+    EXPECT_LE(worst, settings.residual_limit);
 }
