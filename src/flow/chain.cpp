@@ -209,7 +209,7 @@ std::vector<DriverStage> chain_posterior(const StageChain& chain, int count, uns
     // and (inner, output) in a chain
     std::vector<std::vector<long>> nodes(chain.stages.size());
     if (chain.stages.size() == 1 && chain.stages[0].dims() > 2) {
-        if (!states.empty()) nodes[0] = visited_stacked_nodes(chain.stages[0], states, posterior_reach);
+        if (!states.empty()) nodes[0] = visited_stacked_nodes(chain.stages[0], states, stacked_posterior_reach);
         return posterior_drivers(chain.stages[0], count, seed, nodes[0]);
     }
     if (!states.empty()) {

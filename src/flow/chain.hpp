@@ -75,6 +75,10 @@ DriverStage chain_driver(const StageChain& chain);
 // stage is drawn only at the grid nodes within reach of its own part of
 // them (visited_nodes), else on its whole grid.
 constexpr int posterior_reach = 3;
+// On three axes a reach of 3 visits more nodes than one joint draw takes, so
+// a stage with stack nodes draws on the nodes that its cubic tables read
+// around each visited cell, two on either side.
+constexpr int stacked_posterior_reach = 2;
 std::vector<DriverStage> chain_posterior(const StageChain& chain, int count, unsigned seed,
                                          const std::vector<std::vector<double>>& states = {});
 

@@ -3,6 +3,7 @@
 // ------------------------------------------------------------------------------
 #include "flow/library.hpp"
 
+#include <algorithm>
 #include <chrono>
 #include <cstdlib>
 #include <filesystem>
@@ -142,11 +143,15 @@ CellWork characterise_cell(const Library& library, const Corner& corner, const L
                                                      header.slew_upper_threshold_pct_rise}},
                             {"stages", nlohmann::json::array()},
                             {"arcs", nlohmann::json::array()}};
-    bool stacked = false;
-    for (const auto& stage : context.structure.stages) stacked = stacked || !stage.stack_nodes.empty();
-    if (context.structure.stages.size() > 2 || stacked || specs.size() != 1)
-        throw Error(context.cell + ": only cells of one stage or a chain of two, without stack nodes and with one "
-                    "arc, are characterised in this release");
+    // A stage of one stack node is sampled on three axes, one stage per arc,
+    // so each arc refines only its own stage.
+    size_t stack_nodes = 0;
+    for (const auto& stage : context.structure.stages) stack_nodes = std::max(stack_nodes, stage.stack_nodes.size());
+    const bool stacked = stack_nodes > 0;
+    if (context.structure.stages.size() > 2 || stack_nodes > 1 || (stacked && context.structure.stages.size() != 1) ||
+        (!stacked && specs.size() != 1))
+        throw Error(context.cell + ": only cells of one stage or a chain of two with one arc, and cells of one stage "
+                    "with one stack node, are characterised in this release");
 
     LibertyCell& liberty = work.liberty;
     liberty.name = context.cell;
@@ -166,7 +171,7 @@ CellWork characterise_cell(const Library& library, const Corner& corner, const L
         double fastest = full_ramp_time(options.arcs.slew_min, header, true);
         StageChain chain = sample_chain(context, spec, fastest, options.arcs.load_min, options.sampling, pool);
 
-        // one arc per cell, checked above, so the arc may refine its stages
+        // every arc has stages of its own, so it may refine them
         ArcResult arc =
             characterise_refined_arc(context, spec, chain, header, options.arcs, options.sampling, pool, runs);
         runs += chain_runs(chain);
