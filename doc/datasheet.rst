@@ -121,6 +121,20 @@ device swap there (3.36 to 2.57 fF at vdd in hd inv_2 at tt). The capacitance fi
 at both output rails, a grid node on a rail takes the inner value, and no operating point is placed on a
 rail.
 
+A cell of one stage with one stack node (nand2_4) is sampled on three axes: the input, the output and
+the stack node, in that order. Every operating point forces all three nodes, and the deck prints the
+currents into the output and the stack node and the 3 by 3 capacitance matrix at both frequencies. The
+stack axis is set from the probe of the stack node by the rule of the output axis. The capacitance fits
+are split on every plane where the drain and source of a device of the stage meet, taken from the
+netlist (for arc A of hdll nand2_4, ``Y = snda``, ``snda = 0`` and ``Y = vdd``), and a grid node on
+such a plane is never a candidate. A piece that the Chebyshev design leaves with fewer than 5 working
+points gets grid nodes inside it, each the farthest from the points so far. Each round scores a subset
+of 4096 of the free grid nodes, drawn from a fixed seed plus the round number, because the deviation
+at all 68921 nodes cannot be predicted every round. The batch is shared among the two currents and the
+six entries of the state rows of the matrix. The dense sweep has 21 nodes per axis, one deck per stack
+node value, and both currents are judged against the switching current. Posterior draws are taken
+jointly on the grid nodes within two nodes of every cell that the fitted model's edges visit.
+
 3 Sampling
 ==========
 
@@ -644,10 +658,9 @@ The figures of the latest run are in ``doc/results.rst``, which ``sds report`` w
 8 Limits of this release
 ========================
 
-Cells of one stage or a chain of two, without stack nodes and with one arc, are characterised, at
-tt_025C_1v80. The route ladders are built and tested, but the evaluator is not yet run on them.
-Stack nodes, the other corners, playback, CCS noise, SDF and timed paths are listed in
-``signoff/pending`` with their reasons. Of the stack nodes, the probe and axes, the deck that forces
-every node, the split planes from the channels, the charge of any number of axes from fitted
-capacitances and the draws on visited grid nodes are built, and the sampled stage of three axes is
-not.
+Cells of one stage or a chain of two with one arc, and cells of one stage with one stack node, are
+characterised, at tt_025C_1v80. The route ladders are built and tested, but the evaluator is not yet
+run on them. Stack nodes, the other corners, playback, CCS noise, SDF and timed paths are listed in
+``signoff/pending`` with their reasons. The three-axis stage of nand2_4 is built, but arc A of hdll
+does not meet its sampling targets in 16 rounds, and its charge ramps and refinement rounds are not
+built, so the arc is left out and listed.

@@ -214,24 +214,6 @@ Eigen::MatrixXd grid_volts(const SampledStage& stage, const Eigen::MatrixXd& uni
     return volts;
 }
 
-// Largest magnitude over the grid nodes with the input on or between the
-// rails and every state node strictly between them.
-double largest_inside_rails(const Eigen::MatrixXd& volts, const Eigen::VectorXd& values, double vdd) {
-    double largest = 0.0;
-    bool any = false;
-    for (int r = 0; r < volts.rows(); ++r) {
-        bool inside = volts(r, 0) >= -1e-9 * vdd && volts(r, 0) <= vdd * (1 + 1e-9);
-        for (int a = 1; a < volts.cols(); ++a)
-            inside = inside && volts(r, a) > 1e-6 * vdd && volts(r, a) < vdd * (1 - 1e-6);
-        if (!inside) continue;
-        if (!std::isfinite(values(r))) throw Error("capacitance that is not a number");
-        largest = std::max(largest, std::abs(values(r)));
-        any = true;
-    }
-    if (!any) throw Error("capacitance scale: no grid node lies between the rails");
-    return largest;
-}
-
 // Switching current over the nodes with the input at a rail and the state
 // nodes between the rails, and every state entry against its own largest.
 void update_stacked_scales(SampledStage& stage, const SamplingOptions& options) {
@@ -259,7 +241,7 @@ void update_stacked_scales(SampledStage& stage, const SamplingOptions& options) 
         jobs.push_back([&, e] {
             Eigen::VectorXd values;
             stage.state_gp[e].predict(grid, values);
-            stage.state_scale[e] = largest_inside_rails(volts, values, stage.vdd);
+            stage.state_scale[e] = largest_between_rails(volts, values, stage.vdd);
         });
     run_in_groups(jobs);
     stage.c_oo_scale = stage.state_scale[1];
@@ -649,12 +631,15 @@ double charge_error(double model, double measured) {
 }
 
 double largest_between_rails(const Eigen::MatrixXd& volts, const Eigen::VectorXd& values, double vdd) {
-    if (volts.cols() != 2 || volts.rows() != values.size()) throw Error("capacitance scale: grid and values differ");
+    if (volts.cols() < 2 || volts.rows() != values.size()) throw Error("capacitance scale: grid and values differ");
     double largest = 0.0;
     bool any = false;
     for (int r = 0; r < volts.rows(); ++r) {
-        double vi = volts(r, 0), vo = volts(r, 1);
-        if (vi < -1e-9 * vdd || vi > vdd * (1 + 1e-9) || vo <= 1e-6 * vdd || vo >= vdd * (1 - 1e-6)) continue;
+        const double vi = volts(r, 0);
+        bool inside = vi >= -1e-9 * vdd && vi <= vdd * (1 + 1e-9);
+        for (int a = 1; a < volts.cols(); ++a)
+            inside = inside && volts(r, a) > 1e-6 * vdd && volts(r, a) < vdd * (1 - 1e-6);
+        if (!inside) continue;
         if (!std::isfinite(values(r))) throw Error("capacitance that is not a number");
         largest = std::max(largest, std::abs(values(r)));
         any = true;
@@ -742,6 +727,39 @@ DenseCheck dense_worst(const std::vector<DensePoint>& points, const GridTable& t
             worst = error;
             check.worst_at_vi = point.vi;
             check.worst_at_vo = point.vo;
+        }
+    }
+    check.worst_error = worst / switching_current;
+    check.ok = check.worst_error <= limit;
+    return check;
+}
+
+DenseCheck stacked_dense_worst(const std::vector<StackedDensePoint>& points, const std::vector<GridTable>& tables,
+                               double switching_current, double limit) {
+    if (points.empty()) throw Error("dense sweep: no points");
+    if (!(switching_current > 0) || !(limit > 0)) throw Error("dense sweep: bad switching current or limit");
+    DenseCheck check;
+    check.points = static_cast<int>(points.size());
+    check.limit = limit;
+    double worst = -1.0;
+    for (const auto& point : points) {
+        if (point.measured.size() != tables.size())
+            throw Error("dense sweep: " + std::to_string(point.measured.size()) + " currents for " +
+                        std::to_string(tables.size()) + " tables");
+        double error = 0.0;
+        for (size_t t = 0; t < tables.size(); ++t) {
+            if (static_cast<int>(point.volts.size()) != tables[t].dimension())
+                throw Error("dense sweep: a point of the wrong number of voltages");
+            const double miss = std::abs(tables[t].value(point.volts.data()) - point.measured[t]);
+            if (!std::isfinite(miss)) throw Error("dense sweep: error that is not a number");
+            error = std::max(error, miss);
+        }
+        if (error / switching_current > limit)
+            check.beyond.push_back({{point.volts[0], point.volts[1]}, error / switching_current});
+        if (error > worst) {
+            worst = error;
+            check.worst_at_vi = point.volts[0];
+            check.worst_at_vo = point.volts[1];
         }
     }
     check.worst_error = worst / switching_current;
@@ -1490,10 +1508,6 @@ void run_stacked_checks(SampledStage& stage, const CellContext& context, const S
         }
         least = std::min(least, apart);
     }
-    stage.dense = DenseCheck();
-    stage.dense.least_distance = least;
-    stage.dense.clearance = options.dense_clearance;
-    stage.dense.clear = least > options.dense_clearance;
 
     std::vector<Job> jobs;
     for (int s = 0; s < nodes; ++s)
@@ -1503,9 +1517,7 @@ void run_stacked_checks(SampledStage& stage, const CellContext& context, const S
     auto results = pool.run(jobs);
 
     ScopedPhase timer("grids");
-    std::vector<std::vector<double>> where;
-    std::vector<double> measured;
-    double worst = -1.0;
+    std::vector<StackedDensePoint> points;
     for (int s = 0; s < nodes; ++s) {
         require_ok(jobs[s], results[s]);
         std::vector<std::vector<double>> currents;
@@ -1514,27 +1526,23 @@ void run_stacked_checks(SampledStage& stage, const CellContext& context, const S
         } catch (const Error& problem) {
             throw Error(jobs[s].label + ": " + problem.what());
         }
-        for (size_t r = 0; r < currents.size(); ++r) {
-            double at[3] = {dense[0][r % nodes], dense[1][r / nodes], dense[2][s]};
-            const double error = std::max(std::abs(stage.current.value(at) - currents[r][0]),
-                                          std::abs(stage.stack_current[0].value(at) - currents[r][1]));
-            if (!std::isfinite(error)) throw Error(stage_label(stage) + ": dense sweep error that is not a number");
-            if (error / stage.switching_current > options.current_target)
-                stage.dense.beyond.push_back({{at[0], at[1]}, error / stage.switching_current});
-            if (error > worst) {
-                worst = error;
-                stage.dense.worst_at_vi = at[0];
-                stage.dense.worst_at_vo = at[1];
-            }
-            where.push_back({at[0], at[1], at[2]});
-            measured.push_back(currents[r][0]);
-        }
+        for (size_t r = 0; r < currents.size(); ++r)
+            points.push_back({{dense[0][r % nodes], dense[1][r / nodes], dense[2][s]}, currents[r]});
     }
-    stage.dense.points = static_cast<int>(measured.size());
+    std::vector<GridTable> tables = {stage.current};
+    tables.insert(tables.end(), stage.stack_current.begin(), stage.stack_current.end());
+    const DenseCheck judged = stacked_dense_worst(points, tables, stage.switching_current, options.current_target);
+    stage.dense = judged;
+    stage.dense.least_distance = least;
+    stage.dense.clearance = options.dense_clearance;
+    stage.dense.clear = least > options.dense_clearance;
     stage.dense.nodes = nodes;
-    stage.dense.limit = options.current_target;
-    stage.dense.worst_error = worst / stage.switching_current;
-    stage.dense.ok = stage.dense.worst_error <= options.current_target;
+    std::vector<std::vector<double>> where;
+    std::vector<double> measured;
+    for (const auto& point : points) {
+        where.push_back(point.volts);
+        measured.push_back(point.measured[0]);
+    }
 
     // output current against the calibrated sd
     Eigen::MatrixXd inputs(where.size(), 3);

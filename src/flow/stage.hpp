@@ -239,8 +239,8 @@ TemplateScope ramp_copy(const CellContext& context, const ArcSpec& arc, const st
 bool batch_meets_targets(const RoundRecord& record, const SamplingOptions& options);
 
 // Largest magnitude of a capacitance entry over the grid nodes whose input
-// lies on or between the rails and whose output lies strictly between them.
-// Rows of volts are (input, output) in V.
+// lies on or between the rails and whose output and stack nodes lie strictly
+// between them. Rows of volts are (input, output, stack nodes) in V.
 double largest_between_rails(const Eigen::MatrixXd& volts, const Eigen::VectorXd& values, double vdd);
 
 // Nodes of the dense sweep along one axis, one span / nodes apart, the first
@@ -270,6 +270,20 @@ std::vector<DensePoint> dense_points(const std::vector<std::vector<double>>& row
 // current, and whether it is within the limit.
 DenseCheck dense_worst(const std::vector<DensePoint>& points, const GridTable& table, double switching_current,
                        double limit);
+
+// One node of the dense sweep of a stacked stage: every node's voltage in
+// axis order and the measured current into every state node.
+struct StackedDensePoint {
+    std::vector<double> volts;
+    std::vector<double> measured;
+};
+
+// Worst over the points of the largest |table - measured| of any state
+// node, as a share of the switching current, and whether it is within the
+// limit. A point whose counts differ from the tables' and an error that is
+// not a number throw.
+DenseCheck stacked_dense_worst(const std::vector<StackedDensePoint>& points, const std::vector<GridTable>& tables,
+                               double switching_current, double limit);
 
 // Operating points of a round around the dense sweep points past the limit:
 // the grid nodes at the corners of each point's grid cell, worst point
