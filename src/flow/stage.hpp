@@ -16,6 +16,7 @@
 #include "surrogate/calibrate.hpp"
 #include "surrogate/gp.hpp"
 #include "surrogate/split.hpp"
+#include "surrogate/surfaces.hpp"
 
 namespace sds {
 
@@ -35,6 +36,9 @@ struct SamplingOptions {
     double input_high = 1.2;          // of vdd
     double probe_margin = 0.1;        // of vdd beyond the probe's extremes
     int dense_nodes = 61;             // per axis, odd
+    int dense_nodes_stacked = 21;     // per axis of a stage with stack nodes, odd
+    int candidate_subset = 4096;      // grid nodes scored per round on more than two axes
+    unsigned candidate_seed = 17;     // of the subsets, plus the round
     int dense_refinements = 2;        // further rounds where the dense sweep misses
     double dense_clearance = 1e-9;    // V, least distance of a sweep node from a fitted point or grid node
     double charge_limit = 0.02;       // of the ramp's measured charge
@@ -51,6 +55,9 @@ struct OperatingPoint {
     double current = 0.0;                            // A, cell into output
     double c_oo = 0.0, c_oi = 0.0, c_io = 0.0, c_ii = 0.0;  // F at the high frequency
     double frequency_spread = 0.0;                   // low against high, of the largest entry
+    std::vector<double> stack;                       // V, stack nodes in axis order
+    std::vector<double> stack_currents;              // A, cell into each stack node
+    Eigen::MatrixXd matrix;                          // F, every node against every node, of a stacked stage
 };
 
 // Check transient past its bound that a refinement round samples around.
@@ -74,6 +81,7 @@ struct RoundRecord {
     double worst_capacitance_vi = 0.0, worst_capacitance_vo = 0.0;
     double worst_current_vi = 0.0, worst_current_vo = 0.0;
     BatchScore current_score, c_oo_score, c_oi_score;
+    std::vector<BatchScore> scores;  // every fitted quantity of a stacked stage, in fit order
 };
 
 struct ChargeRamp {
@@ -134,9 +142,33 @@ struct SampledStage {
     std::vector<ChargeRamp> charges;
     bool charges_ok = false;
 
+    // stack nodes, as further axes after the output
+    std::vector<std::string> nets;                      // every stage net in axis order
+    std::vector<Axis> stack_axes;
+    std::vector<std::pair<double, double>> stack_probe; // V, lowest and highest of each stack node
+    std::vector<SurfaceSplitFit> state_gp;              // C(j, k), state node j from 1, every node k
+    std::vector<SurfaceSplitFit> input_gp;              // C(0, k)
+    std::vector<GaussianProcess> stack_current_gp;
+    std::vector<double> state_scale;                    // F, each state entry's largest between the rails
+    std::vector<double> calibration;                    // every fitted quantity, in fit order
+    std::vector<GridTable> stack_current, stack_charge;
+
     // Normalised coordinates of a voltage pair.
     Eigen::RowVector2d normalise(double vi, double vo) const;
+    // Normalised coordinates of a point on every axis.
+    Eigen::RowVectorXd normalise(const std::vector<double>& volts) const;
+    int dims() const { return 2 + static_cast<int>(stack_axes.size()); }
+    std::vector<Axis> axes() const;
 };
+
+// Fitted quantities of a stage with stack nodes: the current into every state
+// node, then C(j, k) for every state node j and every node k, row by row.
+int stacked_quantities(int dims);
+
+// Indices of `count` of `total` candidates drawn without repeat from a fixed
+// seed, in ascending order; all of them when count reaches total. A negative
+// total or a count below one throws.
+std::vector<int> candidate_subset(int total, int count, unsigned seed);
 
 // ==== pieces ==================================================================
 // Nets of one copy of the cell in a deck: side inputs at their rails, the
@@ -207,8 +239,8 @@ TemplateScope ramp_copy(const CellContext& context, const ArcSpec& arc, const st
 bool batch_meets_targets(const RoundRecord& record, const SamplingOptions& options);
 
 // Largest magnitude of a capacitance entry over the grid nodes whose input
-// lies on or between the rails and whose output lies strictly between them.
-// Rows of volts are (input, output) in V.
+// lies on or between the rails and whose output and stack nodes lie strictly
+// between them. Rows of volts are (input, output, stack nodes) in V.
 double largest_between_rails(const Eigen::MatrixXd& volts, const Eigen::VectorXd& values, double vdd);
 
 // Nodes of the dense sweep along one axis, one span / nodes apart, the first
@@ -238,6 +270,20 @@ std::vector<DensePoint> dense_points(const std::vector<std::vector<double>>& row
 // current, and whether it is within the limit.
 DenseCheck dense_worst(const std::vector<DensePoint>& points, const GridTable& table, double switching_current,
                        double limit);
+
+// One node of the dense sweep of a stacked stage: every node's voltage in
+// axis order and the measured current into every state node.
+struct StackedDensePoint {
+    std::vector<double> volts;
+    std::vector<double> measured;
+};
+
+// Worst over the points of the largest |table - measured| of any state
+// node, as a share of the switching current, and whether it is within the
+// limit. A point whose counts differ from the tables' and an error that is
+// not a number throw.
+DenseCheck stacked_dense_worst(const std::vector<StackedDensePoint>& points, const std::vector<GridTable>& tables,
+                               double switching_current, double limit);
 
 // Operating points of a round around the dense sweep points past the limit:
 // the grid nodes at the corners of each point's grid cell, worst point
@@ -297,6 +343,11 @@ DriverStage driver_from(const SampledStage& stage);
 // followed in steps of at most half a grid step. A point off the grid or not
 // a number throws.
 std::vector<long> visited_nodes(const SampledStage& stage, const std::vector<VoltPair>& path, int reach);
+
+// The same on every axis of a stage with stack nodes, from rows of every
+// node's voltage in axis order; the flat index has the last axis fastest.
+std::vector<long> visited_stacked_nodes(const SampledStage& stage, const std::vector<std::vector<double>>& states,
+                                        int reach);
 
 // The same from posterior draws of the current and capacitance fits, each
 // draw the fitted stage plus the drawn deviation from the fits' mean. With
