@@ -1120,3 +1120,50 @@ The reader found the composition exact in the transistor netlist (the inner net'
 (vdd, vdd) equals C(vdd, 0) + C(0, vdd) - C(0, 0) within 6e-6), the clkbuf_4 miss a real fit error
 near the refined points, and the lost direct coupling of A and X small (0.014 fF in clkbuf_4).
 
+12 Stage of three axes
+======================
+
+nand2_4 is sampled on three axes (input, output and stack node) by the same sampling loop as the
+two-axis stages, and both its arcs are left out and listed with their figures in
+``signoff/pending``. The cases met while building it are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Cover
+   * - S-1
+     - The current into the stack node is held to 0.5% of the switching current, like the output's.
+       With B low and Y at 1.8 V the stack node floats (true current 1e-11 A), while the fit gives
+       0.6 to 1.4 uA of either sign there, within its target, which moves the node at about
+       0.3 V/ns. Arc B of hdll then leaves its probed stack axis at 2 pF, and the DC solve of hd
+       arc B does not converge.
+     - high
+     - None yet. The stack node's current needs a target set by the node's own capacitance and the
+       time scale of an edge, or a fit that keeps the sign of a near-zero current.
+     - ``nand2_4`` pending rows, with the figures of both arcs.
+   * - S-2
+     - After 16 rounds of 48 points the last batch of hdll arc A still misses by 3.17% of the
+       switching current and 19.19% of a capacitance entry's largest (C(Y, snda) and C(snda, Y) near
+       the planes Y = snda and snda = 0); after 48 rounds 1.47% and 6.80%. The worst current points
+       lie in corners that no edge visits.
+     - high
+     - None yet. More rounds alone do not meet the targets.
+     - ``FlowStage3.SampledStageOfNandArcA`` and ``CheckTransientsOfNandArcA``, both listed misses
+       whose figures must stand in the pending row.
+   * - S-3
+     - The deviation of all 68921 nodes cannot be predicted every round.
+     - medium
+     - Each round scores a subset of 4096 free grid nodes from a fixed seed plus the round number;
+       two-axis stages still score every node, and their Liberty is unchanged byte for byte.
+     - ``FlowStage3.CandidateSubsetIsFixedBySeed``, ``CandidateSubsetAroundTheTotal``.
+   * - S-4
+     - Charge ramps of the stack node and refinement rounds on three axes are not built.
+     - medium
+     - A stacked arc lists them among its misses.
+     - ``nand2_4`` pending rows.
+
