@@ -700,26 +700,10 @@ std::vector<DensePoint> dense_points(const std::vector<std::vector<double>>& row
 
 DenseCheck dense_worst(const std::vector<DensePoint>& points, const GridTable& table, double switching_current,
                        double limit) {
-    if (points.empty()) throw Error("dense sweep: no points");
-    if (!(switching_current > 0) || !(limit > 0)) throw Error("dense sweep: bad switching current or limit");
-    DenseCheck check;
-    check.points = static_cast<int>(points.size());
-    check.limit = limit;
-    double worst = -1.0;
-    for (const auto& point : points) {
-        double at[2] = {point.vi, point.vo};
-        double error = std::abs(table.value(at) - point.measured);
-        if (!std::isfinite(error)) throw Error("dense sweep: error that is not a number");
-        if (error / switching_current > limit) check.beyond.push_back({{point.vi, point.vo}, error / switching_current});
-        if (error > worst) {
-            worst = error;
-            check.worst_at_vi = point.vi;
-            check.worst_at_vo = point.vo;
-        }
-    }
-    check.worst_error = worst / switching_current;
-    check.ok = check.worst_error <= limit;
-    return check;
+    std::vector<StackedDensePoint> nodes;
+    nodes.reserve(points.size());
+    for (const auto& point : points) nodes.push_back({{point.vi, point.vo}, {point.measured}});
+    return stacked_dense_worst(nodes, {table}, switching_current, limit);
 }
 
 DenseCheck stacked_dense_worst(const std::vector<StackedDensePoint>& points, const std::vector<GridTable>& tables,
