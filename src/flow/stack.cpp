@@ -340,9 +340,6 @@ Job stacked_dense_job(const CellContext& context, const ArcSpec& arc, const std:
         throw Error(context.cell + ": a stacked dense sweep needs one voltage per stack node");
     for (double value : stack_volts)
         if (!std::isfinite(value)) throw Error(context.cell + ": a stack voltage that is not a number");
-    const std::vector<double> in_nodes = dense_axis(input, nodes), out_nodes = dense_axis(output, nodes);
-    const double in_step = (input.max - input.min) / nodes, out_step = (output.max - output.min) / nodes;
-
     std::map<std::string, std::string> given = {{nets[0], "a0"}, {nets[1], "y0"}};
     TemplateBlocks blocks;
     for (size_t s = 0; s < stack_volts.size(); ++s) {
@@ -353,12 +350,7 @@ Job stacked_dense_job(const CellContext& context, const ArcSpec& arc, const std:
     }
     auto values = deck_values(context);
     values["instance"] = instance_line(context, "c0", instance_nets(context, arc, given));
-    values["input_start"] = format_number(in_nodes.front());
-    values["input_stop"] = format_number(in_nodes.back() + 0.5 * in_step);
-    values["input_step"] = format_number(in_step);
-    values["output_start"] = format_number(out_nodes.front());
-    values["output_stop"] = format_number(out_nodes.back() + 0.5 * out_step);
-    values["output_step"] = format_number(out_step);
+    add_sweep_values(values, input, output, nodes);
 
     Job job;
     job.label = label;

@@ -40,6 +40,17 @@ std::map<std::string, std::string> copy_nets(const CellContext& context, const A
     return nets;
 }
 
+void add_sweep_values(std::map<std::string, std::string>& values, const Axis& input, const Axis& output, int nodes) {
+    const std::vector<double> in_nodes = dense_axis(input, nodes), out_nodes = dense_axis(output, nodes);
+    const double in_step = (input.max - input.min) / nodes, out_step = (output.max - output.min) / nodes;
+    values["input_start"] = format_number(in_nodes.front());
+    values["input_stop"] = format_number(in_nodes.back() + 0.5 * in_step);
+    values["input_step"] = format_number(in_step);
+    values["output_start"] = format_number(out_nodes.front());
+    values["output_stop"] = format_number(out_nodes.back() + 0.5 * out_step);
+    values["output_step"] = format_number(out_step);
+}
+
 std::map<std::string, std::string> ramp_deck_values(const CellContext& context, double ramp, double tail) {
     const double start = 10e-12;
     auto values = deck_values(context);
@@ -297,16 +308,9 @@ Job dense_job(const CellContext& context, const SampledStage& stage, const Sampl
     const int n = options.dense_nodes;
     const Axis& in = stage.input_axis;
     const Axis& out = stage.output_axis;
-    const std::vector<double> in_nodes = dense_axis(in, n), out_nodes = dense_axis(out, n);
-    const double in_step = (in.max - in.min) / n, out_step = (out.max - out.min) / n;
     auto values = deck_values(context);
     values["instance"] = instance_line(context, "c0", copy_nets(context, stage.arc, "0"));
-    values["input_start"] = format_number(in_nodes.front());
-    values["input_stop"] = format_number(in_nodes.back() + 0.5 * in_step);
-    values["input_step"] = format_number(in_step);
-    values["output_start"] = format_number(out_nodes.front());
-    values["output_stop"] = format_number(out_nodes.back() + 0.5 * out_step);
-    values["output_step"] = format_number(out_step);
+    add_sweep_values(values, in, out, n);
     Job job;
     job.label = context.cell + "/" + context.corner.name + "/" + stage.arc.pin + "/dense";
     job.deck = render_template(load_deck_template("dense"), values);
@@ -330,6 +334,25 @@ void check_clearance(SampledStage& stage, const SamplingOptions& options) {
     judge_clearance(stage.dense, nodes, points, options.dense_clearance);
 }
 
+// Share of the sweep's output-current errors within two calibrated sd, and
+// their RMS over the sd. `inputs` holds the points in unit coordinates.
+void judge_spread(const SampledStage& stage, const Eigen::MatrixXd& inputs,
+                  const std::vector<std::vector<double>>& volts, const std::vector<double>& measured,
+                  DenseCheck& check) {
+    Eigen::VectorXd mean, sd;
+    stage.current_gp.predict(inputs, mean, &sd);
+    sd *= stage.current_calibration;
+    double sum_ratio = 0.0;
+    int within = 0;
+    for (size_t r = 0; r < volts.size(); ++r) {
+        const double ratio = std::abs(stage.current.value(volts[r].data()) - measured[r]) / std::max(sd(r), 1e-30);
+        sum_ratio += ratio * ratio;
+        if (ratio <= 2.0) ++within;
+    }
+    check.within_two_sd = static_cast<double>(within) / volts.size();
+    check.rms_ratio = std::sqrt(sum_ratio / volts.size());
+}
+
 DenseCheck read_dense(const Job& job, const JobResult& result, const SampledStage& stage,
                       const SamplingOptions& options) {
     require_ok(job, result);
@@ -348,20 +371,14 @@ DenseCheck read_dense(const Job& job, const JobResult& result, const SampledStag
 
     // spread against the calibrated sd
     Eigen::MatrixXd inputs(points.size(), 2);
-    for (size_t r = 0; r < points.size(); ++r) inputs.row(r) = stage.normalise(points[r].vi, points[r].vo);
-    Eigen::VectorXd mean, sd;
-    stage.current_gp.predict(inputs, mean, &sd);
-    sd *= stage.current_calibration;
-    double sum_ratio = 0.0;
-    int within = 0;
+    std::vector<std::vector<double>> volts;
+    std::vector<double> measured;
     for (size_t r = 0; r < points.size(); ++r) {
-        double point[2] = {points[r].vi, points[r].vo};
-        double ratio = std::abs(stage.current.value(point) - points[r].measured) / std::max(sd(r), 1e-30);
-        sum_ratio += ratio * ratio;
-        if (ratio <= 2.0) ++within;
+        inputs.row(r) = stage.normalise(points[r].vi, points[r].vo);
+        volts.push_back({points[r].vi, points[r].vo});
+        measured.push_back(points[r].measured);
     }
-    check.within_two_sd = static_cast<double>(within) / points.size();
-    check.rms_ratio = std::sqrt(sum_ratio / points.size());
+    judge_spread(stage, inputs, volts, measured, check);
     return check;
 }
 
@@ -1519,18 +1536,7 @@ void run_stacked_checks(SampledStage& stage, const CellContext& context, const S
     // output current against the calibrated sd
     Eigen::MatrixXd inputs(where.size(), 3);
     for (size_t r = 0; r < where.size(); ++r) inputs.row(r) = stage.normalise(where[r]);
-    Eigen::VectorXd mean, sd;
-    stage.current_gp.predict(inputs, mean, &sd);
-    sd *= stage.current_calibration;
-    double sum_ratio = 0.0;
-    int within = 0;
-    for (size_t r = 0; r < where.size(); ++r) {
-        const double ratio = std::abs(stage.current.value(where[r].data()) - measured[r]) / std::max(sd(r), 1e-30);
-        sum_ratio += ratio * ratio;
-        if (ratio <= 2.0) ++within;
-    }
-    stage.dense.within_two_sd = static_cast<double>(within) / where.size();
-    stage.dense.rms_ratio = std::sqrt(sum_ratio / where.size());
+    judge_spread(stage, inputs, where, measured, stage.dense);
 
     // no charge ramp of a stacked stage yet, which stage_misses lists
     stage.charges.clear();

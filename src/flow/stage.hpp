@@ -176,6 +176,10 @@ std::vector<int> candidate_subset(int total, int count, unsigned seed);
 // stage view), and the inner net on nTAG where it is a port.
 std::map<std::string, std::string> copy_nets(const CellContext& context, const ArcSpec& arc, const std::string& tag);
 
+// Placeholders input_start, input_stop, input_step and the same of the
+// output for a DC sweep of `nodes` dense nodes on each of two axes.
+void add_sweep_values(std::map<std::string, std::string>& values, const Axis& input, const Axis& output, int nodes);
+
 // Placeholders of a charge ramp deck: deck_values with start, end,
 // integrate_to, step and stop for a ramp of `ramp` s from 10 ps and `tail`
 // s of integration after it.
