@@ -421,11 +421,7 @@ void judge_check(CheckCase& check, const ArcSettings& settings) {
     check.judged = true;
 }
 
-void judge_arc(ArcResult& arc, const SampledStage& stage) {
-    std::vector<std::string> misses = stage_misses(stage);
-    if (stage.charges.empty()) misses.push_back("charge ramps: none measured");
-    judge_arc(arc, misses);
-}
+void judge_arc(ArcResult& arc, const SampledStage& stage) { judge_arc(arc, stage_misses(stage)); }
 
 void judge_arc(ArcResult& arc, const std::vector<std::string>& stage_misses) {
     size_t unjudged = 0;

@@ -243,8 +243,6 @@ std::vector<std::string> chain_misses(const StageChain& chain) {
     for (size_t s = 0; s < chain.stages.size(); ++s) {
         const std::string name = stage_name(chain, s);
         for (const auto& miss : stage_misses(chain.stages[s])) misses.push_back(name.empty() ? miss : name + ": " + miss);
-        if (chain.stages[s].charges.empty())
-            misses.push_back((name.empty() ? "" : name + ": ") + "charge ramps: none measured");
     }
     if (is_chain(chain)) {
         if (chain.inner_checks.empty()) misses.push_back("inner-net charge: not measured");

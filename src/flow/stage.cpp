@@ -768,8 +768,9 @@ std::vector<std::string> stage_misses(const SampledStage& stage) {
                          "% of switching at (" + format_number(stage.dense.worst_at_vi) + ", " +
                          format_number(stage.dense.worst_at_vo) + ") V, limit " +
                          format_number(100 * stage.dense.limit) + "%");
-    if (stage.dims() > 2 && stage.charges.empty())
-        misses.push_back("charge ramps: none is built for a stage with stack nodes");
+    if (stage.charges.empty())
+        misses.push_back(stage.dims() > 2 ? "charge ramps: none is built for a stage with stack nodes"
+                                          : "charge ramps: none measured");
     for (const auto& ramp : stage.charges)
         if (!ramp.ok)
             misses.push_back("charge ramp " + ramp.path + ": error " + format_number(100 * ramp.error) +

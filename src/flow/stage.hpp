@@ -298,7 +298,7 @@ std::vector<std::pair<double, double>> dense_refinement_points(const SampledStag
 
 // Reasons the stage's model is not written: sampling short of its targets,
 // a sweep node too near a fitted point or grid node, the dense sweep or a
-// charge ramp past its limit.
+// charge ramp past its limit, or no charge ramp at all.
 std::vector<std::string> stage_misses(const SampledStage& stage);
 
 // |model - measured| / |measured| of a ramp's charge.

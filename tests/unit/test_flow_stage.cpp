@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cmath>
 #include <limits>
+#include <string>
 #include <vector>
 
 #include <Eigen/Dense>
@@ -315,6 +316,8 @@ TEST(FlowStage, DenseMissLeavesTheStageOut) {
     stage.dense.ok = true;
     stage.dense.limit = 0.005;
     stage.dense.clear = true;
+    EXPECT_EQ(sds::stage_misses(stage), std::vector<std::string>{"charge ramps: none measured"});
+    stage.charges.push_back({"output 0 to vdd, input at 0", 1e-15, 1.01e-15, 0.01, true});
     EXPECT_TRUE(sds::stage_misses(stage).empty());
 
     stage.dense.ok = false;
@@ -332,6 +335,7 @@ TEST(FlowStage, ClearanceMissLeavesTheStageOut) {
     stage.dense.clear = false;
     stage.dense.least_distance = 0.0;
     stage.dense.clearance = 1e-9;
+    stage.charges.push_back({"output 0 to vdd, input at 0", 1e-15, 1.01e-15, 0.01, true});
     auto misses = sds::stage_misses(stage);
     ASSERT_EQ(misses.size(), 1u);
     EXPECT_NE(misses[0].find("dense sweep: a node lies 0 V from a fitted point or grid node"), std::string::npos)
