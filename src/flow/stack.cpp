@@ -5,10 +5,12 @@
 
 #include <algorithm>
 #include <cmath>
+#include <filesystem>
 #include <set>
 #include <tuple>
 
 #include "common/error.hpp"
+#include "common/files.hpp"
 #include "spice/template.hpp"
 
 namespace sds {
@@ -46,6 +48,30 @@ std::string node_net(size_t k, size_t m) {
 
 std::string node_source(size_t k, size_t m) { return "v" + node_net(k, m); }
 
+// Sources of node m in copy k: its own, then one per channel group of the
+// node, which sit at the same voltage.
+struct NodeSources {
+    std::vector<std::vector<int>> groups;  // per node, indices into the channel groups
+
+    NodeSources(const std::vector<std::string>& nets, const std::vector<ChannelGroup>& channels) : groups(nets.size()) {
+        for (size_t g = 0; g < channels.size(); ++g) {
+            auto found = std::find(nets.begin() + std::min<size_t>(2, nets.size()), nets.end(), channels[g].stack);
+            if (found == nets.end()) throw Error("channel group on " + channels[g].stack + ", which is no stack node");
+            groups[found - nets.begin()].push_back(static_cast<int>(g));
+        }
+    }
+    size_t count(size_t m) const { return 1 + groups[m].size(); }
+    size_t per_copy() const {
+        size_t total = 0;
+        for (size_t m = 0; m < groups.size(); ++m) total += count(m);
+        return total;
+    }
+    std::string net(size_t k, size_t m, size_t i) const {
+        return i == 0 ? node_net(k, m) : node_net(k, m) + "_ch" + std::to_string(groups[m][i - 1]);
+    }
+    std::string source(size_t k, size_t m, size_t i) const { return "v" + net(k, m, i); }
+};
+
 std::string probe_measure(size_t m) { return "w" + std::to_string(m) + "_"; }
 
 // ==== operating point tables ==================================================
@@ -53,14 +79,15 @@ std::string table_name(size_t m, bool high) { return "ac_" + node_tag(m) + (high
 
 // One row of (f, re, im) per measured current, the frequency in every
 // group, and a printed DC current for every state node of every copy.
-void check_node_result(const JobResult& result, size_t copies, size_t nodes, double low, double high) {
+void check_node_result(const JobResult& result, size_t copies, const NodeSources& layout, double low, double high) {
+    const size_t nodes = layout.groups.size();
     for (size_t m = 0; m < nodes; ++m) {
         for (bool at_high : {false, true}) {
             const std::string name = table_name(m, at_high);
             auto found = result.tables.find(name);
             if (found == result.tables.end()) throw Error("no table " + name);
             const auto& rows = found->second;
-            const size_t columns = 3 * copies * nodes;
+            const size_t columns = 3 * copies * layout.per_copy();
             if (rows.size() != 1 || rows[0].size() != columns)
                 throw Error("table " + name + " has the wrong shape, expected one row of " +
                             std::to_string(columns) + " columns");
@@ -74,10 +101,12 @@ void check_node_result(const JobResult& result, size_t copies, size_t nodes, dou
     }
     for (size_t k = 0; k < copies; ++k) {
         for (size_t m = 1; m < nodes; ++m) {
-            const std::string name = "i(" + node_source(k, m) + ")";
-            auto found = result.values.find(name);
-            if (found == result.values.end()) throw Error(name + " was not printed");
-            if (!std::isfinite(found->second)) throw Error(name + " is not a number");
+            for (size_t i = 0; i < layout.count(m); ++i) {
+                const std::string name = "i(" + layout.source(k, m, i) + ")";
+                auto found = result.values.find(name);
+                if (found == result.values.end()) throw Error(name + " was not printed");
+                if (!std::isfinite(found->second)) throw Error(name + " is not a number");
+            }
         }
     }
 }
@@ -95,6 +124,48 @@ std::vector<std::string> stage_nets(const CellContext& context, const ArcSpec& a
     std::vector<std::string> nets = {arc.pin, structure.outputs.front()};
     nets.insert(nets.end(), stage.stack_nodes.begin(), stage.stack_nodes.end());
     return nets;
+}
+
+// ==== channel groups ==========================================================
+std::vector<ChannelGroup> channel_groups(const CellContext& context, const std::vector<std::string>& stack_nets) {
+    std::vector<ChannelGroup> groups;
+    for (const auto& stack : stack_nets) {
+        std::set<std::string> others;
+        for (const auto& device : context.netlist.transistors) {
+            if (device.drain == stack && device.source == stack)
+                throw Error(context.cell + ": device " + device.name + " has both ends on " + stack);
+            if (device.drain == stack) others.insert(device.source);
+            if (device.source == stack) others.insert(device.drain);
+        }
+        if (others.empty()) throw Error(context.cell + ": no channel ends on the stack node " + stack);
+        for (const auto& other : others)
+            groups.push_back({stack, other, stack + "_ch" + std::to_string(groups.size())});
+    }
+    return groups;
+}
+
+CellContext with_channel_ports(const CellContext& context, const std::vector<ChannelGroup>& groups) {
+    if (groups.empty()) throw Error(context.cell + ": no channel group to bring out");
+    std::string text = read_text_file(context.netlist_path);
+    for (const auto& group : groups) {
+        if (!is_port(context, group.stack))
+            throw Error(context.cell + ": the stack node " + group.stack + " is no port of " + context.netlist_path);
+        text = move_channel_end(text, context.cell, group.stack, group.other, group.port);
+    }
+
+    // An unchanged copy keeps its time stamp for the deck digests.
+    namespace fs = std::filesystem;
+    CellContext copy = context;
+    const fs::path source(context.netlist_path);
+    copy.netlist_path = (source.parent_path() / (source.stem().string() + ".channels.spice")).string();
+    if (!fs::is_regular_file(copy.netlist_path) || read_text_file(copy.netlist_path) != text)
+        write_file_atomic(copy.netlist_path, text);
+    copy.netlist = read_netlist(read_text_file(copy.netlist_path), context.cell);
+    auto ports = context.netlist.ports;
+    for (const auto& group : groups) ports.push_back(group.port);
+    if (copy.netlist.ports != ports || copy.netlist.transistors.size() != context.netlist.transistors.size())
+        throw Error(copy.netlist_path + " does not read back as " + context.cell + " with the channel ports");
+    return copy;
 }
 
 // ==== probe ===================================================================
@@ -152,11 +223,13 @@ StageProbe read_stage_probe(const std::map<std::string, double>& values, const s
         NetExtremes net;
         net.net = watched[m];
         try {
-            std::tie(net.low, net.high) = edge_extremes(values, probe_measure(m), vdd);
+            std::tie(net.low, net.high) =
+                m == 0 ? edge_extremes(values, probe_measure(m), vdd) : node_extremes(values, probe_measure(m));
         } catch (const Error& problem) {
             throw Error("probe of " + watched[m] + ": " + problem.what());
         }
-        net.axis = probed_axis(net.low, net.high, vdd, options.probe_margin, options.grid_nodes);
+        net.axis = m == 0 ? probed_axis(net.low, net.high, vdd, options.probe_margin, options.grid_nodes)
+                          : stack_axis(net.low, net.high, vdd, options.probe_margin, options.grid_nodes);
         probe.nets.push_back(net);
     }
     return probe;
@@ -191,7 +264,7 @@ double matrix_spread(const Eigen::MatrixXd& low, const Eigen::MatrixXd& high) {
 
 Job node_points_job(const CellContext& context, const ArcSpec& arc, const std::vector<std::string>& nets,
                     const std::vector<std::vector<double>>& volts, const std::string& label,
-                    const SamplingOptions& options) {
+                    const SamplingOptions& options, const std::vector<ChannelGroup>& channels) {
     const size_t nodes = nets.size();
     if (nodes < 2) throw Error(context.cell + ": a stage needs its input and output nets");
     if (std::set<std::string>(nets.begin(), nets.end()).size() != nodes)
@@ -206,6 +279,7 @@ Job node_points_job(const CellContext& context, const ArcSpec& arc, const std::v
     }
     if (!(options.frequency_low > 0) || !(options.frequency_high > options.frequency_low))
         throw Error("operating points: bad frequencies");
+    const NodeSources layout(nets, channels);
 
     auto values = deck_values(context);
     values["frequency_low"] = format_number(options.frequency_low);
@@ -220,11 +294,16 @@ Job node_points_job(const CellContext& context, const ArcSpec& arc, const std::v
         TemplateScope point;
         for (size_t m = 0; m < nodes; ++m) {
             given[nets[m]] = node_net(k, m);
-            point.blocks["sources"].push_back(
-                {{{"source", node_source(k, m)}, {"net", node_net(k, m)}, {"volts", format_number(volts[k][m])}}, {}});
-            if (m == 0) continue;
-            if (printed++ % per_print == 0) blocks["print_groups"].emplace_back();
-            blocks["print_groups"].back().blocks["members"].push_back({{{"source", node_source(k, m)}}, {}});
+            for (size_t i = 1; i < layout.count(m); ++i) given[channels[layout.groups[m][i - 1]].port] = layout.net(k, m, i);
+            for (size_t i = 0; i < layout.count(m); ++i) {
+                point.blocks["sources"].push_back({{{"source", layout.source(k, m, i)},
+                                                    {"net", layout.net(k, m, i)},
+                                                    {"volts", format_number(volts[k][m])}},
+                                                   {}});
+                if (m == 0) continue;
+                if (printed++ % per_print == 0) blocks["print_groups"].emplace_back();
+                blocks["print_groups"].back().blocks["members"].push_back({{{"source", layout.source(k, m, i)}}, {}});
+            }
         }
         point.values = {{"instance", instance_line(context, "c" + std::to_string(k), instance_nets(context, arc, given))}};
         blocks["points"].push_back(point);
@@ -233,11 +312,14 @@ Job node_points_job(const CellContext& context, const ArcSpec& arc, const std::v
     // one excitation per node over all copies
     std::vector<TemplateScope> measured;
     for (size_t k = 0; k < volts.size(); ++k)
-        for (size_t m = 0; m < nodes; ++m) measured.push_back({{{"source", node_source(k, m)}}, {}});
+        for (size_t m = 0; m < nodes; ++m)
+            for (size_t i = 0; i < layout.count(m); ++i) measured.push_back({{{"source", layout.source(k, m, i)}}, {}});
     for (size_t m = 0; m < nodes; ++m) {
         TemplateScope excitation;
         excitation.values = {{"node", node_tag(m)}};
-        for (size_t k = 0; k < volts.size(); ++k) excitation.blocks["switched"].push_back({{{"source", node_source(k, m)}}, {}});
+        for (size_t k = 0; k < volts.size(); ++k)
+            for (size_t i = 0; i < layout.count(m); ++i)
+                excitation.blocks["switched"].push_back({{{"source", layout.source(k, m, i)}}, {}});
         excitation.blocks["measured"] = measured;
         blocks["excitations"].push_back(excitation);
     }
@@ -249,16 +331,21 @@ Job node_points_job(const CellContext& context, const ArcSpec& arc, const std::v
         for (bool at_high : {false, true}) job.tables.push_back(table_name(m, at_high));
     const size_t copies = volts.size();
     const double low = options.frequency_low, high = options.frequency_high;
-    job.result_check = [copies, nodes, low, high](const JobResult& result) {
-        check_node_result(result, copies, nodes, low, high);
+    job.result_check = [copies, layout, low, high](const JobResult& result) {
+        check_node_result(result, copies, layout, low, high);
     };
     return job;
 }
 
 std::vector<NodePoint> read_node_points(const Job& job, const JobResult& result,
                                         const std::vector<std::vector<double>>& volts, size_t nodes,
-                                        const SamplingOptions& options) {
+                                        const SamplingOptions& options, const std::vector<std::string>& nets,
+                                        const std::vector<ChannelGroup>& channels) {
     const size_t copies = volts.size();
+    if (!nets.empty() && nets.size() != nodes) throw Error(job.label + ": " + std::to_string(nets.size()) +
+                                                           " nets for " + std::to_string(nodes) + " nodes");
+    if (nets.empty() && !channels.empty()) throw Error(job.label + ": channel groups without the stage nets");
+    const NodeSources layout(nets.empty() ? std::vector<std::string>(nodes) : nets, channels);
     std::vector<NodePoint> points(copies);
     for (size_t k = 0; k < copies; ++k) points[k].volts = volts[k];
 
@@ -269,7 +356,7 @@ std::vector<NodePoint> read_node_points(const Job& job, const JobResult& result,
         return points;
     }
     try {
-        check_node_result(result, copies, nodes, options.frequency_low, options.frequency_high);
+        check_node_result(result, copies, layout, options.frequency_low, options.frequency_high);
     } catch (const Error& problem) {
         throw Error(job.label + ": " + problem.what());
     }
@@ -277,19 +364,34 @@ std::vector<NodePoint> read_node_points(const Job& job, const JobResult& result,
     // ngspice's i(v) flows into the source's + terminal, which is the
     // current from the cell into the node, so C(j, k) = -Im(Ij) / omega.
     // The same sign is read by read_opac, and the two decks must agree.
-    auto imaginary = [&](size_t k, size_t j) { return 3 * (k * nodes + j) + 2; };
+    // A node's current is the sum over its sources.
+    std::vector<size_t> first_column(nodes, 0);
+    for (size_t m = 1; m < nodes; ++m) first_column[m] = first_column[m - 1] + layout.count(m - 1);
+    auto imaginary = [&](const std::vector<double>& row, size_t k, size_t j) {
+        double sum = 0.0;
+        for (size_t i = 0; i < layout.count(j); ++i) sum += row[3 * (k * layout.per_copy() + first_column[j] + i) + 2];
+        return sum;
+    };
     for (size_t k = 0; k < copies; ++k) {
         NodePoint& point = points[k];
-        for (size_t m = 1; m < nodes; ++m) point.currents.push_back(result.values.at("i(" + node_source(k, m) + ")"));
+        point.channel_currents.assign(channels.size(), 0.0);
+        for (size_t m = 1; m < nodes; ++m) {
+            double total = 0.0;
+            for (size_t i = 0; i < layout.count(m); ++i) {
+                const double current = result.values.at("i(" + layout.source(k, m, i) + ")");
+                total += current;
+                if (i > 0) point.channel_currents[layout.groups[m][i - 1]] = current;
+            }
+            point.currents.push_back(total);
+        }
         Eigen::MatrixXd low(nodes, nodes);
         point.capacitance.resize(nodes, nodes);
         for (size_t excited = 0; excited < nodes; ++excited) {
             const auto& low_row = result.tables.at(table_name(excited, false)).front();
             const auto& high_row = result.tables.at(table_name(excited, true)).front();
             for (size_t j = 0; j < nodes; ++j) {
-                low(j, excited) = capacitance_from_current(low_row[imaginary(k, j)], options.frequency_low);
-                point.capacitance(j, excited) =
-                    capacitance_from_current(high_row[imaginary(k, j)], options.frequency_high);
+                low(j, excited) = capacitance_from_current(imaginary(low_row, k, j), options.frequency_low);
+                point.capacitance(j, excited) = capacitance_from_current(imaginary(high_row, k, j), options.frequency_high);
             }
         }
         try {
@@ -309,7 +411,8 @@ std::vector<NodePoint> read_node_points(const Job& job, const JobResult& result,
 std::vector<NodePoint> measure_node_points(const CellContext& context, const ArcSpec& arc,
                                            const std::vector<std::string>& nets,
                                            const std::vector<std::vector<double>>& volts, const std::string& label,
-                                           const SamplingOptions& options, JobPool& pool, int& runs) {
+                                           const SamplingOptions& options, JobPool& pool, int& runs,
+                                           const std::vector<ChannelGroup>& channels) {
     if (options.points_per_deck < 1) throw Error("operating points: at least one point per deck");
     const size_t per_deck = static_cast<size_t>(options.points_per_deck);
     std::vector<std::vector<std::vector<double>>> parts;
@@ -320,13 +423,14 @@ std::vector<NodePoint> measure_node_points(const CellContext& context, const Arc
     std::vector<Job> jobs;
     for (size_t p = 0; p < parts.size(); ++p)
         jobs.push_back(node_points_job(context, arc, nets, parts[p],
-                                       parts.size() == 1 ? label : label + "." + std::to_string(p + 1), options));
+                                       parts.size() == 1 ? label : label + "." + std::to_string(p + 1), options,
+                                       channels));
     auto results = pool.run(jobs);
     runs += static_cast<int>(jobs.size());
 
     std::vector<NodePoint> points;
     for (size_t p = 0; p < parts.size(); ++p) {
-        auto part = read_node_points(jobs[p], results[p], parts[p], nets.size(), options);
+        auto part = read_node_points(jobs[p], results[p], parts[p], nets.size(), options, nets, channels);
         points.insert(points.end(), part.begin(), part.end());
     }
     return points;

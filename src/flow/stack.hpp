@@ -26,7 +26,7 @@ std::vector<std::string> stage_nets(const CellContext& context, const ArcSpec& a
 // ==== probe ===================================================================
 struct NetExtremes {
     std::string net;
-    double low = 0.0, high = 0.0;  // V over both edges, the rails included
+    double low = 0.0, high = 0.0;  // V over both edges, the output's with the rails
     Axis axis;
 };
 
@@ -41,9 +41,10 @@ struct StageProbe {
 Job stage_probe_job(const CellContext& context, const ArcSpec& arc, const std::vector<std::string>& watched,
                     double ramp, double load);
 
-// Extremes of every watched net and its axis, probed_axis with the options'
-// margin and grid nodes. A missing measurement or one that is not a number
-// throws.
+// Extremes of every watched net and its axis, with the options' margin and
+// grid nodes: the output's from probed_axis, each stack node's from
+// stack_axis over its own extremes. A missing measurement or one that is not
+// a number throws.
 StageProbe read_stage_probe(const std::map<std::string, double>& values, const std::vector<std::string>& watched,
                             double vdd, const SamplingOptions& options);
 
@@ -52,6 +53,18 @@ StageProbe read_stage_probe(const std::map<std::string, double>& values, const s
 StageProbe probe_stage(const CellContext& context, const ArcSpec& arc, double fastest_ramp, double smallest_load,
                        const SamplingOptions& options, JobPool& pool, int& runs);
 
+// ==== channel groups ==========================================================
+// Groups of every stack net in order, each by the far ends of its channels
+// in name order. A stack net that no channel ends on, and a device with
+// both ends on it, throw.
+std::vector<ChannelGroup> channel_groups(const CellContext& context, const std::vector<std::string>& stack_nets);
+
+// The cell with every group's channel ends moved onto the group's port,
+// read from a copy written beside the context's netlist as
+// STEM.channels.spice. The stack nets must be ports already (with_ports)
+// and keep the capacitors.
+CellContext with_channel_ports(const CellContext& context, const std::vector<ChannelGroup>& groups);
+
 // ==== operating points ========================================================
 // One operating point of a stage of D nodes with every node forced.
 struct NodePoint {
@@ -59,6 +72,7 @@ struct NodePoint {
     bool ok = false;
     std::string error;
     std::vector<double> currents;  // A, cell into each state node (node 1 on)
+    std::vector<double> channel_currents;  // A, each channel group into its stack node
     Eigen::MatrixXd capacitance;   // F, D by D, C(j, k) = dQj/dVk at the high frequency
     double frequency_spread = 0.0; // low against high, of the largest entry
 };
@@ -71,27 +85,33 @@ double matrix_spread(const Eigen::MatrixXd& low, const Eigen::MatrixXd& high);
 // Operating points with every node forced. Each row of `volts` is one copy
 // with nets[k] at volts[k]. The deck prints the DC current of every state
 // node and excites each node alone at both frequencies. The context must
-// carry the stack nets as ports (with_ports). Fewer than two nets, a net
-// that is no port or is a side pin, a row of the wrong length and a value
-// that is not a number throw.
+// carry the stack nets as ports (with_ports), and with `channels` also the
+// groups' ports (with_channel_ports), each forced by a source of its own at
+// its stack node's voltage. Fewer than two nets, a net that is no port or
+// is a side pin, a row of the wrong length, a value that is not a number
+// and a group on no stack node throw.
 Job node_points_job(const CellContext& context, const ArcSpec& arc, const std::vector<std::string>& nets,
                     const std::vector<std::vector<double>>& volts, const std::string& label,
-                    const SamplingOptions& options);
+                    const SamplingOptions& options, const std::vector<ChannelGroup>& channels = {});
 
 // Points of one node_points_job run. A failed run gives every point
 // ok = false with its reason, and so does a point whose frequency spread is
 // past options.frequency_limit. A lost run, a missing or garbled table and a
 // missing current throw.
+// A node's current and matrix row are summed over its own source and its
+// groups'; `nets` and `channels` must be those of the job.
 std::vector<NodePoint> read_node_points(const Job& job, const JobResult& result,
                                         const std::vector<std::vector<double>>& volts, size_t nodes,
-                                        const SamplingOptions& options);
+                                        const SamplingOptions& options, const std::vector<std::string>& nets = {},
+                                        const std::vector<ChannelGroup>& channels = {});
 
 // The points in decks of at most options.points_per_deck copies, submitted
 // together.
 std::vector<NodePoint> measure_node_points(const CellContext& context, const ArcSpec& arc,
                                            const std::vector<std::string>& nets,
                                            const std::vector<std::vector<double>>& volts, const std::string& label,
-                                           const SamplingOptions& options, JobPool& pool, int& runs);
+                                           const SamplingOptions& options, JobPool& pool, int& runs,
+                                           const std::vector<ChannelGroup>& channels = {});
 
 // ==== dense sweep =============================================================
 // DC sweep of the input (inner) and the output (outer) over the dense nodes

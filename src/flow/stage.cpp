@@ -175,7 +175,24 @@ void fit_stacked(SampledStage& stage) {
     std::vector<Eigen::VectorXd> values;
     for (int q = 0; q < stacked_quantities(stage.dims()); ++q) values.push_back(stacked_values(stage, q));
     std::vector<ParallelJob> jobs = {[&] { stage.current_gp.fit(inputs, values[0]); }};
-    for (int s = 1; s < states; ++s) jobs.push_back([&, s] { stage.stack_current_gp[s - 1].fit(inputs, values[s]); });
+    std::vector<Eigen::MatrixXd> channel_currents(states - 1);
+    for (int s = 1; s < states; ++s) {
+        const auto& fit = stage.stack_current_fit[s - 1];
+        std::vector<int> own;
+        for (size_t g = 0; g < stage.channels.size(); ++g)
+            if (stage.channels[g].stack == stage.nets.at(1 + s)) own.push_back(static_cast<int>(g));
+        if (static_cast<int>(own.size()) != fit.groups()) throw Error(stage.cell + ": channel groups disagree");
+        Eigen::MatrixXd& currents = channel_currents[s - 1];
+        currents.resize(inputs.rows(), fit.groups());
+        long row = 0;
+        for (const auto& point : stage.points) {
+            if (!point.ok) continue;
+            for (size_t i = 0; i < own.size(); ++i) currents(row, i) = point.channel_currents.at(own[i]);
+            ++row;
+        }
+    }
+    for (int s = 1; s < states; ++s)
+        jobs.push_back([&, s] { stage.stack_current_fit[s - 1].fit(inputs, channel_currents[s - 1]); });
     for (size_t e = 0; e < stage.state_gp.size(); ++e)
         for (auto& job : stage.state_gp[e].fit_jobs(inputs, values[states + e])) jobs.push_back(std::move(job));
     run_in_groups(jobs);
@@ -186,7 +203,7 @@ void predict_stacked(const SampledStage& stage, int q, const Eigen::MatrixXd& at
                      Eigen::VectorXd* sd) {
     const int states = stage.dims() - 1;
     if (q == 0) stage.current_gp.predict(at, mean, sd);
-    else if (q < states) stage.stack_current_gp[q - 1].predict(at, mean, sd);
+    else if (q < states) stage.stack_current_fit[q - 1].predict(at, mean, sd);
     else stage.state_gp[q - states].predict(at, mean, sd);
 }
 
@@ -245,6 +262,7 @@ void update_stacked_scales(SampledStage& stage, const SamplingOptions& options) 
     Eigen::VectorXd mean;
     stage.current_gp.predict(rails, mean);
     stage.switching_current = mean.cwiseAbs().maxCoeff();
+    for (auto& fit : stage.stack_current_fit) fit.set_scale(stage.switching_current);
 
     stage.state_scale.assign(stage.state_gp.size(), 0.0);
     std::vector<ParallelJob> jobs;
@@ -571,6 +589,36 @@ std::pair<double, double> edge_extremes(const std::map<std::string, double>& val
 Axis probed_axis(double low, double high, double vdd, double margin, int count) {
     if (!std::isfinite(margin) || !(margin >= 0)) throw Error("probe margin is not a number of vdd");
     return rail_axis(low - margin * vdd, high + margin * vdd, vdd, count);
+}
+
+std::pair<double, double> node_extremes(const std::map<std::string, double>& values, const std::string& prefix) {
+    double low = std::numeric_limits<double>::infinity(), high = -low;
+    for (int edge = 0; edge < 2; ++edge) {
+        for (const std::string name : {"high", "low"}) {
+            const std::string measured = prefix + name + std::to_string(edge);
+            auto found = values.find(measured);
+            if (found == values.end()) throw Error("no " + measured + " measured");
+            if (!std::isfinite(found->second)) throw Error(measured + " is not a number");
+            if (name == "low") low = std::min(low, found->second);
+            else high = std::max(high, found->second);
+        }
+    }
+    if (low > high) throw Error(prefix + ": lowest value above the highest");
+    return {low, high};
+}
+
+Axis stack_axis(double low, double high, double vdd, double margin, int count) {
+    if (!std::isfinite(margin) || !(margin >= 0)) throw Error("probe margin is not a number of vdd");
+    if (!std::isfinite(low) || !std::isfinite(high) || !(low <= high) || !(vdd > 0) || count < 4)
+        throw Error("stack axis: bad range or count");
+    const double need_low = low - margin * vdd, need_high = high + margin * vdd;
+    if (need_low <= 0.0 && need_high >= vdd) return rail_axis(need_low, need_high, vdd, count);
+
+    // one step to spare, so the rail inside the range can sit on a node
+    const double step = (need_high - need_low) / (count - 2);
+    double rail = need_low <= 0.0 && need_high >= 0.0 ? 0.0 : need_low <= vdd && need_high >= vdd ? vdd : need_low;
+    const int below = static_cast<int>(std::ceil((rail - need_low) / step - 1e-9));
+    return Axis{rail - below * step, rail + (count - 1 - below) * step, count};
 }
 
 ChainProbe probe_chain(const CellContext& context, const ArcSpec& arc, double fastest_ramp, double smallest_load,
@@ -987,7 +1035,8 @@ std::vector<OperatingPoint> measure_stage_points(SampledStage& stage, const Cell
         return measure_points(context, stage.arc, pairs, round, options, pool, stage.runs);
     }
     const std::string label = stage_label(stage) + "/nodes" + std::to_string(round);
-    const auto measured = measure_node_points(context, stage.arc, stage.nets, rows, label, options, pool, stage.runs);
+    const auto measured = measure_node_points(with_channel_ports(context, stage.channels), stage.arc, stage.nets, rows,
+                                              label, options, pool, stage.runs, stage.channels);
     std::vector<OperatingPoint> points;
     for (const auto& node : measured) {
         OperatingPoint point;
@@ -1001,6 +1050,7 @@ std::vector<OperatingPoint> measure_stage_points(SampledStage& stage, const Cell
         if (node.ok) {
             point.current = node.currents.at(0);
             point.stack_currents.assign(node.currents.begin() + 1, node.currents.end());
+            point.channel_currents = node.channel_currents;
             point.matrix = node.capacitance;
             point.c_ii = node.capacitance(0, 0);
             point.c_io = node.capacitance(0, 1);
@@ -1036,6 +1086,19 @@ void place_axes(SampledStage& stage, const CellContext& context, double fastest_
               << " to " << format_number(stage.output_axis.max) << " V from the probe\n";
 }
 
+// Far end of a channel group: a stage node's axis, a rail, or a net held
+// at a rail in the context's view.
+ChannelEnd channel_end(const CellContext& context, const SampledStage& stage, const std::string& net) {
+    auto found = std::find(stage.nets.begin(), stage.nets.end(), net);
+    if (found != stage.nets.end()) return {static_cast<int>(found - stage.nets.begin()), 0.0};
+    if (net == context.structure.power) return {-1, stage.vdd};
+    if (net == context.structure.ground) return {-1, 0.0};
+    for (const auto& [held, level] : context.view.held)
+        if (held == net) return {-1, level ? stage.vdd : 0.0};
+    throw Error(stage_label(stage) + ": a channel of " + stage.nets.at(2) + " ends on " + net +
+                ", which is no stage node and no rail");
+}
+
 // Every axis but the input's from the probe of the stage's nodes, and the
 // capacitance fits split on the planes where a channel's drain and source
 // meet. The context carries the stack nets as ports.
@@ -1061,7 +1124,16 @@ void place_stacked_axes(SampledStage& stage, const CellContext& context, const C
                           box);
     stage.state_gp.assign(static_cast<size_t>(dims - 1) * dims, SurfaceSplitFit(planes, dims));
     stage.input_gp.assign(dims, SurfaceSplitFit(planes, dims));
-    stage.stack_current_gp.assign(dims - 2, GaussianProcess());
+    stage.channels = channel_groups(context, {stage.nets.begin() + 2, stage.nets.end()});
+    stage.stack_current_fit.clear();
+    for (int s = 2; s < dims; ++s) {
+        std::vector<ChannelEnd> ends;
+        for (const auto& group : stage.channels) {
+            if (group.stack != stage.nets[s]) continue;
+            ends.push_back(channel_end(context, stage, group.other));
+        }
+        stage.stack_current_fit.emplace_back(box, s, ends);
+    }
 
     std::cerr << "[sds] " << stage_label(stage) << ": output axis " << format_number(stage.output_axis.min) << " to "
               << format_number(stage.output_axis.max) << " V";
@@ -1072,14 +1144,44 @@ void place_stacked_axes(SampledStage& stage, const CellContext& context, const C
 }
 
 Eigen::MatrixXd round_candidates(const SampledStage& stage, const SamplingOptions& options);
+bool on_split_plane(const SampledStage& stage, const Eigen::RowVectorXd& unit);
 
 // ==== first design ============================================================
 // A Chebyshev design leaves small pieces of a split fit with too few points
 // to fit, so each piece short of initial_per_axis working points gets free
 // grid nodes inside it, each the farthest from every point so far.
+// A sliver of a piece between grid nodes (a stack axis that ends just past
+// the output's rail plane) holds no node, yet quadrature points of the
+// charge integration fall into it, so it is seeded from fixed-seed draws.
+Eigen::MatrixXd seed_candidates(const SampledStage& stage, const SamplingOptions& options) {
+    const SurfaceSplitFit& split = stage.state_gp.front();
+    Eigen::MatrixXd nodes = round_candidates(stage, options);
+    std::vector<bool> found(split.pieces(), false);
+    for (long r = 0; r < nodes.rows(); ++r) {
+        const int piece = split.piece(nodes.row(r));
+        if (piece >= 0) found[piece] = true;
+    }
+    if (std::all_of(found.begin(), found.end(), [](bool held) { return held; })) return nodes;
+
+    const int draws = 200000;
+    std::mt19937 generator(options.candidate_seed);
+    std::uniform_real_distribution<double> unit(0.0, 1.0);
+    std::vector<Eigen::RowVectorXd> extra;
+    Eigen::RowVectorXd point(stage.dims());
+    for (int d = 0; d < draws; ++d) {
+        for (int a = 0; a < stage.dims(); ++a) point(a) = unit(generator);
+        const int piece = split.piece(point);
+        if (piece >= 0 && !found[piece] && !on_split_plane(stage, point)) extra.push_back(point);
+    }
+    const long first = nodes.rows();
+    nodes.conservativeResize(first + static_cast<long>(extra.size()), Eigen::NoChange);
+    for (size_t i = 0; i < extra.size(); ++i) nodes.row(first + static_cast<long>(i)) = extra[i];
+    return nodes;
+}
+
 void seed_pieces(SampledStage& stage, const CellContext& context, const SamplingOptions& options, JobPool& pool) {
     const SurfaceSplitFit& split = stage.state_gp.front();
-    const Eigen::MatrixXd nodes = round_candidates(stage, options);
+    const Eigen::MatrixXd nodes = seed_candidates(stage, options);
     std::vector<Eigen::RowVectorXd> taken;
     std::vector<int> held(split.pieces(), 0);
     for (const auto& point : stage.points) {
@@ -1882,7 +1984,7 @@ std::vector<DriverStage> stacked_posterior(const SampledStage& stage, int count,
         jobs.push_back([&, q] {
             const unsigned own = seed + static_cast<unsigned>(q);
             if (q == 0) draws[q] = stage.current_gp.sample(at, count, own);
-            else if (q < states) draws[q] = stage.stack_current_gp[q - 1].sample(at, count, own);
+            else if (q < states) draws[q] = stage.stack_current_fit[q - 1].sample(at, count, own);
             else draws[q] = stage.state_gp[q - states].sample(at, count, own);
             predict_stacked(stage, q, at, means[q], nullptr);
         });
@@ -2064,11 +2166,22 @@ nlohmann::json stage_json(const SampledStage& stage) {
 
     // stack nodes
     json stack = json::array();
-    for (size_t s = 0; s < stage.stack_axes.size(); ++s)
+    for (size_t s = 0; s < stage.stack_axes.size(); ++s) {
+        json groups = json::array();
+        for (const auto& group : stage.channels)
+            if (group.stack == stage.nets.at(2 + s)) groups.push_back({{"far_end", group.other}, {"port", group.port}});
         stack.push_back({{"net", stage.nets.at(2 + s)}, {"axis", axis(stage.stack_axes[s])},
                          {"probe", {{"lowest_V", stage.stack_probe[s].first}, {"highest_V", stage.stack_probe[s].second}}},
+                         {"channel_groups", groups},
                          {"current_A", values(stage.stack_current.at(s))},
                          {"charge_C", values(stage.stack_charge.at(s))}});
+    }
+    model["stack_current_fit"] = {
+        {"form", "sum over channel groups, each the current fit or (V_far - V_node) exp(log conductance fit)"},
+        {"log_form_below", ChannelCurrentFit::log_below},
+        {"current_fit_above", ChannelCurrentFit::plain_above},
+        {"of", "the switching current"},
+        {"least_conductance_S", ChannelCurrentFit::least_conductance}};
     model["axis_order"] = "input, output, then the stack nodes; the last axis varies fastest";
     model["stack_nodes"] = stack;
     model["calibration"]["every_quantity"] = stage.calibration;

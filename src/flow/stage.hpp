@@ -14,6 +14,7 @@
 #include "model/driver.hpp"
 #include "spice/template.hpp"
 #include "surrogate/calibrate.hpp"
+#include "surrogate/channels.hpp"
 #include "surrogate/gp.hpp"
 #include "surrogate/split.hpp"
 #include "surrogate/surfaces.hpp"
@@ -57,6 +58,7 @@ struct OperatingPoint {
     double frequency_spread = 0.0;                   // low against high, of the largest entry
     std::vector<double> stack;                       // V, stack nodes in axis order
     std::vector<double> stack_currents;              // A, cell into each stack node
+    std::vector<double> channel_currents;            // A, each channel group into its stack node
     Eigen::MatrixXd matrix;                          // F, every node against every node, of a stacked stage
 };
 
@@ -115,6 +117,14 @@ struct DenseCheck {
 };
 
 
+// The fets whose channel joins a stack node to one other net, brought out
+// on a port of their own so that the deck reads their current alone.
+struct ChannelGroup {
+    std::string stack;  // stack net
+    std::string other;  // net at the far end of the channels
+    std::string port;   // net of the moved channel ends, STACK_chG
+};
+
 // ==== stage ===================================================================
 struct SampledStage {
     std::string cell;
@@ -148,7 +158,8 @@ struct SampledStage {
     std::vector<std::pair<double, double>> stack_probe; // V, lowest and highest of each stack node
     std::vector<SurfaceSplitFit> state_gp;              // C(j, k), state node j from 1, every node k
     std::vector<SurfaceSplitFit> input_gp;              // C(0, k)
-    std::vector<GaussianProcess> stack_current_gp;
+    std::vector<ChannelGroup> channels;                 // of every stack node, in order
+    std::vector<ChannelCurrentFit> stack_current_fit;   // per stack node, from its groups
     std::vector<double> state_scale;                    // F, each state entry's largest between the rails
     std::vector<double> calibration;                    // every fitted quantity, in fit order
     std::vector<GridTable> stack_current, stack_charge;
@@ -208,6 +219,15 @@ std::pair<double, double> edge_extremes(const std::map<std::string, double>& val
 // Axis of a probed net: rail_axis over its extremes with `margin` of vdd to
 // spare on each side.
 Axis probed_axis(double low, double high, double vdd, double margin, int count);
+
+// Lowest and highest value of one net over the two probe edges, without the
+// rails. Missing or garbled measurements throw as in edge_extremes.
+std::pair<double, double> node_extremes(const std::map<std::string, double>& values, const std::string& prefix);
+
+// Axis of a stack node from its own extremes with `margin` of vdd to spare
+// on each side. A rail inside that range sits on a node, both rails where
+// both lie inside (rail_axis); a range that holds neither is divided evenly.
+Axis stack_axis(double low, double high, double vdd, double margin, int count);
 
 // Probe of a chain of two at the fastest ramp and the smallest load, on
 // both edges, watching the output and the inner net through the inner port.

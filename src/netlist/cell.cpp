@@ -170,6 +170,58 @@ std::string add_subckt_port(const std::string& text, const std::string& cell, co
     return out;
 }
 
+std::string move_channel_end(const std::string& text, const std::string& cell, const std::string& net,
+                             const std::string& other, const std::string& port) {
+    const Netlist netlist = read_netlist(text, cell);
+    auto uses = [&](const std::string& name) {
+        if (std::find(netlist.ports.begin(), netlist.ports.end(), name) != netlist.ports.end()) return true;
+        for (const auto& device : netlist.transistors)
+            if (device.drain == name || device.gate == name || device.source == name || device.body == name)
+                return true;
+        return false;
+    };
+    if (uses(port)) throw Error(cell + ": the net " + port + " is in use already");
+    if (net == other) throw Error(cell + ": a channel from " + net + " to itself");
+
+    // Device lines are rewritten word by word, so a continued device line
+    // (its terminals split over lines) is refused.
+    std::vector<std::string> lines;
+    std::istringstream in(text);
+    std::string raw;
+    while (std::getline(in, raw)) lines.push_back(raw);
+    int moved = 0;
+    bool inside = false;
+    for (size_t n = 0; n < lines.size(); ++n) {
+        auto words = split_words(lines[n]);
+        if (words.empty()) continue;
+        const std::string key = lower(words[0]);
+        if (key == ".subckt") inside = true;
+        if (key == ".ends") inside = false;
+        const char kind = static_cast<char>(std::tolower(static_cast<unsigned char>(key[0])));
+        if (!inside || (kind != 'x' && kind != 'm')) continue;
+        if (words.size() < 6) {
+            if (std::find(words.begin() + 1, words.end(), net) != words.end())
+                throw Error(cell + ": device " + words[0] + " continues over lines");
+            continue;
+        }
+        size_t end = 0;
+        if (words[1] == net && words[3] == other) end = 1;
+        else if (words[3] == net && words[1] == other) end = 3;
+        if (end == 0) continue;
+        words[end] = port;
+        std::string line;
+        for (const auto& word : words) line += (line.empty() ? "" : " ") + word;
+        if (!lines[n].empty() && lines[n].back() == '\r') line += "\r";
+        lines[n] = line;
+        ++moved;
+    }
+    if (moved == 0) throw Error(cell + ": no channel joins " + net + " to " + other);
+
+    std::string out;
+    for (const auto& entry : lines) out += entry + "\n";
+    return add_subckt_port(out, cell, port);
+}
+
 // ==== kit pins ================================================================
 CellPhysical read_lef_macro(const std::string& lef_text, const std::string& cell) {
     CellPhysical physical;

@@ -37,6 +37,13 @@ Netlist read_netlist(const std::string& text, const std::string& cell);
 // uses, or one that is a port already, throws.
 std::string add_subckt_port(const std::string& text, const std::string& cell, const std::string& port);
 
+// Netlist text in which every fet whose channel joins `net` to `other`
+// takes the new net `port` in place of `net` on that end, and `port` joins
+// the subcircuit's ports. Capacitors stay on `net`. A port name in use, no
+// such channel, and a device line continued over lines throw.
+std::string move_channel_end(const std::string& text, const std::string& cell, const std::string& net,
+                             const std::string& other, const std::string& port);
+
 // ==== kit pins ================================================================
 struct PinInfo {
     std::string name;

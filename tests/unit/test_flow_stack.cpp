@@ -198,8 +198,8 @@ TEST(FlowStack, ProbeExtremesInBothEdgeOrders) {
         EXPECT_DOUBLE_EQ(probe->nets[0].high, 2.2);
         EXPECT_EQ(probe->nets[1].net, "snda");
         EXPECT_DOUBLE_EQ(probe->nets[1].low, -0.3);
-        EXPECT_DOUBLE_EQ(probe->nets[1].high, vdd);
-        expect_covers(probe->nets[1].axis, -0.3, vdd, options);
+        EXPECT_DOUBLE_EQ(probe->nets[1].high, 1.6);
+        expect_covers(probe->nets[1].axis, -0.3, 1.6, options);
     }
 
     // the highest value on either edge
@@ -212,9 +212,9 @@ TEST(FlowStack, ProbeExtremesInBothEdgeOrders) {
 TEST(FlowStack, ProbeAxisJustInsideAndJustPastTheRails) {
     const sds::SamplingOptions options;
     auto inside = sds::read_stage_probe(probe_values(1e-3, 0.2, vdd - 1e-3, 1.1), watched, vdd, options);
-    EXPECT_DOUBLE_EQ(inside.nets[1].low, 0.0);
-    EXPECT_DOUBLE_EQ(inside.nets[1].high, vdd);
-    expect_covers(inside.nets[1].axis, 0.0, vdd, options);
+    EXPECT_DOUBLE_EQ(inside.nets[1].low, 1e-3);
+    EXPECT_DOUBLE_EQ(inside.nets[1].high, vdd - 1e-3);
+    expect_covers(inside.nets[1].axis, 1e-3, vdd - 1e-3, options);
 
     auto past = sds::read_stage_probe(probe_values(-1e-3, 0.2, vdd + 1e-3, 1.1), watched, vdd, options);
     EXPECT_DOUBLE_EQ(past.nets[1].low, -1e-3);
@@ -673,4 +673,138 @@ TEST(FlowStack, ForcedStackNodePassesTheFrequencyCheck) {
             }
         }
     }
+}
+
+// ==== stack axis ==============================================================
+namespace {
+
+// Whether `volts` is a node of the axis.
+bool on_node(const sds::Axis& axis, double volts) {
+    const double k = (volts - axis.min) / axis.step();
+    return std::abs(k - std::round(k)) < 1e-9 && k > -1e-9 && k < axis.count - 1 + 1e-9;
+}
+
+}  // namespace
+
+TEST(FlowStack, StackAxisFromItsOwnExtremes) {
+    // hdll nand2_4 arc A: the stack node stays near ground
+    const sds::Axis low = sds::stack_axis(-0.14, 0.307, vdd, 0.1, 41);
+    EXPECT_LE(low.min, -0.14 - 0.18 + 1e-12);
+    EXPECT_GE(low.max, 0.307 + 0.18 - 1e-12);
+    EXPECT_LT(low.max, 0.6);
+    EXPECT_TRUE(on_node(low, 0.0));
+    EXPECT_EQ(low.count, 41);
+
+    // a range of neither rail, as a pull-up stack node, holds vdd where it reaches it
+    const sds::Axis high = sds::stack_axis(1.0, 1.7, vdd, 0.1, 41);
+    EXPECT_LE(high.min, 0.82 + 1e-12);
+    EXPECT_GE(high.max, 1.88 - 1e-12);
+    EXPECT_TRUE(on_node(high, vdd));
+    const sds::Axis inside = sds::stack_axis(0.5, 1.0, vdd, 0.1, 41);
+    EXPECT_NEAR(inside.min, 0.32, 1e-12);
+    EXPECT_NEAR(inside.max, 1.18 + (1.18 - 0.32) / 39, 1e-12);
+
+    // both rails inside: the rail axis
+    const sds::Axis both = sds::stack_axis(-0.257, 1.665, vdd, 0.1, 41);
+    const sds::Axis rails = sds::rail_axis(-0.257 - 0.18, 1.665 + 0.18, vdd, 41);
+    EXPECT_DOUBLE_EQ(both.min, rails.min);
+    EXPECT_DOUBLE_EQ(both.max, rails.max);
+
+    // the margin's edge just reaching ground, and just short of it
+    const sds::Axis reaching = sds::stack_axis(0.18, 0.5, vdd, 0.1, 41);
+    EXPECT_TRUE(on_node(reaching, 0.0));
+    const sds::Axis short_of = sds::stack_axis(0.18 + 1e-6, 0.5, vdd, 0.1, 41);
+    EXPECT_GT(short_of.min, 0.0);
+}
+
+TEST(FlowStack, StackAxisRejectsBadRanges) {
+    expect_error([] { sds::stack_axis(0.3, 0.2, vdd, 0.1, 41); }, "stack axis");
+    expect_error([] { sds::stack_axis(not_a_number, 0.2, vdd, 0.1, 41); }, "stack axis");
+    expect_error([] { sds::stack_axis(0.0, 0.2, vdd, -0.1, 41); }, "probe margin");
+    expect_error([] { sds::stack_axis(0.0, 0.2, vdd, 0.1, 3); }, "stack axis");
+    expect_error([] { sds::node_extremes({{"w1_high0", 1.0}}, "w1_"); }, "no w1_low0 measured");
+}
+
+// ==== channel groups ==========================================================
+TEST(FlowStack, ChannelGroupsOfTheNandStackNode) {
+    flow_case::Scratch scratch("flow_stack_channels");
+    auto ported = sds::with_ports(nand_copy(scratch.path(), "hdll"), {"snda"});
+    const auto groups = sds::channel_groups(ported, {"snda"});
+    ASSERT_EQ(groups.size(), 2u);
+    EXPECT_EQ(groups[0].other, "VGND");
+    EXPECT_EQ(groups[0].port, "snda_ch0");
+    EXPECT_EQ(groups[1].other, "Y");
+    EXPECT_EQ(groups[1].port, "snda_ch1");
+
+    // four fingers of each device moved, the capacitors left on snda
+    const auto split = sds::with_channel_ports(ported, groups);
+    int to_ground = 0, to_output = 0;
+    for (const auto& device : split.netlist.transistors) {
+        EXPECT_NE(device.drain, "snda");
+        EXPECT_NE(device.source, "snda");
+        if (device.drain == "snda_ch0" || device.source == "snda_ch0") ++to_ground;
+        if (device.drain == "snda_ch1" || device.source == "snda_ch1") ++to_output;
+    }
+    EXPECT_EQ(to_ground, 4);
+    EXPECT_EQ(to_output, 4);
+    const std::string text = sds::read_text_file(split.netlist_path);
+    EXPECT_NE(text.find("Cw27 Y snda "), std::string::npos);
+    EXPECT_EQ(split.netlist.ports.back(), "snda_ch1");
+
+    expect_error([&] { sds::channel_groups(ported, {"VPB"}); }, "no channel ends on the stack node VPB");
+    expect_error([&] { sds::with_channel_ports(nand_copy(scratch.path(), "hdll"), groups); }, "snda is no port");
+    expect_error([&] { sds::move_channel_end(text, ported.cell, "snda", "VPWR", "snda_ch9"); },
+                 "no channel joins snda to VPWR");
+    expect_error([&] { sds::move_channel_end(text, ported.cell, "snda", "Y", "Y"); }, "in use already");
+}
+
+TEST(FlowStack, NodeDeckForcesEveryChannelGroup) {
+    flow_case::Scratch scratch("flow_stack_channel_deck");
+    auto ported = sds::with_ports(nand_copy(scratch.path(), "hdll"), {"snda"});
+    const auto groups = sds::channel_groups(ported, {"snda"});
+    const auto split = sds::with_channel_ports(ported, groups);
+    const sds::SamplingOptions options;
+    auto job = sds::node_points_job(split, nand_arc("A"), {"A", "Y", "snda"}, {{0.9, 0.3, 0.05}}, "channel deck",
+                                    options, groups);
+    for (const std::string line :
+         {"vs0_0 s0_0 0 dc 0.05 ac 0", "vs0_0_ch0 s0_0_ch0 0 dc 0.05 ac 0", "vs0_0_ch1 s0_0_ch1 0 dc 0.05 ac 0",
+          "xc0 a0 vdd 0 0 vdd vdd y0 s0_0 s0_0_ch0 s0_0_ch1 sky130_fd_sc_hdll__nand2_4",
+          "print i(vy0) i(vs0_0) i(vs0_0_ch0) i(vs0_0_ch1)", "alter vs0_0_ch1 acmag=1",
+          "wrdata ac_s0_high.txt i(va0) i(vy0) i(vs0_0) i(vs0_0_ch0) i(vs0_0_ch1)"})
+        EXPECT_NE(job.deck.find(line + "\n"), std::string::npos) << line;
+
+    // the node's current and matrix row are sums over its three sources
+    sds::JobResult result;
+    result.ok = true;
+    const double omega_low = 2 * M_PI * options.frequency_low, omega_high = 2 * M_PI * options.frequency_high;
+    const std::vector<double> sources = {1.0, 2.0, 4.0, 8.0, 16.0};  // a, y, s, s_ch0, s_ch1
+    const char* tags[] = {"a", "y", "s0"};
+    for (int excited = 0; excited < 3; ++excited)
+        for (bool high : {false, true}) {
+            std::vector<double> row;
+            const double omega = high ? omega_high : omega_low;
+            const double f = high ? options.frequency_high : options.frequency_low;
+            for (size_t i = 0; i < sources.size(); ++i)
+                row.insert(row.end(), {f, 0.0, -sources[i] * (excited + 1) * ff * omega});
+            result.tables[std::string("ac_") + tags[excited] + (high ? "_high.txt" : "_low.txt")] = {row};
+        }
+    result.values = {{"i(vy0)", -1e-4}, {"i(vs0_0)", 1e-15}, {"i(vs0_0_ch0)", -3e-5}, {"i(vs0_0_ch1)", 2e-5}};
+    EXPECT_NO_THROW(job.result_check(result));
+    auto points = sds::read_node_points(job, result, {{0.9, 0.3, 0.05}}, 3, options, {"A", "Y", "snda"}, groups);
+    ASSERT_EQ(points.size(), 1u);
+    ASSERT_TRUE(points[0].ok) << points[0].error;
+    ASSERT_EQ(points[0].currents.size(), 2u);
+    EXPECT_DOUBLE_EQ(points[0].currents[0], -1e-4);
+    EXPECT_NEAR(points[0].currents[1], -1e-5 + 1e-15, 1e-20);
+    ASSERT_EQ(points[0].channel_currents.size(), 2u);
+    EXPECT_DOUBLE_EQ(points[0].channel_currents[0], -3e-5);
+    EXPECT_DOUBLE_EQ(points[0].channel_currents[1], 2e-5);
+    EXPECT_NEAR(points[0].capacitance(2, 1), 28.0 * 2 * ff, 1e-6 * ff);
+    EXPECT_NEAR(points[0].capacitance(1, 2), 2.0 * 3 * ff, 1e-6 * ff);
+
+    // a group's current that was not printed
+    result.values.erase("i(vs0_0_ch1)");
+    expect_error([&] { job.result_check(result); }, "i(vs0_0_ch1) was not printed");
+    expect_error([&] { sds::node_points_job(split, nand_arc("A"), {"A", "Y"}, {{0.9, 0.3}}, "x", options, groups); },
+                 "no stack node");
 }
