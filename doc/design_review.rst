@@ -227,10 +227,13 @@ on the kit's schematic netlists.
      - The probe of a stage runs on every stack node through a copy of the netlist with the stack nets
        as ports, on both edges of each arc, and sets each axis from its own extremes with 0.1 vdd to
        spare. On hdll nand2_4 at tt with a 12.5 ps ramp into 0.5 fF the stack node reached -0.140 V
-       on arc A and -0.257 V on arc B, not the -0.298 V above; ff was not run. The three-axis stage
-       that uses these axes is not built yet.
-     - ``FlowStack.ProbeOfTheStackNodeOnBothArcs``, ``ProbeAxisJustInsideAndJustPastTheRails``;
-       ``nand2_4``, ``o21ai_2`` and ``a21oi_1`` pending rows.
+       on arc A and -0.257 V on arc B, not the -0.298 V above; ff was not run. Until a58d68f the stack
+       axes were also stretched to hold both rails, so arc A's axis ran to 2.04 V although its node
+       never passed 0.31 V; it now runs from -0.33 to 0.50 V, and a rail inside the range sits on a
+       node. A fast edge into 2 pF took the node to 0.313 V, so the small-load probe bounds it.
+     - ``FlowStack.ProbeOfTheStackNodeOnBothArcs``, ``ProbeAxisJustInsideAndJustPastTheRails``,
+       ``StackAxisFromItsOwnExtremes``, ``StackAxisRejectsBadRanges``; ``nand2_4``, ``o21ai_2`` and
+       ``a21oi_1`` pending rows.
    * - N2
      - In nand2_4 the capacitances also step where the stack node crosses the output and 0 V (about
        0.9 fF, nine times the capacitance target).
@@ -1143,9 +1146,18 @@ two-axis stages, and both its arcs are left out and listed with their figures in
        0.3 V/ns. Arc B of hdll then leaves its probed stack axis at 2 pF, and the DC solve of hd
        arc B does not converge.
      - high
-     - None yet. The stack node's current needs a target set by the node's own capacitance and the
-       time scale of an edge, or a fit that keeps the sign of a near-zero current.
-     - ``nand2_4`` pending rows, with the figures of both arcs.
+     - The fets on a stack node are grouped by the far end of their channels and brought out on
+       ports of their own, so the deck reads each group's current. Each group is fitted as its
+       current and as the log of its chord conductance, and the log form is used below 1% of the
+       switching current (a smooth switch up to 4%), so an off group keeps its sign and its
+       picoamperes. A log form alone missed by 10 to 190% of the switching current where groups
+       conduct. With the switch, hdll arc B's check transients pass at 73% of their bound and
+       its 2 pF evaluation converges; hd arc B still leaves the top of its stack axis (1.856 V) at
+       2 pF.
+     - ``SurrogateChannels.FloatingNodeKeepsItsSign`` (976 floating points: none of the wrong sign
+       and 0.55 uA worst, against 590 and 145 uA for the current fit alone),
+       ``FlowStack.ChannelGroupsOfTheNandStackNode``, ``NodeDeckForcesEveryChannelGroup``;
+       ``nand2_4`` pending rows.
    * - S-2
      - After 16 rounds of 48 points the last batch of hdll arc A still misses by 3.17% of the
        switching current and 19.19% of a capacitance entry's largest (C(Y, snda) and C(snda, Y) near
