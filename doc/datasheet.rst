@@ -138,6 +138,20 @@ six entries of the state rows of the matrix. The dense sweep has 21 nodes per ax
 node value, and both currents are judged against the switching current. Posterior draws are taken
 jointly on the grid nodes within two nodes of every cell that the fitted model's edges visit.
 
+The charge tables of a stage with a stack node are checked by 20 swings in one deck, in which every
+stage node is forced and one node crosses the supply both ways while the others are held. The stack
+node swings with (input, output) held at (0.9, 0.9), (0.1, 0.9) and (0.9, 0.1) vdd. The input and
+then the output swing with the other held at 0.9 vdd and the stack node at 0.2, 0.5 and 0.8 vdd, and
+the output also swings with the input at 0.1 vdd and the stack node at 0.5 vdd. No level is held on
+a rail, at a stack node of 0 or at an output equal to the stack node, because the capacitance steps
+there, and every level lies inside its node's probed range. On every swing the charge into the
+output and into the stack node is taken as for the chain's inner net and compared with the
+difference of the node's own charge table between the swing's ends. The relative error of a charge
+that a swing barely moves (0.024 fC into the output of hdll nand2_4 while its stack node takes
+8.7 fC) says little, and each error is therefore taken over the larger of the node's own measured
+charge and a tenth of the swing's largest measured charge. The chain's inner-net check and these
+swings are written by one deck template, ``charge_nodes.sp``.
+
 3 Sampling
 ==========
 
@@ -175,6 +189,8 @@ The limits are given in the table below.
      - 2% of the measured charge
    * - Inner-net charge of a chain, 18 swings of the inner net, the input and the output
      - 2% of each swing's measured charge
+   * - Charge of every state node of a stage with a stack node, 20 swings
+     - 2% of the node's measured charge, or of a tenth of the swing's largest where that is larger
    * - Check transients, 8 points of slew and load on both edges
      - 2% of the transistor delay and slew, at every size of figure
 
@@ -606,6 +622,9 @@ named here by that section.
      - section 3
      - ``FlowStage.DenseNodes*``, ``FlowStage.Clearance*``, ``FlowStage.LeastDistance*``,
        ``FlowStage.ReleasePlacementFailsTheClearance``
+   * - Charge of every state node of a stage with a stack node against its table
+     - section 3
+     - ``ChargeNodes`` tests
    * - Output folder that cannot be made or written
      - exit status 2 before the first ngspice run
      - ``Cli.RejectsBlocked*``

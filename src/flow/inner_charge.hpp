@@ -8,6 +8,7 @@
 
 #include <nlohmann/json.hpp>
 
+#include "flow/charge_nodes.hpp"
 #include "flow/context.hpp"
 #include "flow/logic.hpp"
 #include "model/driver.hpp"
@@ -30,7 +31,7 @@ struct InnerChargeCase {
 };
 
 constexpr double inner_charge_limit = 0.02;  // of the measured charge
-constexpr int inner_charge_sweep_points = 181;
+constexpr int inner_charge_sweep_points = swing_sweep_points;
 
 // Full swings of the inner net both ways at (A, X) held at (vdd, vdd),
 // (0, vdd) and (vdd, 0). The chain's stages are sampled with A at 0 for the

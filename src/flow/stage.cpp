@@ -13,6 +13,7 @@
 #include "common/error.hpp"
 #include "common/parallel.hpp"
 #include "common/phase.hpp"
+#include "flow/charge_nodes.hpp"
 #include "flow/decks.hpp"
 #include "flow/stack.hpp"
 #include "spice/template.hpp"
@@ -629,10 +630,12 @@ bool batch_meets_targets(const RoundRecord& record, const SamplingOptions& optio
            record.worst_capacitance < options.capacitance_target;
 }
 
-double charge_error(double model, double measured) {
+double charge_error(double model, double measured, double floor) {
     if (!std::isfinite(model) || !std::isfinite(measured)) throw Error("ramp charge that is not a number");
-    if (!(std::abs(measured) > 0)) throw Error("ramp moved no charge");
-    return std::abs(model - measured) / std::abs(measured);
+    if (!std::isfinite(floor) || floor < 0) throw Error("ramp charge floor is not a number of zero or more");
+    const double divisor = std::max(std::abs(measured), floor);
+    if (!(divisor > 0)) throw Error("ramp moved no charge");
+    return std::abs(model - measured) / divisor;
 }
 
 double largest_between_rails(const Eigen::MatrixXd& volts, const Eigen::VectorXd& values, double vdd) {
@@ -768,13 +771,13 @@ std::vector<std::string> stage_misses(const SampledStage& stage) {
                          "% of switching at (" + format_number(stage.dense.worst_at_vi) + ", " +
                          format_number(stage.dense.worst_at_vo) + ") V, limit " +
                          format_number(100 * stage.dense.limit) + "%");
-    if (stage.charges.empty())
-        misses.push_back(stage.dims() > 2 ? "charge ramps: none is built for a stage with stack nodes"
-                                          : "charge ramps: none measured");
+    if (stage.charges.empty()) misses.push_back("charge ramps: none measured");
     for (const auto& ramp : stage.charges)
         if (!ramp.ok)
             misses.push_back("charge ramp " + ramp.path + ": error " + format_number(100 * ramp.error) +
-                             "% of the measured charge");
+                             (ramp.floor > std::abs(ramp.measured)
+                                  ? "% of the floor " + format_number(ramp.floor) + " C"
+                                  : "% of the measured charge"));
     return misses;
 }
 
@@ -1471,7 +1474,8 @@ void fill_input_row(SampledStage& stage, const SamplingOptions& options) {
 // ==== unseen checks ===========================================================
 // Dense sweep of a stacked stage: one deck per node of the stack axis, each
 // current against its own grid table. The distance to the grid is taken per
-// axis, because the grid is a tensor product.
+// axis, because the grid is a tensor product. The charge ramps run beside
+// the sweep.
 void run_stacked_checks(SampledStage& stage, const CellContext& context, const SamplingOptions& options,
                         JobPool& pool) {
     if (stage.dims() != 3) throw Error(stage_label(stage) + ": dense sweeps of more than one stack node");
@@ -1503,6 +1507,7 @@ void run_stacked_checks(SampledStage& stage, const CellContext& context, const S
     for (int s = 0; s < nodes; ++s)
         jobs.push_back(stacked_dense_job(context, stage.arc, stage.nets, {dense[2][s]}, axes[0], axes[1], nodes,
                                          stage_label(stage) + "/dense" + std::to_string(s)));
+    jobs.push_back(stacked_charge_job(context, stage, options));
     stage.runs += static_cast<int>(jobs.size());
     auto results = pool.run(jobs);
 
@@ -1539,9 +1544,7 @@ void run_stacked_checks(SampledStage& stage, const CellContext& context, const S
     for (size_t r = 0; r < where.size(); ++r) inputs.row(r) = stage.normalise(where[r]);
     judge_spread(stage, inputs, where, measured, stage.dense);
 
-    // no charge ramp of a stacked stage yet, which stage_misses lists
-    stage.charges.clear();
-    stage.charges_ok = false;
+    read_stacked_charges(jobs.back(), results.back(), stage, options);
     std::cerr << "[sds] " << stage_label(stage) << ": dense sweep of " << nodes << " nodes per axis worst "
               << format_number(100 * stage.dense.worst_error) << "% of switching ("
               << (stage.dense.ok ? "pass" : "FAIL") << ") at (" << format_number(stage.dense.worst_at_vi) << ", "
@@ -2019,9 +2022,11 @@ nlohmann::json stage_json(const SampledStage& stage) {
                           {"c_oi", score(r.c_oi_score)}});
     }
     json charges = json::array();
-    for (const auto& c : stage.charges)
+    for (const auto& c : stage.charges) {
         charges.push_back({{"path", c.path}, {"measured_C", c.measured}, {"model_C", c.model},
                            {"error", c.error}, {"ok", c.ok}});
+        if (stage.dims() > 2) charges.back()["floor_C"] = c.floor;
+    }
     json model = json{
         {"arc", {{"pin", stage.arc.pin}, {"when", stage.arc.when}, {"negative_unate", stage.arc.negative}}},
         {"axes", {{"input", axis(stage.input_axis)}, {"output", axis(stage.output_axis)}}},

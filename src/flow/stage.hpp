@@ -42,6 +42,7 @@ struct SamplingOptions {
     int dense_refinements = 2;        // further rounds where the dense sweep misses
     double dense_clearance = 1e-9;    // V, least distance of a sweep node from a fitted point or grid node
     double charge_limit = 0.02;       // of the ramp's measured charge
+    double charge_floor = 0.1;        // of a case's largest measured charge, with stack nodes
     double charge_ramp = 20e-12;      // s
     double charge_tail = 30e-12;      // s of integration after the ramp
 };
@@ -85,11 +86,12 @@ struct RoundRecord {
 };
 
 struct ChargeRamp {
-    std::string path;      // which node moves, which is held
+    std::string path;      // which node moves, which is held, and whose charge
     double measured = 0.0; // C
     double model = 0.0;    // C
-    double error = 0.0;    // of |measured|
+    double error = 0.0;    // of the larger of |measured| and the floor
     bool ok = false;
+    double floor = 0.0;    // C, least divisor of the error
 };
 
 struct DensePoint {
@@ -301,8 +303,10 @@ std::vector<std::pair<double, double>> dense_refinement_points(const SampledStag
 // charge ramp past its limit, or no charge ramp at all.
 std::vector<std::string> stage_misses(const SampledStage& stage);
 
-// |model - measured| / |measured| of a ramp's charge.
-double charge_error(double model, double measured);
+// |model - measured| of a ramp's charge over the larger of |measured| and
+// `floor` (C). A figure that is not a number, a negative floor, and a ramp
+// whose measured charge and floor are both zero throw.
+double charge_error(double model, double measured, double floor = 0.0);
 
 // One deck of operating points with their AC capacitances; a point whose
 // two frequencies disagree beyond the limit, or whose run failed, is kept

@@ -3,6 +3,7 @@
 // ------------------------------------------------------------------------------
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <filesystem>
 #include <fstream>
@@ -256,6 +257,14 @@ TEST(FlowStage3, SampledStageOfNandArcA) {
         expect_listed(stage.rounds.back().worst_capacitance, "last batch capacitance error");
     }
     if (!stage.dense.ok) expect_listed(stage.dense.worst_error, "dense sweep error");
+
+    // a ramp of the output and of the stack node on each of 20 swings
+    ASSERT_EQ(stage.charges.size(), 40u);
+    double worst_charge = 0.0;
+    for (const auto& ramp : stage.charges) worst_charge = std::max(worst_charge, ramp.error);
+    std::cout << "  worst charge ramp " << 100 * worst_charge << "%\n";
+    EXPECT_EQ(stage.charges_ok, worst_charge <= options.charge_limit);
+    if (!stage.charges_ok) expect_listed(worst_charge, "worst charge ramp error");
     ASSERT_EQ(stage.stack_current.size(), 1u);
     ASSERT_EQ(stage.stack_charge.size(), 1u);
     EXPECT_EQ(stage.current.dimension(), 3);
