@@ -684,5 +684,6 @@ Cells of one stage or a chain of two with one arc, and cells of one stage with o
 characterised, at tt_025C_1v80. The route ladders are built and tested, but the evaluator is not yet
 run on them. Stack nodes, the other corners, playback, CCS noise, SDF and timed paths are listed in
 ``signoff/pending`` with their reasons. The three-axis stage of nand2_4 is built, but arc A of hdll
-does not meet its sampling targets in 16 rounds, and its charge ramps and refinement rounds are not
-built, so the arc is left out and listed.
+does not meet its sampling targets in 16 rounds, its charge ramps miss by up to 12.60% on the stack
+node's charge while the output swings, and its refinement rounds are not built, so the arc is left
+out and listed.
