@@ -207,14 +207,19 @@ std::vector<NodeSwing> stacked_charge_cases(const SampledStage& stage) {
         throw Error(stage.cell + ": stack-node charge cases are built for one stack node, the stage has " +
                     std::to_string(stage.stack_axes.size()));
 
+    // The stack node's levels are shares of its own probed range, which can
+    // be a small part of the supply (hdll arc A: -0.14 to 0.31 V).
+    const auto [stack_low, stack_high] = stage.stack_probe[0];
     std::vector<NodeSwing> cases;
     auto both_ways = [&](size_t moving, std::vector<double> shares) {
         for (bool rising : {true, false}) {
             NodeSwing swing;
-            for (double share : shares) swing.held.push_back(share * vdd);
+            for (size_t m = 0; m < shares.size(); ++m)
+                swing.held.push_back(m == 2 ? stack_low + shares[m] * (stack_high - stack_low) : shares[m] * vdd);
             swing.moving = moving;
-            swing.from = rising ? 0.0 : vdd;
-            swing.to = rising ? vdd : 0.0;
+            const double low = moving == 2 ? stack_low : 0.0, high = moving == 2 ? stack_high : vdd;
+            swing.from = rising ? low : high;
+            swing.to = rising ? high : low;
             cases.push_back(swing);
         }
     };
@@ -223,6 +228,14 @@ std::vector<NodeSwing> stacked_charge_cases(const SampledStage& stage) {
     for (double stack : {0.2, 0.5, 0.8}) both_ways(0, {0.0, 0.9, stack});
     for (double stack : {0.2, 0.5, 0.8}) both_ways(1, {0.9, 0.0, stack});
     both_ways(1, {0.1, 0.0, 0.5});
+
+    // held levels off the steps of the capacitance
+    for (const auto& swing : cases) {
+        if (swing.moving != 2 && std::abs(swing.held[2]) < 1e-3 * vdd)
+            throw Error(stage.cell + ": a stack-node charge case holds the stack node at 0 V");
+        if (swing.moving == 0 && std::abs(swing.held[2] - swing.held[1]) < 1e-3 * vdd)
+            throw Error(stage.cell + ": a stack-node charge case holds the stack node at the output's level");
+    }
 
     // every level inside its node's probed range
     const std::vector<std::pair<double, double>> ranges = {

@@ -71,14 +71,15 @@ std::vector<std::vector<double>> read_swing_charges(const Job& job, const JobRes
                                                     double ramp, double tail);
 
 // ==== stage with stack nodes ==================================================
-// Swings over (input, output, stack node), the stack node first:
-//   - across the supply both ways at (input, output) held at (0.9, 0.9),
-//     (0.1, 0.9) and (0.9, 0.1) vdd
+// Swings over (input, output, stack node), the stack node first. Its levels
+// are shares of its own probed range, the others' shares of vdd:
+//   - across its probed range both ways at (input, output) held at
+//     (0.9, 0.9), (0.1, 0.9) and (0.9, 0.1) vdd
 //   - the input both ways with the output at 0.9 vdd, and the output both
 //     ways with the input at 0.9 vdd, each with the stack node at 0.2, 0.5
-//     and 0.8 vdd
+//     and 0.8 of its range
 //   - the output both ways with the input at 0.1 vdd and the stack node at
-//     0.5 vdd
+//     0.5 of its range
 // A held level on a rail, at stack node = 0 or at output = stack node lies
 // on a step of the capacitance, so none is held there. A stage of other
 // than one stack node, or a held level or swing end outside its node's

@@ -194,9 +194,11 @@ TEST(ChargeNodes, StackedCasesInsideTheProbedRangesAndOffThePlanes) {
         SCOPED_TRACE(sds::swing_name(nand_nets, swing));
         ++moved[swing.moving];
 
-        // across the supply, both ways
-        EXPECT_DOUBLE_EQ(std::abs(swing.to - swing.from), vdd);
-        EXPECT_TRUE(swing.from == 0.0 || swing.from == vdd);
+        // across the supply, or the stack node across its probed range, both ways
+        const double low = swing.moving == 2 ? stage.stack_probe[0].first : 0.0;
+        const double high = swing.moving == 2 ? stage.stack_probe[0].second : vdd;
+        EXPECT_DOUBLE_EQ(std::abs(swing.to - swing.from), high - low);
+        EXPECT_TRUE(swing.from == low || swing.from == high);
 
         // held levels off the rails and off the planes Y = snda and snda = 0
         for (size_t m = 0; m < 3; ++m) {
@@ -227,9 +229,9 @@ TEST(ChargeNodes, StackedCasesInsideTheProbedRangesAndOffThePlanes) {
     EXPECT_EQ(moved[0], 6);
     EXPECT_EQ(moved[1], 8);
     EXPECT_EQ(held_sets.size(), 10u);
-    EXPECT_EQ(sds::swing_name(nand_nets, cases[3]), "snda 1.8 to 0 V, A at 0.18 V, Y at 1.62 V");
-    EXPECT_EQ(sds::swing_name(nand_nets, cases[6]), "A 0 to 1.8 V, Y at 1.62 V, snda at 0.36 V");
-    EXPECT_EQ(sds::swing_name(nand_nets, cases[19]), "Y 1.8 to 0 V, A at 0.18 V, snda at 0.9 V");
+    EXPECT_EQ(sds::swing_name(nand_nets, cases[3]), "snda 1.8 to -0.14 V, A at 0.18 V, Y at 1.62 V");
+    EXPECT_EQ(sds::swing_name(nand_nets, cases[6]), "A 0 to 1.8 V, Y at 1.62 V, snda at 0.248 V");
+    EXPECT_EQ(sds::swing_name(nand_nets, cases[19]), "Y 1.8 to 0 V, A at 0.18 V, snda at 0.83 V");
 }
 
 TEST(ChargeNodes, StackedCasesRefuseRangesJustShortAndOtherStages) {
@@ -247,16 +249,22 @@ TEST(ChargeNodes, StackedCasesRefuseRangesJustShortAndOtherStages) {
     short_ranges["output top"].probe_high = vdd - short_of;
     short_ranges["output bottom"] = stage;
     short_ranges["output bottom"].probe_low = short_of;
-    short_ranges["stack top"] = stage;
-    short_ranges["stack top"].stack_probe[0].second = vdd - short_of;
-    short_ranges["stack bottom"] = stage;
-    short_ranges["stack bottom"].stack_probe[0].first = short_of;
     short_ranges["input axis"] = stage;
     short_ranges["input axis"].input_axis.max = vdd - short_of;
     for (const auto& [name, each] : short_ranges) {
         SCOPED_TRACE(name);
         expect_error([&] { sds::stacked_charge_cases(each); }, "outside its probed range");
     }
+
+    // the stack node's own range sets its levels, which must miss 0 V and the output's level
+    auto at_ground = stage;
+    at_ground.stack_probe = {{-0.25, 1.0}};
+    expect_error([&] { sds::stacked_charge_cases(at_ground); }, "holds the stack node at 0 V");
+    at_ground.stack_probe = {{-0.25 - 1e-2, 1.0}};
+    EXPECT_NO_THROW(sds::stacked_charge_cases(at_ground));
+    auto at_output = stage;
+    at_output.stack_probe = {{0.0, 2.025}};
+    expect_error([&] { sds::stacked_charge_cases(at_output); }, "at the output's level");
 
     auto two_stack = stage;
     two_stack.stack_axes.push_back(stage_axes[2]);
@@ -365,16 +373,21 @@ TEST(ChargeNodes, StackedDeckForcesEveryNodeAndMeasuresEveryStateNode) {
     EXPECT_EQ(job.deck.find("{{"), std::string::npos);
     const auto lines = deck_lines(job.deck);
     for (const std::string line :
-         {"va0 a0 0 dc 1.62", "vy0 y0 0 dc 1.62", "vs0_0 s0_0 0 pwl(0 0 1e-11 0 3e-11 1.8)",
-          "vs1_0 s1_0 0 pwl(0 1.8 1e-11 1.8 3e-11 0)", "va6 a6 0 pwl(0 0 1e-11 0 3e-11 1.8)", "vs6_0 s6_0 0 dc 0.36",
+         {"va0 a0 0 dc 1.62", "vy0 y0 0 dc 1.62", "vs0_0 s0_0 0 pwl(0 -0.14 1e-11 -0.14 3e-11 1.8)",
+          "vs1_0 s1_0 0 pwl(0 1.8 1e-11 1.8 3e-11 -0.14)", "va6 a6 0 pwl(0 0 1e-11 0 3e-11 1.8)", "vs6_0 s6_0 0 dc 0.248",
           "vy12 y12 0 pwl(0 0 1e-11 0 3e-11 1.8)", "va12 a12 0 dc 1.62",
           "meas tran q0_0 integ i(vy0) from=1e-11 to=6e-11", "meas tran q0_1 integ i(vs0_0) from=1e-11 to=6e-11",
-          "meas tran q19_1 integ i(vs19_0) from=1e-11 to=6e-11", "dc vs0_0 0 1.805 0.01", "dc va6 0 1.805 0.01",
+          "meas tran q19_1 integ i(vs19_0) from=1e-11 to=6e-11", "dc va6 0 1.805 0.01",
           "dc vy19 1.8 -0.005 -0.01", "wrdata swing0.txt i(vy0) i(vs0_0)", "wrdata swing19.txt i(vy19) i(vs19_0)",
           "xc0 a0 vdd 0 0 vdd vdd y0 s0_0 sky130_fd_sc_hdll__nand2_4"})
         EXPECT_EQ(lines.count(line), 1u) << line;
     ASSERT_EQ(job.tables.size(), 20u);
     EXPECT_EQ(job.tables[19], "swing19.txt");
+
+    // the stack node sweeps its probed range in 180 steps
+    const double step = (1.8 + 0.14) / 180;
+    EXPECT_EQ(lines.count("dc vs0_0 -0.14 " + sds::format_number(1.8 + 0.5 * step) + " " + sds::format_number(step)),
+              1u);
 
     // each sweep writes its own table before the next sweep
     EXPECT_LT(job.deck.find("dc vs2_0 "), job.deck.find("wrdata swing2.txt"));
@@ -512,7 +525,7 @@ TEST(ChargeNodes, StackedChargesFillTheStage) {
     ASSERT_EQ(stage.charges.size(), 2 * cases.size());
     EXPECT_TRUE(stage.charges_ok);
     EXPECT_TRUE(sds::stage_misses(stage).empty());
-    EXPECT_EQ(stage.charges[1].path, "snda 0 to 1.8 V, A at 1.62 V, Y at 1.62 V, charge of snda");
+    EXPECT_EQ(stage.charges[1].path, "snda -0.14 to 1.8 V, A at 1.62 V, Y at 1.62 V, charge of snda");
     for (const auto& charge : stage.charges) EXPECT_LT(charge.error, 1e-6) << charge.path;
 
     // the stack node's charge of case 6, the larger of the two, just past the limit is the one miss
@@ -522,7 +535,7 @@ TEST(ChargeNodes, StackedChargesFillTheStage) {
     EXPECT_FALSE(stage.charges_ok);
     const auto misses = sds::stage_misses(stage);
     ASSERT_EQ(misses.size(), 1u);
-    EXPECT_NE(misses[0].find("charge ramp A 0 to 1.8 V, Y at 1.62 V, snda at 0.36 V, charge of snda: error 2.01"),
+    EXPECT_NE(misses[0].find("charge ramp A 0 to 1.8 V, Y at 1.62 V, snda at 0.248 V, charge of snda: error 2.01"),
               std::string::npos)
         << misses[0];
     EXPECT_NEAR(stage.charges[13].error, 0.0201, 1e-6);
