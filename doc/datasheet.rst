@@ -211,6 +211,12 @@ loads. An arc that still misses after the refinement rounds is left out and list
 errors. The model file counts the refinement rounds among the stage's rounds and names the check
 transients that each was placed around.
 
+A stage with stack nodes is refined by the same rounds. Its nodes are the grid nodes nearest the
+states of each missed edge on every axis, the stack nodes included, and no node lies on a split plane
+or an output rail. Each node keeps one grid step from every other point on at least one axis. The
+points force every node of the stage, and the dense sweep of 21 nodes per axis is run again. The
+dense refinement rounds are made on two axes only.
+
 The reported confidence of a delay or slew is the spread over 8 posterior draws of the fits at 4 by 4
 table points, combined with the residual of the nearest check transient. The fitted model is first
 played at the same points, and the draws are taken jointly only at the grid nodes within three nodes
@@ -665,5 +671,5 @@ Cells of one stage or a chain of two with one arc, and cells of one stage with o
 characterised, at tt_025C_1v80. The route ladders are built and tested, but the evaluator is not yet
 run on them. Stack nodes, the other corners, playback, CCS noise, SDF and timed paths are listed in
 ``signoff/pending`` with their reasons. The three-axis stage of nand2_4 is built, but arc A of hdll
-does not meet its sampling targets in 16 rounds, and its charge ramps and refinement rounds are not
-built, so the arc is left out and listed.
+does not meet its sampling targets in 16 rounds, its charge ramps are not built, and its check
+transients still miss after two refinement rounds, so the arc is left out and listed.

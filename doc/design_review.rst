@@ -1162,8 +1162,18 @@ two-axis stages, and both its arcs are left out and listed with their figures in
        two-axis stages still score every node, and their Liberty is unchanged byte for byte.
      - ``FlowStage3.CandidateSubsetIsFixedBySeed``, ``CandidateSubsetAroundTheTotal``.
    * - S-4
-     - Charge ramps of the stack node and refinement rounds on three axes are not built.
+     - Charge ramps of the stack node are not built.
      - medium
      - A stacked arc lists them among its misses.
      - ``nand2_4`` pending rows.
+   * - S-5
+     - Refinement rounds on three axes do not bring arc A within its check bounds. On hdll the worst
+       check transient goes from 6.23 times its bound to 5.71 and then 5.99 (23 and 18 points), and
+       on hd from 4.13 to 2.88 and then 2.89 (34 points, then 1 because the nodes along the edges
+       are taken). The first hdll batch still misses the fit by 0.96% of the switching current and
+       13.65% of a capacitance entry's largest.
+     - high
+     - None yet. The dense refinement rounds stay on two axes, because 3316 of the 9261 points of
+       the hdll stacked sweep miss their limit and a batch of 48 points covers few of them.
+     - ``FlowRefine.Stacked*``; ``nand2_4`` pending rows.
 

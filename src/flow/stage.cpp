@@ -953,13 +953,6 @@ namespace {
 
 std::string stage_label(const SampledStage& stage) { return stage.cell + "/" + stage.corner + "/" + stage.arc.pin; }
 
-Volts to_volts(const SampledStage& stage, const Eigen::MatrixXd& unit) {
-    Eigen::MatrixXd volts = grid_volts(stage, unit);
-    Volts pairs;
-    for (int r = 0; r < volts.rows(); ++r) pairs.emplace_back(volts(r, 0), volts(r, 1));
-    return pairs;
-}
-
 Rows to_rows(const SampledStage& stage, const Eigen::MatrixXd& unit) {
     Eigen::MatrixXd volts = grid_volts(stage, unit);
     Rows rows;
@@ -968,12 +961,6 @@ Rows to_rows(const SampledStage& stage, const Eigen::MatrixXd& unit) {
         for (int a = 0; a < volts.cols(); ++a) row[a] = volts(r, a);
         rows.push_back(row);
     }
-    return rows;
-}
-
-Rows pairs_to_rows(const Volts& pairs) {
-    Rows rows;
-    for (const auto& [vi, vo] : pairs) rows.push_back({vi, vo});
     return rows;
 }
 
@@ -1628,9 +1615,48 @@ SampledStage sample_stage_on(const CellContext& context, const ArcSpec& arc, con
 }
 
 // ==== refinement ==============================================================
-std::vector<std::pair<double, double>> refinement_points(const SampledStage& stage, std::vector<RefineTarget> targets,
-                                                         const SamplingOptions& options) {
-    const int nodes = options.grid_nodes;
+namespace {
+
+// Rows of every node's voltage that a target's edge visits: the path on two
+// axes, the states on more.
+Rows target_rows(const SampledStage& stage, const RefineTarget& target) {
+    const int dims = stage.dims();
+    if (dims == 2) {
+        if (target.path.empty()) throw Error("refinement points: a check transient without a path");
+        Rows rows;
+        for (const auto& [vi, vo] : target.path) {
+            if (!std::isfinite(vi) || !std::isfinite(vo))
+                throw Error("refinement points: a path voltage that is not a number");
+            rows.push_back({vi, vo});
+        }
+        return rows;
+    }
+    if (target.states.empty()) throw Error("refinement points: a check transient without its states");
+    const auto axes = stage.axes();
+    for (const auto& row : target.states) {
+        if (static_cast<int>(row.size()) != dims)
+            throw Error("refinement points: a state of " + std::to_string(row.size()) + " voltages on " +
+                        std::to_string(dims) + " axes");
+        for (int a = 0; a < dims; ++a) {
+            if (!std::isfinite(row[a])) throw Error("refinement points: a state voltage that is not a number");
+            const double slack = 1e-9 * (axes[a].max - axes[a].min);
+            if (row[a] < axes[a].min - slack || row[a] > axes[a].max + slack)
+                throw Error("refinement points: state " + format_number(row[a]) + " V of axis " + std::to_string(a) +
+                            " is off the grid");
+        }
+    }
+    return target.states;
+}
+
+}  // namespace
+
+// A path on two axes may leave the grid where the corners of a dense sweep
+// cell lie, so only its nodes on the grid are taken. The states of a stage
+// with stack nodes come from the evaluator, which stays on the grid, so a
+// state off it throws.
+std::vector<std::vector<double>> refinement_points(const SampledStage& stage, std::vector<RefineTarget> targets,
+                                                   const SamplingOptions& options) {
+    const int nodes = options.grid_nodes, dims = stage.dims();
     if (nodes < 2 || options.batch < 0) throw Error("refinement points: bad grid or batch size");
     const double step = 1.0 / (nodes - 1);
     for (const auto& target : targets)
@@ -1639,45 +1665,44 @@ std::vector<std::pair<double, double>> refinement_points(const SampledStage& sta
                      [](const RefineTarget& a, const RefineTarget& b) { return a.share > b.share; });
 
     // nearest grid node of the path every quarter step, in path order
-    std::vector<Eigen::RowVector2d> along;
-    auto visit = [&](const Eigen::RowVector2d& unit) {
-        long i = std::lround(unit(0) / step), j = std::lround(unit(1) / step);
-        if (i < 0 || i >= nodes || j < 0 || j >= nodes) return;
-        Eigen::RowVector2d node(i * step, j * step);
+    std::vector<Eigen::RowVectorXd> along;
+    auto visit = [&](const Eigen::RowVectorXd& unit) {
+        Eigen::RowVectorXd node(dims);
+        for (int a = 0; a < dims; ++a) {
+            const long k = std::lround(unit(a) / step);
+            if (k < 0 || k >= nodes) return;
+            node(a) = k * step;
+        }
         if (on_output_rail(stage, grid_volts(stage, node)(0, 1))) return;
+        if (dims > 2 && on_split_plane(stage, node)) return;
         if (along.empty() || along.back() != node) along.push_back(node);
     };
     for (const auto& target : targets) {
-        if (target.path.empty()) throw Error("refinement points: a check transient without a path");
-        Eigen::RowVector2d previous;
-        for (size_t k = 0; k < target.path.size(); ++k) {
-            const auto& [vi, vo] = target.path[k];
-            if (!std::isfinite(vi) || !std::isfinite(vo))
-                throw Error("refinement points: a path voltage that is not a number");
-            Eigen::RowVector2d unit = stage.normalise(vi, vo);
-            if (k == 0) previous = unit;
-            double reach = (unit - previous).cwiseAbs().maxCoeff();
-            int pieces = std::max(1, static_cast<int>(std::ceil(reach / (0.25 * step))));
+        const Rows rows = target_rows(stage, target);
+        Eigen::RowVectorXd previous = stage.normalise(rows.front());
+        for (const auto& row : rows) {
+            const Eigen::RowVectorXd unit = stage.normalise(row);
+            const double reach = (unit - previous).cwiseAbs().maxCoeff();
+            const int pieces = std::max(1, static_cast<int>(std::ceil(reach / (0.25 * step))));
             for (int p = 1; p <= pieces; ++p) visit(previous + (unit - previous) * (double(p) / pieces));
             previous = unit;
         }
     }
 
     // earlier nodes first, with the same spacing as the sampling rounds
-    Eigen::MatrixXd candidates(along.size(), 2);
+    Eigen::MatrixXd candidates(along.size(), dims);
     Eigen::VectorXd order(along.size());
     for (size_t r = 0; r < along.size(); ++r) {
         candidates.row(r) = along[r];
         order(r) = static_cast<double>(along.size() - r);
     }
     auto chosen = select_batch(candidates, order, existing_points(stage), options.batch, point_spacing(options));
-    Eigen::MatrixXd unit(chosen.size(), 2);
+    Eigen::MatrixXd unit(chosen.size(), dims);
     for (size_t r = 0; r < chosen.size(); ++r) unit.row(r) = candidates.row(chosen[r]);
-    return to_volts(stage, unit);
+    return to_rows(stage, unit);
 }
 
-std::vector<std::pair<double, double>> dense_refinement_points(const SampledStage& stage,
-                                                               const SamplingOptions& options) {
+std::vector<std::vector<double>> dense_refinement_points(const SampledStage& stage, const SamplingOptions& options) {
     std::vector<RefineTarget> targets;
     const double half_input = 0.5 * stage.input_axis.step(), half_output = 0.5 * stage.output_axis.step();
     for (const auto& [at, error] : stage.dense.beyond) {
@@ -1700,13 +1725,13 @@ namespace {
 void refine_dense(SampledStage& stage, const CellContext& context, const SamplingOptions& options, JobPool& pool) {
     SamplingOptions sweep = options;
     for (int extra = 1; extra <= options.dense_refinements && stage.dense.clear && !stage.dense.ok; ++extra) {
-        auto volts = dense_refinement_points(stage, sweep);
-        if (volts.empty()) return;
+        auto rows = dense_refinement_points(stage, sweep);
+        if (rows.empty()) return;
         const int round = stage.rounds.empty() ? 1 : stage.rounds.back().round + 1;
         std::cerr << "[sds] " << stage_label(stage) << ": dense sweep worst "
                   << format_number(100 * stage.dense.worst_error) << "% of switching, "
                   << stage.dense.beyond.size() << " points past the limit\n";
-        join_batch(stage, context, pairs_to_rows(volts), round,
+        join_batch(stage, context, rows, round,
                    "dense refinement round " + std::to_string(extra) + " (round " + std::to_string(round) + ")",
                    options, pool);
         stage.rounds.back().dense_refinement = true;
@@ -1719,16 +1744,18 @@ void refine_dense(SampledStage& stage, const CellContext& context, const Samplin
 
 void refine_stage(SampledStage& stage, const CellContext& context, const std::vector<RefineTarget>& targets,
                   const SamplingOptions& options, JobPool& pool) {
-    if (stage.dims() > 2)
-        throw Error(stage_label(stage) + ": refinement rounds of a stage with stack nodes are not built");
-    auto volts = refinement_points(stage, targets, options);
-    if (volts.empty())
+    const auto rows = refinement_points(stage, targets, options);
+    if (rows.empty())
         throw Error(stage_label(stage) + ": no grid node along the missed check transients is free to refine");
     int number = 1;
     for (const auto& record : stage.rounds)
         if (record.refinement) ++number;
     const int round = stage.rounds.empty() ? 1 : stage.rounds.back().round + 1;
-    join_batch(stage, context, pairs_to_rows(volts), round,
+
+    // the decks of a stage with stack nodes force them through their ports
+    const bool stacked = stage.dims() > 2;
+    const CellContext own = stacked ? with_ports(context, {stage.nets.begin() + 2, stage.nets.end()}) : context;
+    join_batch(stage, own, rows, round,
                "refinement round " + std::to_string(number) + " (round " + std::to_string(round) + ") around " +
                    std::to_string(targets.size()) + " check transients",
                options, pool);
@@ -1743,8 +1770,8 @@ void refine_stage(SampledStage& stage, const CellContext& context, const std::ve
 
     // the sweep stays at the nodes of the stage's last one
     SamplingOptions sweep = options;
-    if (stage.dense.nodes > 0) sweep.dense_nodes = stage.dense.nodes;
-    finish_stage(stage, context, sweep, pool);
+    if (stage.dense.nodes > 0) (stacked ? sweep.dense_nodes_stacked : sweep.dense_nodes) = stage.dense.nodes;
+    finish_stage(stage, own, sweep, pool);
 }
 
 // ==== evaluator stage =========================================================

@@ -66,7 +66,8 @@ struct RefineTarget {
     bool input_rising = true;
     double share = 0.0;              // worst error over its bound
     std::vector<std::pair<double, double>> path;  // (input, output) V the evaluator's edge visits
-    std::vector<std::vector<double>> states;      // (input, output, inner) V, of a chain's edge
+    std::vector<std::vector<double>> states;      // V of every node the edge visits: input, output, then
+                                                  // the inner net or the stack nodes
 };
 
 struct RoundRecord {
@@ -292,9 +293,9 @@ DenseCheck stacked_dense_worst(const std::vector<StackedDensePoint>& points, con
 // Operating points of a round around the dense sweep points past the limit:
 // the grid nodes at the corners of each point's grid cell, worst point
 // first, one grid step from the stage's points and from each other, at most
-// options.batch. A check with no point past its limit gives none.
-std::vector<std::pair<double, double>> dense_refinement_points(const SampledStage& stage,
-                                                               const SamplingOptions& options);
+// options.batch. A check with no point past its limit gives none. Rows are
+// (input, output) in V, of a stage of two axes.
+std::vector<std::vector<double>> dense_refinement_points(const SampledStage& stage, const SamplingOptions& options);
 
 // Reasons the stage's model is not written: sampling short of its targets,
 // a sweep node too near a fitted point or grid node, the dense sweep or a
@@ -311,20 +312,23 @@ std::vector<OperatingPoint> measure_points(const CellContext& context, const Arc
                                            const std::vector<std::pair<double, double>>& volts, int round,
                                            const SamplingOptions& options, JobPool& pool, int& runs);
 
-// Operating points of a refinement round: the grid nodes nearest each
-// target's path, off the output rails, taken target by target from the
-// largest share and along each path in order. Every point keeps one grid
-// step from the stage's points and from the others, and at most
-// options.batch are taken. A target without a path, or a path point that
-// is not a number, throws.
-std::vector<std::pair<double, double>> refinement_points(const SampledStage& stage,
-                                                         std::vector<RefineTarget> targets,
-                                                         const SamplingOptions& options);
+// Operating points of a refinement round, rows of every node's voltage in
+// axis order: the grid nodes nearest each target's path (two axes) or
+// states (a stage with stack nodes), off the output rails and any split
+// plane, taken target by target from the largest share and along each
+// path in order. Every point keeps one grid step on its farthest axis from
+// the stage's points and from the others, and at most options.batch are
+// taken. A target without its path or states, a voltage that is not a
+// number, a state row of the wrong length and a state off the grid throw.
+std::vector<std::vector<double>> refinement_points(const SampledStage& stage, std::vector<RefineTarget> targets,
+                                                   const SamplingOptions& options);
 
 // One refinement round at the points above: measured, tested against the
 // fit, joined to it and refitted as a sampling round, then the grids, the
-// input row, the dense sweep and the charge ramps are made again. The round
-// is recorded with its targets. Throws when no point is free.
+// input row, the dense sweep and the charge ramps are made again. A stage
+// with stack nodes is measured through the context with its stack nets as
+// ports. The round is recorded with its targets. Throws when no point is
+// free, before any run.
 void refine_stage(SampledStage& stage, const CellContext& context, const std::vector<RefineTarget>& targets,
                   const SamplingOptions& options, JobPool& pool);
 

@@ -17,7 +17,7 @@
 
 namespace {
 
-using Volts = std::vector<std::pair<double, double>>;
+using Rows = std::vector<std::vector<double>>;
 
 constexpr double ps = 1e-12;
 constexpr double ff = 1e-15;
@@ -58,18 +58,22 @@ sds::RefineTarget falling_at(double vi, double share) {
     return target;
 }
 
-void expect_volts(const Volts& got, const Volts& expected) {
+void expect_rows(const Rows& got, const Rows& expected) {
     ASSERT_EQ(got.size(), expected.size());
     for (size_t k = 0; k < got.size(); ++k) {
-        EXPECT_NEAR(got[k].first, expected[k].first, 1e-9) << "point " << k;
-        EXPECT_NEAR(got[k].second, expected[k].second, 1e-9) << "point " << k;
+        ASSERT_EQ(got[k].size(), expected[k].size()) << "point " << k;
+        for (size_t a = 0; a < got[k].size(); ++a) EXPECT_NEAR(got[k][a], expected[k][a], 1e-9) << "point " << k;
     }
 }
 
-Volts column(double vi, const std::vector<double>& outputs) {
-    Volts volts;
-    for (double vo : outputs) volts.emplace_back(vi, vo);
-    return volts;
+// Nodes down one column of the grid, a stack node voltage after the output when given.
+Rows column(double vi, const std::vector<double>& outputs, const std::vector<double>& stack = {}) {
+    Rows rows;
+    for (double vo : outputs) {
+        rows.push_back({vi, vo});
+        rows.back().insert(rows.back().end(), stack.begin(), stack.end());
+    }
+    return rows;
 }
 
 }  // namespace
@@ -128,9 +132,9 @@ TEST(FlowRefine, LoopRejectsNegativeLimit) {
 TEST(FlowRefine, PointsFollowThePath) {
     auto stage = empty_stage();
     auto volts = sds::refinement_points(stage, {falling_at(0.5, 2.0)}, small_grid(48));
-    expect_volts(volts, column(0.5, {0.9, 0.8, 0.7, 0.6, 0.5, 0.4, 0.3}));
+    expect_rows(volts, column(0.5, {0.9, 0.8, 0.7, 0.6, 0.5, 0.4, 0.3}));
     volts = sds::refinement_points(stage, {falling_at(0.54, 2.0)}, small_grid(48));
-    expect_volts(volts, column(0.5, {0.9, 0.8, 0.7, 0.6, 0.5, 0.4, 0.3}));
+    expect_rows(volts, column(0.5, {0.9, 0.8, 0.7, 0.6, 0.5, 0.4, 0.3}));
 
     // Diagonal from (0.1, 0.9) to (0.9, 0.1): every node on it in order, and
     // no node further than half a step from it where it passes a cell corner.
@@ -138,7 +142,8 @@ TEST(FlowRefine, PointsFollowThePath) {
     diagonal.path = {{0.1, 0.9}, {0.5, 0.5}, {0.9, 0.1}};
     volts = sds::refinement_points(stage, {diagonal}, small_grid(48));
     size_t next = 0;
-    for (const auto& [vi, vo] : volts) {
+    for (const auto& row : volts) {
+        const double vi = row[0], vo = row[1];
         EXPECT_LE(std::abs(vi + vo - 1.0) / 2, 0.05 + 1e-9) << vi << ", " << vo;
         if (next < 9 && std::abs(vi - (0.1 + 0.1 * next)) < 1e-9 && std::abs(vo - (0.9 - 0.1 * next)) < 1e-9) ++next;
     }
@@ -158,35 +163,35 @@ TEST(FlowRefine, PointsKeepTheirSpacing) {
     sds::RefineTarget target = falling_at(0.5, 2.0);
     target.path = {{0.5, 0.94}, {0.5, 0.26}, {0.5, 0.94}};
     auto volts = sds::refinement_points(stage, {target}, small_grid(48));
-    expect_volts(volts, column(0.5, {0.9, 0.8, 0.7, 0.3}));
+    expect_rows(volts, column(0.5, {0.9, 0.8, 0.7, 0.3}));
 
     auto far = [](double a, double b) { return std::abs(a - b) > 0.1 - 1e-6; };
     for (size_t k = 0; k < volts.size(); ++k) {
         for (const auto& point : stage.points)
-            EXPECT_TRUE(far(volts[k].first, point.vi) || far(volts[k].second, point.vo)) << "point " << k;
+            EXPECT_TRUE(far(volts[k][0], point.vi) || far(volts[k][1], point.vo)) << "point " << k;
         for (size_t m = 0; m < k; ++m)
-            EXPECT_TRUE(far(volts[k].first, volts[m].first) || far(volts[k].second, volts[m].second))
+            EXPECT_TRUE(far(volts[k][0], volts[m][0]) || far(volts[k][1], volts[m][1]))
                 << "points " << m << " and " << k;
     }
 }
 
 TEST(FlowRefine, PointsAreLimitedToTheBatch) {
     auto stage = empty_stage();
-    expect_volts(sds::refinement_points(stage, {falling_at(0.5, 2.0)}, small_grid(3)), column(0.5, {0.9, 0.8, 0.7}));
+    expect_rows(sds::refinement_points(stage, {falling_at(0.5, 2.0)}, small_grid(3)), column(0.5, {0.9, 0.8, 0.7}));
     EXPECT_TRUE(sds::refinement_points(stage, {falling_at(0.5, 2.0)}, small_grid(0)).empty());
 }
 
 TEST(FlowRefine, LargestMissFirstInBothOrders) {
     auto stage = empty_stage();
     auto larger = falling_at(0.2, 3.0), smaller = falling_at(0.8, 1.5);
-    Volts expected = column(0.2, {0.9, 0.8, 0.7, 0.6, 0.5, 0.4, 0.3});
-    expected.emplace_back(0.8, 0.9);
-    expected.emplace_back(0.8, 0.8);
+    Rows expected = column(0.2, {0.9, 0.8, 0.7, 0.6, 0.5, 0.4, 0.3});
+    expected.push_back({0.8, 0.9});
+    expected.push_back({0.8, 0.8});
     for (const auto& targets : {std::vector<sds::RefineTarget>{larger, smaller},
                                 std::vector<sds::RefineTarget>{smaller, larger}}) {
         SCOPED_TRACE(targets.front().share);
-        expect_volts(sds::refinement_points(stage, targets, small_grid(9)), expected);
-        expect_volts(sds::refinement_points(stage, targets, small_grid(4)), column(0.2, {0.9, 0.8, 0.7, 0.6}));
+        expect_rows(sds::refinement_points(stage, targets, small_grid(9)), expected);
+        expect_rows(sds::refinement_points(stage, targets, small_grid(4)), column(0.2, {0.9, 0.8, 0.7, 0.6}));
     }
 }
 
@@ -205,6 +210,166 @@ TEST(FlowRefine, GarbledTargetsThrow) {
                                               small_grid(48)); },
                  "share that is not a number");
     expect_error([&] { sds::refinement_points(stage, {falling_at(0.5, 2.0)}, small_grid(-1)); }, "batch");
+}
+
+// ==== points on three axes ====================================================
+namespace {
+
+// The stage above with a stack node whose axis runs from -0.2 to 2.2 V, so
+// its grid step is 0.2 V against 0.1 V on the other axes. The fits are
+// split on the given planes, in unit coordinates.
+sds::SampledStage stacked_stage(const std::vector<sds::SplitPlane>& planes = {}) {
+    auto stage = empty_stage();
+    stage.nets = {"A", "Y", "s0"};
+    stage.stack_axes = {{-0.2, 2.2, 13}};
+    stage.state_gp.assign(6, sds::SurfaceSplitFit(planes, 3));
+    return stage;
+}
+
+sds::OperatingPoint stacked_point(double vi, double vo, double vs) {
+    auto point = point_at(vi, vo);
+    point.stack = {vs};
+    return point;
+}
+
+// Output falling from 0.94 to 0.26 V with the input at vi and the stack node at vs.
+sds::RefineTarget stacked_falling_at(double vi, double vs, double share) {
+    auto target = falling_at(vi, share);
+    target.path.clear();
+    target.states = {{vi, 0.94, vs}, {vi, 0.26, vs}};
+    return target;
+}
+
+const std::vector<double> falling_nodes = {0.9, 0.8, 0.7, 0.6, 0.5, 0.4, 0.3};
+
+}  // namespace
+
+TEST(FlowRefine, StackedPointsAreTheNearestNodes) {
+    auto stage = stacked_stage();
+    expect_rows(sds::refinement_points(stage, {stacked_falling_at(0.54, 0.49, 2.0)}, small_grid(48)),
+                column(0.5, falling_nodes, {0.4}));
+    expect_rows(sds::refinement_points(stage, {stacked_falling_at(0.46, 0.51, 2.0)}, small_grid(48)),
+                column(0.5, falling_nodes, {0.6}));
+
+    // the stack node alone moves, from 0.22 to 0.98 V
+    auto rising = stacked_falling_at(0.5, 0.0, 2.0);
+    rising.states = {{0.5, 0.6, 0.22}, {0.5, 0.6, 0.98}};
+    expect_rows(sds::refinement_points(stage, {rising}, small_grid(48)),
+                {{0.5, 0.6, 0.2}, {0.5, 0.6, 0.4}, {0.5, 0.6, 0.6}, {0.5, 0.6, 0.8}, {0.5, 0.6, 1.0}});
+
+    // down and back up over the same nodes gives each once
+    auto twice = stacked_falling_at(0.5, 0.4, 2.0);
+    twice.states.push_back({0.5, 0.94, 0.4});
+    expect_rows(sds::refinement_points(stage, {twice}, small_grid(48)), column(0.5, falling_nodes, {0.4}));
+}
+
+// One grid step is 0.2 V on the stack axis and 0.1 V on the others, and a
+// point is free when its larger difference on any axis reaches one step.
+TEST(FlowRefine, StackedPointsKeepOneGridStep) {
+    auto stage = stacked_stage();
+    const auto target = stacked_falling_at(0.5, 0.4, 2.0);
+    const auto without_06 = column(0.5, {0.9, 0.8, 0.7, 0.5, 0.4, 0.3}, {0.4});
+
+    stage.points = {stacked_point(0.5, 0.6, 0.2 + 2e-6)};
+    expect_rows(sds::refinement_points(stage, {target}, small_grid(48)), without_06);
+    stage.points = {stacked_point(0.5, 0.6, 0.2 - 2e-6)};
+    expect_rows(sds::refinement_points(stage, {target}, small_grid(48)), column(0.5, falling_nodes, {0.4}));
+
+    // the larger of the axis differences decides
+    stage.points = {stacked_point(0.45, 0.6, 0.2 - 2e-6)};
+    expect_rows(sds::refinement_points(stage, {target}, small_grid(48)), column(0.5, falling_nodes, {0.4}));
+    stage.points = {stacked_point(0.4 + 1e-6, 0.6, 0.3)};
+    expect_rows(sds::refinement_points(stage, {target}, small_grid(48)), without_06);
+    stage.points = {stacked_point(0.4 - 1e-6, 0.6, 0.3)};
+    expect_rows(sds::refinement_points(stage, {target}, small_grid(48)), column(0.5, falling_nodes, {0.4}));
+}
+
+// Split on the plane where the stack node's unit coordinate equals the
+// output's, which meets the column at the output node 0.5 V for a stack
+// node at 1.0 V.
+TEST(FlowRefine, StackedPointsSkipSplitPlanesAndOutputRails) {
+    sds::SplitPlane plane;
+    plane.weights = Eigen::Vector3d(0.0, 1.0, -1.0);
+    plane.name = "output against stack";
+    auto stage = stacked_stage({plane});
+    expect_rows(sds::refinement_points(stage, {stacked_falling_at(0.5, 1.0, 2.0)}, small_grid(48)),
+                column(0.5, {0.9, 0.8, 0.7, 0.6, 0.4, 0.3}, {1.0}));
+
+    // the upper output rail is left out, the node above it is taken
+    auto rail = stacked_falling_at(0.5, 1.4, 2.0);
+    rail.states = {{0.5, 1.08, 1.4}, {0.5, 0.86, 1.4}};
+    expect_rows(sds::refinement_points(stage, {rail}, small_grid(48)), {{0.5, 1.1, 1.4}, {0.5, 0.9, 1.4}});
+}
+
+TEST(FlowRefine, StackedLargestMissFirstInBothOrders) {
+    auto stage = stacked_stage();
+    auto larger = stacked_falling_at(0.2, 0.4, 3.0), smaller = stacked_falling_at(0.8, 1.6, 1.5);
+    Rows expected = column(0.2, falling_nodes, {0.4});
+    expected.push_back({0.8, 0.9, 1.6});
+    expected.push_back({0.8, 0.8, 1.6});
+    for (const auto& targets : {std::vector<sds::RefineTarget>{larger, smaller},
+                                std::vector<sds::RefineTarget>{smaller, larger}}) {
+        SCOPED_TRACE(targets.front().share);
+        expect_rows(sds::refinement_points(stage, targets, small_grid(9)), expected);
+    }
+}
+
+TEST(FlowRefine, StackedPointsAreLimitedToTheBatch) {
+    auto stage = stacked_stage();
+    const auto target = stacked_falling_at(0.5, 0.4, 2.0);
+    expect_rows(sds::refinement_points(stage, {target}, small_grid(3)), column(0.5, {0.9, 0.8, 0.7}, {0.4}));
+    expect_rows(sds::refinement_points(stage, {target}, small_grid(7)), column(0.5, falling_nodes, {0.4}));
+    expect_rows(sds::refinement_points(stage, {target}, small_grid(8)), column(0.5, falling_nodes, {0.4}));
+    EXPECT_TRUE(sds::refinement_points(stage, {target}, small_grid(0)).empty());
+}
+
+TEST(FlowRefine, StackedGarbledTargetsThrow) {
+    auto stage = stacked_stage();
+    auto no_states = falling_at(0.5, 2.0);
+    expect_error([&] { sds::refinement_points(stage, {stacked_falling_at(0.2, 0.4, 3.0), no_states}, small_grid(48)); },
+                 "without its states");
+    for (int axis = 0; axis < 3; ++axis) {
+        SCOPED_TRACE(axis);
+        auto garbled = stacked_falling_at(0.5, 0.4, 2.0);
+        garbled.states[1][axis] = not_a_number;
+        expect_error([&] { sds::refinement_points(stage, {garbled}, small_grid(48)); }, "not a number");
+    }
+    auto short_row = stacked_falling_at(0.5, 0.4, 2.0);
+    short_row.states[1].pop_back();
+    expect_error([&] { sds::refinement_points(stage, {short_row}, small_grid(48)); }, "2 voltages on 3 axes");
+    expect_error([&] { sds::refinement_points(stage, {stacked_falling_at(0.5, 0.4, not_a_number)}, small_grid(48)); },
+                 "not a number");
+
+    // at the top of the stack axis and just past it, at the bottom of the input axis and just below
+    expect_rows(sds::refinement_points(stage, {stacked_falling_at(0.5, 2.2, 2.0)}, small_grid(1)),
+                {{0.5, 0.9, 2.2}});
+    expect_error([&] { sds::refinement_points(stage, {stacked_falling_at(0.5, 2.2 + 1e-6, 2.0)}, small_grid(48)); },
+                 "off the grid");
+    expect_rows(sds::refinement_points(stage, {stacked_falling_at(-0.1, 0.4, 2.0)}, small_grid(1)),
+                {{-0.1, 0.9, 0.4}});
+    expect_error([&] { sds::refinement_points(stage, {stacked_falling_at(-0.1 - 1e-6, 0.4, 2.0)}, small_grid(48)); },
+                 "off the grid");
+}
+
+// Nothing free along the targets: the round stops before any run and the
+// stage keeps its points and rounds.
+TEST(FlowRefine, StackedRoundWithoutFreeNodeRunsNothing) {
+    flow_case::Scratch scratch("refine_stacked_taken");
+    sds::JobPool pool(scratch.work(), flow_case::shared_cache());
+    auto stage = stacked_stage();
+    for (double vo : falling_nodes) stage.points.push_back(stacked_point(0.5, vo, 0.4));
+    stage.rounds.resize(3);
+    stage.rounds.back().round = 3;
+    const sds::CellContext unread;
+    expect_error([&] { sds::refine_stage(stage, unread, {stacked_falling_at(0.5, 0.4, 2.0)}, small_grid(48), pool); },
+                 "no grid node along the missed check transients is free");
+    expect_error([&] { sds::refine_stage(stage, unread, {stacked_falling_at(0.5, 2.3, 2.0)}, small_grid(48), pool); },
+                 "off the grid");
+    EXPECT_EQ(stage.points.size(), falling_nodes.size());
+    EXPECT_EQ(stage.rounds.size(), 3u);
+    EXPECT_EQ(stage.runs, 0);
+    EXPECT_EQ(pool.runs(), 0);
+    EXPECT_EQ(pool.cache_hits(), 0);
 }
 
 // ==== missed checks ===========================================================
@@ -378,15 +543,15 @@ sds::DensePoint dense_at(double vi, double vo, double measured) { return sds::De
 TEST(FlowRefine, DenseCornersOfTheWorstPointFirstInBothOrders) {
     auto stage = empty_stage();
     const std::pair<sds::VoltPair, double> worse = {{0.25, 0.45}, 0.009}, milder = {{0.75, 0.65}, 0.006};
-    Volts expected = {{0.2, 0.4}, {0.3, 0.4}, {0.3, 0.5}, {0.2, 0.5}};
+    Rows expected = {{0.2, 0.4}, {0.3, 0.4}, {0.3, 0.5}, {0.2, 0.5}};
     for (const auto& beyond : {std::vector<std::pair<sds::VoltPair, double>>{worse, milder},
                                std::vector<std::pair<sds::VoltPair, double>>{milder, worse}}) {
         stage.dense.beyond = beyond;
-        expect_volts(sds::dense_refinement_points(stage, small_grid(4)), expected);
+        expect_rows(sds::dense_refinement_points(stage, small_grid(4)), expected);
         auto all = sds::dense_refinement_points(stage, small_grid(48));
         ASSERT_EQ(all.size(), 8u);
-        EXPECT_NEAR(all[4].first, 0.7, 1e-9);
-        EXPECT_NEAR(all[4].second, 0.6, 1e-9);
+        EXPECT_NEAR(all[4][0], 0.7, 1e-9);
+        EXPECT_NEAR(all[4][1], 0.6, 1e-9);
     }
 
     // none past the limit gives no round
