@@ -127,7 +127,9 @@ rail.
 A cell of one stage with one stack node (nand2_4) is sampled on three axes: the input, the output and
 the stack node, in that order. Every operating point forces all three nodes, and the deck prints the
 currents into the output and the stack node and the 3 by 3 capacitance matrix at both frequencies. The
-stack axis is set from the probe of the stack node by the rule of the output axis. The capacitance fits
+stack axis spans the probed extremes of the stack node with 0.1 vdd to spare, and a rail inside that
+range is placed on a node; it is not stretched to the rails, because on arc A of hdll nand2_4 the node
+stays between -0.14 and 0.31 V. The capacitance fits
 are split on every plane where the drain and source of a device of the stage meet, taken from the
 netlist (for arc A of hdll nand2_4, ``Y = snda``, ``snda = 0`` and ``Y = vdd``), and a grid node on
 such a plane is never a candidate. A piece that the Chebyshev design leaves with fewer than 5 working
@@ -138,11 +140,23 @@ six entries of the state rows of the matrix. The dense sweep has 21 nodes per ax
 node value, and both currents are judged against the switching current. Posterior draws are taken
 jointly on the grid nodes within two nodes of every cell that the fitted model's edges visit.
 
+The current into a stack node is the sum of its channel groups, the devices whose channels join the
+node to one other net (for nand2_4 the group to Y and the group to VGND). A copy of the netlist brings
+each group out on a port of its own, which the deck forces at the node's voltage, so the deck reads
+each group's current. Each group is fitted as its current and as the logarithm of its chord
+conductance I / (V_far - V_node), floored at 1e-13 S, on the points with at least 1 mV across it. The
+logarithmic form is used below 1% of the switching current and the current fit above 4%, with a
+smooth step in the logarithm of the current between them. A channel passes current from its higher
+end to its lower one, so the logarithmic form keeps the sign and the picoamperes of a group that is
+off. A fit of the summed current, held to 0.5% of the switching current, leaves about 1 uA of either
+sign where the node floats, which moved the node of hdll arc B at 0.3 V/ns.
+
 The charge tables of a stage with a stack node are checked by 20 swings in one deck, in which every
-stage node is forced and one node crosses the supply both ways while the others are held. The stack
-node swings with (input, output) held at (0.9, 0.9), (0.1, 0.9) and (0.9, 0.1) vdd. The input and
-then the output swing with the other held at 0.9 vdd and the stack node at 0.2, 0.5 and 0.8 vdd, and
-the output also swings with the input at 0.1 vdd and the stack node at 0.5 vdd. No level is held on
+stage node is forced and one node crosses the supply, or the stack node its probed range, both ways
+while the others are held. The stack node swings with (input, output) held at (0.9, 0.9), (0.1, 0.9)
+and (0.9, 0.1) vdd. The input and then the output swing with the other held at 0.9 vdd and the stack
+node at 0.2, 0.5 and 0.8 of its probed range, and the output also swings with the input at 0.1 vdd
+and the stack node at 0.5 of its range. No level is held on
 a rail, at a stack node of 0 or at an output equal to the stack node, because the capacitance steps
 there, and every level lies inside its node's probed range. On every swing the charge into the
 output and into the stack node is taken as for the chain's inner net and compared with the

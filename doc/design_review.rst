@@ -1164,9 +1164,12 @@ two-axis stages, and both its arcs are left out and listed with their figures in
        the planes Y = snda and snda = 0); after 48 rounds 1.47% and 6.80%. The worst current points
        lie in corners that no edge visits.
      - high
-     - None yet. More rounds alone do not meet the targets.
-     - ``FlowStage3.SampledStageOfNandArcA`` and ``CheckTransientsOfNandArcA``, both listed misses
-       whose figures must stand in the pending row.
+     - Partly. With the stack axis from the node's own range (N1) and the channel groups (S-1), the
+       last batch of hdll arc A misses by 1.37% and 13.72%, its dense sweep by 1.90%, and the check
+       transients of both hdll arcs pass (89.3% and 73.1% of their bound). hd arc A still misses two
+       check transients (output slew -4.79% and -2.16%). More rounds alone do not meet the targets.
+     - ``FlowStage3.SampledStageOfNandArcA`` and ``CheckTransientsOfNandArcA``, whose figures past
+       their limits must stand in the pending row.
    * - S-3
      - The deviation of all 68921 nodes cannot be predicted every round.
      - medium
@@ -1174,10 +1177,15 @@ two-axis stages, and both its arcs are left out and listed with their figures in
        two-axis stages still score every node, and their Liberty is unchanged byte for byte.
      - ``FlowStage3.CandidateSubsetIsFixedBySeed``, ``CandidateSubsetAroundTheTotal``.
    * - S-4
-     - Charge ramps of the stack node are not built.
+     - Charge ramps of the stack node were not built.
      - medium
-     - A stacked arc lists them among its misses.
-     - ``nand2_4`` pending rows.
+     - One deck and reader, shared with the chain's inner-net check, force every stage node and
+       swing one (20 swings: the stack node across its probed range, the input and the output at
+       three stack levels, each both ways) and judge the charge of every state node against the
+       difference of its table. A charge that the swing barely moves is taken over a tenth of the
+       swing's largest. Worst: hdll arc A 7.34%, arc B 10.48%, hd arc A 2.04%, arc B 8.40%, all
+       past the 2% limit. The stack levels were first shares of vdd, off arc A's narrow axis.
+     - ``ChargeNodes.*``; ``FlowStage3.SampledStageOfNandArcA``; ``nand2_4`` pending rows.
    * - S-5
      - Refinement rounds on three axes do not bring arc A within its check bounds. On hdll the worst
        check transient goes from 6.23 times its bound to 5.71 and then 5.99 (23 and 18 points), and
@@ -1187,5 +1195,22 @@ two-axis stages, and both its arcs are left out and listed with their figures in
      - high
      - None yet. The dense refinement rounds stay on two axes, because 3316 of the 9261 points of
        the hdll stacked sweep miss their limit and a batch of 48 points covers few of them.
-     - ``FlowRefine.Stacked*``; ``nand2_4`` pending rows.
+     - ``FlowRefine.Stacked*``; ``nand2_4`` pending rows. With the changes of S-1 no hdll check
+       transient needs a refinement round; hd arc A finds no free grid node along its two missed
+       checks.
+   * - S-6
+     - With the stack axis from its own range, a piece of the surface split of hdll arc B (output
+       above VPWR and stack node above the output) lies between grid nodes, so no node can seed it
+       and the fit of that piece stopped the arc. Quadrature points of the charge integration still
+       fall into it.
+     - medium
+     - A piece that holds no free grid node is seeded from 200000 fixed-seed draws in the unit box.
+     - hdll nand2_4 arc B run (``sds characterise --lib hdll --cell nand2_4``): 5 points seed the
+       pieces of 7 that the first design leaves short.
+   * - S-7
+     - hd arc B: at 2 pF the evaluated stack node leaves the top of its probed axis (1.856 V) in the
+       first 2.2 ps, so max_capacitance is not found.
+     - high
+     - None yet.
+     - ``nand2_4`` pending row of hd.
 
