@@ -1214,3 +1214,78 @@ two-axis stages, and both its arcs are left out and listed with their figures in
      - None yet.
      - ``nand2_4`` pending row of hd.
 
+
+13 Review of the stack-node change
+==================================
+
+One helper was given only the requirements, the plan and a description of the stack axes from the
+node's own range, the channel groups of the stack node, its charge ramps, refinement on three axes
+and the seeding of pieces between grid nodes. It ran ngspice on the kit's unextracted netlists. Its
+cases and the answers are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Cover
+   * - T1
+     - The stack axis covers the node's probed transient, not its DC value over the whole input and
+       output axes: at Vi = vdd and Vo = -0.69 V the free node sits at -0.381 V, past the axis end of
+       -0.342 V, so a dc_current table would leave the grid. An unseen two-step edge takes half of
+       the margin.
+     - medium
+     - None yet. No dc_current table is written (``sds:views:ccs-noise``), and the evaluator's DC
+       solves at the input rails lie inside the axis. Unseen edges are the playback issue's; an
+       evaluation that leaves an axis fails by name.
+     - ``sds:views:ccs-noise``, ``sds:playback:unseen-waveforms`` pending rows.
+   * - T2
+     - Only nfets would be grouped; the pfet stack nodes of o21ai_2 and a21oi_1 float too.
+     - high
+     - Wrong: every fet with a channel end on the stack net is grouped by its far end, pfets
+       included. The o21ai_2 and a21oi_1 stages are not built.
+     - ``FlowStack.ChannelGroupsOfTheNandStackNode``; ``o21ai_2`` and ``a21oi_1`` pending rows.
+   * - T3
+     - The switch is decided by the log form's magnitude; a conducting point where the log form
+       reads below 1% of the switching current takes the log form alone. The blend can also give the
+       node a negative own conductance and more than one DC root.
+     - medium
+     - Partly wrong: the batch test and the dense sweep judge the blended sum, not the plain fits. A
+       check on the sign of the node's own conductance over the dense sweep is not built.
+     - ``FlowStage3.SampledStageOfNandArcA`` (dense sweep of the blended tables).
+   * - T4
+     - A forced stack node conducts while it swings, so the charge check could judge the DC fit.
+     - medium
+     - Wrong for this check: the DC part comes from an ngspice sweep of the same path, not from the
+       fit. On hdll arc A (the stack node swung over its range, A at 1.62 V, Y at 0.18 V) the charge
+       of Y came out 0.1684 fC with a 20 ps ramp and 0.1691 fC with 40 ps, and 0.1676 fC from
+       2q(T) - q(2T), against 2.45 fC of conduction. The ramp misses are the fit's C(Y, snda).
+     - ngspice run of that swing at 20 and 40 ps; ``ChargeNodes.*``.
+   * - T5
+     - Refinement follows the model's path, which parts from the transistor's where a group is
+       wrong, and 48 nodes cover little of one edge.
+     - medium
+     - None. No hdll check transient needs a refinement round; hd arc A finds no free node.
+     - S-5.
+   * - T6
+     - Once the channel ends move to group ports, the stack net holds only capacitors; left unforced
+       or out of the AC sum, the matrix would come out low.
+     - medium
+     - Wrong: the net keeps its own source at the node's voltage and its AC current is summed into
+       the node's row with the groups'.
+     - ``FlowStack.NodeDeckForcesEveryChannelGroup``.
+   * - T7
+     - A group's port current includes junction current to the bulk. At ss a pfet group of o21ai_2
+       delivers 2 pA against its drop, so its chord conductance is negative and the floor gives the
+       wrong sign on picoamperes.
+     - low
+     - None yet; it concerns a stage not built. A signed transform or a bulk group would keep it.
+     - ``o21ai_2`` pending rows.
+   * - T8
+     - 200000 draws reach no piece smaller than about 1/200000 of the box.
+     - low
+     - Such a piece stays without points and its fit fails by name ("piece N holds 0 points").
+     - S-6.
