@@ -1167,7 +1167,13 @@ two-axis stages, and both its arcs are left out and listed with their figures in
      - Partly. With the stack axis from the node's own range (N1) and the channel groups (S-1), the
        last batch of hdll arc A misses by 1.37% and 13.72%, its dense sweep by 1.90%, and the check
        transients of both hdll arcs pass (89.3% and 73.1% of their bound). hd arc A still misses two
-       check transients (output slew -4.79% and -2.16%). More rounds alone do not meet the targets.
+       check transients (output slew -4.79% and -2.16%). More rounds alone do not meet the targets:
+       a build with 48 rounds (an experiment on hdll, not the default) met the current target in 8
+       of arc A's last 20 batches and passed its dense sweep (0.46%), but the capacitance batches
+       stayed between 4.74% and 34.58%, with C(Y, snda) and C(snda, Y) the worst. Arc B met both
+       targets in round 29, then missed its dense sweep (0.96%) and its charge ramps (7.71%), and its
+       DC solve at 2 pF did not converge. That run took 217 ngspice decks, 3951 points and 677 s,
+       of which 547 s were fits and grids.
      - ``FlowStage3.SampledStageOfNandArcA`` and ``CheckTransientsOfNandArcA``, whose figures past
        their limits must stand in the pending row.
    * - S-3
