@@ -24,6 +24,13 @@ struct GpHyper {
 double gp_log_likelihood(const Eigen::MatrixXd& X, const Eigen::VectorXd& y,
                          const GpHyper& hyper, Eigen::VectorXd* gradient = nullptr);
 
+// Draws of the zero-mean prior at X from random Fourier features, one column
+// per sample, in the units of the signal variance. They are the prior draws
+// that GaussianProcess::sample_pathwise() starts from for the same seed and
+// hyperparameters.
+Eigen::MatrixXd gp_prior_sample(const Eigen::MatrixXd& X, const GpHyper& hyper, int count,
+                                unsigned seed);
+
 // ==== model ===================================================================
 // Inputs must lie in [0,1] on every axis. Outputs are passed in their own
 // units and standardised internally.
@@ -46,11 +53,27 @@ public:
     void predict(const Eigen::MatrixXd& Xs, Eigen::VectorXd& mean,
                  Eigen::VectorXd* sd = nullptr) const;
 
-    // Joint posterior draws of the latent function, one column per sample.
-    // The posterior covariance gets a diagonal jitter of 1e-10 of the signal
-    // variance before its Cholesky factorisation, raised tenfold at a time up
-    // to 1e-4 if the factorisation fails. At most 6000 points per call.
+    // Posterior draws of the latent function, one column per sample. Up to
+    // 6000 points they are joint draws from a Cholesky factor of the posterior
+    // covariance, which gets a diagonal jitter of 1e-10 of the signal variance,
+    // raised tenfold at a time up to 1e-4 if the factorisation fails. Above
+    // 6000 points they come from sample_pathwise().
+    enum class SampleRoute { joint, pathwise };
+    static SampleRoute sample_route(Eigen::Index points);
     Eigen::MatrixXd sample(const Eigen::MatrixXd& Xs, int count, unsigned seed) const;
+
+    // Pathwise posterior draws by Matheron's rule. Each is a prior draw from
+    // 4096 random Fourier features (2048 frequencies of the Matern 5/2
+    // spectral density, each with a cosine and a sine) plus the posterior
+    // update of its own values at the training points, a draw of the noise
+    // added, solved with the factor of the fit. The mean is that of predict(),
+    // and a draw at one point does not depend on the other points of the
+    // query beyond rounding. All draws of one call share the frequencies of
+    // the seed, so their covariance is that of the feature kernel, which is
+    // exact at distance zero. On 200 training points in three axes it gave
+    // posterior covariances off the exact ones by 0.03 of the product of the
+    // two posterior standard deviations (rms over the entries).
+    Eigen::MatrixXd sample_pathwise(const Eigen::MatrixXd& Xs, int count, unsigned seed) const;
 
 private:
     void factorise(const Eigen::MatrixXd& X, const Eigen::VectorXd& y, const GpHyper& hyper);

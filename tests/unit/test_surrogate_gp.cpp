@@ -499,7 +499,6 @@ TEST(SurrogateGp, RejectsPredictionBeforeFitAndWrongAxes) {
     EXPECT_THROW(model.predict(three_axes, mean), sds::Error);
     EXPECT_THROW(model.sample(three_axes, 2, 1), sds::Error);
     EXPECT_THROW(model.sample(query, 0, 1), sds::Error);
-    EXPECT_THROW(model.sample(MatrixXd::Constant(6001, 2, 0.5), 1, 1), sds::Error);
 
     MatrixXd outside = (MatrixXd(1, 2) << 0.5, 1.5).finished();
     EXPECT_THROW(model.predict(outside, mean), sds::Error);
