@@ -499,6 +499,32 @@ the stages of its library run one after the other. At about 7 minutes for the wh
 characterises every built cell from an empty cache and takes no cell from the committed samples. The
 closing lines of ``sds characterise`` give these figures for each cell in every CI run.
 
+The three-axis stage of nand2_4 costs more. One cold run of ``sds characterise --lib hdll --cell
+nand2_4 --corner tt_025C_1v80 -j 2`` on two cores (``taskset -c 6,7``, 2026-12-20, at commit f328f71)
+sampled both arcs in 16 rounds of 48 points each and took the figures below, although neither arc
+was written. Fits and grids took 107 s of the run, the ngspice runs 223 s. The same run at
+ss_n40C_1v44 stopped at its first deck, the logic check, whose operating points at -40 C print
+gmin-stepping warnings that the run rules count as a failure, so no cost is given for ss.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Arcs
+     - Rounds per arc
+     - ngspice decks
+     - Points
+     - Wall time
+   * - hdll nand2_4, tt_025C_1v80
+     - 2
+     - 16
+     - 131
+     - 1791
+     - 353 s
+
+CI does not characterise nand2_4, because it is not yet written. Its three-axis sampling runs in CI
+through the unit tests of arc A of hdll.
+
 6 Route loads
 =============
 
