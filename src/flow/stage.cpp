@@ -571,27 +571,6 @@ Axis rail_axis(double need_low, double need_high, double vdd, int count) {
     throw Error("rail axis: no step fits the range");
 }
 
-std::pair<double, double> edge_extremes(const std::map<std::string, double>& values, const std::string& prefix,
-                                        double vdd) {
-    double low = 0.0, high = vdd;
-    for (int edge = 0; edge < 2; ++edge) {
-        for (const std::string name : {"high", "low"}) {
-            const std::string measured = prefix + name + std::to_string(edge);
-            auto found = values.find(measured);
-            if (found == values.end()) throw Error("no " + measured + " measured");
-            if (!std::isfinite(found->second)) throw Error(measured + " is not a number");
-            if (name == "low") low = std::min(low, found->second);
-            else high = std::max(high, found->second);
-        }
-    }
-    return {low, high};
-}
-
-Axis probed_axis(double low, double high, double vdd, double margin, int count) {
-    if (!std::isfinite(margin) || !(margin >= 0)) throw Error("probe margin is not a number of vdd");
-    return rail_axis(low - margin * vdd, high + margin * vdd, vdd, count);
-}
-
 std::pair<double, double> node_extremes(const std::map<std::string, double>& values, const std::string& prefix) {
     double low = std::numeric_limits<double>::infinity(), high = -low;
     for (int edge = 0; edge < 2; ++edge) {
@@ -606,6 +585,17 @@ std::pair<double, double> node_extremes(const std::map<std::string, double>& val
     }
     if (low > high) throw Error(prefix + ": lowest value above the highest");
     return {low, high};
+}
+
+std::pair<double, double> edge_extremes(const std::map<std::string, double>& values, const std::string& prefix,
+                                        double vdd) {
+    const auto [low, high] = node_extremes(values, prefix);
+    return {std::min(low, 0.0), std::max(high, vdd)};
+}
+
+Axis probed_axis(double low, double high, double vdd, double margin, int count) {
+    if (!std::isfinite(margin) || !(margin >= 0)) throw Error("probe margin is not a number of vdd");
+    return rail_axis(low - margin * vdd, high + margin * vdd, vdd, count);
 }
 
 Axis stack_axis(double low, double high, double vdd, double margin, int count) {
