@@ -1173,7 +1173,13 @@ two-axis stages, and both its arcs are left out and listed with their figures in
        stayed between 4.74% and 34.58%, with C(Y, snda) and C(snda, Y) the worst. Arc B met both
        targets in round 29, then missed its dense sweep (0.96%) and its charge ramps (7.71%), and its
        DC solve at 2 pF did not converge. That run took 217 ngspice decks, 3951 points and 677 s,
-       of which 547 s were fits and grids.
+       of which 547 s were fits and grids. The cause of the capacitance misses was found in an
+       ngspice sweep of hdll arc A with every node forced (snda at 0.1 V, Y in 50 mV steps):
+       at A = 1.8 V, C(Y, snda) goes from 0.99 fF at Y = 0.05 V through 0.80 fF at 0.10 V to
+       0.14 fF at 0.15 V, so the step lies in the first 50 mV above the plane Y = snda, not on it;
+       at A = 0.9 V it dips to -0.025 fF at Y = 0.15 V between 0.33 and 0.32 fF. Both features are
+       narrower than the output axis step (78 mV), and the fit of the piece above the plane cannot
+       follow them. The next step is a narrow piece or a kernel that keeps such a band.
      - ``FlowStage3.SampledStageOfNandArcA`` and ``CheckTransientsOfNandArcA``, whose figures past
        their limits must stand in the pending row.
    * - S-3
