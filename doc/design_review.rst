@@ -1179,7 +1179,9 @@ two-axis stages, and both its arcs are left out and listed with their figures in
        0.14 fF at 0.15 V, so the step lies in the first 50 mV above the plane Y = snda, not on it;
        at A = 0.9 V it dips to -0.025 fF at Y = 0.15 V between 0.33 and 0.32 fF. Both features are
        narrower than the output axis step (78 mV), and the fit of the piece above the plane cannot
-       follow them. The next step is a narrow piece or a kernel that keeps such a band.
+       follow them. Without the plane Y = snda (an experiment) the capacitance batches missed by 37%
+       to 81% in rounds 5 to 16, so the plane must stay. The next step is a narrow piece or a
+       kernel that keeps such a band.
      - ``FlowStage3.SampledStageOfNandArcA`` and ``CheckTransientsOfNandArcA``, whose figures past
        their limits must stand in the pending row.
    * - S-3
