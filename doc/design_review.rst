@@ -1180,8 +1180,14 @@ two-axis stages, and both its arcs are left out and listed with their figures in
        at A = 0.9 V it dips to -0.025 fF at Y = 0.15 V between 0.33 and 0.32 fF. Both features are
        narrower than the output axis step (78 mV), and the fit of the piece above the plane cannot
        follow them. Without the plane Y = snda (an experiment) the capacitance batches missed by 37%
-       to 81% in rounds 5 to 16, so the plane must stay. The next step is a narrow piece or a
-       kernel that keeps such a band.
+       to 81% in rounds 5 to 16, so the plane must stay. Three further experiments on hdll (not
+       merged) did not bring C(Y, snda) near its target: a smooth step across the plane as an extra
+       input of the fits, 78 mV or 20.7 mV wide (last batch of arc A 28.39% and 17.09%), and a
+       parallel plane one output step above it (34.11%). The step input cut arc A's worst charge
+       ramp from 7.34% to 2.75%, but made its dense sweep and check transients worse. Because the
+       78 mV grid step is about the width of the band, the grid tables cannot hold it even where a
+       fit follows it; a kernel that learns the band's width, or a finer output axis near the
+       plane, is the next thing to try.
      - ``FlowStage3.SampledStageOfNandArcA`` and ``CheckTransientsOfNandArcA``, whose figures past
        their limits must stand in the pending row.
    * - S-3
