@@ -1229,9 +1229,19 @@ two-axis stages, and both its arcs are left out and listed with their figures in
        pieces of 7 that the first design leaves short.
    * - S-7
      - hd arc B: at 2 pF the evaluated stack node leaves the top of its probed axis (1.856 V) in the
-       first 2.2 ps, so max_capacitance is not found.
+       first 2.2 ps, so max_capacitance is not found. The cause: the Y group's port current holds
+       the stack node's junction leakage (-7.20 pA at zero drop in an ngspice sweep, A at 1.8 V, B
+       at 0, Y at 1.8 V), so its chord conductance grows toward the plane Y = stack and the log fit
+       puts nanoamperes on the grid nodes next to it. The stack-node table then has a second stable
+       DC root at 1.808 V, where an ngspice operating point with the node free gives 1.409 V, and
+       from there the rise of B pushes the node off the axis. hdll arc B's draws fail the same way
+       (T7).
      - high
-     - None yet.
+     - None merged. A junction current per group, taken from 18 points on the plane of no drop, and
+       a pseudo-transient where the DC solve's damped Newton fails, found hd arc B's
+       max_capacitance (0.565 pF) and passed its check transients (64.7% of the bound), but took
+       hdll arc B's worst check from 73.1% to 133% and hdll arc A's from 89.3% to 98.7%, so it was
+       left out of this release.
      - ``nand2_4`` pending row of hd.
 
 
