@@ -77,6 +77,15 @@ void check_swing_result(const JobResult& result, const std::vector<std::string>&
 }  // namespace
 
 // ==== swings ==================================================================
+double dc_ramp_charge(const std::vector<std::vector<double>>& rows, size_t column, double span, double ramp,
+                      double tail) {
+    if (rows.empty() || !(std::abs(span) > 0)) throw Error("DC charge of a ramp without a sweep or a span");
+    double integral = 0.0;
+    for (size_t r = 1; r < rows.size(); ++r)
+        integral += 0.5 * (rows[r][column] + rows[r - 1][column]) * (rows[r][0] - rows[r - 1][0]);
+    return integral * ramp / span + rows.back()[column] * tail;
+}
+
 std::vector<double> swing_point(const NodeSwing& swing, bool at_end) {
     if (swing.moving >= swing.held.size()) throw Error("a swing whose moving node is not one of its nodes");
     std::vector<double> volts = swing.held;
@@ -187,11 +196,7 @@ std::vector<std::vector<double>> read_swing_charges(const Job& job, const JobRes
         const auto& rows = result.tables.at(job.tables[k]);
         std::vector<double> row_charges;
         for (size_t i = 0; i < measured; ++i) {
-            const size_t column = 2 * i + 1;
-            double integral = 0.0;
-            for (size_t r = 1; r < rows.size(); ++r)
-                integral += 0.5 * (rows[r][column] + rows[r - 1][column]) * (rows[r][0] - rows[r - 1][0]);
-            const double direct = integral * ramp / (swings[k].to - swings[k].from) + rows.back()[column] * tail;
+            const double direct = dc_ramp_charge(rows, 2 * i + 1, swings[k].to - swings[k].from, ramp, tail);
             row_charges.push_back(direct - result.values.at(measure_name(k, i, measured)));
         }
         charges.push_back(row_charges);

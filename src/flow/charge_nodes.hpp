@@ -26,6 +26,13 @@ struct NodeSwing {
 
 constexpr int swing_sweep_points = 181;
 
+// Charge that the DC current of a sweep (rows of the swept voltage, then
+// currents) carries over a linear ramp of `ramp` s across `span` V and a
+// tail of `tail` s at the last row's current, from column `column`. An
+// empty sweep or a span of zero throws.
+double dc_ramp_charge(const std::vector<std::vector<double>>& rows, size_t column, double span, double ramp,
+                      double tail);
+
 // Every node's voltage at the start of the swing, or at its end.
 std::vector<double> swing_point(const NodeSwing& swing, bool at_end);
 

@@ -29,25 +29,29 @@ CellContext load_cell(const Library& library, const Corner& corner, const std::s
     return context;
 }
 
-CellContext with_inner_port(const CellContext& context) {
-    const std::string& inner = context.structure.inner_net;
-    if (inner.empty()) throw Error(context.cell + ": no inner net, the cell is not a chain of two stages");
-    const std::string text = add_subckt_port(read_text_file(context.netlist_path), context.cell, inner);
-
+CellContext netlist_copy(const CellContext& context, const std::string& text, const std::string& name,
+                         const std::vector<std::string>& added, const std::string& what) {
     // Every process writes the same text, and an unchanged copy is left alone
     // to keep its time stamp for the deck digests.
     namespace fs = std::filesystem;
     CellContext copy = context;
-    copy.netlist_path = (fs::path(context.netlist_path).parent_path() / (context.cell + ".inner.spice")).string();
+    copy.netlist_path = (fs::path(context.netlist_path).parent_path() / name).string();
     if (!fs::is_regular_file(copy.netlist_path) || read_text_file(copy.netlist_path) != text)
         write_file_atomic(copy.netlist_path, text);
 
     copy.netlist = read_netlist(read_text_file(copy.netlist_path), context.cell);
     auto ports = context.netlist.ports;
-    ports.push_back(inner);
+    ports.insert(ports.end(), added.begin(), added.end());
     if (copy.netlist.ports != ports || copy.netlist.transistors.size() != context.netlist.transistors.size())
-        throw Error(copy.netlist_path + " does not read back as " + context.cell + " with the port " + inner);
+        throw Error(copy.netlist_path + " does not read back as " + context.cell + " with " + what);
     return copy;
+}
+
+CellContext with_inner_port(const CellContext& context) {
+    const std::string& inner = context.structure.inner_net;
+    if (inner.empty()) throw Error(context.cell + ": no inner net, the cell is not a chain of two stages");
+    const std::string text = add_subckt_port(read_text_file(context.netlist_path), context.cell, inner);
+    return netlist_copy(context, text, context.cell + ".inner.spice", {inner}, "the port " + inner);
 }
 
 CellContext with_ports(const CellContext& context, const std::vector<std::string>& nets) {
@@ -63,21 +67,7 @@ CellContext with_ports(const CellContext& context, const std::vector<std::string
         suffix += "-" + net;
     }
 
-    // An unchanged copy is left alone to keep its time stamp for the deck
-    // digests.
-    namespace fs = std::filesystem;
-    CellContext copy = context;
-    copy.netlist_path =
-        (fs::path(context.netlist_path).parent_path() / (context.cell + ".ports" + suffix + ".spice")).string();
-    if (!fs::is_regular_file(copy.netlist_path) || read_text_file(copy.netlist_path) != text)
-        write_file_atomic(copy.netlist_path, text);
-
-    copy.netlist = read_netlist(read_text_file(copy.netlist_path), context.cell);
-    auto ports = context.netlist.ports;
-    ports.insert(ports.end(), nets.begin(), nets.end());
-    if (copy.netlist.ports != ports || copy.netlist.transistors.size() != context.netlist.transistors.size())
-        throw Error(copy.netlist_path + " does not read back as " + context.cell + " with the added ports");
-    return copy;
+    return netlist_copy(context, text, context.cell + ".ports" + suffix + ".spice", nets, "the added ports");
 }
 
 std::map<std::string, std::string> deck_values(const CellContext& context) {

@@ -45,6 +45,13 @@ CellContext load_cell(const Library& library, const Corner& corner, const std::s
 // kept as analysed. A cell of one stage throws.
 CellContext with_inner_port(const CellContext& context);
 
+// The cell read from `text`, written beside the context's netlist as `name`
+// unless the file holds that text already. The copy must read back with
+// the context's ports followed by `added` and the same devices, else it
+// throws naming `what`.
+CellContext netlist_copy(const CellContext& context, const std::string& text, const std::string& name,
+                         const std::vector<std::string>& added, const std::string& what);
+
 // The cell with the given inner nets as its last subcircuit ports, in
 // order, read from a copy written beside the netlist as
 // CELL.ports-NET-NET.spice. The structure is kept as analysed. An empty

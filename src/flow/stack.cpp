@@ -153,19 +153,10 @@ CellContext with_channel_ports(const CellContext& context, const std::vector<Cha
         text = move_channel_end(text, context.cell, group.stack, group.other, group.port);
     }
 
-    // An unchanged copy keeps its time stamp for the deck digests.
-    namespace fs = std::filesystem;
-    CellContext copy = context;
-    const fs::path source(context.netlist_path);
-    copy.netlist_path = (source.parent_path() / (source.stem().string() + ".channels.spice")).string();
-    if (!fs::is_regular_file(copy.netlist_path) || read_text_file(copy.netlist_path) != text)
-        write_file_atomic(copy.netlist_path, text);
-    copy.netlist = read_netlist(read_text_file(copy.netlist_path), context.cell);
-    auto ports = context.netlist.ports;
+    std::vector<std::string> ports;
     for (const auto& group : groups) ports.push_back(group.port);
-    if (copy.netlist.ports != ports || copy.netlist.transistors.size() != context.netlist.transistors.size())
-        throw Error(copy.netlist_path + " does not read back as " + context.cell + " with the channel ports");
-    return copy;
+    const std::string stem = std::filesystem::path(context.netlist_path).stem().string();
+    return netlist_copy(context, text, stem + ".channels.spice", ports, "the channel ports");
 }
 
 // ==== probe ===================================================================

@@ -169,6 +169,14 @@ void run_in_groups(const std::vector<ParallelJob>& jobs) {
                                               jobs.begin() + std::min(jobs.size(), first + group)));
 }
 
+// Indices of the channel groups that end on a stack net, in group order.
+std::vector<size_t> groups_of(const SampledStage& stage, const std::string& net) {
+    std::vector<size_t> own;
+    for (size_t g = 0; g < stage.channels.size(); ++g)
+        if (stage.channels[g].stack == net) own.push_back(g);
+    return own;
+}
+
 void fit_stacked(SampledStage& stage) {
     ScopedPhase timer("fits");
     const Eigen::MatrixXd inputs = training_inputs(stage);
@@ -178,13 +186,9 @@ void fit_stacked(SampledStage& stage) {
     std::vector<ParallelJob> jobs = {[&] { stage.current_gp.fit(inputs, values[0]); }};
     std::vector<Eigen::MatrixXd> channel_currents(states - 1);
     for (int s = 1; s < states; ++s) {
-        const auto& fit = stage.stack_current_fit[s - 1];
-        std::vector<int> own;
-        for (size_t g = 0; g < stage.channels.size(); ++g)
-            if (stage.channels[g].stack == stage.nets.at(1 + s)) own.push_back(static_cast<int>(g));
-        if (static_cast<int>(own.size()) != fit.groups()) throw Error(stage.cell + ": channel groups disagree");
+        const std::vector<size_t> own = groups_of(stage, stage.nets.at(1 + s));
         Eigen::MatrixXd& currents = channel_currents[s - 1];
-        currents.resize(inputs.rows(), fit.groups());
+        currents.resize(inputs.rows(), static_cast<long>(own.size()));
         long row = 0;
         for (const auto& point : stage.points) {
             if (!point.ok) continue;
@@ -487,11 +491,7 @@ void read_charge_ramps(const Job& job, const JobResult& result, SampledStage& st
         auto total = result.values.find("q" + tag);
         const auto& rows = result.tables.at("path" + tag + ".txt");
 
-        // DC charge over the ramp and the tail
-        double integral = 0.0;
-        for (size_t r = 1; r < rows.size(); ++r)
-            integral += 0.5 * (rows[r][1] + rows[r - 1][1]) * (rows[r][0] - rows[r - 1][0]);
-        double direct = integral * ramp / (path.to - path.from) + rows.back()[1] * tail;
+        const double direct = dc_ramp_charge(rows, 1, path.to - path.from, ramp, tail);
 
         ChargeRamp check;
         check.path = path.name;
@@ -1108,10 +1108,8 @@ void place_stacked_axes(SampledStage& stage, const CellContext& context, const C
     stage.stack_current_fit.clear();
     for (int s = 2; s < dims; ++s) {
         std::vector<ChannelEnd> ends;
-        for (const auto& group : stage.channels) {
-            if (group.stack != stage.nets[s]) continue;
-            ends.push_back(channel_end(context, stage, group.other));
-        }
+        for (size_t g : groups_of(stage, stage.nets[s]))
+            ends.push_back(channel_end(context, stage, stage.channels[g].other));
         stage.stack_current_fit.emplace_back(box, s, ends);
     }
 
@@ -2190,8 +2188,8 @@ nlohmann::json stage_json(const SampledStage& stage) {
     json stack = json::array();
     for (size_t s = 0; s < stage.stack_axes.size(); ++s) {
         json groups = json::array();
-        for (const auto& group : stage.channels)
-            if (group.stack == stage.nets.at(2 + s)) groups.push_back({{"far_end", group.other}, {"port", group.port}});
+        for (size_t g : groups_of(stage, stage.nets.at(2 + s)))
+            groups.push_back({{"far_end", stage.channels[g].other}, {"port", stage.channels[g].port}});
         stack.push_back({{"net", stage.nets.at(2 + s)}, {"axis", axis(stage.stack_axes[s])},
                          {"probe", {{"lowest_V", stage.stack_probe[s].first}, {"highest_V", stage.stack_probe[s].second}}},
                          {"channel_groups", groups},

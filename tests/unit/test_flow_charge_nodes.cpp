@@ -580,3 +580,23 @@ TEST(ChargeNodes, TransistorRunOfTheNand) {
         EXPECT_LT(charges[k][0], 7e-15 * vdd) << k;
     }
 }
+
+// ==== DC part of a ramp =======================================================
+// A current linear in the swept voltage, 1 uA at 0 V to 3 uA at 1.8 V: over
+// a 20 ps ramp it carries the mean 2 uA for 20 ps, and the tail of 30 ps the
+// last 3 uA, 40 fC and 90 fC.
+TEST(ChargeNodes, DcPartOfARampByHand) {
+    std::vector<std::vector<double>> rows;
+    for (int r = 0; r <= 180; ++r) {
+        const double volts = 1.8 * r / 180;
+        rows.push_back({volts, 1e-6 + volts / 1.8 * 2e-6});
+    }
+    EXPECT_NEAR(sds::dc_ramp_charge(rows, 1, 1.8, 20e-12, 30e-12), 40e-18 + 90e-18, 1e-24);
+
+    // falling the same sweep: the sweep runs down, so its integral and span change sign together
+    std::vector<std::vector<double>> down(rows.rbegin(), rows.rend());
+    EXPECT_NEAR(sds::dc_ramp_charge(down, 1, -1.8, 20e-12, 30e-12), 40e-18 + 30e-18, 1e-24);
+
+    expect_error([] { sds::dc_ramp_charge({}, 1, 1.8, 20e-12, 30e-12); }, "without a sweep or a span");
+    expect_error([&] { sds::dc_ramp_charge(rows, 1, 0.0, 20e-12, 30e-12); }, "without a sweep or a span");
+}
