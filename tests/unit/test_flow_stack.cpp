@@ -723,6 +723,14 @@ TEST(FlowStack, StackAxisRejectsBadRanges) {
     expect_error([] { sds::stack_axis(0.0, 0.2, vdd, -0.1, 41); }, "probe margin");
     expect_error([] { sds::stack_axis(0.0, 0.2, vdd, 0.1, 3); }, "stack axis");
     expect_error([] { sds::node_extremes({{"w1_high0", 1.0}}, "w1_"); }, "no w1_low0 measured");
+
+    // a probe whose lowest value lies above its highest is garbled
+    const std::map<std::string, double> crossed = {
+        {"w1_high0", 0.2}, {"w1_low0", 0.3}, {"w1_high1", 0.25}, {"w1_low1", 0.31}};
+    expect_error([&] { sds::node_extremes(crossed, "w1_"); }, "lowest value above the highest");
+    auto garbled = crossed;
+    garbled["w1_high1"] = not_a_number;
+    expect_error([&] { sds::node_extremes(garbled, "w1_"); }, "w1_high1 is not a number");
 }
 
 // ==== channel groups ==========================================================

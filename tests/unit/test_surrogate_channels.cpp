@@ -128,3 +128,25 @@ TEST(SurrogateChannels, RejectsBadInput) {
     Eigen::VectorXd mean;
     expect_error([&] { fit.predict(X, mean); }, "before fit");
 }
+
+// Points with at least 1 mV across the group count towards its fit, and
+// four of them are the least it takes.
+TEST(SurrogateChannels, LeastDropJustInsideAndJustPast) {
+    const double least = sds::ChannelCurrentFit::least_drop;
+    const double node = -0.4 + 0.5 * 2.4;  // stack axis at 0.5
+    auto fit_with = [&](double drop) {
+        sds::ChannelCurrentFit fit(axes, 2, {{-1, node + drop}});
+        Eigen::MatrixXd X = Eigen::MatrixXd::Constant(6, 3, 0.5), currents = Eigen::MatrixXd::Zero(6, 1);
+        for (int r = 0; r < 6; ++r) {
+            X(r, 0) = 0.1 + 0.15 * r;
+            currents(r, 0) = 1e-9 * (1 + r);
+        }
+        // two points are far from the node, four sit at the drop under test
+        X(4, 2) = 0.1;
+        X(5, 2) = 0.9;
+        fit.fit(X, currents);
+        return fit;
+    };
+    EXPECT_NO_THROW(fit_with(least * (1 + 1e-6)));
+    expect_error([&] { fit_with(least * (1 - 1e-6)); }, "2 points with a drop of at least 1 mV, fewer than 4");
+}
